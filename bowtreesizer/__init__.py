@@ -1,0 +1,1 @@
+"""Sizing of leakage-based temperature sensors on SKY130."""

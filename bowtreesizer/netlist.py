@@ -1,0 +1,211 @@
+# SPICE netlists of tsense256
+
+from pathlib import Path
+
+import jinja2
+
+CONTACTED = 0.29
+LVT_SHARED = 0.415
+
+
+def region(w, length, share=1):
+    """Area and perimeter of one diffusion region, split among `share` devices."""
+    return round(w * length / share, 5), round(2 * (w + length) / share, 5)
+
+
+def device(name, nodes, spec, drain, source):
+    """One kit device line with drawn diffusion areas."""
+    ad, pd = drain
+    as_, ps = source
+    return (f"X{name} {' '.join(nodes)} {spec['model']} w={spec['w']} l={spec['l']} "
+            f"ad={ad} as={as_} pd={pd} ps={ps}")
+
+
+def leaf_devices(devices, kind):
+    switch, keeper = devices["switch"], devices["keeper"]
+    lines = []
+
+    # leaf switch shares LEAF with the DUT or reference device
+    share = 1 if kind == "stub" else 2
+    leaf_length = CONTACTED if kind == "stub" else LVT_SHARED
+    lines.append(device("SW", ["PARENT", "SEL", "LEAF", "VSS"], switch,
+                        region(switch["w"], CONTACTED),
+                        region(switch["w"], leaf_length, share)))
+
+    # keeper on its own diffusion
+    lines.append(device("KP", ["VDD", "SEL_N", "LEAF", "VSS"], keeper,
+                        region(keeper["w"], CONTACTED), region(keeper["w"], CONTACTED)))
+
+    # DUT or reference device
+    if kind == "leaf":
+        dut = devices["dut"]
+        lines.append(device("DUT", ["LEAF", "VSS", "VSS", "VSS"], dut,
+                            region(dut["w"], LVT_SHARED, 2), region(dut["w"], LVT_SHARED)))
+    elif kind == "refleaf":
+        ref = devices["reference"]
+        lines.append(device("REF", ["LEAF", "VSS", "VDD", "VSS"], ref,
+                            region(ref["w"], LVT_SHARED, 2), region(ref["w"], LVT_SHARED)))
+    return lines
+
+
+def switch_devices(devices, parent, child, sel, sel_n, suffix="", parent_share=1):
+    switch, keeper = devices["switch"], devices["keeper"]
+    return [
+        device(f"SW{suffix}", [parent, sel, child, "VSS"], switch,
+               region(switch["w"], CONTACTED, parent_share), region(switch["w"], CONTACTED, 2)),
+        device(f"KP{suffix}", ["VDD", sel_n, child, "VSS"], keeper,
+               region(keeper["w"], CONTACTED), region(keeper["w"], CONTACTED, 2)),
+    ]
+
+
+def node4_devices(devices):
+    lines = []
+    for index in range(4):
+        lines += switch_devices(devices, "PARENT", f"CHILD{index}", f"SEL{index}",
+                                f"SEL_N{index}", str(index), parent_share=2)
+    return lines
+
+
+def detector_devices(parts):
+    lines = []
+    source_of = lambda part: region(part["w"], CONTACTED)
+
+    # input stack, top device on STAGE
+    stack = parts["input"].get("stack", 1)
+    nodes = ["STAGE"] + [f"S{index}" for index in range(1, stack)] + ["VSS"]
+    for index in range(stack):
+        lines.append(device(f"IN{index}", [nodes[index], "IN", nodes[index + 1], "VSS"],
+                            parts["input"], source_of(parts["input"]), source_of(parts["input"])))
+
+    # zero-VGS load
+    lines.append(device("LOAD", ["VDD", "STAGE", "STAGE", "VSS"], parts["load"],
+                        source_of(parts["load"]), source_of(parts["load"])))
+
+    # two-inverter buffer
+    for name, node_in, node_out in (("1", "STAGE", "MID"), ("2", "MID", "OUT")):
+        lines.append(device(f"BN{name}", [node_out, node_in, "VSS", "VSS"], parts["buffer_n"],
+                            source_of(parts["buffer_n"]), source_of(parts["buffer_n"])))
+        lines.append(device(f"BP{name}", [node_out, node_in, "VDD", "VDD"], parts["buffer_p"],
+                            source_of(parts["buffer_p"]), source_of(parts["buffer_p"])))
+    return lines
+
+
+LEAF_PORTS = ["PARENT", "SEL", "SEL_N", "VDD", "VSS"]
+NODE4_PORTS = (["PARENT"] + [f"CHILD{i}" for i in range(4)] + [f"SEL{i}" for i in range(4)]
+               + [f"SEL_N{i}" for i in range(4)] + ["VDD", "VSS"])
+
+
+def cells(design):
+    """Ports and device lines of every central cell."""
+    devices = design["device"]
+    table = {
+        "tsense_leaf": (LEAF_PORTS, leaf_devices(devices, "leaf")),
+        "tsense_refleaf": (LEAF_PORTS, leaf_devices(devices, "refleaf")),
+        "tsense_stub": (LEAF_PORTS, leaf_devices(devices, "stub")),
+        "tsense_switch": (["PARENT", "CHILD", "SEL", "SEL_N", "VDD", "VSS"],
+                          switch_devices(devices, "PARENT", "CHILD", "SEL", "SEL_N")),
+        "tsense_node4": (NODE4_PORTS, node4_devices(devices)),
+    }
+    for name in ("x1", "x2"):
+        table[f"tsense_detector_{name}"] = (["IN", "OUT", "VDD", "VSS"],
+                                            detector_devices(design["detector"][name]))
+    return table
+
+
+def select_nets(k, arity=4, levels=4):
+    """Select bit of each level, level 1 first, for DUT k (k = 256 is the reference)."""
+    digits = []
+    for level in range(levels):
+        digits.append((k // arity ** (levels - 1 - level)) % arity if level else k // arity ** (levels - 1))
+    return digits
+
+
+def core_instances(design):
+    """Instance lines of the tsense256 core, above the central cells."""
+    arity, levels = design["design"]["arity"], design["design"]["levels"]
+    lines = []
+
+    def sel(level, index):
+        return f"SEL{level}_{index}", f"SEL{level}_N_{index}"
+
+    def node4(name, parent, children, level):
+        selects = [sel(level, i)[0] for i in range(arity)]
+        complements = [sel(level, i)[1] for i in range(arity)]
+        nodes = [parent] + children + selects + complements + ["VDD", "VSS"]
+        lines.append(f"X{name} {' '.join(nodes)} tsense_node4")
+
+    # precharge and detectors
+    pre = design["device"]["precharge"]
+    lines.append(device("PRE", ["VDD", "PRE", "VCL", "VSS"], pre,
+                        region(pre["w"], CONTACTED), region(pre["w"], CONTACTED)))
+    lines.append("XDET1 VCL OUT1 VDD VSS tsense_detector_x1")
+    lines.append("XDET2 VCL OUT2 VDD VSS tsense_detector_x2")
+
+    # level 1 with the reference branch
+    node4("L1", "VCL", [f"N1_{a}" for a in range(arity)], 1)
+    lines.append(f"XL1_REF VCL N1_{arity} {sel(1, arity)[0]} {sel(1, arity)[1]} VDD VSS tsense_switch")
+
+    # levels 2 and 3
+    for a in range(arity):
+        node4(f"L2_{a}", f"N1_{a}", [f"N2_{a}_{b}" for b in range(arity)], 2)
+        for b in range(arity):
+            node4(f"L3_{a}_{b}", f"N2_{a}_{b}", [f"N3_{a}_{b}_{c}" for c in range(arity)], 3)
+
+    # leaves
+    for k in range(arity ** levels):
+        a, b, c, d = select_nets(k, arity, levels)
+        lines.append(f"XLEAF_{k} N3_{a}_{b}_{c} {sel(4, d)[0]} {sel(4, d)[1]} VDD VSS tsense_leaf")
+
+    # reference path, reached as index 256 with child 0 below level 1
+    node4("R2", f"N1_{arity}", ["R2"] + [f"R2_OPEN{i}" for i in range(1, arity)], 2)
+    node4("R3", "R2", ["R3"] + [f"R3_OPEN{i}" for i in range(1, arity)], 3)
+    lines.append(f"XREFLEAF R3 {sel(4, 0)[0]} {sel(4, 0)[1]} VDD VSS tsense_refleaf")
+    for d in range(1, arity):
+        lines.append(f"XSTUB_{d} R3 {sel(4, d)[0]} {sel(4, d)[1]} VDD VSS tsense_stub")
+    return lines
+
+
+def core_ports(design):
+    arity = design["design"]["arity"]
+    ports = ["VDD", "VSS"]
+    for level in range(1, design["design"]["levels"] + 1):
+        width = arity + 1 if level == 1 else arity
+        ports += [f"SEL{level}_{i}" for i in range(width)]
+        ports += [f"SEL{level}_N_{i}" for i in range(width)]
+    return ports + ["PRE", "VCL", "OUT1", "OUT2"]
+
+
+def _environment():
+    loader = jinja2.PackageLoader("bowtreesizer", "templates")
+    return jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def render_cell(design, name):
+    ports, lines = cells(design)[name]
+    return _environment().get_template("cell.spice.j2").render(
+        name=name, ports=ports, lines=lines, cells=[])
+
+
+def render_core(design):
+    table = cells(design)
+    subcircuits = [{"name": name, "ports": ports, "lines": lines}
+                   for name, (ports, lines) in table.items()]
+    return _environment().get_template("core.spice.j2").render(
+        name=design["design"]["name"], ports=core_ports(design),
+        lines=core_instances(design), cells=subcircuits)
+
+
+def write_netlists(design, out_dir):
+    """Write one netlist per central cell and one for the core."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in cells(design):
+        path = out_dir / f"{name}.spice"
+        path.write_text(render_cell(design, name))
+        written.append(path)
+    path = out_dir / f"{design['design']['name']}.spice"
+    path.write_text(render_core(design))
+    written.append(path)
+    return written

@@ -1,0 +1,47 @@
+bowtreesizer user guide
+=======================
+
+The design
+----------
+
+tsense256 holds 256 DUTs of nfet_01v8_lvt (0.42/0.15 um) with gate, source and body on VSS. A 4-ary tree of nfet_01v8 switches connects one DUT drain at a time to VCL. Each switch has an nfet keeper from VDD to its child node, driven by the complement of the switch's select, so no p+ diffusion touches a discharge path. An nfet precharges VCL when PRE is high. When PRE falls, the DUT's zero-VGS current discharges VCL, and the detectors X1 and X2 raise OUT1 and then OUT2 as VCL falls through their thresholds. A fifth level-1 branch ends in a reference device, which has the DUT's layout but its far diffusion on VDD, so its discharge measures the path leakage alone.
+
+Ports of tsense256
+------------------
+
+SPICE names bit i of the bus SEL1 as ``SEL1_i`` and bit i of its complement SEL1_N as ``SEL1_N_i``, because ngspice reads brackets in a node name as a vector index.
+
+============================== ========= ==================================================
+Port                           Direction Description
+============================== ========= ==================================================
+VDD                            supply    1.4 to 1.95 V
+VSS                            ground    substrate, DUT gates, sources and bodies
+SEL1_0 to SEL1_4, SEL1_N_x     input     one-hot level-1 select and complement, bit 4 is the reference
+SEL2 to SEL4, and complements  input     one-hot selects of levels 2 to 4, bits 0 to 3
+PRE                            input     precharge, active high
+VCL                            analog    the discharged node
+OUT1, OUT2                     output    rise when VCL falls below the X1 and X2 thresholds
+============================== ========= ==================================================
+
+DUT k is selected by SEL1_(k / 64), SEL2_((k / 16) mod 4), SEL3_((k / 4) mod 4) and SEL4_(k mod 4). The reference is index 256 of the same rule, so it is selected by SEL1_4, SEL2_0, SEL3_0 and SEL4_0. Its open siblings at level 4 are stub leaves with a switch and a keeper and no device.
+
+Central cells
+-------------
+
+================== ========================================================== =========
+Cell               Devices                                                    Layout
+================== ========================================================== =========
+tsense_leaf        leaf switch, keeper, DUT (DUT and switch share the LEAF    drawn
+                   diffusion, 0.415 um between their gates for lvtn.3b)
+tsense_refleaf     leaf switch, keeper, reference device                       drawn
+tsense_stub        leaf switch and keeper                                      drawn
+tsense_switch      one switch and its keeper                                   not yet
+tsense_node4       four switches and their keepers                             not yet
+tsense_detector_x1 first-cut detector X1                                       not yet
+tsense_detector_x2 first-cut detector X2                                       not yet
+================== ========================================================== =========
+
+Running it
+----------
+
+You run ``make`` to write the netlists into build/netlist/ and the layouts into build/layout/. ``bowtreesizer emit`` writes only the netlists. You run ``make test`` for the tests and the sign-off. The design file reader refuses, naming the file and the key, a missing key, a wrong type, an unknown device, a width or length below the model's least bin and a kit that is not under ``$PDK_ROOT``.

@@ -1,0 +1,72 @@
+# Design file reader
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bowtreesizer import design
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "tsense256.toml"
+
+
+def variant(tmp_path, old, new):
+    """Write a copy of the design file with one line changed."""
+    text = DESIGN.read_text()
+    assert old in text, f"{old!r} is not in the design file"
+    path = tmp_path / "variant.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_default_design_reads():
+    print("reading the default design")
+    loaded = design.load(DESIGN)
+    assert loaded["design"]["leaves"] == 256
+    assert loaded["device"]["dut"] == {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": 0.42, "l": 0.15}
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ('leaves = 256\n', '', "design.leaves"),
+    ('arity = 4', 'arity = "4"', "design.arity"),
+    ('model = "sky130_fd_pr__nfet_01v8_lvt"\nw = 0.42', 'model = "sky130_fd_pr__nfet_01v8_zvt"\nw = 0.42', "device.dut.model"),
+    ('[device.switch]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42',
+     '[device.switch]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.41', "device.switch.w"),
+    ('kit = "sky130A"', 'kit = "nokit"', "design.kit"),
+    ('w = 4.2, l = 0.15', 'w = 4.2, l = 0.149', "detector.x2.load.l"),
+])
+def test_bad_design_is_refused(tmp_path, old, new, key):
+    print(f"checking that {key} is refused")
+    path = variant(tmp_path, old, new)
+    out = tmp_path / "out"
+    with pytest.raises(design.DesignError) as caught:
+        design.load(path)
+    assert str(path) in str(caught.value)
+    assert key in str(caught.value)
+    assert not out.exists()
+
+
+def test_width_at_minimum_is_accepted(tmp_path):
+    print("checking that a width at the model's minimum reads")
+    path = variant(tmp_path, 'w = 4.2, l = 0.15', 'w = 0.42, l = 0.15')
+    assert design.load(path)["detector"]["x2"]["load"]["w"] == 0.42
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    print("checking a missing and a garbled design file")
+    with pytest.raises(design.DesignError, match="file not found"):
+        design.load(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(DESIGN.read_text()[:200] + "\n[device\n")
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.load(garbled)
+
+
+def test_cli_writes_nothing_on_a_bad_design(tmp_path):
+    print("checking that emit writes nothing for a bad design")
+    from bowtreesizer import cli
+    path = variant(tmp_path, 'kit = "sky130A"', 'kit = "nokit"')
+    build = tmp_path / "build"
+    assert cli.main(["emit", str(path), "--build", str(build)]) == 2
+    assert not build.exists()

@@ -1,0 +1,138 @@
+# Core netlist structure
+
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from bowtreesizer import design, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def core():
+    """Flatten the core netlist into (path, model, nodes) device records."""
+    loaded = design.load(ROOT / "designs" / "tsense256.toml")
+    text = netlist.render_core(loaded)
+    subcircuits, body = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            body = subcircuits.setdefault(words[1], {"ports": words[2:], "lines": []})
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body["lines"].append(words)
+
+    devices = []
+
+    def expand(name, nets, path):
+        cell = subcircuits[name]
+        mapping = dict(zip(cell["ports"], nets))
+        for words in cell["lines"]:
+            fields = [word for word in words[1:] if "=" not in word]
+            target = fields[-1]
+            nodes = [mapping.get(node, f"{path}/{node}") for node in fields[:-1]]
+            if target in subcircuits:
+                expand(target, nodes, f"{path}/{words[0]}")
+            else:
+                devices.append((f"{path}/{words[0]}", target, nodes))
+
+    top = subcircuits["tsense256"]
+    expand("tsense256", top["ports"], "")
+    print(f"flattened {len(devices)} devices")
+    return devices
+
+
+def test_device_counts(core):
+    models = Counter(model for _, model, _ in core)
+    duts = [d for d in core if d[0].endswith("XDUT")]
+    refs = [d for d in core if d[0].endswith("XREF")]
+    print(f"{len(duts)} DUTs, {len(refs)} reference devices")
+    assert len(duts) == 256
+    assert len(refs) == 1
+    assert all(model == "sky130_fd_pr__nfet_01v8_lvt" for _, model, _ in duts + refs)
+    assert models["sky130_fd_pr__nfet_01v8_lvt"] == 256 + 1 + 2
+
+
+def level_of(path):
+    """Tree level of a switch or keeper from its instance path."""
+    top = path.split("/")[1]
+    if top.startswith(("XLEAF", "XREFLEAF", "XSTUB")):
+        return 4
+    return int(re.match(r"X[LR](\d)", top).group(1))
+
+
+@pytest.mark.parametrize("level, count", [(1, 5), (2, 20), (3, 68), (4, 260)])
+def test_switch_and_keeper_counts(core, level, count):
+    switches = [d for d in core if re.search(r"/XSW\d?$", d[0]) and level_of(d[0]) == level]
+    keepers = [d for d in core if re.search(r"/XKP\d?$", d[0]) and level_of(d[0]) == level]
+    print(f"level {level}: {len(switches)} switches, {len(keepers)} keepers")
+    assert len(switches) == count
+    assert len(keepers) == count
+
+
+def path_gates(core, leaf_drain):
+    """Gate nets of the switches from VCL down to one leaf node."""
+    by_source = {}
+    for path, model, (drain, gate, source, bulk) in core:
+        if re.search(r"/XSW\d?$", path):
+            by_source[source] = (drain, gate)
+    gates, node = [], leaf_drain
+    while node != "VCL":
+        node, gate = by_source[node]
+        gates.append(gate)
+    return list(reversed(gates))
+
+
+@pytest.mark.parametrize("k", [0, 255, 37, 198, 198, 37])
+def test_dut_select_lines(core, k):
+    dut = next(d for d in core if d[0] == f"/XLEAF_{k}/XDUT")
+    gates = path_gates(core, dut[2][0])
+    expected = [f"SEL1_{k // 64}", f"SEL2_{(k // 16) % 4}", f"SEL3_{(k // 4) % 4}", f"SEL4_{k % 4}"]
+    print(f"DUT {k}: {gates}")
+    assert gates == expected
+
+
+def test_reference_select_lines(core):
+    ref = next(d for d in core if d[0].endswith("XREF"))
+    assert path_gates(core, ref[2][0]) == ["SEL1_4", "SEL2_0", "SEL3_0", "SEL4_0"]
+
+
+def test_unequal_duts_differ_in_both_orders(core):
+    first = path_gates(core, next(d for d in core if d[0] == "/XLEAF_37/XDUT")[2][0])
+    second = path_gates(core, next(d for d in core if d[0] == "/XLEAF_198/XDUT")[2][0])
+    assert first != second and second != first
+
+
+def test_keepers_hold_the_complement(core):
+    for path, model, (drain, gate, source, bulk) in core:
+        if re.search(r"/XKP\d?$", path):
+            assert drain == "VDD"
+            twin = next(d for d in core if re.search(r"/XSW\d?$", d[0]) and d[2][2] == source)
+            assert gate == twin[2][1].replace("_", "_N_", 1), path
+
+
+def test_no_pfet_on_a_discharge_path(core):
+    path_nodes = {"VCL"}
+    for path, model, nodes in core:
+        if re.search(r"/XSW\d?$", path):
+            path_nodes.update((nodes[0], nodes[2]))
+    offenders = [d for d in core if "pfet" in d[1] and set(d[2]) & path_nodes]
+    print(f"{len(path_nodes)} path nodes, {len(offenders)} pfets on them")
+    assert not offenders
+
+
+def test_every_device_has_diffusion_areas():
+    loaded = design.load(ROOT / "designs" / "tsense256.toml")
+    text = netlist.render_core(loaded)
+    devices = [line for line in text.splitlines() if "sky130_fd_pr__" in line]
+    assert devices
+    for line in devices:
+        for key in ("ad=", "as=", "pd=", "ps="):
+            assert key in line, line
+        assert " m=" not in line

@@ -1,0 +1,36 @@
+# bowtreesizer
+
+bowtreesizer sizes leakage-based, reference-free temperature sensors on the SKY130 1.8 V devices, and proves itself on the core that it sizes and lays out. That core is tsense256. It has 256 zero-VGS DUT nfets behind a 4-ary, four-level tree switch. The selected DUT discharges a precharged node VCL, two threshold detectors time the fall, and the ratio of the discharge times of a chosen rank pair is PTAT.
+
+## Commands
+
+| What | Command |
+|---|---|
+| Main job on the default design (netlists and layouts of designs/tsense256.toml into build/) | `make` |
+| Tests (pytest, then the whole sign-off run) | `make test` |
+
+`make` expects a virtual environment in `.venv` with the package installed (`python3 -m venv .venv && .venv/bin/pip install -e ".[test]"`). `.ci/run` does all of this on a clean clone, installs what it uses, runs `make test` and prints signoff/pending.
+
+## Tools it needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending |
+| ngspice | every simulation, with gmin at 1e-18 S and drawn diffusion areas |
+| Magic | the layouts, drawn with the kit's device generators |
+| Netgen, KLayout | run by `signoff` for LVS and DRC |
+| sky130A under `$PDK_ROOT` | models (libs.tech/combined/sky130.lib.spice) and Magic technology |
+
+## Python packages
+
+The package pins Jinja2 3.1.6, NumPy 2.4.6, SciPy 1.17.1, spicelib 1.6.4, Matplotlib 3.10.8 and pytest 9.2.0. SciPy 1.18 and Matplotlib 3.11 need Python 3.12, and the machine's python3 is 3.11, so the pins are the newest releases that install on it.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| bowtreesizer/ | the package and its Jinja2 templates |
+| designs/ | tsense256.toml, the design file |
+| signoff/ | tsense256.toml, the locked limits and the pending list |
+| tests/ | pytest tests |
+| doc/ | the user guide and the project's design review table |
