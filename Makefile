@@ -1,20 +1,38 @@
 # bowtreesizer
 
-PYTHON ?= .venv/bin/python
+PYTHON := .venv/bin/python
 DESIGN ?= designs/tsense256.toml
+INSTALLED := .venv/installed
 
 .PHONY: all netlists layouts test signoff clean
 
 all: layouts
 
-netlists:
+# Create the environment
+# The stamp is older than pyproject.toml after a change of pins, which
+# reinstalls the package with the new versions.
+$(INSTALLED): pyproject.toml
+	@echo "make: creating .venv and installing bowtreesizer"
+	test -x $(PYTHON) || python3 -m venv .venv
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+netlists: $(INSTALLED)
 	$(PYTHON) -m bowtreesizer.cli emit $(DESIGN)
 
-layouts:
+layouts: $(INSTALLED)
 	$(PYTHON) -m bowtreesizer.cli build $(DESIGN)
 
-test:
-	$(PYTHON) -m pytest -q
+# Run the tests, then the sign-off
+# pytest exits with 5 when it collects nothing, which fails here as any other code does.
+test: $(INSTALLED)
+	@$(PYTHON) -m pytest -q; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make: pytest collected no tests"; fi; \
+	exit $$status
+	signoff run signoff/tsense256.toml
+
+signoff: $(INSTALLED)
 	signoff run signoff/tsense256.toml
 
 clean:

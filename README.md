@@ -9,7 +9,7 @@ bowtreesizer sizes leakage-based, reference-free temperature sensors on the SKY1
 | Main job on the default design (netlists and layouts of designs/tsense256.toml into build/) | `make` |
 | Tests (pytest, then the whole sign-off run) | `make test` |
 
-`make` expects a virtual environment in `.venv` with the package installed (`python3 -m venv .venv && .venv/bin/pip install -e ".[test]"`). `.ci/run` does all of this on a clean clone, installs what it uses, runs `make test` and prints signoff/pending.
+Both commands set themselves up. On a fresh clone they create a virtual environment in `.venv` and install the package with its pinned versions, and they reinstall it whenever pyproject.toml is newer than the last install. You need python3 with the venv module, make, and the tools below. `.ci/run` installs the system packages, runs `make` in a fresh clone and checks what it wrote, and then runs `make` and `make test` here and prints signoff/pending.
 
 ## Tools it needs
 
