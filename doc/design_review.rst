@@ -15,3 +15,27 @@ R6   one clock and 24-bit counter do not cover    medium   sized counter with fl
 R7   dut_length fault could not break the trim    medium   trim bench reads the DUT geometry            not built yet (trim bench and fault)
 R8   selection takes far longer than planned      low      rank m from the minimum, rank n from the max not built yet (sorter)
 ==== ============================================ ======== ============================================ ==================================================
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised five cases. Each held for the plan as it was then written. The table gives the rule that the project now follows and where it stands here.
+
+==== ============================================ ================================================== ==================================================
+#    Case                                         Rule                                               Status
+==== ============================================ ================================================== ==================================================
+1    subtracting the path leakage amplifies the   the tool propagates shot noise and quantization    not built yet. The noise propagation and the trim
+     shot noise of d0 and d2 to tens of degC at   of d0, d1 and d2 through r and chooses C_L, path   bench with noise are open, and trim_error stays on
+     ss and 100 degC                              leakage and averaging together                     signoff/pending
+2    OUT1 and OUT2 drive an unspecified load      OUT1 carries 10 fF and OUT2 12 fF with a minimum   not built yet. The detectors are a first cut and
+     with picoampere-starved stages               inverter of the project's own, in every bench,     no bench drives their outputs
+                                                  and the receiving gates count in the energy
+3    the reference path is complete for only one  the reference is closed only by SEL1_4 with        the core closes it only at that code.
+     lower select code                            SEL2_0, SEL3_0 and SEL4_0, and the controller and  tests/test_structure.py checks all 64 lower codes
+                                                  every bench drive that code with SEL1_4            under SEL1_4. The controller is not built yet
+4    the compensated ratio was the reciprocal of  r = d1 (d0 - d2) / (d2 (d0 - d1)) = I2/I1, the     not built yet (control logic and trim bench)
+     the ratio that the trim is designed for      rising ratio, everywhere
+5    whether d0 is measured depended on a corner  the reference is converted in every reading, with  not built yet (control logic and benches)
+     and temperature the chip does not know       a time-out of M times d2 (M at least 120), and
+                                                  1/d0 is zero only on time-out
+==== ============================================ ================================================== ==================================================

@@ -44,4 +44,4 @@ tsense_detector_x2 first-cut detector X2                                       n
 Running it
 ----------
 
-You run ``make`` to write the netlists into build/netlist/ and the layouts into build/layout/. ``bowtreesizer emit`` writes only the netlists. You run ``make test`` for the tests and the sign-off. The design file reader refuses, naming the file and the key, a missing key, a wrong type, an unknown device, a width or length below the model's least bin and a kit that is not under ``$PDK_ROOT``.
+On a fresh clone ``make`` first creates a virtual environment in ``.venv`` and installs the package with its pinned versions. It reinstalls them whenever pyproject.toml changes. You run ``make`` to write the netlists into build/netlist/ and the layouts into build/layout/. ``bowtreesizer emit`` writes only the netlists. You run ``make test`` for the tests and the sign-off. The design file reader refuses, naming the file and the key, a missing key, a wrong type, an unknown device, a width or length below the model's least bin and a kit that is not under ``$PDK_ROOT``.

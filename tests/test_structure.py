@@ -136,3 +136,37 @@ def test_every_device_has_diffusion_areas():
         for key in ("ad=", "as=", "pd=", "ps="):
             assert key in line, line
         assert " m=" not in line
+
+
+def reached_devices(core, asserted):
+    """Leaf devices whose drain the closed switches join to VCL."""
+    links = {}
+    for path, model, (drain, gate, source, bulk) in core:
+        if re.search(r"/XSW\d?$", path) and gate in asserted:
+            links.setdefault(drain, set()).add(source)
+            links.setdefault(source, set()).add(drain)
+    seen, frontier = {"VCL"}, ["VCL"]
+    while frontier:
+        for node in links.get(frontier.pop(), ()):
+            if node not in seen:
+                seen.add(node)
+                frontier.append(node)
+    return sorted(path for path, model, nodes in core if path.endswith(("XDUT", "XREF")) and nodes[0] in seen)
+
+
+@pytest.mark.parametrize("k", [0, 255, 37, 198])
+def test_one_dut_reached(core, k):
+    asserted = {f"SEL1_{k // 64}", f"SEL2_{(k // 16) % 4}", f"SEL3_{(k // 4) % 4}", f"SEL4_{k % 4}"}
+    assert reached_devices(core, asserted) == [f"/XLEAF_{k}/XDUT"]
+
+
+def test_only_code_zero_reaches_the_reference(core):
+    reached_codes = []
+    for code in range(64):
+        asserted = {"SEL1_4", f"SEL2_{code // 16}", f"SEL3_{(code // 4) % 4}", f"SEL4_{code % 4}"}
+        reached = reached_devices(core, asserted)
+        assert reached in ([], ["/XREFLEAF/XREF"]), reached
+        if reached:
+            reached_codes.append(code)
+    print(f"lower codes that reach the reference: {reached_codes}")
+    assert reached_codes == [0]
