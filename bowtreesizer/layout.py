@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 from dataclasses import dataclass, field
 
@@ -10,7 +11,7 @@ import jinja2
 CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4"]
 
 # cells whose layout is drawn today
-LAYOUT_CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub"]
+LAYOUT_CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4"]
 
 # Magic ruleset for sky130A, in um
 CONTACT = 0.17
@@ -18,6 +19,8 @@ DIFF_SURROUND = 0.06
 GATE_TO_DIFFCONT = 0.145
 GATE_TO_POLYCONT = 0.275
 POLY_SURROUND = 0.08
+POLY_SIDE_SURROUND = 0.05
+LI_SURROUND = 0.08
 GATE_EXTENSION = 0.13
 DIFF_SPACING = 0.28
 LVT_GATE_SPACE = 0.415
@@ -30,9 +33,30 @@ RAIL_GAP = 0.14
 # its contact moves out until it lands on the switch's contact.
 LVT_GATE_TO_DIFFCONT = LVT_GATE_SPACE - GATE_TO_DIFFCONT
 
+# The generator surrounds a poly contact by 0.08 um on all sides, and that
+# 0.33 um head sits 0.20 um from the next gate at the 0.44 um contacted pitch
+# (poly.2 asks 0.21 um). Each head is drawn with 0.05 um across the gate
+# instead, and the top cell adds the 0.08 um ends along it (licon.8a), which
+# leaves 0.23 um to the next gate.
+HEAD_HALF_WIDTH = CONTACT / 2 + POLY_SIDE_SURROUND
+HEAD_HALF_HEIGHT = CONTACT / 2 + POLY_SURROUND
+
 # Generators centre the cell on its bounding box, which is taller on the side
 # of the poly contact, so each instance is shifted by this much.
-CONTACT_SIDE_SHIFT = (GATE_TO_POLYCONT + CONTACT / 2 + POLY_SURROUND - GATE_EXTENSION) / 2
+CONTACT_SIDE_SHIFT = (GATE_TO_POLYCONT + CONTACT / 2 + POLY_SIDE_SURROUND - GATE_EXTENSION) / 2
+
+# Magic lines that are known and handled, matched against whole lines
+KNOWN_MESSAGES = [
+    # Magic keeps a cell's stamp pending when it was already stamped in the
+    # same wall-clock second, and says so on save. The stamp it writes is
+    # still that second's, and a stamp only tells a parent to re-check this
+    # cell, so the line is harmless.
+    re.compile(r"Magic error: writing out-of-date timestamp for \S+\."),
+    # rule counts, checked on their own
+    re.compile(r"drc errors: \d+"),
+    re.compile(r"drc rule: .*"),
+]
+TROUBLE = re.compile(r"error|must be|can't|cannot|couldn't|invalid|unknown|not found|no such", re.IGNORECASE)
 
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
@@ -77,31 +101,36 @@ def place_row(layout, devices, y, x_first, sequence):
     """Place one diffusion strip: node, gate, node, ... from left to right."""
     x = x_first
     left_edge = x_first - CONTACT / 2 - DIFF_SURROUND
+    previous = None
     for index in range(0, len(sequence), 2):
         node = sequence[index]
-        layout.contacts.setdefault(node, []).append((x, y))
         gate = sequence[index + 1] if index + 1 < len(sequence) else None
+        layout.contacts.setdefault(node, []).append((x, y))
 
-        # Record the node's diffusion for the geometry report
-        width = devices["switch"]["w"]
+        # Record the node's diffusion between its gates
         if gate is None:
             right_edge = x + CONTACT / 2 + DIFF_SURROUND
         else:
-            spec = devices[gate.role]
-            right_edge = x + gate_to_diffcont(devices, gate.role) - CONTACT / 2
-        layout.regions.append({"node": node, "x1": left_edge, "x2": right_edge, "y": y, "w": width})
+            right_edge = x + gate_to_diffcont(devices, gate.role)
+        neighbours = [neighbour for neighbour in (previous, gate) if neighbour is not None]
+        layout.regions.append({
+            "node": node, "length": right_edge - left_edge,
+            "width": devices[neighbours[0].role]["w"], "devices": [neighbour.name for neighbour in neighbours],
+        })
         if gate is None:
-            break
+            return right_edge
 
         # Place the device on its contact centres
+        spec = devices[gate.role]
         enclosure = gate_to_diffcont(devices, gate.role)
         length = spec["l"]
         gate_x = x + enclosure + length / 2
         cell_width = length + 2 * (enclosure + CONTACT / 2 + DIFF_SURROUND)
-        cell_height = spec["w"] + GATE_EXTENSION + GATE_TO_POLYCONT + CONTACT / 2 + POLY_SURROUND
+        cell_height = spec["w"] + GATE_EXTENSION + GATE_TO_POLYCONT + CONTACT / 2 + POLY_SIDE_SURROUND
         top = gate.side == "top"
         parameters = (
             f"w {spec['w']} l {length} nf 1 m 1 guard 0 topc {int(top)} botc {int(not top)} viagate 0"
+            f" poly_surround {POLY_SIDE_SURROUND}"
         )
         if enclosure != GATE_TO_DIFFCONT:
             parameters += f" gate_to_diffcont {enclosure}"
@@ -111,15 +140,19 @@ def place_row(layout, devices, y, x_first, sequence):
             width=cell_width, height=cell_height, parameters=parameters,
         ))
 
-        # Record the poly contact pad
-        pad_inner = spec["w"] / 2 + GATE_TO_POLYCONT - CONTACT / 2
-        pad_outer = pad_inner + CONTACT
-        half = CONTACT / 2 + POLY_SURROUND
-        y1, y2 = (y + pad_inner, y + pad_outer) if top else (y - pad_outer, y - pad_inner)
-        layout.pads[gate.name] = (gate_x - half, y1, gate_x + half, y2, gate.net)
+        # Lengthen the poly head along the gate
+        offset = spec["w"] / 2 + GATE_TO_POLYCONT
+        head_y = y + offset if top else y - offset
+        layout.paint("poly", gate_x - HEAD_HALF_WIDTH, head_y - HEAD_HALF_HEIGHT,
+                     gate_x + HEAD_HALF_WIDTH, head_y + HEAD_HALF_HEIGHT)
+
+        # Record the poly contact's li pad
+        half = CONTACT / 2 + LI_SURROUND
+        layout.pads[gate.name] = (gate_x - half, head_y - CONTACT / 2, gate_x + half, head_y + CONTACT / 2, gate.net)
 
         left_edge = gate_x + length / 2
-        x = gate_x + length / 2 + enclosure
+        x = left_edge + enclosure
+        previous = gate
     return right_edge
 
 
@@ -128,7 +161,7 @@ def add_tap(layout, x_edge, y, width):
     x = x_edge + DIFF_SPACING + DIFF_SURROUND + CONTACT / 2
     layout.paint("psd", x - CONTACT / 2 - DIFF_SURROUND, y - width / 2, x + CONTACT / 2 + DIFF_SURROUND, y + width / 2)
     layout.paint("psc", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
-    layout.label("VSS", "locali", x - CONTACT / 2, y - CONTACT / 2 - POLY_SURROUND, x + CONTACT / 2, y + CONTACT / 2 + POLY_SURROUND)
+    layout.label("VSS", "locali", x - CONTACT / 2, y - CONTACT / 2 - LI_SURROUND, x + CONTACT / 2, y + CONTACT / 2 + LI_SURROUND)
     return x
 
 
@@ -151,17 +184,17 @@ def draw_leaf(devices, cell):
     role = {"tsense_leaf": "dut", "tsense_refleaf": "reference"}.get(cell)
 
     # Place switch and sensing device
-    sequence = ["PARENT", Gate("MSW", "switch", "SEL", "top"), "LEAF"]
+    sequence = ["PARENT", Gate("XSW", "switch", "SEL", "top"), "LEAF"]
     if role:
         far = "VSS" if role == "dut" else "VDD_FAR"
-        name = "MDUT" if role == "dut" else "MREF"
+        name = "XDUT" if role == "dut" else "XREF"
         sequence += [Gate(name, role, "VSS", "bottom"), far]
     right_edge = place_row(layout, devices, 0.0, 0.0, sequence)
     tap_x = add_tap(layout, right_edge, 0.0, width)
 
     # Place keeper on its own diffusion below
-    keeper_y = -(width + 2 * (GATE_TO_POLYCONT + CONTACT / 2 + POLY_SURROUND) + DIFF_SPACING)
-    place_row(layout, devices, keeper_y, 0.0, ["VDD", Gate("MKP", "keeper", "SEL_N", "bottom"), "LEAF"])
+    keeper_y = -(width + 2 * (GATE_TO_POLYCONT + HEAD_HALF_HEIGHT) + DIFF_SPACING)
+    place_row(layout, devices, keeper_y, 0.0, ["VDD", Gate("XKP", "keeper", "SEL_N", "bottom"), "LEAF"])
     label_gates(layout)
 
     # Join LEAF on metal1
@@ -198,7 +231,7 @@ def draw_switch(devices, cell):
     width = devices["switch"]["w"]
 
     # Place the strip with the tap on the VDD end
-    sequence = ["PARENT", Gate("MSW", "switch", "SEL", "bottom"), "CHILD", Gate("MKP", "keeper", "SEL_N", "top"), "VDD"]
+    sequence = ["PARENT", Gate("XSW", "switch", "SEL", "bottom"), "CHILD", Gate("XKP", "keeper", "SEL_N", "top"), "VDD"]
     right_edge = place_row(layout, devices, 0.0, 0.0, sequence)
     add_tap(layout, right_edge, 0.0, width)
     label_gates(layout)
@@ -219,10 +252,10 @@ def draw_node4(devices, cell):
     x = 0.0
     for first, second in [(0, 1), (2, 3)]:
         sequence = [
-            "VDD", Gate(f"MKP{first}", "keeper", f"SEL_N{first}", "top"), f"CHILD{first}",
-            Gate(f"MSW{first}", "switch", f"SEL{first}", "bottom"), "PARENT",
-            Gate(f"MSW{second}", "switch", f"SEL{second}", "top"), f"CHILD{second}",
-            Gate(f"MKP{second}", "keeper", f"SEL_N{second}", "bottom"), "VDD",
+            "VDD", Gate(f"XKP{first}", "keeper", f"SEL_N{first}", "top"), f"CHILD{first}",
+            Gate(f"XSW{first}", "switch", f"SEL{first}", "bottom"), "PARENT",
+            Gate(f"XSW{second}", "switch", f"SEL{second}", "top"), f"CHILD{second}",
+            Gate(f"XKP{second}", "keeper", f"SEL_N{second}", "bottom"), "VDD",
         ]
         right_edge = place_row(layout, devices, 0.0, x, sequence)
         x = right_edge + DIFF_SPACING + DIFF_SURROUND + CONTACT / 2
@@ -254,7 +287,7 @@ def draw(devices, cell):
     raise ValueError(f"unknown cell {cell}")
 
 
-def render(layout, out_dir):
+def render(layout, out_dir, lef_dir):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
     )
@@ -270,14 +303,26 @@ def render(layout, out_dir):
     if missing:
         raise RuntimeError(f"{layout.cell}: no label for ports {sorted(missing)}")
     return environment.get_template("layout.tcl.j2").render(
-        cell=layout.cell, devices=layout.devices, shapes=layout.shapes, ports=unique, out_dir=out_dir,
+        cell=layout.cell, devices=layout.devices, shapes=layout.shapes, ports=unique,
+        out_dir=out_dir, lef_dir=lef_dir,
     )
 
 
-def write_layouts(devices: dict, out_dir: pathlib.Path, cells: list[str]) -> dict:
-    """Draw each cell in Magic and return cell -> .mag path."""
+def unexpected_lines(stdout, stderr):
+    """Return Magic's lines that point to trouble and are not known."""
+    lines = stderr.splitlines() + [line for line in stdout.splitlines() if TROUBLE.search(line)]
+    return [
+        line for line in (line.strip() for line in lines)
+        if line and not any(pattern.fullmatch(line) for pattern in KNOWN_MESSAGES)
+    ]
+
+
+def write_layouts(devices: dict, out_dir: pathlib.Path, cells: list[str], lef_dir: pathlib.Path | None = None) -> dict:
+    """Draw each cell in Magic, write its .mag, .gds and .lef, and return cell -> .mag path."""
     out_dir = pathlib.Path(out_dir).resolve()
+    lef_dir = pathlib.Path(lef_dir).resolve() if lef_dir else out_dir.parent / "lef"
     out_dir.mkdir(parents=True, exist_ok=True)
+    lef_dir.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     magicrc = pathlib.Path(pdk_root) / MAGICRC
     if not magicrc.is_file():
@@ -289,67 +334,66 @@ def write_layouts(devices: dict, out_dir: pathlib.Path, cells: list[str]) -> dic
         # Write the script in its own run folder
         run_dir = out_dir.parent / "layout_runs" / cell
         run_dir.mkdir(parents=True, exist_ok=True)
-        for stale in [out_dir / f"{cell}.mag", out_dir / f"{cell}.gds"]:
+        outputs = [out_dir / f"{cell}.mag", out_dir / f"{cell}.gds", lef_dir / f"{cell}.lef"]
+        for stale in outputs:
             stale.unlink(missing_ok=True)
         script = run_dir / f"{cell}.tcl"
-        script.write_text(render(draw(devices, cell), out_dir))
+        script.write_text(render(draw(devices, cell), out_dir, lef_dir))
 
-        # Run Magic
+        # Run Magic with no input, so that a script error ends it instead of waiting at the prompt
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name]
-        completed = subprocess.run(command, cwd=run_dir, capture_output=True, text=True, timeout=600)
-        (run_dir / "magic.log").write_text(completed.stdout + completed.stderr)
-        if completed.returncode != 0 or "Error" in completed.stdout + completed.stderr:
-            raise RuntimeError(f"{cell}: Magic failed, see {run_dir / 'magic.log'}")
-        if "drc errors: 0" not in completed.stdout:
-            raise RuntimeError(f"{cell}: Magic found rule errors, see {run_dir / 'magic.log'}")
+        completed = subprocess.run(
+            command, cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
+        )
+        log = run_dir / "magic.log"
+        log.write_text(completed.stdout + completed.stderr)
+        if completed.returncode != 0:
+            raise RuntimeError(f"{cell}: Magic exited with code {completed.returncode}, see {log}")
+
+        # Check messages, then rule errors
+        unexpected = unexpected_lines(completed.stdout, completed.stderr)
+        if unexpected:
+            shown = "\n  ".join(unexpected[:10])
+            raise RuntimeError(f"{cell}: unexpected Magic messages, see {log}:\n  {shown}")
+        counts = re.findall(r"^drc errors: (\d+)$", completed.stdout, re.MULTILINE)
+        if counts != ["0"]:
+            rules = "\n  ".join(re.findall(r"^drc rule: (.*)$", completed.stdout, re.MULTILINE)[:10])
+            found = counts[0] if counts else "no count of"
+            raise RuntimeError(f"{cell}: Magic reported {found} rule errors, see {log}:\n  {rules}")
 
         # Check the outputs
-        for path in [out_dir / f"{cell}.mag", out_dir / f"{cell}.gds"]:
+        for path in outputs:
             if not path.is_file():
                 raise FileNotFoundError(f"{cell}: Magic wrote no {path}")
         results[cell] = out_dir / f"{cell}.mag"
-        print(f"layout: wrote {results[cell]}", flush=True)
+        print(f"layout: wrote {results[cell]} and {lef_dir / f'{cell}.lef'}", flush=True)
     return results
 
 
+# drain net of each device kind, as in the netlist
+DRAINS = {"XSW": "PARENT", "XKP": "VDD", "XDUT": "LEAF", "XREF": "LEAF"}
+
+
 def diffusion_geometry(devices):
-    """Return cell -> device -> ad, as, pd, ps with shared regions split evenly."""
+    """Return cell -> device -> ad, as, pd, ps of the drawn diffusion.
+
+    A region shared by n devices gives each of them 1/n of its area and of its
+    whole perimeter, gate edges included, which is how the netlist counts it.
+    """
     geometry = {}
-    for cell in CELLS:
+    for cell in LAYOUT_CELLS:
         layout = draw(devices, cell)
-        terminals = {
-            "tsense_leaf": {"MSW": ("PARENT", "LEAF"), "MKP": ("VDD", "LEAF"), "MDUT": ("LEAF", "VSS")},
-            "tsense_refleaf": {"MSW": ("PARENT", "LEAF"), "MKP": ("VDD", "LEAF"), "MREF": ("LEAF", "VDD_FAR")},
-            "tsense_stub": {"MSW": ("PARENT", "LEAF"), "MKP": ("VDD", "LEAF")},
-            "tsense_switch": {"MSW": ("PARENT", "CHILD"), "MKP": ("VDD", "CHILD")},
-            "tsense_node4": {},
-        }[cell]
-        for index in range(4):
-            if cell == "tsense_node4":
-                terminals[f"MSW{index}"] = ("PARENT", f"CHILD{index}")
-                terminals[f"MKP{index}"] = ("VDD", f"CHILD{index}")
-        geometry[cell] = region_split(layout, terminals)
+        result = {device["name"]: {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0} for device in layout.devices}
+        for region in layout.regions:
+            share = len(region["devices"])
+            area = region["width"] * region["length"] / share
+            perimeter = 2 * (region["width"] + region["length"]) / share
+            for name in region["devices"]:
+                drain = DRAINS[name.rstrip("0123456789")]
+                key = "d" if region["node"] == drain else "s"
+                result[name][f"a{key}"] += area
+                result[name][f"p{key}"] += perimeter
+        geometry[cell] = {
+            name: {key: round(value, 5) for key, value in values.items()} for name, values in result.items()
+        }
     return geometry
-
-
-def region_split(layout, terminals):
-    """Split each drawn diffusion region's area and perimeter among the devices touching it."""
-    gates = {device["name"]: device["x"] for device in layout.devices}
-    result = {name: {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0} for name in terminals}
-    for region in layout.regions:
-        length = region["x2"] - region["x1"]
-        area = length * region["w"]
-
-        # Count only the edges not under a gate, as Magic does
-        touching = [
-            name for name, x in gates.items()
-            if abs(x - region["x1"]) < 0.2 or abs(x - region["x2"]) < 0.2
-            if any(abs(device["y"] - region["y"]) < 0.3 and device["name"] == name for device in layout.devices)
-        ]
-        perimeter = 2 * length + region["w"] * (2 - len(touching))
-        for name in touching:
-            drain, source = terminals[name]
-            key = "d" if region["node"] == drain else "s"
-            result[name][f"a{key}"] += area / len(touching)
-            result[name][f"p{key}"] += perimeter / len(touching)
-    return {name: {key: round(value, 4) for key, value in values.items()} for name, values in result.items()}

@@ -35,8 +35,9 @@ tsense_leaf        leaf switch, keeper, DUT (DUT and switch share the LEAF    dr
                    diffusion, 0.415 um between their gates for lvtn.3b)
 tsense_refleaf     leaf switch, keeper, reference device                       drawn
 tsense_stub        leaf switch and keeper                                      drawn
-tsense_switch      one switch and its keeper                                   not yet
-tsense_node4       four switches and their keepers                             not yet
+tsense_switch      one switch and its keeper, sharing the CHILD diffusion      drawn
+tsense_node4       four switches and their keepers, switches paired on shared  drawn
+                   PARENT diffusions, keepers sharing the CHILD diffusions
 tsense_detector_x1 first-cut detector X1                                       not yet
 tsense_detector_x2 first-cut detector X2                                       not yet
 ================== ========================================================== =========
@@ -44,4 +45,4 @@ tsense_detector_x2 first-cut detector X2                                       n
 Running it
 ----------
 
-On a fresh clone ``make`` first creates a virtual environment in ``.venv`` and installs the package with its pinned versions. It reinstalls them whenever pyproject.toml changes. You run ``make`` to write the netlists into build/netlist/ and the layouts into build/layout/. ``bowtreesizer emit`` writes only the netlists. You run ``make test`` for the tests and the sign-off. The design file reader refuses, naming the file and the key, a missing key, a wrong type, an unknown device, a width or length below the model's least bin and a kit that is not under ``$PDK_ROOT``.
+On a fresh clone ``make`` first creates a virtual environment in ``.venv`` and installs the package with its pinned versions. It reinstalls them whenever pyproject.toml changes. You run ``make`` to write the netlists into build/netlist/ and the layouts into build/layout/. ``bowtreesizer emit`` writes only the netlists. Magic also writes a LEF view of each drawn cell into build/lef/. Every drawn cell labels its ports in the top cell, PARENT, CHILD and VDD on met1 and the selects and VSS on li1. You run ``make test`` for the tests and the sign-off. The design file reader refuses, naming the file and the key, a missing key, a wrong type, an unknown device, a width or length below the model's least bin and a kit that is not under ``$PDK_ROOT``.

@@ -12,7 +12,11 @@ proc paint_box {layer x1 y1 x2 y2} {
 }
 
 # Start the cell
-load {{ cell }} -force
+# Create the cell in memory before loading it, so that Magic does not look for
+# a file, and set units before snapping, so that it does not warn.
+cellname create {{ cell }}
+load {{ cell }}
+units microns
 snap internal
 box values 0 0 0 0
 puts "drawing {{ cell }}"
@@ -42,16 +46,25 @@ drc catchup
 set errors [drc list count total]
 puts "drc errors: $errors"
 if {$errors != 0} {
-    puts [drc listall why]
+    foreach {why places} [drc listall why] {
+        puts "drc rule: $why at [llength $places] places"
+    }
 }
 
 # Save layout
+# Save from the output folder, because a path given to save or gds write
+# becomes part of the cell's name in the .mag uses, the GDS and the LEF.
+cd {{ out_dir }}
 foreach child [cellname list children {{ cell }}] {
     load $child
-    save {{ out_dir }}/$child
+    save $child
 }
 load {{ cell }}
-save {{ out_dir }}/{{ cell }}
-gds write {{ out_dir }}/{{ cell }}.gds
+save {{ cell }}
+gds write {{ cell }}.gds
 puts "saved {{ out_dir }}/{{ cell }}.mag"
+
+# Write the abstract
+lef write {{ lef_dir }}/{{ cell }}.lef
+puts "wrote {{ lef_dir }}/{{ cell }}.lef"
 quit -noprompt

@@ -1,0 +1,60 @@
+# Cell layouts
+
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from bowtreesizer import design, layout, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def loaded():
+    return design.load(ROOT / "designs" / "tsense256.toml")
+
+
+@pytest.mark.parametrize("cell", layout.LAYOUT_CELLS)
+def test_cell_is_drawn_clean(tmp_path, loaded, cell):
+    print(f"drawing {cell} in {tmp_path}")
+    written = layout.write_layouts(loaded["device"], tmp_path / "layout", [cell])
+
+    # Check the rule count and the views
+    log = (tmp_path / "layout_runs" / cell / "magic.log").read_text()
+    assert "drc errors: 0" in log.splitlines()
+    assert written[cell].is_file()
+    assert (tmp_path / "layout" / f"{cell}.gds").is_file()
+    lef = (tmp_path / "lef" / f"{cell}.lef").read_text()
+    assert f"MACRO {cell}\n" in lef
+    print(f"{cell}: no rule errors, LEF written")
+
+
+@pytest.mark.parametrize("key, value, says", [
+    ("w", 0.30, "Mos width must be >= 0.42 um"),
+    ("l", 0.10, "Mos length must be >= 0.15 um"),
+    ("model", "sky130_fd_pr__nfet_01v8_bogus", "No import routine"),
+])
+def test_garbled_device_is_refused(tmp_path, loaded, key, value, says):
+    print(f"drawing tsense_switch with keeper {key} = {value}")
+    devices = copy.deepcopy(loaded["device"])
+    devices["keeper"][key] = value
+    with pytest.raises(RuntimeError, match=re.escape(says)):
+        layout.write_layouts(devices, tmp_path / "layout", ["tsense_switch"])
+    print("refused")
+
+
+def test_drawn_diffusion_matches_netlist(loaded):
+    drawn = layout.diffusion_geometry(loaded["device"])
+    table = netlist.cells(loaded)
+    for cell in layout.LAYOUT_CELLS:
+        print(f"comparing ad, as, pd and ps of {cell}")
+        _, lines = table[cell]
+        assert set(drawn[cell]) == {line.split()[0] for line in lines}
+        for line in lines:
+            words = line.split()
+            values = dict(word.split("=") for word in words if "=" in word)
+            for key in ("ad", "as", "pd", "ps"):
+                assert drawn[cell][words[0]][key] == pytest.approx(float(values[key]), abs=1e-6), \
+                    f"{cell} {words[0]} {key}"
