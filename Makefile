@@ -27,7 +27,7 @@ layouts: $(INSTALLED)
 # Run the tests, then the sign-off
 # pytest exits with 5 when it collects nothing, which fails here as any other code does.
 test: $(INSTALLED)
-	@$(PYTHON) -m pytest -q; status=$$?; \
+	@$(PYTHON) -m pytest -v -s; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make: pytest collected no tests"; fi; \
 	exit $$status
 	signoff run signoff/tsense256.toml

@@ -29,7 +29,7 @@ The package pins Jinja2 3.1.6, NumPy 2.4.6, SciPy 1.17.1, spicelib 1.6.4, Matplo
 
 | Folder | Contents |
 |---|---|
-| bowtreesizer/ | the package and its Jinja2 templates |
+| bowtreesizer/ | the package, its Jinja2 templates and its ngspice bench decks |
 | designs/ | tsense256.toml, the design file |
 | signoff/ | tsense256.toml, the locked limits and the pending list |
 | tests/ | pytest tests |
