@@ -31,6 +31,49 @@ def build(args):
     return 0
 
 
+def characterise(args):
+    from . import characterise as characteriselib
+
+    design = designlib.load(args.design)
+    out = args.out or ("build/characterise/quick_results" if args.quick
+                       else "data/characterisation")
+    words = ["bowtreesizer", "characterise", args.design, "--out", out]
+    if args.workers:
+        words += ["--workers", str(args.workers)]
+    if args.quick:
+        words.append("--quick")
+    try:
+        result = characteriselib.run(design, out, build=args.build, workers=args.workers,
+                                     quick=args.quick, command=" ".join(words))
+    except characteriselib.CharacteriseError as error:
+        print(f"bowtreesizer: characterise: {error}", file=sys.stderr)
+        return 1
+    misses = characteriselib.report(result["devices"])
+    if misses:
+        print(f"bowtreesizer: characterise: held-out check missed at {', '.join(misses)}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+def rank_pair(args):
+    from . import ranks as rankslib
+
+    design = designlib.load(args.design)
+    words = ["bowtreesizer", "ranks", args.design, "--characterisation", args.characterisation,
+             "--out", args.out]
+    try:
+        characterisation = rankslib.Characterisation(
+            args.characterisation, design["design"]["kit"],
+            design["characterise"]["junction_width"])
+        rankslib.run_study(design, characterisation, args.out, " ".join(words),
+                           runs=Path(args.build) / "bench_runs")
+    except (rankslib.RankStudyError, rankslib.bench.BenchError) as error:
+        print(f"bowtreesizer: ranks: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bowtreesizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -40,6 +83,24 @@ def main(argv=None):
         command.add_argument("design", nargs="?", default="designs/tsense256.toml")
         command.add_argument("--build", default="build")
         command.set_defaults(function=function)
+
+    # characterisation
+    command = commands.add_parser("characterise", help="Monte Carlo threshold and leakage tables")
+    command.add_argument("design", nargs="?", default="designs/tsense256.toml")
+    command.add_argument("--out", help="results folder (data/characterisation, or a build "
+                                       "folder with --quick)")
+    command.add_argument("--workers", type=int, help="ngspice processes at once (all cores)")
+    command.add_argument("--quick", action="store_true", help="the reduced grid that pytest runs")
+    command.add_argument("--build", default="build")
+    command.set_defaults(function=characterise)
+
+    # rank pair
+    command = commands.add_parser("ranks", help="rank pair, its Delta-Vth interval and residuals")
+    command.add_argument("design", nargs="?", default="designs/tsense256.toml")
+    command.add_argument("--characterisation", default="data/characterisation")
+    command.add_argument("--out", default="data/ranks/tsense256.json")
+    command.add_argument("--build", default="build")
+    command.set_defaults(function=rank_pair)
     args = parser.parse_args(argv)
     try:
         return args.function(args)

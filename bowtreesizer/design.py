@@ -1,5 +1,6 @@
 # Design file reader
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -66,6 +67,222 @@ def _device(path, table, where, kit):
     return device
 
 
+CHARACTERISE_SCALARS = {
+    "corner": str, "fit_temperature": float, "vds_threshold": float, "vds_zero": float,
+    "threshold_current": float, "gate_start": float, "gate_stop": float, "gate_step": float,
+    "gmin": float, "samples": int, "batch_size": int, "seed": int, "held_out_samples": int,
+    "held_out_seed": int, "tolerance": float, "junction_width": float,
+}
+CHARACTERISE_LISTS = ("devices", "widths", "lengths", "temperatures", "held_out",
+                      "junction_areas", "junction_perimeters")
+GMIN_LIMIT = 1e-18
+
+
+def batch_count(samples, batch_size):
+    """Decks needed for one geometry when a deck holds at most batch_size instances."""
+    return math.ceil(samples / batch_size)
+
+
+def _numbers(path, table, key, where, minimum=1):
+    name = f"{where}.{key}"
+    if key not in table:
+        _fail(path, name, "missing key")
+    values = table[key]
+    if not isinstance(values, list) or len(values) < minimum:
+        _fail(path, name, f"expected a list of at least {minimum} numbers")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            _fail(path, name, f"expected numbers, got {value!r}")
+    if len(set(values)) != len(values):
+        _fail(path, name, "holds a value twice")
+    return [float(value) for value in values]
+
+
+def _library_has_mismatch(kit, corner):
+    """True when the .lib section of the model library switches mismatch on."""
+    inside = False
+    for line in kitlib.model_library(kit).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", corner]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            return False
+        elif inside and line.replace(" ", "").lower() == ".parammc_mm_switch=1":
+            return True
+    return None if not inside else False
+
+
+def _characterise_set(path, table, where_of, kit, minimum_grid):
+    """Check one set of characterisation keys, whose names are placed by where_of."""
+    result = {}
+    for key, kind in CHARACTERISE_SCALARS.items():
+        result[key] = _take(path, table, key, kind, where_of(key))
+
+    # devices with a matching constant in the kit
+    devices = table.get("devices")
+    if not isinstance(devices, list) or not devices:
+        _fail(path, f"{where_of('devices')}.devices", "expected a list of device names")
+    for model in devices:
+        if model not in KNOWN_MODELS or "nfet" not in str(model):
+            _fail(path, f"{where_of('devices')}.devices", f"unknown nfet {model!r}")
+        try:
+            kitlib.mismatch_coefficient(kit, model)
+        except kitlib.KitError as error:
+            _fail(path, f"{where_of('devices')}.devices", str(error))
+    if len(set(devices)) != len(devices):
+        _fail(path, f"{where_of('devices')}.devices", "names a device twice")
+    result["devices"] = list(devices)
+
+    # mismatch corner of the model library
+    drawn = _library_has_mismatch(kit, result["corner"])
+    if drawn is None:
+        _fail(path, f"{where_of('corner')}.corner", f"no section {result['corner']!r} in the model library")
+    if not drawn:
+        _fail(path, f"{where_of('corner')}.corner", f"section {result['corner']!r} draws no mismatch")
+
+    # grid inside the model bins
+    for key in ("widths", "lengths"):
+        result[key] = _numbers(path, table, key, where_of(key), minimum_grid)
+        if min(result[key]) <= 0:
+            _fail(path, f"{where_of(key)}.{key}", "sizes must be positive")
+    bins = {model: kitlib.model_bins(kit, model) for model in devices}
+    for model in devices:
+        for w in result["widths"]:
+            for l in result["lengths"]:
+                if not kitlib.in_bins(bins[model], w, l):
+                    key = "widths" if any(b[2] <= l <= b[3] for b in bins[model]) else "lengths"
+                    _fail(path, f"{where_of(key)}.{key}",
+                          f"{w}/{l} um is outside the model bins of {model}")
+
+    # held-out geometries off the grid and inside the bins
+    held_out = table.get("held_out")
+    name = f"{where_of('held_out')}.held_out"
+    if not isinstance(held_out, list) or not held_out:
+        _fail(path, name, "expected a list of [w, l] pairs")
+    result["held_out"] = []
+    for pair in held_out:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in pair)):
+            _fail(path, name, f"expected a [w, l] pair, got {pair!r}")
+        w, l = float(pair[0]), float(pair[1])
+        if w in result["widths"] and l in result["lengths"]:
+            _fail(path, name, f"{w}/{l} um is on the fitted grid")
+        for model in devices:
+            if not kitlib.in_bins(bins[model], w, l):
+                _fail(path, name, f"{w}/{l} um is outside the model bins of {model}")
+        if (w, l) in result["held_out"]:
+            _fail(path, name, f"{w}/{l} um is listed twice")
+        result["held_out"].append((w, l))
+
+    # temperatures and bias
+    result["temperatures"] = _numbers(path, table, "temperatures", where_of("temperatures"))
+    if result["fit_temperature"] not in result["temperatures"]:
+        _fail(path, f"{where_of('fit_temperature')}.fit_temperature", "is not one of the temperatures")
+    for key in ("vds_threshold", "vds_zero", "threshold_current", "gate_step", "tolerance"):
+        if result[key] <= 0:
+            _fail(path, f"{where_of(key)}.{key}", "must be positive")
+    if result["tolerance"] >= 1:
+        _fail(path, f"{where_of('tolerance')}.tolerance", "must be below 1")
+    if result["gate_stop"] <= result["gate_start"]:
+        _fail(path, f"{where_of('gate_stop')}.gate_stop", "must lie above gate_start")
+    steps = (result["gate_stop"] - result["gate_start"]) / result["gate_step"]
+    if abs(steps - round(steps)) > 1e-6:
+        _fail(path, f"{where_of('gate_step')}.gate_step", "must divide the sweep into whole steps")
+    if not 0 < result["gmin"] <= GMIN_LIMIT:
+        _fail(path, f"{where_of('gmin')}.gmin", f"must be positive and at most {GMIN_LIMIT:g} S")
+
+    # sample counts and seed ranges
+    for key in ("samples", "held_out_samples"):
+        if result[key] < 2:
+            _fail(path, f"{where_of(key)}.{key}", "must be 2 or more")
+    if result["batch_size"] < 1:
+        _fail(path, f"{where_of('batch_size')}.batch_size", "must be 1 or more")
+    grid_decks = (len(devices) * len(result["widths"]) * len(result["lengths"])
+                  * batch_count(result["samples"], result["batch_size"]))
+    held_decks = len(devices) * len(result["held_out"]) * batch_count(result["held_out_samples"],
+                                                                    result["batch_size"])
+    for key in ("seed", "held_out_seed"):
+        if result[key] < 1:
+            _fail(path, f"{where_of(key)}.{key}", "must be 1 or more")
+    grid_seeds = range(result["seed"], result["seed"] + grid_decks)
+    held_seeds = range(result["held_out_seed"], result["held_out_seed"] + held_decks)
+    if grid_seeds.start < held_seeds.stop and held_seeds.start < grid_seeds.stop:
+        _fail(path, f"{where_of('held_out_seed')}.held_out_seed",
+              f"seeds {held_seeds.start} to {held_seeds.stop - 1} overlap the fit's seeds "
+              f"{grid_seeds.start} to {grid_seeds.stop - 1}")
+
+    # junction-only instances
+    w_min = max(kitlib.model_minimum(kit, model)[0] for model in devices)
+    if result["junction_width"] < w_min - 1e-9:
+        _fail(path, f"{where_of('junction_width')}.junction_width",
+              f"{result['junction_width']} um is below the model's minimum of {w_min} um")
+    for key in ("junction_areas", "junction_perimeters"):
+        result[key] = _numbers(path, table, key, where_of(key), 2)
+        if min(result[key]) <= 0:
+            _fail(path, f"{where_of(key)}.{key}", "must be positive")
+    if min(result["junction_perimeters"]) <= result["junction_width"]:
+        _fail(path, f"{where_of('junction_perimeters')}.junction_perimeters",
+              "each perimeter must exceed the junction width, which it includes")
+    return result
+
+
+def _characterise(path, raw, kit):
+    """Check the [characterise] table and its reduced [characterise.quick] form."""
+    table = raw.get("characterise")
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        _fail(path, "characterise", "expected a table")
+    quick = table.get("quick", {})
+    if not isinstance(quick, dict):
+        _fail(path, "characterise.quick", "expected a table")
+    known = set(CHARACTERISE_SCALARS) | set(CHARACTERISE_LISTS) | {"quick"}
+    for where, keys in (("characterise", table), ("characterise.quick", quick)):
+        for key in keys:
+            if key not in known or (where == "characterise.quick" and key == "quick"):
+                _fail(path, f"{where}.{key}", "unknown key")
+    full = {key: value for key, value in table.items() if key != "quick"}
+    section = _characterise_set(path, full, lambda key: "characterise", kit, 5)
+    section["quick"] = _characterise_set(
+        path, {**full, **quick},
+        lambda key: "characterise.quick" if key in quick else "characterise", kit, 2)
+    return section
+
+
+RANK_CORNERS = ("tt", "ss", "ff")
+
+
+def _ranks(path, raw, design):
+    """Check the rank pair study's scan, corners and draws."""
+    table = raw.get("ranks")
+    if not isinstance(table, dict):
+        _fail(path, "ranks", "missing table")
+    result = {}
+    for key, kind in (("vds", float), ("shift_step", float), ("populations", int), ("seed", int)):
+        result[key] = _take(path, table, key, kind, "ranks")
+    for key in ("temperatures", "deltas", "offsets"):
+        result[key] = _numbers(path, table, key, "ranks", 2)
+    if result["populations"] < 100_000:
+        _fail(path, "ranks.populations", "needs at least 100000 populations")
+    if not 0 < result["vds"] <= design["supply"]["vdd_max"]:
+        _fail(path, "ranks.vds", "must lie between 0 V and the highest supply")
+    if not 0 < result["shift_step"] <= 0.01:
+        _fail(path, "ranks.shift_step", "must lie above 0 and at most 0.01 V")
+    if min(result["deltas"]) <= 0:
+        _fail(path, "ranks.deltas", "Delta-Vth must be positive")
+    temperature = design["temperature"]
+    for limit in (temperature["trim_low_c"], temperature["trim_high_c"]):
+        if float(limit) not in result["temperatures"]:
+            _fail(path, "ranks.temperatures", f"must hold the trim temperature {limit} degC")
+    corners = table.get("corners")
+    if (not isinstance(corners, list) or not corners
+            or any(corner not in RANK_CORNERS for corner in corners)
+            or len(set(corners)) != len(corners)):
+        _fail(path, "ranks.corners", f"expected distinct corners among {', '.join(RANK_CORNERS)}")
+    result["corners"] = list(corners)
+    return result
+
+
 def load(path):
     """Read and check a design file, returning a plain dict."""
     path = Path(path)
@@ -120,4 +337,8 @@ def load(path):
             if part in detectors[name] else _fail(path, f"detector.{name}.{part}", "missing key")
             for part in DETECTOR_PARTS
         }
+
+    # characterisation grid
+    design["characterise"] = _characterise(path, raw, kit)
+    design["ranks"] = _ranks(path, raw, design)
     return design

@@ -1,5 +1,6 @@
 # SPICE netlists of tsense256
 
+import re
 from pathlib import Path
 
 import jinja2
@@ -209,3 +210,68 @@ def write_netlists(design, out_dir):
     path.write_text(render_core(design))
     written.append(path)
     return written
+
+
+def flatten(text, top):
+    """Flatten a netlist into (instance path, model, nodes, parameters) per kit device."""
+    subcircuits, body = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            body = subcircuits.setdefault(words[1], {"ports": words[2:], "lines": []})
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body["lines"].append(words)
+
+    devices = []
+
+    def expand(name, nets, path):
+        cell = subcircuits[name]
+        mapping = dict(zip(cell["ports"], nets))
+        for words in cell["lines"]:
+            fields = [word for word in words[1:] if "=" not in word]
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            target = fields[-1]
+            nodes = [mapping.get(node, f"{path}/{node}") for node in fields[:-1]]
+            if target in subcircuits:
+                expand(target, nodes, f"{path}/{words[0]}")
+            else:
+                devices.append((f"{path}/{words[0]}", target, nodes, parameters))
+
+    expand(top, subcircuits[top]["ports"], "")
+    return devices
+
+
+def path_nodes(devices, leaf_device):
+    """Nodes from VCL down to the drain of one leaf device, through the tree switches."""
+    by_source = {}
+    for path, model, nodes, parameters in devices:
+        if re.search(r"/XSW\d?$", path):
+            by_source[nodes[2]] = nodes[0]
+    drain = next(nodes[0] for path, model, nodes, parameters in devices if path == leaf_device)
+    chain = [drain]
+    while chain[-1] != "VCL":
+        chain.append(by_source[chain[-1]])
+    return list(reversed(chain))
+
+
+def path_diffusions(design, leaf_device):
+    """Every diffusion terminal on the selected path except the leaf device's own drain.
+
+    Returns (instance path, terminal, model, width in um, area in um2, perimeter in um).
+    """
+    devices = flatten(render_core(design), design["design"]["name"])
+    nodes = set(path_nodes(devices, leaf_device))
+    terminals = []
+    for path, model, (drain, gate, source, bulk), parameters in devices:
+        width = float(parameters["w"])
+        if drain in nodes and path != leaf_device:
+            terminals.append((path, "d", model, width, float(parameters["ad"]),
+                              float(parameters["pd"])))
+        if source in nodes:
+            terminals.append((path, "s", model, width, float(parameters["as"]),
+                              float(parameters["ps"])))
+    return terminals

@@ -67,3 +67,13 @@ Running it
 ----------
 
 On a fresh clone ``make`` first creates a virtual environment in ``.venv`` and installs the package with its pinned versions. It reinstalls them whenever pyproject.toml changes. You run ``make`` to write the netlists into build/netlist/ and the layouts into build/layout/. ``bowtreesizer emit`` writes only the netlists. Magic also writes a LEF view of each drawn cell into build/lef/. Every drawn cell labels its ports in the top cell, PARENT, CHILD and VDD on met1 and the selects and VSS on li1. You run ``make test`` for the tests and the sign-off. The design file reader refuses, naming the file and the key, a missing key, a wrong type, an unknown device, a width or length below the model's least bin and a kit that is not under ``$PDK_ROOT``.
+
+Further pages
+-------------
+
+============================ ==========================================================
+Page                         Contents
+============================ ==========================================================
+characterisation.rst         threshold mismatch, zero-VGS current and junction leakage
+design_review.rst            the project's review table
+============================ ==========================================================

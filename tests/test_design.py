@@ -70,3 +70,27 @@ def test_cli_writes_nothing_on_a_bad_design(tmp_path):
     build = tmp_path / "build"
     assert cli.main(["emit", str(path), "--build", str(build)]) == 2
     assert not build.exists()
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("populations = 200000", "populations = 99999", "ranks.populations"),
+    ("vds = 0.45", "vds = 2.0", "ranks.vds"),
+    ("vds = 0.45", 'vds = "0.45"', "ranks.vds"),
+    ('corners = ["tt", "ss", "ff"]', 'corners = ["tt", "sf"]', "ranks.corners"),
+    ('corners = ["tt", "ss", "ff"]', 'corners = ["tt", "tt"]', "ranks.corners"),
+    ("temperatures = [0.0, 5.0,", "temperatures = [5.0,", "ranks.temperatures"),
+    ("deltas = [0.030,", "deltas = [-0.030,", "ranks.deltas"),
+    ("shift_step = 0.0025", "shift_step = 0.02", "ranks.shift_step"),
+    ("[ranks]", "[rank]", "ranks"),
+])
+def test_bad_rank_study_is_refused(tmp_path, old, new, key):
+    print(f"checking that {key} is refused")
+    path = variant(tmp_path, old, new)
+    with pytest.raises(design.DesignError) as caught:
+        design.load(path)
+    assert key in str(caught.value)
+
+
+def test_rank_populations_at_the_least_count_read(tmp_path):
+    path = variant(tmp_path, "populations = 200000", "populations = 100000")
+    assert design.load(path)["ranks"]["populations"] == 100000
