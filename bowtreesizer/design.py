@@ -268,6 +268,8 @@ def _ranks(path, raw, design):
         _fail(path, "ranks.vds", "must lie between 0 V and the highest supply")
     if not 0 < result["shift_step"] <= 0.01:
         _fail(path, "ranks.shift_step", "must lie above 0 and at most 0.01 V")
+    if max(result["offsets"]) >= 0:
+        _fail(path, "ranks.offsets", "the pair's centre must sit below the mean Vth")
     if min(result["deltas"]) <= 0:
         _fail(path, "ranks.deltas", "Delta-Vth must be positive")
     temperature = design["temperature"]

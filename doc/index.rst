@@ -75,5 +75,6 @@ Further pages
 Page                         Contents
 ============================ ==========================================================
 characterisation.rst         threshold mismatch, zero-VGS current and junction leakage
+ranks.rst                    the rank pair, its Delta-Vth interval and trimmed residuals
 design_review.rst            the project's review table
 ============================ ==========================================================

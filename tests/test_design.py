@@ -81,6 +81,7 @@ def test_cli_writes_nothing_on_a_bad_design(tmp_path):
     ("temperatures = [0.0, 5.0,", "temperatures = [5.0,", "ranks.temperatures"),
     ("deltas = [0.030,", "deltas = [-0.030,", "ranks.deltas"),
     ("shift_step = 0.0025", "shift_step = 0.02", "ranks.shift_step"),
+    ("-0.010, -0.005]", "-0.010, 0.0]", "ranks.offsets"),
     ("[ranks]", "[rank]", "ranks"),
 ])
 def test_bad_rank_study_is_refused(tmp_path, old, new, key):

@@ -33,10 +33,16 @@ The package pins Jinja2 3.1.6, NumPy 2.4.6, SciPy 1.17.1, spicelib 1.6.4, Matplo
 | designs/ | tsense256.toml, the design file |
 | signoff/ | tsense256.toml, the locked limits and the pending list |
 | tests/ | pytest tests |
-| doc/ | the user guide and the project's design review table |
+| doc/ | the user guide, the characterisation and rank pair reports, and the project's design review table |
+| data/ | results of `bowtreesizer characterise` and `bowtreesizer ranks`, each headed by the command that made it |
+| scripts/ | the batch benchmark and the plot scripts of the reports |
 
 ## Characterisation
 
 `bowtreesizer characterise designs/tsense256.toml --workers 8` runs the Monte Carlo characterisation of nfet_01v8 and nfet_01v8_lvt at tt_mm and writes data/characterisation/. Its grid, temperatures and seeds are in the `[characterise]` table of the design file, and doc/characterisation.rst gives the results and the figures. The full grid of 24,000 samples at six temperatures took 2 min 13 s on 8 workers here.
 
 Many instances share one deck, because the kit draws mismatch per instance, so the model library is parsed once per batch of samples. `.venv/bin/python scripts/benchmark_batch.py` timed 200 samples of nfet_01v8_lvt 0.42/0.15 um on one worker. One ngspice process per sample took 770.7 s, and one batch of the same 200 samples took 6.5 s, a ratio of 118.9.
+
+## Rank pair
+
+`bowtreesizer ranks` reads data/characterisation/ and writes data/ranks/tsense256.json with the ranks m and n, the one-sided 95% bounds of Delta-Vth at N = 256, the trimmed residual at tt, ss and ff with and without compensation, and the selection count. doc/ranks.rst gives the method and the results.
