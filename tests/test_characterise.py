@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from bowtreesizer import characterise, cli, design, kit
+from variants import variant
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "tsense256.toml"
@@ -22,15 +23,6 @@ WORKERS = 3
 KIT_TOLERANCE = 0.10
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
-
-
-def variant(tmp_path, old, new):
-    """Write a copy of the design file with one piece of text changed."""
-    text = DESIGN.read_text()
-    assert old in text, f"{old!r} is not in the design file"
-    path = tmp_path / "variant.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 # Threshold extraction

@@ -6,18 +6,10 @@ from pathlib import Path
 import pytest
 
 from bowtreesizer import design
+from variants import variant
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "tsense256.toml"
-
-
-def variant(tmp_path, old, new):
-    """Write a copy of the design file with one line changed."""
-    text = DESIGN.read_text()
-    assert old in text, f"{old!r} is not in the design file"
-    path = tmp_path / "variant.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def test_default_design_reads():

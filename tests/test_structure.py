@@ -16,34 +16,7 @@ def core():
     """Flatten the core netlist into (path, model, nodes) device records."""
     loaded = design.load(ROOT / "designs" / "tsense256.toml")
     text = netlist.render_core(loaded)
-    subcircuits, body = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            body = subcircuits.setdefault(words[1], {"ports": words[2:], "lines": []})
-        elif words[0] == ".ends":
-            body = None
-        elif body is not None:
-            body["lines"].append(words)
-
-    devices = []
-
-    def expand(name, nets, path):
-        cell = subcircuits[name]
-        mapping = dict(zip(cell["ports"], nets))
-        for words in cell["lines"]:
-            fields = [word for word in words[1:] if "=" not in word]
-            target = fields[-1]
-            nodes = [mapping.get(node, f"{path}/{node}") for node in fields[:-1]]
-            if target in subcircuits:
-                expand(target, nodes, f"{path}/{words[0]}")
-            else:
-                devices.append((f"{path}/{words[0]}", target, nodes))
-
-    top = subcircuits["tsense256"]
-    expand("tsense256", top["ports"], "")
+    devices = [(path, model, nodes) for path, model, nodes, _ in netlist.flatten(text, "tsense256")]
     print(f"flattened {len(devices)} devices")
     return devices
 
