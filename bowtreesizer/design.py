@@ -252,6 +252,21 @@ def _characterise(path, raw, kit):
 RANK_CORNERS = ("tt", "ss", "ff")
 
 
+def _window(path, raw, design):
+    """Check the planned thresholds against each other and the supply."""
+    table = raw.get("window")
+    if not isinstance(table, dict):
+        _fail(path, "window", "missing table")
+    result = {key: _take(path, table, key, float, "window") for key in ("vm1", "vm2", "margin")}
+    if result["margin"] <= 0:
+        _fail(path, "window.margin", "must be positive")
+    if not 0 < result["vm2"] < result["vm1"]:
+        _fail(path, "window.vm2", "must lie above 0 V and below vm1")
+    if result["vm1"] >= design["supply"]["vdd_min"]:
+        _fail(path, "window.vm1", "must lie below the lowest supply")
+    return result
+
+
 def _ranks(path, raw, design):
     """Check the rank pair study's scan, corners and draws."""
     table = raw.get("ranks")
@@ -341,6 +356,7 @@ def load(path):
         }
 
     # characterisation grid
+    design["window"] = _window(path, raw, design)
     design["characterise"] = _characterise(path, raw, kit)
     design["ranks"] = _ranks(path, raw, design)
     return design

@@ -49,6 +49,15 @@ def _mean_score(rank, leaves, points=4000):
     return float(0.5 * np.sum(weights * stats.norm.ppf(u)))
 
 
+def rank_quantile(rank, leaves, sigma, probability):
+    """Threshold shift below which the rank-th lowest device lies with this probability."""
+    if not 1 <= rank <= leaves:
+        raise RankError(f"rank {rank} is outside 1 to {leaves}")
+    if not 0 < probability < 1:
+        raise RankError(f"probability {probability} is outside (0, 1)")
+    return sigma * float(stats.norm.ppf(stats.beta.ppf(probability, rank, leaves - rank + 1)))
+
+
 def delta_cdf(delta, m, n, leaves, sigma, points=4000):
     """P(Vth(n) - Vth(m) <= delta) from the joint law of two order statistics.
 

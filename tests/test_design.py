@@ -75,8 +75,11 @@ def test_cli_writes_nothing_on_a_bad_design(tmp_path):
     ("shift_step = 0.0025", "shift_step = 0.02", "ranks.shift_step"),
     ("-0.010, -0.005]", "-0.010, 0.0]", "ranks.offsets"),
     ("[ranks]", "[rank]", "ranks"),
+    ("vm2 = 0.3", "vm2 = 0.7", "window.vm2"),
+    ("vm1 = 0.6", "vm1 = 1.4", "window.vm1"),
+    ("margin = 0.05", "margin = 0", "window.margin"),
 ])
-def test_bad_rank_study_is_refused(tmp_path, old, new, key):
+def test_bad_rank_study_or_window_is_refused(tmp_path, old, new, key):
     print(f"checking that {key} is refused")
     path = variant(tmp_path, old, new)
     with pytest.raises(design.DesignError) as caught:
