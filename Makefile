@@ -26,13 +26,13 @@ layouts: $(INSTALLED)
 
 # Run the tests, then the sign-off
 # pytest exits with 5 when it collects nothing, which fails here as any other code does.
-test: $(INSTALLED)
+test: layouts
 	@$(PYTHON) -m pytest -v -s; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make: pytest collected no tests"; fi; \
 	exit $$status
 	signoff run signoff/tsense256.toml
 
-signoff: $(INSTALLED)
+signoff: layouts
 	signoff run signoff/tsense256.toml
 
 clean:

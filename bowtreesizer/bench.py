@@ -26,13 +26,13 @@ class BenchError(RuntimeError):
     pass
 
 
-def render(template, kit="sky130A", **values):
+def render(template, kit="sky130A", gmin=GMIN, **values):
     """Render a deck template of the package's benches with the model library and gmin filled in."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES),
                                      undefined=jinja2.StrictUndefined, trim_blocks=True,
                                      lstrip_blocks=True, keep_trailing_newline=True)
     return environment.get_template(template).render(
-        library=kitlib.model_library(kit), gmin=GMIN, **values)
+        library=kitlib.model_library(kit), gmin=gmin, **values)
 
 
 def dut_line(design, name, nodes):

@@ -74,6 +74,27 @@ def rank_pair(args):
     return 0
 
 
+def size(args):
+    from . import size as sizelib
+
+    design = designlib.load(args.design)
+    ks = [int(k) for k in args.duts.split(",")] + [design["design"]["leaves"]]
+    words = ["bowtreesizer", "size", args.design, "--duts", args.duts, "--out", args.out]
+    try:
+        paths, table = sizelib.inventory(design, ks, runs=Path(args.build) / "bench_runs")
+        totals = sizelib.write_inventory(paths, table, args.out, " ".join(words))
+    except (sizelib.SizingError, sizelib.bench.BenchError) as error:
+        print(f"bowtreesizer: size: {error}", file=sys.stderr)
+        return 1
+    vm1 = design["window"]["vm1"]
+    for k in ks:
+        line = ", ".join(f"{corner} {totals[(k, corner, vm1, 100)]:.3e} A"
+                         for corner in sizelib.CORNERS)
+        print(f"size: path of {'the reference' if k == ks[-1] else f'DUT {k}'} at 100 degC and "
+              f"VCL = {vm1} V: {line}", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bowtreesizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -93,6 +114,14 @@ def main(argv=None):
     command.add_argument("--quick", action="store_true", help="the reduced grid that pytest runs")
     command.add_argument("--build", default="build")
     command.set_defaults(function=characterise)
+
+    # leakage inventory
+    command = commands.add_parser("size", help="leakage inventory of the selected paths")
+    command.add_argument("design", nargs="?", default="designs/tsense256.toml")
+    command.add_argument("--duts", default="0,255,37,198", help="DUT indices, comma separated")
+    command.add_argument("--out", default="data/sizing")
+    command.add_argument("--build", default="build")
+    command.set_defaults(function=size)
 
     # rank pair
     command = commands.add_parser("ranks", help="rank pair, its Delta-Vth interval and residuals")
