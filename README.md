@@ -46,3 +46,14 @@ Many instances share one deck, because the kit draws mismatch per instance, so t
 ## Rank pair
 
 `bowtreesizer ranks` reads data/characterisation/ and writes data/ranks/tsense256.json with the ranks m and n, the one-sided 95% bounds of Delta-Vth at N = 256, the trimmed residual at tt, ss and ff with and without compensation, and the selection count. doc/ranks.rst gives the method and the results.
+
+## Off-branch leakage bench
+
+signoff runs the `leakage` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.leakage` at ff, 100 degC and 1.95 V. Until the core layout exists, it runs on the schematic. The bench finds the path of DUT 0 and the open tree switches on it in the netlist that signoff passes, shifts the DUT by delvto to the weak end of rank n's 95% interval, and holds VCL at VM1 and then at VM2 of the design file. It adds the magnitudes of the channel and junction currents that the open switches draw from or feed into the path, and prints the worse share of the rank-n DUT current as `off_branch_pct`. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`.
+
+| VCL | Charging | Discharging | DUT at rank n | Share |
+|---|---|---|---|---|
+| VM1, 0.6 V | 1.4e-5 pA | 7.46 pA | 43.8 pA | 17.0% |
+| VM2, 0.3 V | 0.064 pA | 7.46 pA | 34.0 pA | 22.1% |
+
+The row's limit is 5%, so it stays on signoff/pending. The bench adds 4 to 6 s to `signoff run signoff/tsense256.toml`, and tests/test_leakage.py takes about 25 s.
