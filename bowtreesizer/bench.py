@@ -17,9 +17,12 @@ GMIN = 1e-18
 MARK = "RESULT"
 
 # Scan both streams, because ngspice in batch mode reports a bad line, a missing
-# vector or a failed analysis on them and still exits with 0.
+# vector or a failed analysis on them and still exits with 0. A pseudo-transient
+# fallback for the operating point counts as a failure, because it can settle on a
+# false point.
 TROUBLE = re.compile(r"error|abort|no convergence|singular matrix|timestep too small"
-                     r"|iteration limit|simulation interrupted", re.IGNORECASE)
+                     r"|iteration limit|simulation interrupted|source stepping failed"
+                     r"|transient op started", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):

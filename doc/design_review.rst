@@ -6,9 +6,9 @@ Each row is a finding of the design review of the plan, with the case that fails
 ==== ============================================ ======== ============================================ ==================================================
 #    Failing case                                 Severity Fix                                          Test or run
 ==== ============================================ ======== ============================================ ==================================================
-R1   off pfets on the path stall VCL above VM2    high     keepers and precharge are nfets              tests/test_structure.py checks that no pfet has a terminal on a path node. tests/test_r1_stall.py prints the stall level of VCL at five points, worst 84 mV at ff 100 degC 1.95 V
+R1   off pfets on the path stall VCL above VM2    high     keepers and precharge are nfets              tests/test_structure.py checks that no pfet has a terminal on a path node. tests/test_r1_stall.py checks the stall level and the knee at the three corners and four crossings with the DUT at the weak end of rank n, worst stall 86.6 mV at ff 100 degC 1.95 V
 R2   path junction leakage does not cancel        high     leakage reference path, shared diffusions    the reference branch is in the core netlist and its select is tested. The rank study and trim bench are not built yet
-R3   off-branch leakage budget wrong by ten times high     terminal currents, a shifted rank-n DUT      not built yet (leakage bench)
+R3   off-branch leakage budget wrong by ten times high     terminal currents, a shifted rank-n DUT      the leakage bench of the sign-off reads 22.1% at ff and 100 degC, so the row stays pending. tests/test_leakage.py checks its sign handling, the 5% edge and bad inputs
 R4   default gmin and missing areas swamp fA      medium   gmin 1e-18 S, ad, as, pd, ps on every device signoff sets gmin 1e-18 S. tests/test_structure.py checks ad, as, pd and ps on every device. tests/test_r4_current.py checks the current split and shows the 10 fA floor
 R5   energy at tt only, starving not realisable   medium   zero-VGS loads in the detectors              first-cut detectors in the design file. The conversion bench is not built yet
 R6   one clock and 24-bit counter do not cover    medium   sized counter with flags                     not built yet (control logic)
@@ -31,8 +31,10 @@ A second reading of the plan raised five cases. Each held for the plan as it was
      with picoampere-starved stages               inverter of the project's own, in every bench,     no bench drives their outputs
                                                   and the receiving gates count in the energy
 3    the reference path is complete for only one  the reference is closed only by SEL1_4 with        the core closes it only at that code.
-     lower select code                            SEL2_0, SEL3_0 and SEL4_0, and the controller and  tests/test_structure.py checks all 64 lower codes
-                                                  every bench drive that code with SEL1_4            under SEL1_4. The controller is not built yet
+     lower select code (S3)                       SEL2_0, SEL3_0 and SEL4_0, and the controller and  tests/test_structure.py checks all 64 lower codes
+                                                  every bench drive that code with SEL1_4            under SEL1_4, and tests/test_inventory.py that the
+                                                                                                     reference path has the diffusions of a DUT path.
+                                                                                                     The controller is not built yet
 4    the compensated ratio was the reciprocal of  r = d1 (d0 - d2) / (d2 (d0 - d1)) = I2/I1, the     not built yet (control logic and trim bench)
      the ratio that the trim is designed for      rising ratio, everywhere
 5    whether d0 is measured depended on a corner  the reference is converted in every reading, with  not built yet (control logic and benches)

@@ -49,19 +49,7 @@ The benches are ngspice decks in bowtreesizer/benches/. bowtreesizer/bench.py wr
 
 The current-split bench reads one DUT's drain-terminal current at VDS = 0.3 V through a voltage source at tt, ss and ff and at 0, 27 and 100 degC. It equals the channel current plus the drain junction and gate-induced currents within 3%, and in the run of ``pytest -s tests/test_r4_current.py`` within 0.003%. Without ad, as, pd and ps the drain junction sits at a fixed 10 fA, which is five times the whole DUT current at ss and 0 degC. The drawn areas are therefore required on every device.
 
-The stall bench holds one selected path with the DUT at rank n (rank 224 of 256, a shift of +25 mV at sigma(Vth) = 21.7 mV). It uses the project's own cells, so the open reference switch at level 1 adds a thirteenth open branch to the twelve open siblings. It finds the DC level of VCL with 8 fF on it. The table gives the levels from ``pytest -s tests/test_r1_stall.py``.
-
-========================= ================
-Point                     VCL stall level
-========================= ================
-tt, 0 degC, 1.8 V         48.9 mV
-tt, 27 degC, 1.8 V        54.8 mV
-ss, 0 degC, 1.4 V         9.3 mV
-ss, 0 degC, 1.8 V         12.8 mV
-ff, 100 degC, 1.95 V      84.2 mV
-========================= ================
-
-A level above VM2 = 0.2 V would stop the discharge before X2 trips, and the test fails with a MISS message naming the point.
+The stall bench holds one selected path with the DUT at the weak end of rank n and finds the level at which VCL stops falling and the knee of the closed switches, at the three corners and four crossings. sizing.rst gives its results with the leakage inventory and the off-branch leakage bench.
 
 Running it
 ----------
@@ -76,5 +64,6 @@ Page                         Contents
 ============================ ==========================================================
 characterisation.rst         threshold mismatch, zero-VGS current and junction leakage
 ranks.rst                    the rank pair, its Delta-Vth interval and trimmed residuals
+sizing.rst                   leakage inventory, stall and knee levels, off-branch leakage
 design_review.rst            the project's review table
 ============================ ==========================================================

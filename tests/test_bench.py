@@ -102,3 +102,10 @@ def test_settings_are_enforced(runs, old, new, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.run("settings", deck().replace(old, new), ["out"], runs=runs)
     assert not (runs / "settings").exists()
+
+
+def test_pseudo_transient_fallback_raises(runs):
+    print("echoing the line that ngspice prints when it falls back to a transient operating point")
+    extra = 'echo "Transient op started"'
+    with pytest.raises(bench.BenchError, match="ngspice reported"):
+        bench.run("fallback", deck(extra), ["out"], runs=runs)

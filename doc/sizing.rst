@@ -1,0 +1,65 @@
+Sizing of the tsense256 path
+============================
+
+The selected DUT discharges VCL through four closed tree switches. Every n+ diffusion on the nodes of that path leaks into the substrate, every open branch hanging off the path draws or feeds a little current, and the path must let VCL fall through the detector window at every corner. This page gives the leakage inventory of the selected path, the stall and knee levels, and the off-branch leakage bench. The planned window is VM1 = 0.6 V and VM2 = 0.3 V, from the ``[window]`` table of designs/tsense256.toml.
+
+Leakage inventory
+-----------------
+
+``bowtreesizer size`` lists every diffusion terminal on each node of the selected path for DUTs 0, 255, 37 and 198 and for the reference path, and simulates the junction current of each distinct diffusion at tt, ss and ff, at -40, 0, 27, 50, 75, 100 and 125 degC, with the node at VM1 and at VM2. Each diffusion is the drain of a device of its own model with gate, source and bulk at 0 V, and its current is that device's own drain junction ``[ibd]``. The kit's separate diode model is not used. The deck runs with gmin at 1e-24 S, because a path diffusion leaks about 1e-20 A at -40 degC. The results are in data/sizing/, made by ``bowtreesizer size designs/tsense256.toml --duts 0,255,37,198 --out data/sizing`` in 4 s.
+
+Every DUT path and the reference path hold the same 27 diffusion terminals, 2.123 um2 and 24.39 um of drawn perimeter. The table gives the path of DUT 0 by node, with VCL at VM1 and tt.
+
+================== ========= ========== ============== ============ ============
+Node               Terminals Area (um2) Perimeter (um) 27 degC      100 degC
+================== ========= ========== ============== ============ ============
+VCL                6         0.487      5.68           2.2 fA       3.5 pA
+N1_0               6         0.365      4.26           1.4 fA       2.2 pA
+N2_0_0             6         0.365      4.26           1.4 fA       2.2 pA
+N3_0_0_0           6         0.609      7.10           3.1 fA       4.8 pA
+LEAF of XLEAF_0    3         0.296      3.09           1.3 fA       2.1 pA
+whole path         27        2.123      24.39          9.5 fA       15.0 pA
+================== ========= ========== ============== ============ ============
+
+VCL carries the precharge source and the drains of the four level-1 switches and of the reference switch. N1 and N2 each carry the switch and keeper above them and the four shared drains of the node below. N3 carries the four leaf switches, whose drains the leaf cells do not share, and this is the largest node. The LEAF node carries the leaf switch, the leaf keeper and the DUT drain.
+
+The path total is 0.23 aA at -40 degC, 0.24 fA at 0 degC, 9.5 fA at 27 degC, 0.14 pA at 50 degC, 1.7 pA at 75 degC, 15.0 pA at 100 degC and 103 pA at 125 degC. The junction parameters of the kit have no process corner, so tt, ss and ff give the same figures, and the level of the node changes them by less than 0.1%.
+
+A hand sum at tt and 100 degC with 3 pA/um2 and 0.44 pA per um of drawn perimeter gives 17.1 pA against the simulated 15.0 pA, and tests/test_inventory.py holds the two within 20%. tests/test_extraction.py runs ``signoff extract`` on every drawn cell and compares the netlist's ad, as, pd and ps with Magic's, device by device. They agree exactly, since Magic splits a shared diffusion evenly between its two devices and counts the gate edge in the perimeter, as the netlist does.
+
+Stall and knee levels
+---------------------
+
+tests/test_r1_stall.py builds one selected path from the project's own cells with the precharge device off, four closed switches, the open siblings at each level held by their keepers, and the open reference switch at level 1. The DUT sits at the weak end of rank n's 95% interval, +30.88 mV of delvto above the corner's own value, and 8 fF loads VCL. The stall level is the DC operating point of VCL, and a transient from 1.0 V must settle within 2 mV of it. The knee is the held VCL, swept from 0 V to VDD in 5 mV steps, at which the DUT drain first lags VCL by more than 10 mV. Above it the closed switches only follow as source followers. The stall level must lie at least 50 mV below VM2 and the knee at least 50 mV above VM1.
+
+============= ======== ========= ========== ================ ========== ================
+Corner        T (degC) VDD (V)   Stall (mV) VM2 - stall (mV) Knee (mV)  Knee - VM1 (mV)
+============= ======== ========= ========== ================ ========== ================
+tt            0        1.80      52.2       247.8            1342.8     742.8
+tt            27       1.80      57.9       242.1            1332.4     732.4
+tt, crossing  125      1.95      34.7       265.3            1399.9     799.9
+ss            0        1.40      10.2       289.8            963.5      363.5
+ss            0        1.80      13.9       286.1            1317.8     717.8
+ss, crossing  100      1.40      2.9        297.2            876.2      276.2
+ff            100      1.95      86.6       213.4            1448.1     848.1
+ff, crossing  -40      1.40      38.7       261.3            1009.6     409.6
+ff, crossing  0        1.95      65.6       234.4            1492.3     892.3
+============= ======== ========= ========== ================ ========== ================
+
+Every point meets both margins in the run of ``.venv/bin/python -m pytest -s tests/test_r1_stall.py``. A point that missed would be listed in the test as an expected failure naming the point and its level, and would go on signoff/pending. At tt, 27 degC and 1.8 V a hand estimate from the switch's threshold with body effect (0.953 V) and the characterised 82.8 mV per decade below the threshold current gives a knee of 1.342 V against 1.332 V simulated. The simpler VDD minus the threshold would put the knee 485 mV too low, because the switch passes femtoamperes about six decades below its threshold current.
+
+The deck uses Gear integration and raised iteration limits. With the defaults the transient wandered by tenths of a millivolt at ss and 100 degC, and at ff and -40 degC ngspice fell back to a pseudo-transient operating point that put the knee about 150 mV low. The bench runner now fails any deck that falls back that way.
+
+Off-branch leakage
+------------------
+
+The ``leakage`` bench of signoff/tsense256.toml measures the off_leakage row. signoff runs it as ``.venv/bin/python -m bowtreesizer.leakage`` at ff, 100 degC and 1.95 V on the netlist that it passes, which is the schematic until the core layout exists. The bench follows the closed switches from VCL to DUT 0, shifts that DUT by delvto to the weak end of rank n's 95% interval (rank 230, +30.88 mV), and holds VCL at VM1 and then at VM2. For each of the 13 open switches with a diffusion on the path (three at each level and the reference switch at level 1) it takes the channel current and the path-side junction, adds the magnitudes of the charging and of the discharging parts, and prints the worse share of the DUT current as ``off_branch_pct``. It rounds the share up, so a figure just over 5% never prints as 5.
+
+=========== ============ ============ ============== ========
+VCL         Charging     Discharging  DUT at rank n  Share
+=========== ============ ============ ============== ========
+VM1, 0.6 V  1.4e-5 pA    7.46 pA      43.8 pA        17.0%
+VM2, 0.3 V  0.064 pA     7.46 pA      34.0 pA        22.1%
+=========== ============ ============ ============== ========
+
+The figures come from ``signoff run signoff/tsense256.toml``, where the bench adds 4 to 6 s. The row's limit is 5%, so it stays on signoff/pending. The open switches' junctions carry nearly all of it, and their hand sum J_A A + J_P (P - W) from the characterised densities is 7.457 pA, within 0.1% of the bench's. Cutting these diffusions is the subject of the path-structure study.
