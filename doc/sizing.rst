@@ -63,3 +63,25 @@ VM2, 0.3 V  0.064 pA     7.46 pA      34.0 pA        22.1%
 =========== ============ ============ ============== ========
 
 The figures come from ``signoff run signoff/tsense256.toml``, where the bench adds 4 to 6 s. The row's limit is 5%, so it stays on signoff/pending. The open switches' junctions carry nearly all of it, and their hand sum J_A A + J_P (P - W) from the characterised densities is 7.457 pA, within 0.1% of the bench's. Cutting these diffusions is the subject of the path-structure study.
+
+Path structures
+---------------
+
+At ss and 100 degC the path of today leaks 14.4 pA besides the DUT drain, against 0.84 pA of rank-n current at the weak end of its interval, so J / I is 17. The study compares structures that cut J itself. No structure is chosen yet, and the core still uses today's path.
+
+The isolated-well bound puts the bulk of every tree switch, keeper and the precharge device into a well node that an ideal source holds at V(VCL) plus an offset. The DUTs stay in the substrate, because their sources sit on VSS and a body at VCL would forward-bias them. The bench is bowtreesizer/benches/well_bound.spice.j2, and the figures below come from ``.venv/bin/python -m pytest -s tests/test_wellbound.py``. J is the signed sum of the path junctions other than the DUT drain and the channels of the open devices, positive when it leaves the path like the DUT current.
+
+================ ========= ============ ============ ============ ============
+ss, 100 degC     VCL       well at VSS  offset 0     offset 1 mV  offset 3 mV
+================ ========= ============ ============ ============ ============
+J (pA)           VM1       14.44        0.00         -0.35        -1.08
+J (pA)           VM2       14.42        -0.0005      -0.35        -1.08
+J / I            VM1       12.5         0.0000       -0.30        -0.93
+J / I            VM2       17.2         -0.0005      -0.42        -1.29
+================ ========= ============ ============ ============ ============
+
+Each millivolt of offset forward-biases the 26 path diffusions by about 0.35 pA at 100 degC, so a follower must hold the well within about 2 mV of VCL over the window, mismatch included, to keep J below I at ss. The DUT drain junction, 0.57 pA at 100 degC, stays in every case. With the well at VCL the closed switches lose their body effect, the stall level rises to 26 mV at ss, 100 degC and 1.4 V and to 125 mV at ff, 100 degC and 1.95 V, and the knee rises by 200 to 245 mV. All of them keep their margins. With an unbounded ideal well driver a free VCL also has a second operating point near or above VDD, which a real follower must exclude by bounding its output. The deep n-well to p-well junction adds about 0.063 pA per um2 of well at 100 degC to what the follower sinks, and the well's area is not known until its layout exists.
+
+A rank pair placed lower in Vth moves J / I little. Of the scanned pairs whose compensated residual stays within 1 degC, (1, 184) has the largest rank-n current, 1.33 to 1.37 times that of (3, 230) at 100 degC, so J / I at ss, 100 degC and VM2 falls only from 17.2 to 12.5.
+
+The bound brings J below the rank-n current at ss and 100 degC by a wide margin, so the follower is worth designing. Its transistor-level design (current, offset under mismatch, settling after the precharge, energy at tt, ss and ff) and the smallest-diffusion cells are not finished, and the choice is open.
