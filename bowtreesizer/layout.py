@@ -8,10 +8,10 @@ from dataclasses import dataclass, field
 
 import jinja2
 
-CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4"]
+CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4", "tsense_leafquad"]
 
 # cells whose layout is drawn today
-LAYOUT_CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4"]
+LAYOUT_CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4", "tsense_leafquad"]
 
 # Magic ruleset for sky130A, in um
 CONTACT = 0.17
@@ -68,6 +68,7 @@ class Gate:
     role: str
     net: str
     side: str
+    enclosure: float | None = None
 
 
 @dataclass
@@ -97,6 +98,10 @@ def gate_to_diffcont(devices, role):
     return LVT_GATE_TO_DIFFCONT if "lvt" in devices[role]["model"] else GATE_TO_DIFFCONT
 
 
+def gate_enclosure(devices, gate):
+    return gate.enclosure if gate.enclosure is not None else gate_to_diffcont(devices, gate.role)
+
+
 def place_row(layout, devices, y, x_first, sequence):
     """Place one diffusion strip: node, gate, node, ... from left to right."""
     x = x_first
@@ -111,7 +116,7 @@ def place_row(layout, devices, y, x_first, sequence):
         if gate is None:
             right_edge = x + CONTACT / 2 + DIFF_SURROUND
         else:
-            right_edge = x + gate_to_diffcont(devices, gate.role)
+            right_edge = x + gate_enclosure(devices, gate)
         neighbours = [neighbour for neighbour in (previous, gate) if neighbour is not None]
         layout.regions.append({
             "node": node, "length": right_edge - left_edge,
@@ -122,7 +127,7 @@ def place_row(layout, devices, y, x_first, sequence):
 
         # Place the device on its contact centres
         spec = devices[gate.role]
-        enclosure = gate_to_diffcont(devices, gate.role)
+        enclosure = gate_enclosure(devices, gate)
         length = spec["l"]
         gate_x = x + enclosure + length / 2
         cell_width = length + 2 * (enclosure + CONTACT / 2 + DIFF_SURROUND)
@@ -277,7 +282,72 @@ def draw_node4(devices, cell):
     return layout
 
 
+def draw_leafquad(devices, cell):
+    ports = ["PARENT"] + [f"SEL{i}" for i in range(4)] + [f"SEL_N{i}" for i in range(4)] + ["VDD", "VSS"]
+    layout = Layout(cell, ports)
+    width = devices["switch"]["w"]
+    pitch = width + 2 * (GATE_TO_POLYCONT + HEAD_HALF_HEIGHT) + DIFF_SPACING
+
+    # Place two switch rows, each keeper on its switch's leaf diffusion
+    for row, (first, second) in enumerate([(0, 1), (2, 3)]):
+        sequence = [
+            "VDD", Gate(f"XKP{first}", "keeper", f"SEL_N{first}", "top"), f"LEAF{first}",
+            Gate(f"XSW{first}", "switch", f"SEL{first}", "bottom"), "PARENT",
+            Gate(f"XSW{second}", "switch", f"SEL{second}", "top"), f"LEAF{second}",
+            Gate(f"XKP{second}", "keeper", f"SEL_N{second}", "bottom"), "VDD",
+        ]
+        place_row(layout, devices, -row * pitch, 0.0, sequence)
+
+    # Place the DUTs of each switch row on their own strip, sharing VSS
+    # The DUT strips hold no other gate, so the DUTs keep the contacted
+    # enclosure of a plain device instead of the lvt spacing.
+    for row, (first, second), sign in [(0, (0, 1), 1), (1, (2, 3), -1)]:
+        y = -row * pitch + sign * pitch
+        x_first = layout.contacts[f"LEAF{first}"][0][0]
+        sequence = [
+            f"LEAF{first}", Gate(f"XDUT{first}", "dut", "VSS", "top", GATE_TO_DIFFCONT), "VSS",
+            Gate(f"XDUT{second}", "dut", "VSS", "bottom", GATE_TO_DIFFCONT), f"LEAF{second}",
+        ]
+        right_edge = place_row(layout, devices, y, x_first, sequence)
+        tap_x = add_tap(layout, right_edge, y, width)
+
+        # Tie the DUT gates and the shared source to the tap on li
+        source_x = layout.contacts["VSS"][-1][0]
+        heads = [layout.pads[f"XDUT{index}"] for index in (first, second)]
+        low = min(pad[1] for pad in heads)
+        high = max(pad[3] for pad in heads)
+        layout.paint("locali", source_x - CONTACT / 2, low, source_x + CONTACT / 2, high)
+        x1, y1, _, y2, _ = layout.pads[f"XDUT{second}"]
+        layout.paint("locali", x1, y1, tap_x + CONTACT / 2, y2)
+        layout.paint("locali", tap_x - CONTACT / 2, min(y1, y), tap_x + CONTACT / 2, max(y2, y))
+    label_gates(layout)
+
+    # Join each leaf to its DUT drain on metal1
+    for index in range(4):
+        x1, _, x2, _ = contact_pad(layout, f"LEAF{index}", 0, width)
+        _, y_switch = layout.contacts[f"LEAF{index}"][0]
+        _, y_dut = layout.contacts[f"LEAF{index}"][1]
+        layout.paint("metal1", x1, min(y_switch, y_dut), x2, max(y_switch, y_dut))
+
+    # Join PARENT and VDD of the two switch rows on metal1
+    parents = [contact_pad(layout, "PARENT", index, width) for index in range(2)]
+    layout.label("PARENT", "metal1", parents[0][0], parents[1][1], parents[0][2], parents[0][3])
+    vdd = [contact_pad(layout, "VDD", index, width) for index in range(4)]
+    for top, bottom in [(vdd[0], vdd[2]), (vdd[1], vdd[3])]:
+        layout.paint("metal1", top[0], bottom[1], top[2], top[3])
+
+    # Run the VDD rail above the upper DUT strip
+    rail_y1 = pitch + width / 2 + RAIL_GAP
+    rail_y2 = rail_y1 + RAIL_WIDTH
+    for pad in vdd[:2]:
+        layout.paint("metal1", pad[0], pad[1], pad[2], rail_y2)
+    layout.label("VDD", "metal1", vdd[0][0], rail_y1, vdd[1][2], rail_y2)
+    return layout
+
+
 def draw(devices, cell):
+    if cell == "tsense_leafquad":
+        return draw_leafquad(devices, cell)
     if cell == "tsense_switch":
         return draw_switch(devices, cell)
     if cell == "tsense_node4":
@@ -390,7 +460,7 @@ def diffusion_geometry(devices):
             perimeter = 2 * (region["width"] + region["length"]) / share
             for name in region["devices"]:
                 drain = DRAINS[name.rstrip("0123456789")]
-                key = "d" if region["node"] == drain else "s"
+                key = "d" if region["node"].rstrip("0123456789") == drain else "s"
                 result[name][f"a{key}"] += area
                 result[name][f"p{key}"] += perimeter
         geometry[cell] = {

@@ -67,6 +67,25 @@ def node4_devices(devices):
     return lines
 
 
+def leafquad_devices(devices):
+    """Four leaves under one level-3 child, in two switch rows and two DUT strips."""
+    switch, keeper, dut = devices["switch"], devices["keeper"], devices["dut"]
+    lines = []
+    for index in range(4):
+        leaf = f"LEAF{index}"
+
+        # switch pairs share PARENT, keeper shares the leaf diffusion
+        lines.append(device(f"SW{index}", ["PARENT", f"SEL{index}", leaf, "VSS"], switch,
+                            region(switch["w"], CONTACTED, 2), region(switch["w"], CONTACTED, 2)))
+        lines.append(device(f"KP{index}", ["VDD", f"SEL_N{index}", leaf, "VSS"], keeper,
+                            region(keeper["w"], CONTACTED), region(keeper["w"], CONTACTED, 2)))
+
+        # DUT on its own contacted drain, DUT pairs share VSS
+        lines.append(device(f"DUT{index}", [leaf, "VSS", "VSS", "VSS"], dut,
+                            region(dut["w"], CONTACTED), region(dut["w"], CONTACTED, 2)))
+    return lines
+
+
 def detector_devices(parts):
     lines = []
     source_of = lambda part: region(part["w"], CONTACTED)
@@ -94,6 +113,7 @@ def detector_devices(parts):
 LEAF_PORTS = ["PARENT", "SEL", "SEL_N", "VDD", "VSS"]
 NODE4_PORTS = (["PARENT"] + [f"CHILD{i}" for i in range(4)] + [f"SEL{i}" for i in range(4)]
                + [f"SEL_N{i}" for i in range(4)] + ["VDD", "VSS"])
+LEAFQUAD_PORTS = ["PARENT"] + [f"SEL{i}" for i in range(4)] + [f"SEL_N{i}" for i in range(4)] + ["VDD", "VSS"]
 
 
 def cells(design):
@@ -106,6 +126,7 @@ def cells(design):
         "tsense_switch": (["PARENT", "CHILD", "SEL", "SEL_N", "VDD", "VSS"],
                           switch_devices(devices, "PARENT", "CHILD", "SEL", "SEL_N")),
         "tsense_node4": (NODE4_PORTS, node4_devices(devices)),
+        "tsense_leafquad": (LEAFQUAD_PORTS, leafquad_devices(devices)),
     }
     for name in ("x1", "x2"):
         table[f"tsense_detector_{name}"] = (["IN", "OUT", "VDD", "VSS"],
@@ -190,11 +211,15 @@ def render_cell(design, name):
 
 def render_core(design):
     table = cells(design)
-    subcircuits = [{"name": name, "ports": ports, "lines": lines}
-                   for name, (ports, lines) in table.items()]
+    lines = core_instances(design)
+
+    # Keep only the cells that the core places
+    used = {line.split()[-1] for line in lines}
+    subcircuits = [{"name": name, "ports": ports, "lines": cell_lines}
+                   for name, (ports, cell_lines) in table.items() if name in used]
     return _environment().get_template("core.spice.j2").render(
         name=design["design"]["name"], ports=core_ports(design),
-        lines=core_instances(design), cells=subcircuits)
+        lines=lines, cells=subcircuits)
 
 
 def write_netlists(design, out_dir):

@@ -58,3 +58,33 @@ def test_drawn_diffusion_matches_netlist(loaded):
             for key in ("ad", "as", "pd", "ps"):
                 assert drawn[cell][words[0]][key] == pytest.approx(float(values[key]), abs=1e-6), \
                     f"{cell} {words[0]} {key}"
+
+
+def test_leafquad_shares_its_path_diffusions(loaded):
+    print("reading the diffusion regions of tsense_leafquad")
+    drawn = layout.draw(loaded["device"], "tsense_leafquad")
+    shared = {}
+    for region in drawn.regions:
+        shared.setdefault(region["node"], []).append(sorted(region["devices"]))
+
+    # Check that switch pairs share PARENT
+    assert sorted(shared["PARENT"]) == [["XSW0", "XSW1"], ["XSW2", "XSW3"]]
+
+    # Check that each keeper shares its leaf with the switch, and the DUT drain stands alone
+    for index in range(4):
+        regions = shared[f"LEAF{index}"]
+        print(f"LEAF{index}: {regions}")
+        assert sorted(regions) == [[f"XDUT{index}"], [f"XKP{index}", f"XSW{index}"]]
+
+
+def test_leafquad_leaf_holds_two_contacted_regions(loaded):
+    print("reading ad, as, pd and ps of tsense_leafquad")
+    width = loaded["device"]["switch"]["w"]
+    geometry = layout.diffusion_geometry(loaded["device"])["tsense_leafquad"]
+    shared = width * netlist.CONTACTED / 2
+    for index in range(4):
+        # Check the leaf and the PARENT share of each switch
+        leaf = geometry[f"XSW{index}"]["as"] + geometry[f"XKP{index}"]["as"] + geometry[f"XDUT{index}"]["ad"]
+        print(f"LEAF{index}: {leaf:.5f} um2")
+        assert leaf == pytest.approx(2 * width * netlist.CONTACTED, abs=1e-6)
+        assert geometry[f"XSW{index}"]["ad"] == pytest.approx(shared, abs=1e-6)
