@@ -69,6 +69,17 @@ Path structures
 
 At ss and 100 degC the path of today leaks 14.4 pA besides the DUT drain, against 0.84 pA of rank-n current at the weak end of its interval, so J / I is 17. The study compares structures that cut J itself. No structure is chosen yet, and the core still uses today's path.
 
+The smallest path that the rules allow is drawn as tsense_leafquad, which holds the four leaves under one level-3 child. The leaf switches are paired on shared N3 drains, each keeper shares the LEAF diffusion with its switch, and the DUTs sit in strips of their own joined by met1. It is clean in drc, lvs, pex and lef, and Magic's extraction equals its netlist. Two sharings that the issue suggested do not pay. A DUT sharing an uncontacted diffusion with its switch needs 0.415 um between the gates (lvtn.3b), the length of today's contacted shared region. A single diffusion for all three leaf devices needs a T-shaped branch that leaks more than the two regions drawn. Today's node4 is already the least with straight strips, because every region holds two gates at the contacted minimum. The least width is 0.42 um for every device. The figures come from ``.venv/bin/python scripts/compare_leafquad_path.py``, which places one tsense_leafquad under each level-3 child of a copy of the core, and from signoff's area figure.
+
+===================== ============= ============= ============== ============== ============
+Path of DUT 0         Area (um2)    Perimeter     J at 27 degC   J at 100 degC  Leaf area
+===================== ============= ============= ============== ============== ============
+today                 2.123         24.39 um      9.5 fA         15.0 pA        8.28 um2
+tsense_leafquad       1.827         21.30 um      7.6 fA         12.1 pA        5.44 um2
+===================== ============= ============= ============== ============== ============
+
+J here includes the DUT drain and is the same at every corner. The leaf area adds a quarter of the level-3 node4 to each leaf. The smallest path cuts J by 19% and the leaf area by 34%, but J / I at ss, 100 degC and VM2 only falls from 17 to about 14. The reference path would need a matching quad of its own, which is not drawn.
+
 The isolated-well bound puts the bulk of every tree switch, keeper and the precharge device into a well node that an ideal source holds at V(VCL) plus an offset. The DUTs stay in the substrate, because their sources sit on VSS and a body at VCL would forward-bias them. The bench is bowtreesizer/benches/well_bound.spice.j2, and the figures below come from ``.venv/bin/python -m pytest -s tests/test_wellbound.py``. J is the signed sum of the path junctions other than the DUT drain and the channels of the open devices, positive when it leaves the path like the DUT current.
 
 ================ ========= ============ ============ ============ ============

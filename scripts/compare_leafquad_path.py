@@ -1,4 +1,4 @@
-"""Path diffusions with tsense_leafquad."""
+# Path diffusions with tsense_leafquad
 
 import re
 import sys
