@@ -96,3 +96,21 @@ Each millivolt of offset forward-biases the 26 path diffusions by about 0.35 pA 
 A rank pair placed lower in Vth moves J / I little. Of the scanned pairs whose compensated residual stays within 1 degC, (1, 184) has the largest rank-n current, 1.33 to 1.37 times that of (3, 230) at 100 degC, so J / I at ss, 100 degC and VM2 falls only from 17.2 to 12.5.
 
 The bound brings J below the rank-n current at ss and 100 degC by a wide margin, so the follower is worth designing. Its transistor-level design (current, offset under mismatch, settling after the precharge, energy at tt, ss and ff) and the smallest-diffusion cells are not finished, and the choice is open.
+
+A first follower
+----------------
+
+bowtreesizer/benches/well_follower.spice.j2 replaces the ideal well source by a first follower of 1.8 V devices. A zero-VGS nfet_01v8_lvt of 4.2/0.15 um sets its bias, a pfet input pair of 2/1 um with an nfet mirror compares WELL with VCL, an nfet of 2/0.5 um sinks the well current, and a current-limited pull-up through an nfet held by four diodes keeps WELL from running away. Only the gate of one input pfet touches VCL. The bench loads the well with the rest of the tree, 706 diffusions at VDD and 2120 um2 of deep n-well diode, which inject 1.06 nA at 100 degC. The figures come from ``.venv/bin/python -m pytest -s tests/test_follower.py``.
+
+========== ======== ======================= =================== ==============
+Corner     T (degC) Offset at VM1, VM2 (mV) J / I at VM2        Supply (nA)
+========== ======== ======================= =================== ==============
+tt         27       0.04, 0.07              -0.001              0.052
+tt         100      0.69, 0.74              -0.051              2.14
+ss         27       0.15, 0.20              -0.006              0.007
+ss         100      1.67, 1.72              -0.73               0.46
+ff         27       0.05, 0.09              -0.003              0.35
+ff         100      0.18, 0.23              -0.022              9.50
+========== ======== ======================= =================== ==============
+
+Without mismatch the offset stays below 2 mV and J / I at ss, 100 degC and VM2 falls from 17.2 to -0.73. A free VCL settles at the same level from either side, so the loop does not latch high. Over one rank-n discharge at 27 degC the follower costs 2.3 pJ at tt, 3.6 pJ at ss and 1.8 pJ at ff at 1.8 V. Two checks miss and are listed in the test as expected failures. Thirty seeded tt_mm samples give an offset sigma of 8.4 to 8.7 mV, far beyond the 2 mV target, which would need about 160 times the area of the input pair and mirror, or an offset stored during the precharge. The settling after the precharge could not be simulated, because the transient stops near 0.3 ns with a time step too small at the deep n-well diode.
