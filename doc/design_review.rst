@@ -26,7 +26,11 @@ A second reading of the plan raised five cases. Each held for the plan as it was
 ==== ============================================ ================================================== ==================================================
 1    subtracting the path leakage amplifies the   the tool propagates shot noise and quantization    not built yet. The noise propagation and the trim
      shot noise of d0 and d2 to tens of degC at   of d0, d1 and d2 through r and chooses C_L, path   bench with noise are open, and trim_error stays on
-     ss and 100 degC                              leakage and averaging together                     signoff/pending
+     ss and 100 degC (S1)                         leakage and averaging together                     signoff/pending. The path part is studied in
+                                                                                                     sizing.rst by tests/test_wellbound.py,
+                                                                                                     tests/test_follower.py and
+                                                                                                     scripts/compare_leafquad_path.py, and no
+                                                                                                     structure is chosen yet
 2    OUT1 and OUT2 drive an unspecified load      OUT1 carries 10 fF and OUT2 12 fF with a minimum   not built yet. The detectors are a first cut and
      with picoampere-starved stages               inverter of the project's own, in every bench,     no bench drives their outputs
                                                   and the receiving gates count in the energy
