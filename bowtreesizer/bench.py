@@ -110,3 +110,11 @@ def run(name, deck, expected, runs=RUNS, ngspice="ngspice"):
     if trouble:
         raise BenchError(f"{name}: ngspice reported: {'; '.join(trouble[:5])}")
     return parse(done.stdout, expected, name)
+
+
+def check_shift(results, shift, name="bench"):
+    """Refuse a run whose DUT did not move by the asked delvto shift."""
+    applied = results["delvto.shifted"] - results["delvto.unshifted"]
+    if abs(applied - shift) > 1e-6:
+        raise BenchError(f"{name}: delvto moved by {1e3 * applied:.3f} mV, not "
+                         f"{1e3 * shift:.3f} mV")

@@ -338,10 +338,7 @@ def run(args):
     results = bench.run(name, deck, expected, runs=runs)
 
     # check the shift and the forced levels
-    applied = results["delvto.shifted"] - results["delvto.unshifted"]
-    if abs(applied - rank["shift"]) > 1e-6:
-        raise LeakageError(f"delvto moved by {1e3 * applied:.3f} mV, not "
-                           f"{1e3 * rank['shift']:.3f} mV")
+    bench.check_shift(results, rank["shift"], name)
     measured = []
     for level, volts in levels:
         if abs(results[f"{level}.vcl"] - volts) > 1e-6:

@@ -281,22 +281,3 @@ def path_nodes(devices, leaf_device):
     while chain[-1] != "VCL":
         chain.append(by_source[chain[-1]])
     return list(reversed(chain))
-
-
-def path_diffusions(design, leaf_device):
-    """Every diffusion terminal on the selected path except the leaf device's own drain.
-
-    Returns (instance path, terminal, model, width in um, area in um2, perimeter in um).
-    """
-    devices = flatten(render_core(design), design["design"]["name"])
-    nodes = set(path_nodes(devices, leaf_device))
-    terminals = []
-    for path, model, (drain, gate, source, bulk), parameters in devices:
-        width = float(parameters["w"])
-        if drain in nodes and path != leaf_device:
-            terminals.append((path, "d", model, width, float(parameters["ad"]),
-                              float(parameters["pd"])))
-        if source in nodes:
-            terminals.append((path, "s", model, width, float(parameters["as"]),
-                              float(parameters["ps"])))
-    return terminals

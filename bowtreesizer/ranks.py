@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate, stats
 
-from . import bench, netlist, order
+from . import bench, order, size
 from . import kit as kitlib
 
 TRIM_LOW = 0.0
@@ -234,14 +234,16 @@ def run_study(design, characterisation, out_path, command, runs=bench.RUNS, work
     # path leakage from the selected path's diffusions
     # The models leak nothing along the gate edge (permod = 1), so the edge comes off
     # each terminal's perimeter before the sidewall density applies.
-    terminals = netlist.path_diffusions(design, "/XLEAF_0/XDUT")
-    area = sum(t[4] for t in terminals)
-    perimeter = sum(t[5] for t in terminals)
+    terminals = [row for row in size.terminals(design, 0)
+                 if (row["device"], row["terminal"]) != (size.leaf_device(0, leaves), "d")]
+    area = sum(row["area"] for row in terminals)
+    perimeter = sum(row["perimeter"] for row in terminals)
     temps = list(setup["temperatures"])
     path_leakage = np.zeros(len(temps))
-    for path, terminal, model, width, ad, pd in terminals:
-        path_leakage += junction_current(characterisation.junction(model), temps, ad,
-                                         pd - characterisation.gate_edge(model, width))
+    for row in terminals:
+        edge = characterisation.gate_edge(row["model"], row["w"])
+        path_leakage += junction_current(characterisation.junction(row["model"]), temps,
+                                         row["area"], row["perimeter"] - edge)
     print(f"ranks: {len(terminals)} path diffusions besides the DUT drain, {area:.4f} um2, "
           f"{perimeter:.3f} um", flush=True)
 

@@ -172,9 +172,7 @@ def run_corner(design, corner, shift, runs=RUNS, offsets=OFFSETS, temps=TEMPS):
     results = bench.run(f"well_bound_{corner}", deck, keys, runs=runs)
 
     # check the shift, the held VCL and the well
-    applied = results["delvto.shifted"] - results["delvto.unshifted"]
-    if abs(applied - shift) > 1e-6:
-        raise WellBoundError(f"{corner}: delvto moved by {1e3 * applied:.3f} mV, not {1e3 * shift:.3f} mV")
+    bench.check_shift(results, shift, corner)
     rows = []
     for temp in temps:
         for level in levels:

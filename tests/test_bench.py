@@ -109,3 +109,14 @@ def test_pseudo_transient_fallback_raises(runs):
     extra = 'echo "Transient op started"'
     with pytest.raises(bench.BenchError, match="ngspice reported"):
         bench.run("fallback", deck(extra), ["out"], runs=runs)
+
+
+@pytest.mark.parametrize("applied, fails", [(0.0308805, False), (0.0308825, True), (0.0308795, True)])
+def test_shift_check_just_inside_and_past(applied, fails):
+    results = {"delvto.unshifted": -0.01, "delvto.shifted": -0.01 + applied}
+    print(f"asked 30.881 mV of delvto, applied {1e3 * applied:.4f} mV")
+    if fails:
+        with pytest.raises(bench.BenchError, match="delvto moved"):
+            bench.check_shift(results, 0.030881, "shift")
+    else:
+        bench.check_shift(results, 0.030881, "shift")
