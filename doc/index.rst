@@ -38,6 +38,8 @@ tsense_stub        leaf switch and keeper                                      d
 tsense_switch      one switch and its keeper, sharing the CHILD diffusion      drawn
 tsense_node4       four switches and their keepers, switches paired on shared  drawn
                    PARENT diffusions, keepers sharing the CHILD diffusions
+tsense_leafquad    four leaves of the path study with shared switch drains    drawn
+                   and keepers sharing LEAF, not in the core yet
 tsense_detector_x1 first-cut detector X1                                       not yet
 tsense_detector_x2 first-cut detector X2                                       not yet
 ================== ========================================================== =========

@@ -51,6 +51,8 @@ Many instances share one deck, because the kit draws mismatch per instance, so t
 
 signoff runs the `leakage` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.leakage` at ff, 100 degC and 1.95 V. Until the core layout exists, it runs on the schematic. The bench finds the path of DUT 0 and the open tree switches on it in the netlist that signoff passes, shifts the DUT by delvto to the weak end of rank n's 95% interval, and holds VCL at VM1 and then at VM2 of the design file. It adds the magnitudes of the channel and junction currents that the open switches draw from or feed into the path, and prints the worse share of the rank-n DUT current as `off_branch_pct`. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`.
 
+The table comes from `signoff run signoff/tsense256.toml`.
+
 | VCL | Charging | Discharging | DUT at rank n | Share |
 |---|---|---|---|---|
 | VM1, 0.6 V | 1.4e-5 pA | 7.46 pA | 43.8 pA | 17.0% |
