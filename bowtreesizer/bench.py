@@ -39,11 +39,10 @@ def render(template, kit="sky130A", gmin=GMIN, **values):
 
 
 def dut_line(design, name, nodes):
-    """DUT instance line with the drawn diffusions of the leaf cell."""
-    dut = design["device"]["dut"]
-    return netlist.device(name, nodes, dut,
-                          netlist.region(dut["w"], netlist.LVT_SHARED, 2),
-                          netlist.region(dut["w"], netlist.LVT_SHARED))
+    """DUT instance line with the drawn diffusions of the core's leaf cell."""
+    devices = design["device"]
+    return netlist.device(name, nodes, devices["dut"],
+                          *netlist.dut_regions(devices, design["tree"]["structure"]))
 
 
 def check_settings(deck):

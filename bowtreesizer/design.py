@@ -267,6 +267,20 @@ def _window(path, raw, design):
     return result
 
 
+TREE_STRUCTURES = ("leaf", "leafquad")
+
+
+def _tree(path, raw):
+    """Check the structure of the tree's lowest level."""
+    table = raw.get("tree")
+    if not isinstance(table, dict):
+        _fail(path, "tree", "missing table")
+    structure = _take(path, table, "structure", str, "tree")
+    if structure not in TREE_STRUCTURES:
+        _fail(path, "tree.structure", f"expected one of {', '.join(TREE_STRUCTURES)}, got {structure!r}")
+    return {"structure": structure}
+
+
 def _ranks(path, raw, design):
     """Check the rank pair study's scan, corners and draws."""
     table = raw.get("ranks")
@@ -355,8 +369,11 @@ def load(path):
             for part in DETECTOR_PARTS
         }
 
-    # characterisation grid
+    # tree structure and window
+    design["tree"] = _tree(path, raw)
     design["window"] = _window(path, raw, design)
+
+    # characterisation grid and rank study
     design["characterise"] = _characterise(path, raw, kit)
     design["ranks"] = _ranks(path, raw, design)
     return design

@@ -8,10 +8,11 @@ from dataclasses import dataclass, field
 
 import jinja2
 
-CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4", "tsense_leafquad"]
+CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4", "tsense_leafquad",
+         "tsense_refquad"]
 
 # cells whose layout is drawn today
-LAYOUT_CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4", "tsense_leafquad"]
+LAYOUT_CELLS = list(CELLS)
 
 # Magic ruleset for sky130A, in um
 CONTACT = 0.17
@@ -285,6 +286,7 @@ def draw_node4(devices, cell):
 def draw_leafquad(devices, cell):
     ports = ["PARENT"] + [f"SEL{i}" for i in range(4)] + [f"SEL_N{i}" for i in range(4)] + ["VDD", "VSS"]
     layout = Layout(cell, ports)
+    reference = cell == "tsense_refquad"
     width = devices["switch"]["w"]
     pitch = width + 2 * (GATE_TO_POLYCONT + HEAD_HALF_HEIGHT) + DIFF_SPACING
 
@@ -301,7 +303,18 @@ def draw_leafquad(devices, cell):
     # Place the DUTs of each switch row on their own strip, sharing VSS
     # The DUT strips hold no other gate, so the DUTs keep the contacted
     # enclosure of a plain device instead of the lvt spacing.
-    for row, (first, second), sign in [(0, (0, 1), 1), (1, (2, 3), -1)]:
+    if reference:
+        y = pitch
+        sequence = ["LEAF0", Gate("XREF0", "reference", "VSS", "top", GATE_TO_DIFFCONT), "VDD_FAR"]
+        right_edge = place_row(layout, devices, y, layout.contacts["LEAF0"][0][0], sequence)
+        tap_x = add_tap(layout, right_edge, y, width)
+
+        # Tie the reference gate to the tap on li, over its far contact
+        x1, y1, _, y2, _ = layout.pads["XREF0"]
+        layout.paint("locali", x1, y1, tap_x + CONTACT / 2, y2)
+        layout.paint("locali", tap_x - CONTACT / 2, y, tap_x + CONTACT / 2, y2)
+    strips = [] if reference else [(0, (0, 1), 1), (1, (2, 3), -1)]
+    for row, (first, second), sign in strips:
         y = -row * pitch + sign * pitch
         x_first = layout.contacts[f"LEAF{first}"][0][0]
         sequence = [
@@ -322,8 +335,8 @@ def draw_leafquad(devices, cell):
         layout.paint("locali", tap_x - CONTACT / 2, min(y1, y), tap_x + CONTACT / 2, max(y2, y))
     label_gates(layout)
 
-    # Join each leaf to its DUT drain on metal1
-    for index in range(4):
+    # Join each leaf to its sensing drain on metal1
+    for index in [0] if reference else range(4):
         x1, _, x2, _ = contact_pad(layout, f"LEAF{index}", 0, width)
         _, y_switch = layout.contacts[f"LEAF{index}"][0]
         _, y_dut = layout.contacts[f"LEAF{index}"][1]
@@ -341,12 +354,15 @@ def draw_leafquad(devices, cell):
     rail_y2 = rail_y1 + RAIL_WIDTH
     for pad in vdd[:2]:
         layout.paint("metal1", pad[0], pad[1], pad[2], rail_y2)
+    if reference:
+        far = contact_pad(layout, "VDD_FAR", 0, width)
+        layout.paint("metal1", far[0], far[1], far[2], rail_y2)
     layout.label("VDD", "metal1", vdd[0][0], rail_y1, vdd[1][2], rail_y2)
     return layout
 
 
 def draw(devices, cell):
-    if cell == "tsense_leafquad":
+    if cell in ("tsense_leafquad", "tsense_refquad"):
         return draw_leafquad(devices, cell)
     if cell == "tsense_switch":
         return draw_switch(devices, cell)

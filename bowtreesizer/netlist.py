@@ -22,6 +22,14 @@ def device(name, nodes, spec, drain, source):
             f"ad={ad} as={as_} pd={pd} ps={ps}")
 
 
+def dut_regions(devices, structure):
+    """Drain and source diffusions of a DUT in the leaf cell of the given structure."""
+    w = devices["dut"]["w"]
+    if structure == "leafquad":
+        return region(w, CONTACTED), region(w, CONTACTED, 2)
+    return region(w, LVT_SHARED, 2), region(w, LVT_SHARED)
+
+
 def leaf_devices(devices, kind):
     switch, keeper = devices["switch"], devices["keeper"]
     lines = []
@@ -40,8 +48,7 @@ def leaf_devices(devices, kind):
     # DUT or reference device
     if kind == "leaf":
         dut = devices["dut"]
-        lines.append(device("DUT", ["LEAF", "VSS", "VSS", "VSS"], dut,
-                            region(dut["w"], LVT_SHARED, 2), region(dut["w"], LVT_SHARED)))
+        lines.append(device("DUT", ["LEAF", "VSS", "VSS", "VSS"], dut, *dut_regions(devices, "leaf")))
     elif kind == "refleaf":
         ref = devices["reference"]
         lines.append(device("REF", ["LEAF", "VSS", "VDD", "VSS"], ref,
@@ -67,9 +74,13 @@ def node4_devices(devices):
     return lines
 
 
-def leafquad_devices(devices):
-    """Four leaves under one level-3 child, in two switch rows and two DUT strips."""
-    switch, keeper, dut = devices["switch"], devices["keeper"], devices["dut"]
+def leafquad_devices(devices, kind="leaf"):
+    """Four leaves under one level-3 child, in two switch rows and their sensing strips.
+
+    The reference quad holds the reference device on LEAF0 alone, so that its
+    other three leaves are stubs.
+    """
+    switch, keeper = devices["switch"], devices["keeper"]
     lines = []
     for index in range(4):
         leaf = f"LEAF{index}"
@@ -81,8 +92,16 @@ def leafquad_devices(devices):
                             region(keeper["w"], CONTACTED), region(keeper["w"], CONTACTED, 2)))
 
         # DUT on its own contacted drain, DUT pairs share VSS
-        lines.append(device(f"DUT{index}", [leaf, "VSS", "VSS", "VSS"], dut,
-                            region(dut["w"], CONTACTED), region(dut["w"], CONTACTED, 2)))
+        if kind == "leaf":
+            dut = devices["dut"]
+            lines.append(device(f"DUT{index}", [leaf, "VSS", "VSS", "VSS"], dut,
+                                *dut_regions(devices, "leafquad")))
+
+    # reference device with its far diffusion on VDD
+    if kind == "refleaf":
+        ref = devices["reference"]
+        lines.append(device("REF0", ["LEAF0", "VSS", "VDD", "VSS"], ref,
+                            region(ref["w"], CONTACTED), region(ref["w"], CONTACTED)))
     return lines
 
 
@@ -127,6 +146,7 @@ def cells(design):
                           switch_devices(devices, "PARENT", "CHILD", "SEL", "SEL_N")),
         "tsense_node4": (NODE4_PORTS, node4_devices(devices)),
         "tsense_leafquad": (LEAFQUAD_PORTS, leafquad_devices(devices)),
+        "tsense_refquad": (LEAFQUAD_PORTS, leafquad_devices(devices, "refleaf")),
     }
     for name in ("x1", "x2"):
         table[f"tsense_detector_{name}"] = (["IN", "OUT", "VDD", "VSS"],
@@ -173,18 +193,41 @@ def core_instances(design):
         for b in range(arity):
             node4(f"L3_{a}_{b}", f"N2_{a}_{b}", [f"N3_{a}_{b}_{c}" for c in range(arity)], 3)
 
-    # leaves
+    # reference branch, reached as index 256 with child 0 below level 1
+    node4("R2", f"N1_{arity}", ["R2"] + [f"R2_OPEN{i}" for i in range(1, arity)], 2)
+    node4("R3", "R2", ["R3"] + [f"R3_OPEN{i}" for i in range(1, arity)], 3)
+
+    # leaves, one quad per level-3 child
+    if design["tree"]["structure"] == "leafquad":
+        level4 = " ".join([sel(4, d)[0] for d in range(arity)] + [sel(4, d)[1] for d in range(arity)])
+        for k in range(0, arity ** levels, arity):
+            a, b, c, _ = select_nets(k, arity, levels)
+            lines.append(f"XQUAD_{a}_{b}_{c} N3_{a}_{b}_{c} {level4} VDD VSS tsense_leafquad")
+        lines.append(f"XREFQUAD R3 {level4} VDD VSS tsense_refquad")
+        return lines
+
+    # leaves, one cell per leaf
     for k in range(arity ** levels):
         a, b, c, d = select_nets(k, arity, levels)
         lines.append(f"XLEAF_{k} N3_{a}_{b}_{c} {sel(4, d)[0]} {sel(4, d)[1]} VDD VSS tsense_leaf")
-
-    # reference path, reached as index 256 with child 0 below level 1
-    node4("R2", f"N1_{arity}", ["R2"] + [f"R2_OPEN{i}" for i in range(1, arity)], 2)
-    node4("R3", "R2", ["R3"] + [f"R3_OPEN{i}" for i in range(1, arity)], 3)
     lines.append(f"XREFLEAF R3 {sel(4, 0)[0]} {sel(4, 0)[1]} VDD VSS tsense_refleaf")
     for d in range(1, arity):
         lines.append(f"XSTUB_{d} R3 {sel(4, d)[0]} {sel(4, d)[1]} VDD VSS tsense_stub")
     return lines
+
+
+def sensing_device(design, k):
+    """Instance path of DUT k in the core, or of the reference device for k = leaves."""
+    leaves = design["design"]["leaves"]
+    if not 0 <= k <= leaves:
+        raise ValueError(f"DUT {k} is outside 0 to {leaves - 1}")
+    quad = design["tree"]["structure"] == "leafquad"
+    if k == leaves:
+        return "/XREFQUAD/XREF0" if quad else "/XREFLEAF/XREF"
+    if quad:
+        a, b, c, d = select_nets(k, design["design"]["arity"], design["design"]["levels"])
+        return f"/XQUAD_{a}_{b}_{c}/XDUT{d}"
+    return f"/XLEAF_{k}/XDUT"
 
 
 def core_ports(design):

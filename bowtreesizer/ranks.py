@@ -235,7 +235,7 @@ def run_study(design, characterisation, out_path, command, runs=bench.RUNS, work
     # The models leak nothing along the gate edge (permod = 1), so the edge comes off
     # each terminal's perimeter before the sidewall density applies.
     terminals = [row for row in size.terminals(design, 0)
-                 if (row["device"], row["terminal"]) != (size.leaf_device(0, leaves), "d")]
+                 if (row["device"], row["terminal"]) != (size.leaf_device(design, 0), "d")]
     area = sum(row["area"] for row in terminals)
     perimeter = sum(row["perimeter"] for row in terminals)
     temps = list(setup["temperatures"])

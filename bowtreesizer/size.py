@@ -19,19 +19,18 @@ class SizingError(RuntimeError):
     pass
 
 
-def leaf_device(k, leaves):
+def leaf_device(design, k):
     """Instance path of DUT k, or of the reference device for k = leaves."""
-    if k == leaves:
-        return "/XREFLEAF/XREF"
-    if not 0 <= k < leaves:
+    leaves = design["design"]["leaves"]
+    if not 0 <= k <= leaves:
         raise SizingError(f"DUT {k} is outside 0 to {leaves - 1}")
-    return f"/XLEAF_{k}/XDUT"
+    return netlist.sensing_device(design, k)
 
 
 def terminals(design, k):
     """Every diffusion terminal on the nodes of the path to DUT k, its own drain included."""
     devices = netlist.flatten(netlist.render_core(design), design["design"]["name"])
-    target = leaf_device(k, design["design"]["leaves"])
+    target = leaf_device(design, k)
     nodes = netlist.path_nodes(devices, target)
     rows = []
     for path, model, (drain, gate, source, bulk), parameters in devices:
@@ -83,6 +82,27 @@ def simulate(design, rows, levels, temps=TEMPERATURES, corners=CORNERS, runs=ben
                 for d, kind in enumerate(distinct):
                     table[(corner, level, t, kind)] = results[corner][f"v{v}.t{t}.d{d}"]
     return table
+
+
+def path_charge(design, rows, low, high, temp=27, runs=bench.RUNS, name="path_charge",
+                current=None):
+    """Charge that the given diffusions take from low to high at tt, in C.
+
+    A ramped source gives it as the integral of its current over 1 us. With a
+    steady current instead, the deck times the rise, so the two agree only if
+    both are right.
+    """
+    lines = []
+    for index, row in enumerate(rows):
+        spec = {"model": row["model"], "w": row["w"], "l": row["l"]}
+        lines.append(netlist.device(f"C{index}", ["NODE", "0", "0", "0"], spec,
+                                    (row["area"], row["perimeter"]), (0.0, 0.0)))
+    ramp = 1e-6 if current is None else 1e-3
+    deck = bench.render("path_charge.spice.j2", kit=design["design"]["kit"], corner="tt",
+                        low=low, high=high, ramp=ramp, step=ramp / 1000, temp=temp,
+                        devices=lines, current=current)
+    print(f"size: charging {len(rows)} diffusions from {low} V to {high} V", flush=True)
+    return bench.run(name, deck, ["charge"], runs=runs)["charge"]
 
 
 def inventory(design, ks, runs=bench.RUNS, workers=3):

@@ -1,6 +1,7 @@
 # Isolated-well bound of the path leakage
 
 import json
+import re
 from collections import namedtuple
 from pathlib import Path
 
@@ -22,7 +23,10 @@ RUNS = bench.RUNS / "wellbound"
 Terminal = namedtuple("Terminal", "device side node role")
 
 # Cells of the path with their tree switches and keepers in WELL
-WELL_CELLS = ("tsense_node4", "tsense_switch", "tsense_leaf")
+WELL_CELLS = ("tsense_node4", "tsense_switch", "tsense_leaf", "tsense_leafquad")
+
+# Selected leaf node and DUT of the level-4 instances in each structure
+SELECTED = {"leaf": ("XLEAF0.LEAF", "xleaf0.xdut"), "leafquad": ("XQUAD.LEAF0", "xquad.xdut0")}
 
 
 class WellBoundError(RuntimeError):
@@ -62,8 +66,11 @@ def well_cells(design):
     return cells
 
 
-def path_lines(design):
-    """Instances of one selected path with child 0 closed at every level, and its terminals."""
+def path_lines(design, structure="leaf"):
+    """Instances of one selected path with child 0 closed at every level, and its terminals.
+
+    The study keeps the single-leaf cells unless it is asked for another structure.
+    """
     precharge = design["device"]["precharge"]
     diffusion = netlist.region(precharge["w"], netlist.CONTACTED)
     selects = "VDD 0 0 0 0 VDD VDD VDD VDD 0 WELL"
@@ -72,12 +79,17 @@ def path_lines(design):
         "XL1_REF VCL OPEN1_REF 0 VDD VDD 0 WELL tsense_switch",
         f"XL2 N1 N2 OPEN2_1 OPEN2_2 OPEN2_3 {selects} tsense_node4",
         f"XL3 N2 N3 OPEN3_1 OPEN3_2 OPEN3_3 {selects} tsense_node4",
-        "XLEAF0 N3 VDD 0 VDD 0 WELL tsense_leaf",
-        "XLEAF1 N3 0 VDD VDD 0 WELL tsense_leaf",
-        "XLEAF2 N3 0 VDD VDD 0 WELL tsense_leaf",
-        "XLEAF3 N3 0 VDD VDD 0 WELL tsense_leaf",
         netlist.device("PRE", ["VDD", "0", "VCL", "WELL"], precharge, diffusion, diffusion),
     ]
+    if structure == "leafquad":
+        lines.append("XQUAD N3 VDD 0 0 0 0 VDD VDD VDD VDD 0 WELL tsense_leafquad")
+        leaves = [(f"xquad.xsw{i}", f"xquad.xkp{i}") for i in range(4)]
+        dut = "xquad.xdut0"
+    else:
+        lines += ["XLEAF0 N3 VDD 0 VDD 0 WELL tsense_leaf"]
+        lines += [f"XLEAF{i} N3 0 VDD VDD 0 WELL tsense_leaf" for i in (1, 2, 3)]
+        leaves = [(f"xleaf{i}.xsw", f"xleaf{i}.xkp") for i in range(4)]
+        dut = "xleaf0.xdut"
 
     # list every diffusion terminal on a path node
     terminals = [Terminal("xl1.xsw0", "d", "VCL", "closed")]
@@ -89,16 +101,16 @@ def path_lines(design):
                       Terminal(f"xl{level}.xsw0", "d", parent, "closed")]
         terminals += [Terminal(f"xl{level}.xsw{i}", "d", parent, "open") for i in (1, 2, 3)]
     terminals += [Terminal("xl3.xsw0", "s", "N3", "closed"), Terminal("xl3.xkp0", "s", "N3", "keeper"),
-                  Terminal("xleaf0.xsw", "d", "N3", "closed")]
-    terminals += [Terminal(f"xleaf{i}.xsw", "d", "N3", "open") for i in (1, 2, 3)]
-    terminals += [Terminal("xleaf0.xsw", "s", "LEAF", "closed"),
-                  Terminal("xleaf0.xkp", "s", "LEAF", "keeper"),
-                  Terminal("xleaf0.xdut", "d", "LEAF", "dut")]
+                  Terminal(leaves[0][0], "d", "N3", "closed")]
+    terminals += [Terminal(switch, "d", "N3", "open") for switch, _ in leaves[1:]]
+    terminals += [Terminal(leaves[0][0], "s", "LEAF", "closed"),
+                  Terminal(leaves[0][1], "s", "LEAF", "keeper"),
+                  Terminal(dut, "d", "LEAF", "dut")]
     return lines, terminals
 
 
 def probe(design, device, instance="xheld"):
-    model = design["device"]["dut" if device.endswith("xdut") else "switch"]["model"]
+    model = design["device"]["dut" if re.search(r"xdut\d*$", device) else "switch"]["model"]
     return f"m.{instance}.{device}.m{model}"
 
 
@@ -111,9 +123,10 @@ def rank_shift(record, n=None):
             "expected": order.expected_shift(n, leaves, sigma)}
 
 
-def render_deck(design, corner, shift, offsets=OFFSETS, temps=TEMPS):
+def render_deck(design, corner, shift, offsets=OFFSETS, temps=TEMPS, structure="leaf"):
     """Deck of one corner and the result keys that it must print."""
-    lines, terminals = path_lines(design)
+    lines, terminals = path_lines(design, structure)
+    leaf, dut = SELECTED[structure]
     window = design["window"]
     levels = [{"name": "vm1", "volts": window["vm1"]}, {"name": "vm2", "volts": window["vm2"]}]
     devices = sorted({terminal.device for terminal in terminals})
@@ -125,8 +138,8 @@ def render_deck(design, corner, shift, offsets=OFFSETS, temps=TEMPS):
         "well_bound.spice.j2", kit=design["design"]["kit"], corner=corner, vdd=CORNERS[corner],
         cells=well_cells(design), path=lines, levels=levels, wells=settings,
         knee_wells=knee_wells, temps=temps, load=LOAD, shift=shift, probes=probes,
-        held_dut=probe(design, "xleaf0.xdut"), free_dut=probe(design, "xleaf0.xdut", "xfree"),
-        high_dut=probe(design, "xleaf0.xdut", "xhigh"),
+        held_dut=probe(design, dut), free_dut=probe(design, dut, "xfree"),
+        high_dut=probe(design, dut, "xhigh"), leaf=leaf,
         lag=LAG, sweep_step=SWEEP_STEP)
     keys = ["delvto.unshifted", "delvto.shifted"]
     for temp in temps:
@@ -163,13 +176,14 @@ def path_leakage(results, stem, terminals):
             "dut": dut, "dut_junction": dut_junction}
 
 
-def run_corner(design, corner, shift, runs=RUNS, offsets=OFFSETS, temps=TEMPS):
+def run_corner(design, corner, shift, runs=RUNS, offsets=OFFSETS, temps=TEMPS, structure="leaf"):
     """Run one corner's deck and return a row per temperature, level and well."""
-    deck, keys, terminals, levels, settings = render_deck(design, corner, shift, offsets, temps)
+    deck, keys, terminals, levels, settings = render_deck(design, corner, shift, offsets, temps,
+                                                          structure)
     print(f"wellbound: running {corner} at {CORNERS[corner]} V, "
           f"{', '.join(f'{t} degC' for t in temps)}, wells {', '.join(w['name'] for w in settings)}",
           flush=True)
-    results = bench.run(f"well_bound_{corner}", deck, keys, runs=runs)
+    results = bench.run(f"well_bound_{structure}_{corner}", deck, keys, runs=runs)
 
     # check the shift, the held VCL and the well
     bench.check_shift(results, shift, corner)

@@ -6,9 +6,9 @@ Each row is a finding of the design review of the plan, with the case that fails
 ==== ============================================ ======== ============================================ ==================================================
 #    Failing case                                 Severity Fix                                          Test or run
 ==== ============================================ ======== ============================================ ==================================================
-R1   off pfets on the path stall VCL above VM2    high     keepers and precharge are nfets              tests/test_structure.py checks that no pfet has a terminal on a path node. tests/test_r1_stall.py checks the stall level and the knee at the three corners and four crossings with the DUT at the weak end of rank n, worst stall 86.6 mV at ff 100 degC 1.95 V
+R1   off pfets on the path stall VCL above VM2    high     keepers and precharge are nfets              tests/test_structure.py checks that no pfet has a terminal on a path node. tests/test_r1_stall.py checks the stall level and the knee at the three corners and four crossings with the DUT at the weak end of rank n, worst stall 88.9 mV at ff 100 degC 1.95 V on the chosen leafquad tree
 R2   path junction leakage does not cancel        high     leakage reference path, shared diffusions    the reference branch is in the core netlist and its select is tested. The rank study and trim bench are not built yet
-R3   off-branch leakage budget wrong by ten times high     terminal currents, a shifted rank-n DUT      the leakage bench of the sign-off reads 22.1% at ff and 100 degC, so the row stays pending. tests/test_leakage.py checks its sign handling, the 5% edge and bad inputs
+R3   off-branch leakage budget wrong by ten times high     terminal currents, a shifted rank-n DUT      the leakage bench of the sign-off reads 16.4% at ff and 100 degC on the leafquad tree (22.1% with single leaves), so the row stays pending. tests/test_leakage.py checks its sign handling, the 5% edge and bad inputs
 R4   default gmin and missing areas swamp fA      medium   gmin 1e-18 S, ad, as, pd, ps on every device signoff sets gmin 1e-18 S. tests/test_structure.py checks ad, as, pd and ps on every device. tests/test_r4_current.py checks the current split and shows the 10 fA floor
 R5   energy at tt only, starving not realisable   medium   zero-VGS loads in the detectors              first-cut detectors in the design file. The conversion bench is not built yet
 R6   one clock and 24-bit counter do not cover    medium   sized counter with flags                     not built yet (control logic)

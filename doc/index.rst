@@ -23,7 +23,7 @@ VCL                            analog    the discharged node
 OUT1, OUT2                     output    rise when VCL falls below the X1 and X2 thresholds
 ============================== ========= ==================================================
 
-DUT k is selected by SEL1_(k / 64), SEL2_((k / 16) mod 4), SEL3_((k / 4) mod 4) and SEL4_(k mod 4). The reference is index 256 of the same rule, so it is selected by SEL1_4, SEL2_0, SEL3_0 and SEL4_0. Its open siblings at level 4 are stub leaves with a switch and a keeper and no device.
+DUT k is selected by SEL1_(k / 64), SEL2_((k / 16) mod 4), SEL3_((k / 4) mod 4) and SEL4_(k mod 4). The reference is index 256 of the same rule, so it is selected by SEL1_4, SEL2_0, SEL3_0 and SEL4_0. Its open siblings at level 4 are stub leaves with a switch and a keeper and no device. Level 4 is built from quads of four leaves, tsense_leafquad under each level-3 child and tsense_refquad on the reference branch, which the ``[tree]`` table of the design file selects. doc/sizing.rst gives the comparison that chose them.
 
 Central cells
 -------------
@@ -32,14 +32,18 @@ Central cells
 Cell               Devices                                                    Layout
 ================== ========================================================== =========
 tsense_leaf        leaf switch, keeper, DUT (DUT and switch share the LEAF    drawn
-                   diffusion, 0.415 um between their gates for lvtn.3b)
-tsense_refleaf     leaf switch, keeper, reference device                       drawn
-tsense_stub        leaf switch and keeper                                      drawn
+                   diffusion, 0.415 um between their gates for lvtn.3b),
+                   kept for the path comparison and not placed in the core
+tsense_refleaf     leaf switch, keeper, reference device, for the comparison  drawn
+tsense_stub        leaf switch and keeper, for the comparison                  drawn
 tsense_switch      one switch and its keeper, sharing the CHILD diffusion      drawn
 tsense_node4       four switches and their keepers, switches paired on shared  drawn
                    PARENT diffusions, keepers sharing the CHILD diffusions
-tsense_leafquad    four leaves of the path study with shared switch drains    drawn
-                   and keepers sharing LEAF, not in the core yet
+tsense_leafquad    four leaves, leaf switches paired on shared PARENT         drawn
+                   diffusions, keepers sharing LEAF, DUTs in strips of
+                   their own
+tsense_refquad     tsense_leafquad with the reference device on LEAF0 and     drawn
+                   stubs on LEAF1 to LEAF3
 tsense_detector_x1 first-cut detector X1                                       not yet
 tsense_detector_x2 first-cut detector X2                                       not yet
 ================== ========================================================== =========

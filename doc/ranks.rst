@@ -10,7 +10,7 @@ For a pair of thresholds x1 and x2 below and above the pair's centre, the ranks 
 
 The residual of each pair is evaluated at the devices that the ranks actually pick, whose mean shifts are the means of the m-th and n-th order statistics of 256 normal samples. At the tail these differ from x1 and x2. A rank of 255, for example, sits near 2.4 sigma whatever x2 beyond it was asked for.
 
-One ngspice deck per corner holds 57 DUTs at the DUT geometry with drawn diffusions, each shifted by delvto on top of the corner's own value in 2.5 mV steps over plus and minus 3.2 sigma. It reads the channel current ``[id]`` and the drain junction ``-[ibd]`` at VDS = 0.45 V, the middle of the planned window, from 0 to 100 degC in 5 degC steps. The path leakage is the sum over the 26 other diffusion terminals of the selected path (2.036 um2, 23.56 um of drawn perimeter) of J_A times the area plus J_P times the perimeter outside the gate edge, from the characterised densities, interpolated in log current against 1/T. The junction parameters are the same at every corner, so the tt_mm densities serve at tt, ss and ff.
+One ngspice deck per corner holds 57 DUTs at the DUT geometry with drawn diffusions, each shifted by delvto on top of the corner's own value in 2.5 mV steps over plus and minus 3.2 sigma. It reads the channel current ``[id]`` and the drain junction ``-[ibd]`` at VDS = 0.45 V, the middle of the planned window, from 0 to 100 degC in 5 degC steps. The path leakage is the sum over the 26 other diffusion terminals of the selected path (1.705 um2, 19.88 um of drawn perimeter, with the leaf quads of the chosen tree) of J_A times the area plus J_P times the perimeter outside the gate edge, from the characterised densities, interpolated in log current against 1/T. The junction parameters are the same at every corner, so the tt_mm densities serve at tt, ss and ff.
 
 Each discharge current is the DUT channel plus its drain junction plus the path leakage. The reference path carries the same junctions, so with compensation the ratio r = d1 (d0 - d2) / (d2 (d0 - d1)) reduces to the ratio of the two channel currents. Without compensation it is (I2 + J) / (I1 + J). A line through r at 0 and 100 degC maps r to temperature, and the residual is the largest error of that line between 0 and 100 degC. The tool chooses the pair with the least compensated residual at its worst corner, ties going to the smaller Delta-Vth.
 
@@ -39,9 +39,9 @@ conversions of a selection                   964 in 4 passes (3,358 in 23 passes
 ================ ========================== ===========================
 Corner, 1.8 V    Residual, compensated      Residual, uncompensated
 ================ ========================== ===========================
-tt               0.28 degC                  26.2 degC
-ss               0.17 degC                  13.7 degC
-ff               0.32 degC                  16.4 degC
+tt               0.28 degC                  25.7 degC
+ss               0.17 degC                  15.8 degC
+ff               0.32 degC                  14.4 degC
 ================ ========================== ===========================
 
 .. image:: ranks/residual.png

@@ -1,52 +1,54 @@
 Sizing of the tsense256 path
 ============================
 
-The selected DUT discharges VCL through four closed tree switches. Every n+ diffusion on the nodes of that path leaks into the substrate, every open branch hanging off the path draws or feeds a little current, and the path must let VCL fall through the detector window at every corner. This page gives the leakage inventory of the selected path, the stall and knee levels, and the off-branch leakage bench. The planned window is VM1 = 0.6 V and VM2 = 0.3 V, from the ``[window]`` table of designs/tsense256.toml.
+The selected DUT discharges VCL through four closed tree switches. Every n+ diffusion on the nodes of that path leaks into the substrate, every open branch hanging off the path draws or feeds a little current, and the path must let VCL fall through the detector window at every corner. This page gives the leakage inventory of the selected path, the stall and knee levels, the off-branch leakage bench, and the comparison that chose the structure of the tree. The planned window is VM1 = 0.6 V and VM2 = 0.3 V, from the ``[window]`` table of designs/tsense256.toml.
+
+The tree uses the ``leafquad`` structure of the ``[tree]`` table. Each level-3 child holds one tsense_leafquad with four leaves, and the reference branch ends in the matching tsense_refquad. Levels 1 to 3 use tsense_node4, and the reference switch at level 1 is a tsense_switch. The figures below are for this structure unless a row says otherwise.
 
 Leakage inventory
 -----------------
 
-``bowtreesizer size`` lists every diffusion terminal on each node of the selected path for DUTs 0, 255, 37 and 198 and for the reference path, and simulates the junction current of each distinct diffusion at tt, ss and ff, at -40, 0, 27, 50, 75, 100 and 125 degC, with the node at VM1 and at VM2. Each diffusion is the drain of a device of its own model with gate, source and bulk at 0 V, and its current is that device's own drain junction ``[ibd]``. The kit's separate diode model is not used. The deck runs with gmin at 1e-24 S, because a path diffusion leaks about 1e-20 A at -40 degC. The results are in data/sizing/, made by ``bowtreesizer size designs/tsense256.toml --duts 0,255,37,198 --out data/sizing`` in 4 s.
+``bowtreesizer size`` lists every diffusion terminal on each node of the selected path for DUTs 0, 255, 37 and 198 and for the reference path, and simulates the junction current of each distinct diffusion at tt, ss and ff, at -40, 0, 27, 50, 75, 100 and 125 degC, with the node at VM1 and at VM2. Each diffusion is the drain of a device of its own model with gate, source and bulk at 0 V, and its current is that device's own drain junction ``[ibd]``. The kit's separate diode model is not used. The deck runs with gmin at 1e-24 S, because a path diffusion leaks about 1e-20 A at -40 degC. The results are in data/sizing/, made by ``bowtreesizer size designs/tsense256.toml --duts 0,255,37,198 --out data/sizing`` in 7 s.
 
-Every DUT path and the reference path hold the same 27 diffusion terminals, 2.123 um2 and 24.39 um of drawn perimeter. The table gives the path of DUT 0 by node, with VCL at VM1 and tt.
+Every DUT path and the reference path hold the same 27 diffusion terminals, 1.827 um2 and 21.30 um of drawn perimeter. The table gives the path of DUT 0 by node, with VCL at VM1 and tt.
 
-================== ========= ========== ============== ============ ============
-Node               Terminals Area (um2) Perimeter (um) 27 degC      100 degC
-================== ========= ========== ============== ============ ============
-VCL                6         0.487      5.68           2.2 fA       3.5 pA
-N1_0               6         0.365      4.26           1.4 fA       2.2 pA
-N2_0_0             6         0.365      4.26           1.4 fA       2.2 pA
-N3_0_0_0           6         0.609      7.10           3.1 fA       4.8 pA
-LEAF of XLEAF_0    3         0.296      3.09           1.3 fA       2.1 pA
-whole path         27        2.123      24.39          9.5 fA       15.0 pA
-================== ========= ========== ============== ============ ============
+==================== ========= ========== ============== ============ ============
+Node                 Terminals Area (um2) Perimeter (um) 27 degC      100 degC
+==================== ========= ========== ============== ============ ============
+VCL                  6         0.487      5.68           2.2 fA       3.5 pA
+N1_0                 6         0.365      4.26           1.4 fA       2.2 pA
+N2_0_0               6         0.365      4.26           1.4 fA       2.2 pA
+N3_0_0_0             6         0.365      4.26           1.4 fA       2.2 pA
+LEAF0 of XQUAD_0_0_0 3         0.244      2.84           1.1 fA       1.8 pA
+whole path           27        1.827      21.30          7.6 fA       12.1 pA
+==================== ========= ========== ============== ============ ============
 
-VCL carries the precharge source and the drains of the four level-1 switches and of the reference switch. N1 and N2 each carry the switch and keeper above them and the four shared drains of the node below. N3 carries the four leaf switches, whose drains the leaf cells do not share, and this is the largest node. The LEAF node carries the leaf switch, the leaf keeper and the DUT drain.
+VCL carries the precharge source and the drains of the four level-1 switches and of the reference switch. N1, N2 and N3 each carry the switch and keeper above them and the four drains of the node below, which share their diffusions in pairs. The LEAF node carries the leaf switch and the keeper on one shared diffusion and the DUT drain on its own.
 
-The path total is 0.23 aA at -40 degC, 0.24 fA at 0 degC, 9.5 fA at 27 degC, 0.14 pA at 50 degC, 1.7 pA at 75 degC, 15.0 pA at 100 degC and 103 pA at 125 degC. The junction parameters of the kit have no process corner, so tt, ss and ff give the same figures, and the level of the node changes them by less than 0.1%.
+The path total is 0.19 aA at -40 degC, 0.19 fA at 0 degC, 7.6 fA at 27 degC, 0.11 pA at 50 degC, 1.35 pA at 75 degC, 12.1 pA at 100 degC and 83 pA at 125 degC. The junction parameters of the kit have no process corner, so tt, ss and ff give the same figures, and the level of the node changes them by less than 0.1%.
 
-A hand sum at tt and 100 degC with 3 pA/um2 and 0.44 pA per um of drawn perimeter gives 17.1 pA against the simulated 15.0 pA, and tests/test_inventory.py holds the two within 20%. tests/test_extraction.py runs ``signoff extract`` on every drawn cell and compares the netlist's ad, as, pd and ps with Magic's, device by device. They agree exactly, since Magic splits a shared diffusion evenly between its two devices and counts the gate edge in the perimeter, as the netlist does.
+A hand sum at tt and 100 degC with 3 pA/um2 and 0.44 pA per um of drawn perimeter gives 14.9 pA against the simulated 12.1 pA, and tests/test_inventory.py holds the simulated figure within 20% of the hand sum. tests/test_extraction.py runs ``signoff extract`` on every drawn cell and compares the netlist's ad, as, pd and ps with Magic's, device by device. They agree exactly, since Magic splits a shared diffusion evenly between its two devices and counts the gate edge in the perimeter, as the netlist does.
 
 Stall and knee levels
 ---------------------
 
-tests/test_r1_stall.py builds one selected path from the project's own cells with the precharge device off, four closed switches, the open siblings at each level held by their keepers, and the open reference switch at level 1. The DUT sits at the weak end of rank n's 95% interval, +30.88 mV of delvto above the corner's own value, and 8 fF loads VCL. The stall level is the DC operating point of VCL, and a transient from 1.0 V must settle within 2 mV of it. The knee is the held VCL, swept from 0 V to VDD in 5 mV steps, at which the DUT drain first lags VCL by more than 10 mV. Above it the closed switches only follow as source followers. The stall level must lie at least 50 mV below VM2 and the knee at least 50 mV above VM1.
+tests/test_r1_stall.py builds one selected path from the project's own cells with the precharge device off, four closed switches, the open siblings at each level held by their keepers, and the open reference switch at level 1. Level 4 is one tsense_leafquad with leaf 0 selected. The DUT sits at the weak end of rank n's 95% interval, +30.88 mV of delvto above the corner's own value, and 8 fF loads VCL. The stall level is the DC operating point of VCL, and a transient from 1.0 V must settle within 2 mV of it. The knee is the held VCL, swept from 0 V to VDD in 5 mV steps, at which the DUT drain first lags VCL by more than 10 mV. Above it the closed switches only follow as source followers. The stall level must lie at least 50 mV below VM2 and the knee at least 50 mV above VM1.
 
 ============= ======== ========= ========== ================ ========== ================
 Corner        T (degC) VDD (V)   Stall (mV) VM2 - stall (mV) Knee (mV)  Knee - VM1 (mV)
 ============= ======== ========= ========== ================ ========== ================
-tt            0        1.80      52.2       247.8            1342.8     742.8
-tt            27       1.80      57.9       242.1            1332.4     732.4
-tt, crossing  125      1.95      34.7       265.3            1399.9     799.9
-ss            0        1.40      10.2       289.8            963.5      363.5
-ss            0        1.80      13.9       286.1            1317.8     717.8
-ss, crossing  100      1.40      2.9        297.2            876.2      276.2
-ff            100      1.95      86.6       213.4            1448.1     848.1
+tt            0        1.80      52.4       247.7            1343.0     743.0
+tt            27       1.80      58.4       241.6            1332.5     732.5
+tt, crossing  125      1.95      38.9       261.1            1406.9     806.9
+ss            0        1.40      10.7       289.3            963.9      363.9
+ss            0        1.80      14.5       285.5            1318.0     718.0
+ss, crossing  100      1.40      3.5        296.5            885.9      285.9
+ff            100      1.95      88.9       211.1            1449.1     849.1
 ff, crossing  -40      1.40      38.7       261.3            1009.6     409.6
-ff, crossing  0        1.95      65.6       234.4            1492.3     892.3
+ff, crossing  0        1.95      65.6       234.4            1492.1     892.1
 ============= ======== ========= ========== ================ ========== ================
 
-Every point meets both margins in the run of ``.venv/bin/python -m pytest -s tests/test_r1_stall.py``. A point that missed would be listed in the test as an expected failure naming the point and its level, and would go on signoff/pending. At tt, 27 degC and 1.8 V a hand estimate from the switch's threshold with body effect (0.953 V) and the characterised 82.8 mV per decade below the threshold current gives a knee of 1.342 V against 1.332 V simulated. The simpler VDD minus the threshold would put the knee 485 mV too low, because the switch passes femtoamperes about six decades below its threshold current.
+Every point meets both margins in the run of ``.venv/bin/python -m pytest -s tests/test_r1_stall.py``. A point that missed would be listed in the test as an expected failure naming the point and its level, and would go on signoff/pending. At tt, 27 degC and 1.8 V a hand estimate from the switch's threshold with body effect (0.953 V) and the characterised 82.8 mV per decade below the threshold current gives a knee of 1.342 V against 1.333 V simulated. The simpler VDD minus the threshold would put the knee 485 mV too low, because the switch passes femtoamperes about six decades below its threshold current.
 
 The deck uses Gear integration and raised iteration limits. With the defaults the transient wandered by tenths of a millivolt at ss and 100 degC, and at ff and -40 degC ngspice fell back to a pseudo-transient operating point that put the knee about 150 mV low. The bench runner now fails any deck that falls back that way.
 
@@ -58,27 +60,40 @@ The ``leakage`` bench of signoff/tsense256.toml measures the off_leakage row. si
 =========== ============ ============ ============== ========
 VCL         Charging     Discharging  DUT at rank n  Share
 =========== ============ ============ ============== ========
-VM1, 0.6 V  1.4e-5 pA    7.46 pA      43.8 pA        17.0%
-VM2, 0.3 V  0.064 pA     7.46 pA      34.0 pA        22.1%
+VM1, 0.6 V  1.4e-5 pA    5.51 pA      43.8 pA        12.6%
+VM2, 0.3 V  0.064 pA     5.51 pA      34.0 pA        16.4%
 =========== ============ ============ ============== ========
 
-The figures come from ``signoff run signoff/tsense256.toml``, where the bench adds 4 to 6 s. The row's limit is 5%, so it stays on signoff/pending. The open switches' junctions carry nearly all of it, and their hand sum J_A A + J_P (P - W) from the characterised densities is 7.457 pA, within 0.1% of the bench's. Cutting these diffusions is the subject of the path-structure study.
+The figures come from ``signoff run signoff/tsense256.toml``, where the bench adds 4 to 6 s. The row's limit is 5%, so it stays on signoff/pending. The open switches' junctions carry nearly all of it. Each of the twelve open switches at levels 1 to 4 has half of a shared contacted region on the path, and the reference switch a whole one, so their hand sum J_A A + J_P (P - W) from the characterised densities is 12 x 0.374 + 1.024 = 5.51 pA, within 0.1% of the bench's. With the single-leaf cells the bench read 22.1%, because the four leaf switches did not share their N3 drains.
 
 Path structures
 ---------------
 
-At ss and 100 degC the path of today leaks 14.4 pA besides the DUT drain, against 0.84 pA of rank-n current at the weak end of its interval, so J / I is 17. The study compares structures that cut J itself. No structure is chosen yet, and the core still uses today's path.
+With the single-leaf cells of the first netlist, the path leaked 14.4 pA besides the DUT drain at ss and 100 degC, against 0.84 pA of rank-n current at the weak end of its interval, so J / I was 17.2. Three structures were compared by J, by the stall and knee levels, by area and by the energy that they add, and a rank pair placed lower in Vth was tried. The figures of the first two tables come from ``.venv/bin/python scripts/compare_path_structures.py``, which took 45 s on 3 workers. It builds the core with each structure, simulates each path diffusion's junction, and runs the path bench of bowtreesizer/benches/well_bound.spice.j2 with the well on VSS.
 
-The smallest path that the rules allow is drawn as tsense_leafquad, which holds the four leaves under one level-3 child. The leaf switches are paired on shared N3 drains, each keeper shares the LEAF diffusion with its switch, and the DUTs sit in strips of their own joined by met1. It is clean in drc, lvs, pex and lef, and Magic's extraction equals its netlist. Two sharings that the issue suggested do not pay. A DUT sharing an uncontacted diffusion with its switch needs 0.415 um between the gates (lvtn.3b), the length of today's contacted shared region. A single diffusion for all three leaf devices needs a T-shaped branch that leaks more than the two regions drawn. Today's node4 is already the least with straight strips, because every region holds two gates at the contacted minimum. The least width is 0.42 um for every device. The figures come from ``.venv/bin/python scripts/compare_leafquad_path.py``, which places one tsense_leafquad under each level-3 child of a copy of the core, and from signoff's area figure.
+The single-leaf path is the first netlist, with tsense_leaf, tsense_refleaf and tsense_stub at level 4. These cells stay drawn and signed off for this comparison, and the core no longer places them.
 
-===================== ============= ============= ============== ============== ============
-Path of DUT 0         Area (um2)    Perimeter     J at 27 degC   J at 100 degC  Leaf area
-===================== ============= ============= ============== ============== ============
-today                 2.123         24.39 um      9.5 fA         15.0 pA        8.28 um2
-tsense_leafquad       1.827         21.30 um      7.6 fA         12.1 pA        5.44 um2
-===================== ============= ============= ============== ============== ============
+The smallest path that the rules allow is drawn as tsense_leafquad, which holds the four leaves under one level-3 child. The leaf switches are paired on shared N3 drains, each keeper shares the LEAF diffusion with its switch, and the DUTs sit in strips of their own joined by met1. tsense_refquad copies it for the reference branch with the reference device on LEAF0 alone, so its other three leaves are stubs. Two sharings that were tried do not pay. A DUT sharing an uncontacted diffusion with its switch needs 0.415 um between the gates (lvtn.3b), the length of a contacted shared region. A single diffusion for all three leaf devices needs a T-shaped branch that leaks more than the two regions drawn. tsense_node4 is already the least with straight strips, because every region holds two gates at the contacted minimum. The least width is 0.42 um for every device.
 
-J here includes the DUT drain and is the same at every corner. The leaf area adds a quarter of the level-3 node4 to each leaf. The smallest path cuts J by 19% and the leaf area by 34%, but J / I at ss, 100 degC and VM2 only falls from 17 to about 14. The reference path would need a matching quad of its own, which is not drawn.
+============== ========== ========= ============ ============= ========== ============ =============
+Path of DUT 0  Area (um2) Perimeter J at 27 degC J at 100 degC Leaf area  Worst stall  Lowest knee
+============== ========== ========= ============ ============= ========== ============ =============
+single leaf    2.123      24.39 um  9.5 fA       15.0 pA       8.28 um2   86.6 mV      876.2 mV
+leafquad       1.827      21.30 um  7.6 fA       12.1 pA       5.44 um2   88.9 mV      885.9 mV
+============== ========== ========= ============ ============= ========== ============ =============
+
+J in this table is the junction sum of the whole path with the DUT drain, and it is the same at every corner. The leaf area adds a quarter of the level-3 node4 to each leaf, from signoff's area figures. The stall and knee columns are the worst of the nine points of tests/test_r1_stall.py, for the single leaf from its run before the change of structure and for leafquad from ``.venv/bin/python -m pytest -s tests/test_r1_stall.py`` on the chosen tree.
+
+The next table gives J / I with VCL at VM2. Here J is the signed current of the path junctions other than the DUT drain and of the open devices' channels, and I is the rank-n DUT channel at the weak end of its interval.
+
+============== =========== =========== =========== =========== =========== ===========
+Structure      tt, 27 degC tt, 100     ss, 27      ss, 100     ff, 27      ff, 100
+============== =========== =========== =========== =========== =========== ===========
+single leaf    0.094       2.37        1.07        17.2        0.011       0.42
+leafquad       0.072       1.81        0.82        13.1        0.008       0.32
+============== =========== =========== =========== =========== =========== ===========
+
+Neither passive path adds any bias or switching. The leafquad path takes 6.00 fC from VM2 to 1.2 V at tt and 27 degC against 6.37 fC for the single leaf, so each precharge costs 0.67 fJ less at 1.8 V. The charge is the integral of the current that a source draws as it ramps the path diffusions over 1 us, and tests/test_inventory.py checks it against a second deck that charges them with a steady 1 nA and times the rise (5.996 against 6.009 fC).
 
 The isolated-well bound puts the bulk of every tree switch, keeper and the precharge device into a well node that an ideal source holds at V(VCL) plus an offset. The DUTs stay in the substrate, because their sources sit on VSS and a body at VCL would forward-bias them. The bench is bowtreesizer/benches/well_bound.spice.j2, and the figures below come from ``.venv/bin/python -m pytest -s tests/test_wellbound.py``. J is the signed sum of the path junctions other than the DUT drain and the channels of the open devices, positive when it leaves the path like the DUT current.
 
@@ -93,9 +108,9 @@ J / I            VM2       17.2         -0.0005      -0.42        -1.29
 
 Each millivolt of offset forward-biases the 26 path diffusions by about 0.35 pA at 100 degC, so a follower must hold the well within about 2 mV of VCL over the window, mismatch included, to keep J below I at ss. The DUT drain junction, 0.57 pA at 100 degC, stays in every case. With the well at VCL the closed switches lose their body effect, the stall level rises to 26 mV at ss, 100 degC and 1.4 V and to 125 mV at ff, 100 degC and 1.95 V, and the knee rises by 200 to 245 mV. All of them keep their margins. With an unbounded ideal well driver a free VCL also has a second operating point near or above VDD, which a real follower must exclude by bounding its output. The deep n-well to p-well junction adds about 0.063 pA per um2 of well at 100 degC to what the follower sinks, and the well's area is not known until its layout exists.
 
-A rank pair placed lower in Vth moves J / I little. Of the scanned pairs whose compensated residual stays within 1 degC, (1, 184) has the largest rank-n current, 1.33 to 1.37 times that of (3, 230) at 100 degC, so J / I at ss, 100 degC and VM2 falls only from 17.2 to 12.5.
+The isolated-well figures above were taken on the single-leaf path. A rank pair placed lower in Vth moves J / I little. Of the scanned pairs whose compensated residual stays within 1 degC, (1, 184) has the largest rank-n current, 1.33 to 1.37 times that of (3, 230) at 100 degC, so J / I at ss, 100 degC and VM2 falls only from 17.2 to 12.5.
 
-The bound brings J below the rank-n current at ss and 100 degC by a wide margin, so the follower is worth designing. Its transistor-level design (current, offset under mismatch, settling after the precharge, energy at tt, ss and ff) and the smallest-diffusion cells are not finished, and the choice is open.
+The bound brings J below the rank-n current at ss and 100 degC by a wide margin, so a follower was designed at transistor level. It is described in the next section.
 
 A first follower
 ----------------
@@ -113,4 +128,13 @@ ff         27       0.05, 0.09              -0.003              0.35
 ff         100      0.18, 0.23              -0.022              9.50
 ========== ======== ======================= =================== ==============
 
-Without mismatch the offset stays below 2 mV and J / I at ss, 100 degC and VM2 falls from 17.2 to -0.73. A free VCL settles at the same level from either side, so the loop does not latch high. Over one rank-n discharge at 27 degC the follower costs 2.3 pJ at tt, 3.6 pJ at ss and 1.8 pJ at ff at 1.8 V. Two checks miss and are listed in the test as expected failures. Thirty seeded tt_mm samples give an offset sigma of 8.4 to 8.7 mV, far beyond the 2 mV target, which would need about 160 times the area of the input pair and mirror, or an offset stored during the precharge. The settling after the precharge could not be simulated, because the transient stops near 0.3 ns with a time step too small at the deep n-well diode.
+Without mismatch the offset stays below 2 mV and J / I at ss, 100 degC and VM2 falls from 17.2 to -0.73. A free VCL whose operating point starts at VDD finds a second solution at tt and 27 degC, at 1.54 V with the well at 1.67 V. An earlier run of the same circuit had settled low from both sides, and only the order of the devices in the deck differed, so the loop has a high operating point that the solver may or may not find. Over one rank-n discharge at 27 degC the follower costs 2.3 pJ at tt, 3.6 pJ at ss and 1.8 pJ at ff at 1.8 V. Three checks miss and are listed in the test as expected failures, the high operating point above and the two below. Thirty seeded tt_mm samples give an offset sigma of 8.4 to 8.7 mV, far beyond the 2 mV target, which would need about 160 times the area of the input pair and mirror, or an offset stored during the precharge. The settling after the precharge could not be simulated, because the transient stops near 0.3 ns with a time step too small at the deep n-well diode.
+
+Choice of structure
+-------------------
+
+The tree uses leafquad, set by ``structure = "leafquad"`` in the ``[tree]`` table of designs/tsense256.toml. It cuts the path junctions by 19%, J / I at ss, 100 degC and VM2 from 17.2 to 13.1, the off-branch share at ff from 22.1% to 16.4% and the leaf area by 34%. It adds no bias and no device, takes less charge per precharge, and keeps the stall and knee margins at all nine points.
+
+The isolated well is not chosen. Its bound needs the well within about 2 mV of VCL, while the first follower's offset has a sigma of 8.5 mV under mismatch. At 3 sigma, a well 25.5 mV above VCL forward-biases the path diffusions of the leafquad tree until they carry 9.3 pA into the path at ss and 100 degC, and a well 25.5 mV below it leaves 5.1 pA, against 11.0 pA for the passive path. The same script prints these figures. The follower also costs 1.8 to 3.6 pJ per discharge, its settling after the precharge is not shown, and its loop has a second operating point with VCL at 1.54 V at tt and 27 degC. A deep n-well of about 2,100 um2 adds a junction that the follower must sink, and the well's spacing rules would grow the array. The well stays the way to bring J below I at ss if a follower with a stored offset is built.
+
+With J / I near 13 at ss and 100 degC, the error row at ss still rests on the reference path cancelling the path leakage. The trim bench and the datasheet carry that risk, with the error stated for a 1% and a 5% difference between the two paths.

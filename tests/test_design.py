@@ -27,6 +27,9 @@ def test_default_design_reads():
      '[device.switch]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.41', "device.switch.w"),
     ('kit = "sky130A"', 'kit = "nokit"', "design.kit"),
     ('w = 4.2, l = 0.15', 'w = 4.2, l = 0.149', "detector.x2.load.l"),
+    ('structure = "leafquad"', 'structure = "ring"', "tree.structure"),
+    ('structure = "leafquad"', '', "tree.structure"),
+    ('[tree]\n', '[trees]\n', "tree"),
 ])
 def test_bad_design_is_refused(tmp_path, old, new, key):
     print(f"checking that {key} is refused")

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from bowtreesizer import design as designlib
-from bowtreesizer import size
+from bowtreesizer import bench, netlist, size
 
 ROOT = Path(__file__).resolve().parent.parent
 TOTALS = ROOT / "data" / "sizing" / "path_totals.csv"
@@ -30,7 +30,7 @@ def test_every_path_has_the_same_diffusions(loaded, k):
     rows = size.terminals(loaded, k)
     print(f"DUT {k}: {summary(rows)[0]} terminals, {summary(rows)[1]} um2, {summary(rows)[2]} um")
     assert summary(rows) == summary(size.terminals(loaded, 0))
-    assert sum(1 for r in rows if r["device"] == f"/XLEAF_{k}/XDUT") == 1
+    assert sum(1 for r in rows if r["device"] == netlist.sensing_device(loaded, k)) == 1
 
 
 def test_reference_path_has_the_diffusions_of_a_dut_path(loaded):
@@ -75,3 +75,21 @@ def test_committed_totals_match_a_fresh_run(loaded, tmp_path):
                      if (row["k"], row["corner"], row["vcl_v"], row["temp_c"]) == ("256", "ff", str(vm2), "27"))
     print(f"reference path at ff, 27 degC: fresh {fresh:.5g} A, committed {committed:.5g} A")
     assert fresh == pytest.approx(committed, rel=1e-3)
+
+
+def test_path_charge_against_a_steady_current(loaded, tmp_path):
+    rows = size.terminals(loaded, 0)
+    vm2 = loaded["window"]["vm2"]
+    ramped = size.path_charge(loaded, rows, vm2, 1.2, runs=tmp_path, name="ramped")
+    timed = size.path_charge(loaded, rows, vm2, 1.2, runs=tmp_path, name="timed", current=1e-9)
+    print(f"path of DUT 0 from {vm2} V to 1.2 V at tt, 27 degC: {ramped * 1e15:.3f} fC from the "
+          f"ramp, {timed * 1e15:.3f} fC from 1 nA and the rise time")
+    assert 4e-15 < ramped < 10e-15
+    assert timed == pytest.approx(ramped, rel=0.02)
+
+
+def test_path_charge_without_a_rise_fails(loaded, tmp_path):
+    print("charging one diffusion with 1 fA, which cannot reach 1.2 V within 1 ms")
+    rows = size.terminals(loaded, 0)[:1]
+    with pytest.raises(bench.BenchError, match="out of interval"):
+        size.path_charge(loaded, rows, 0.3, 1.2, runs=tmp_path, name="stalled", current=1e-15)

@@ -88,3 +88,24 @@ def test_leafquad_leaf_holds_two_contacted_regions(loaded):
         print(f"LEAF{index}: {leaf:.5f} um2")
         assert leaf == pytest.approx(2 * width * netlist.CONTACTED, abs=1e-6)
         assert geometry[f"XSW{index}"]["ad"] == pytest.approx(shared, abs=1e-6)
+
+
+def test_refquad_copies_the_path_diffusions_of_a_leafquad(loaded):
+    print("reading the regions of tsense_refquad against tsense_leafquad")
+    regions = {}
+    for cell in ("tsense_leafquad", "tsense_refquad"):
+        drawn = layout.draw(loaded["device"], cell)
+        regions[cell] = {}
+        for region in drawn.regions:
+            key = (round(region["length"], 5), region["width"], len(region["devices"]))
+            regions[cell].setdefault(region["node"], []).append(key)
+
+    # Check PARENT and the selected leaf, which lie on the reference path
+    for node in ("PARENT", "LEAF0"):
+        print(f"{node}: leafquad {sorted(regions['tsense_leafquad'][node])}, "
+              f"refquad {sorted(regions['tsense_refquad'][node])}")
+        assert sorted(regions["tsense_refquad"][node]) == sorted(regions["tsense_leafquad"][node])
+
+    # Check that the other leaves end in stubs
+    for index in (1, 2, 3):
+        assert len(regions["tsense_refquad"][f"LEAF{index}"]) == 1

@@ -140,7 +140,7 @@ def test_path_is_found_in_the_schematic(loaded, schematic, index):
     nodes, dut, switches = leakage.selected_path(devices, asserted)
     print(f"DUT {index}: {dut.device.path} on {dut.node}, {len(switches)} open switches, "
           f"path {' '.join(nodes)}")
-    assert dut.device.path == f"/XLEAF_{index}/XDUT"
+    assert dut.device.path == netlist.sensing_device(loaded, index)
     assert len(nodes) == 5
     assert len(switches) == 13
     assert sum(switch.device.gate == "SEL1_4" for switch in switches) == 1

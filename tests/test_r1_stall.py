@@ -47,6 +47,18 @@ PORTS = {
                      "SEL3", "SEL_N0", "SEL_N1", "SEL_N2", "SEL_N3", "VDD", "VSS"],
     "tsense_switch": ["PARENT", "CHILD", "SEL", "SEL_N", "VDD", "VSS"],
     "tsense_leaf": ["PARENT", "SEL", "SEL_N", "VDD", "VSS"],
+    "tsense_leafquad": ["PARENT", "SEL0", "SEL1", "SEL2", "SEL3", "SEL_N0", "SEL_N1", "SEL_N2",
+                        "SEL_N3", "VDD", "VSS"],
+}
+
+# Level 4 of the deck's path in each structure, leaf 0 selected: instance
+# lines, the selected leaf node and the selected DUT below the path instance
+LEVEL4 = {
+    "leaf": (["XLEAF0 N3 VDD 0 VDD 0 tsense_leaf"]
+             + [f"XLEAF{index} N3 0 VDD VDD 0 tsense_leaf" for index in (1, 2, 3)],
+             "XLEAF0.LEAF", "xleaf0.xdut"),
+    "leafquad": (["XQUAD N3 VDD 0 0 0 0 VDD VDD VDD VDD 0 tsense_leafquad"],
+                 "XQUAD.LEAF0", "xquad.xdut0"),
 }
 
 # Take the knee where the leaf lags a held VCL by 10 mV. Below it the closed
@@ -111,6 +123,8 @@ def stall(loaded, rank):
     precharge = loaded["device"]["precharge"]
     dut = loaded["device"]["dut"]["model"]
     switch = loaded["device"]["switch"]["model"]
+    level4, leaf, selected = LEVEL4[loaded["tree"]["structure"]]
+    used = ["tsense_node4", "tsense_switch", level4[0].split()[-1]]
     cache = {}
 
     def levels(corner):
@@ -125,12 +139,13 @@ def stall(loaded, rank):
             deck = bench.render(
                 "stall.spice.j2", kit=loaded["design"]["kit"], corner=corner, cases=cases,
                 cells=[{"name": name, "ports": cells[name][0], "lines": cells[name][1]}
-                       for name in PORTS],
+                       for name in used],
+                level4=level4, leaf=leaf,
                 precharge=netlist.device("PRE", ["VDD", "PRE", "VCL", "0"], precharge,
                                          netlist.region(precharge["w"], netlist.CONTACTED),
                                          netlist.region(precharge["w"], netlist.CONTACTED)),
                 load=LOAD, start=START, shift=rank["shift"],
-                stall_probe=f"m.xstall.xleaf0.xdut.m{dut}", knee_probe=f"m.xknee.xleaf0.xdut.m{dut}",
+                stall_probe=f"m.xstall.{selected}.m{dut}", knee_probe=f"m.xknee.{selected}.m{dut}",
                 switch_probe=f"m.xknee.xl1.xsw0.m{switch}", lag=LAG, sweep_step=SWEEP_STEP)
             keys = ["delvto.unshifted", "delvto.shifted"] + [
                 f"{case['name']}.{key}" for case in cases

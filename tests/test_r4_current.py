@@ -52,7 +52,8 @@ def readings(loaded):
 
 
 def test_bench_dut_carries_the_leaf_diffusions(loaded):
-    leaf = next(line for line in netlist.cells(loaded)["tsense_leaf"][1] if line.startswith("XDUT"))
+    cell = {"leaf": "tsense_leaf", "leafquad": "tsense_leafquad"}[loaded["tree"]["structure"]]
+    leaf = next(line for line in netlist.cells(loaded)[cell][1] if line.startswith("XDUT"))
     line = bench.dut_line(loaded, "DUT", ["SENSE", "0", "0", "0"])
     print(f"leaf:  {leaf}\nbench: {line}")
     assert dut_areas(line) == dut_areas(leaf)

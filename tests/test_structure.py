@@ -12,9 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def core():
+def loaded():
+    return design.load(ROOT / "designs" / "tsense256.toml")
+
+
+@pytest.fixture(scope="module")
+def core(loaded):
     """Flatten the core netlist into (path, model, nodes) device records."""
-    loaded = design.load(ROOT / "designs" / "tsense256.toml")
     text = netlist.render_core(loaded)
     devices = [(path, model, nodes) for path, model, nodes, _ in netlist.flatten(text, "tsense256")]
     print(f"flattened {len(devices)} devices")
@@ -23,8 +27,8 @@ def core():
 
 def test_device_counts(core):
     models = Counter(model for _, model, _ in core)
-    duts = [d for d in core if d[0].endswith("XDUT")]
-    refs = [d for d in core if d[0].endswith("XREF")]
+    duts = [d for d in core if re.search(r"/XDUT\d?$", d[0])]
+    refs = [d for d in core if re.search(r"/XREF\d?$", d[0])]
     print(f"{len(duts)} DUTs, {len(refs)} reference devices")
     assert len(duts) == 256
     assert len(refs) == 1
@@ -35,7 +39,7 @@ def test_device_counts(core):
 def level_of(path):
     """Tree level of a switch or keeper from its instance path."""
     top = path.split("/")[1]
-    if top.startswith(("XLEAF", "XREFLEAF", "XSTUB")):
+    if top.startswith(("XLEAF", "XREFLEAF", "XSTUB", "XQUAD", "XREFQUAD")):
         return 4
     return int(re.match(r"X[LR](\d)", top).group(1))
 
@@ -63,22 +67,22 @@ def path_gates(core, leaf_drain):
 
 
 @pytest.mark.parametrize("k", [0, 255, 37, 198, 198, 37])
-def test_dut_select_lines(core, k):
-    dut = next(d for d in core if d[0] == f"/XLEAF_{k}/XDUT")
+def test_dut_select_lines(core, loaded, k):
+    dut = next(d for d in core if d[0] == netlist.sensing_device(loaded, k))
     gates = path_gates(core, dut[2][0])
     expected = [f"SEL1_{k // 64}", f"SEL2_{(k // 16) % 4}", f"SEL3_{(k // 4) % 4}", f"SEL4_{k % 4}"]
     print(f"DUT {k}: {gates}")
     assert gates == expected
 
 
-def test_reference_select_lines(core):
-    ref = next(d for d in core if d[0].endswith("XREF"))
+def test_reference_select_lines(core, loaded):
+    ref = next(d for d in core if d[0] == netlist.sensing_device(loaded, 256))
     assert path_gates(core, ref[2][0]) == ["SEL1_4", "SEL2_0", "SEL3_0", "SEL4_0"]
 
 
-def test_unequal_duts_differ_in_both_orders(core):
-    first = path_gates(core, next(d for d in core if d[0] == "/XLEAF_37/XDUT")[2][0])
-    second = path_gates(core, next(d for d in core if d[0] == "/XLEAF_198/XDUT")[2][0])
+def test_unequal_duts_differ_in_both_orders(core, loaded):
+    first = path_gates(core, next(d for d in core if d[0] == netlist.sensing_device(loaded, 37))[2][0])
+    second = path_gates(core, next(d for d in core if d[0] == netlist.sensing_device(loaded, 198))[2][0])
     assert first != second and second != first
 
 
@@ -100,8 +104,7 @@ def test_no_pfet_on_a_discharge_path(core):
     assert not offenders
 
 
-def test_every_device_has_diffusion_areas():
-    loaded = design.load(ROOT / "designs" / "tsense256.toml")
+def test_every_device_has_diffusion_areas(loaded):
     text = netlist.render_core(loaded)
     devices = [line for line in text.splitlines() if "sky130_fd_pr__" in line]
     assert devices
@@ -124,21 +127,22 @@ def reached_devices(core, asserted):
             if node not in seen:
                 seen.add(node)
                 frontier.append(node)
-    return sorted(path for path, model, nodes in core if path.endswith(("XDUT", "XREF")) and nodes[0] in seen)
+    return sorted(path for path, model, nodes in core
+                  if re.search(r"/X(DUT|REF)\d?$", path) and nodes[0] in seen)
 
 
 @pytest.mark.parametrize("k", [0, 255, 37, 198])
-def test_one_dut_reached(core, k):
+def test_one_dut_reached(core, loaded, k):
     asserted = {f"SEL1_{k // 64}", f"SEL2_{(k // 16) % 4}", f"SEL3_{(k // 4) % 4}", f"SEL4_{k % 4}"}
-    assert reached_devices(core, asserted) == [f"/XLEAF_{k}/XDUT"]
+    assert reached_devices(core, asserted) == [netlist.sensing_device(loaded, k)]
 
 
-def test_only_code_zero_reaches_the_reference(core):
+def test_only_code_zero_reaches_the_reference(core, loaded):
     reached_codes = []
     for code in range(64):
         asserted = {"SEL1_4", f"SEL2_{code // 16}", f"SEL3_{(code // 4) % 4}", f"SEL4_{code % 4}"}
         reached = reached_devices(core, asserted)
-        assert reached in ([], ["/XREFLEAF/XREF"]), reached
+        assert reached in ([], [netlist.sensing_device(loaded, 256)]), reached
         if reached:
             reached_codes.append(code)
     print(f"lower codes that reach the reference: {reached_codes}")

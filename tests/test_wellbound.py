@@ -55,12 +55,13 @@ def test_well_cells_move_only_switch_and_keeper_bulks(loaded):
             assert words[4] == expected
 
 
-def test_path_has_the_inventory_terminals(loaded):
-    _, terminals = wellbound.path_lines(loaded)
+@pytest.mark.parametrize("structure", ["leaf", "leafquad"])
+def test_path_has_the_inventory_terminals(loaded, structure):
+    _, terminals = wellbound.path_lines(loaded, structure)
     roles = {}
     for terminal in terminals:
         roles[terminal.role] = roles.get(terminal.role, 0) + 1
-    print(f"{len(terminals)} diffusion terminals on the path: "
+    print(f"{structure}: {len(terminals)} diffusion terminals on the path: "
           f"{', '.join(f'{count} {role}' for role, count in sorted(roles.items()))}")
     assert len(terminals) == 27
     assert roles["dut"] == 1

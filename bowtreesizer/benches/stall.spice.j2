@@ -27,10 +27,9 @@ XL2 N1 N2 OPEN2_1 OPEN2_2 OPEN2_3 VDD 0 0 0 0 VDD VDD VDD VDD 0 tsense_node4
 XL3 N2 N3 OPEN3_1 OPEN3_2 OPEN3_3 VDD 0 0 0 0 VDD VDD VDD VDD 0 tsense_node4
 
 * level 4, the selected leaf and three open leaves
-XLEAF0 N3 VDD 0 VDD 0 tsense_leaf
-XLEAF1 N3 0 VDD VDD 0 tsense_leaf
-XLEAF2 N3 0 VDD VDD 0 tsense_leaf
-XLEAF3 N3 0 VDD VDD 0 tsense_leaf
+{% for line in level4 %}
+{{ line }}
+{% endfor %}
 .ends stall_path
 
 * supply and precharge device, PRE held low
@@ -67,7 +66,7 @@ alter VSUPPLY dc={{ case.vdd }}
 alter VKNEE dc=0
 op
 let level = v(VCL)
-let leaf = v(XSTALL.XLEAF0.LEAF)
+let leaf = v(XSTALL.{{ leaf }})
 let open = v(XSTALL.OPEN1_1)
 let dut = @{{ stall_probe }}[id]
 let delvto = @{{ stall_probe }}[delvto]
@@ -91,9 +90,9 @@ echo "RESULT {{ case.name }}.final $&final"
 
 * {{ case.name }}, knee where the selected leaf lags the held VCL by {{ lag }} V
 dc VKNEE 0 {{ case.vdd }} {{ sweep_step }}
-let lag = v(KNEE) - v(XKNEE.XLEAF0.LEAF)
+let lag = v(KNEE) - v(XKNEE.{{ leaf }})
 meas dc knee when lag={{ lag }} rise=1
-let top = v(XKNEE.XLEAF0.LEAF)[length(lag) - 1]
+let top = v(XKNEE.{{ leaf }})[length(lag) - 1]
 echo "RESULT {{ case.name }}.knee $&knee"
 echo "RESULT {{ case.name }}.follower $&top"
 
@@ -104,7 +103,7 @@ let switch_vth = @{{ switch_probe }}[vth]
 let switch_vgs = @{{ switch_probe }}[vgs]
 let switch_vds = @{{ switch_probe }}[vds]
 let switch_source = v(XKNEE.N1)
-let knee_leaf = v(XKNEE.XLEAF0.LEAF)
+let knee_leaf = v(XKNEE.{{ leaf }})
 let knee_dut = @{{ knee_probe }}[id]
 echo "RESULT {{ case.name }}.switch_vth $&switch_vth"
 echo "RESULT {{ case.name }}.switch_vgs $&switch_vgs"

@@ -97,7 +97,7 @@ echo "RESULT {{ key }}.{{ probe.key }}.{{ probe.quantity }} $&value"
 alter EWELL_HELD gain={{ well.gain }}
 alter VOFFSET_HELD dc={{ "%.6f" | format(well.offset) }}
 dc VFORCE 0 {{ vdd }} {{ sweep_step }}
-let lag = v(VCL_HELD) - v(XHELD.XLEAF0.LEAF)
+let lag = v(VCL_HELD) - v(XHELD.{{ leaf }})
 meas dc knee when lag={{ lag }} rise=1
 echo "RESULT t{{ temp }}.knee.{{ well.name }} $&knee"
 {% endfor %}

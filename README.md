@@ -55,7 +55,7 @@ The table comes from `signoff run signoff/tsense256.toml`.
 
 | VCL | Charging | Discharging | DUT at rank n | Share |
 |---|---|---|---|---|
-| VM1, 0.6 V | 1.4e-5 pA | 7.46 pA | 43.8 pA | 17.0% |
-| VM2, 0.3 V | 0.064 pA | 7.46 pA | 34.0 pA | 22.1% |
+| VM1, 0.6 V | 1.4e-5 pA | 5.51 pA | 43.8 pA | 12.6% |
+| VM2, 0.3 V | 0.064 pA | 5.51 pA | 34.0 pA | 16.4% |
 
 The row's limit is 5%, so it stays on signoff/pending. The bench adds 4 to 6 s to `signoff run signoff/tsense256.toml`, and tests/test_leakage.py takes about 25 s.
