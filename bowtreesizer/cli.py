@@ -25,7 +25,8 @@ def build(args):
         print("build: no layout generator in this package", file=sys.stderr)
         return 1
     cells = list(layout.LAYOUT_CELLS)
-    written = layout.write_layouts(design["device"], Path(args.build) / "layout", cells)
+    written = layout.write_layouts(design["device"], Path(args.build) / "layout", cells,
+                                   netlists=netlist.cells(design))
     for cell, path in written.items():
         print(f"build: laid out {cell} in {path}", flush=True)
     return 0

@@ -12,7 +12,9 @@ class DesignError(ValueError):
 
 
 DEVICE_ROLES = ("dut", "switch", "keeper", "precharge", "reference")
-DETECTOR_PARTS = ("input", "load", "buffer_n", "buffer_p")
+DETECTOR_PARTS = ("input", "load", "set", "hold", "enable", "feedback", "first_n", "first_p",
+                  "buffer_n", "buffer_p")
+OPTIONAL_PARTS = ("degeneration",)
 KNOWN_MODELS = (
     "sky130_fd_pr__nfet_01v8",
     "sky130_fd_pr__nfet_01v8_lvt",
@@ -281,6 +283,26 @@ def _tree(path, raw):
     return {"structure": structure}
 
 
+TIMEOUT_MULTIPLE_MIN = 120
+
+
+def _conversion(path, raw):
+    """Check the averaging, the reference time-out and the precharge pulse."""
+    table = raw.get("conversion")
+    if not isinstance(table, dict):
+        _fail(path, "conversion", "missing table")
+    result = {"k": _take(path, table, "k", int, "conversion"),
+              "timeout_multiple": _take(path, table, "timeout_multiple", int, "conversion"),
+              "precharge_time": _take(path, table, "precharge_time", float, "conversion")}
+    if result["k"] < 1:
+        _fail(path, "conversion.k", "needs at least one discharge of each kind")
+    if result["timeout_multiple"] < TIMEOUT_MULTIPLE_MIN:
+        _fail(path, "conversion.timeout_multiple", f"must be at least {TIMEOUT_MULTIPLE_MIN}")
+    if not 0 < result["precharge_time"] <= 1e-3:
+        _fail(path, "conversion.precharge_time", "must lie above 0 and at most 1 ms")
+    return result
+
+
 def _ranks(path, raw, design):
     """Check the rank pair study's scan, corners and draws."""
     table = raw.get("ranks")
@@ -363,15 +385,23 @@ def load(path):
     for name in ("x1", "x2"):
         if name not in detectors:
             _fail(path, f"detector.{name}", "missing key")
-        design["detector"][name] = {
-            part: _device(path, detectors[name].get(part), f"detector.{name}.{part}", kit)
-            if part in detectors[name] else _fail(path, f"detector.{name}.{part}", "missing key")
-            for part in DETECTOR_PARTS
-        }
+        table = detectors[name]
+        where = f"detector.{name}"
+        extra = set(table) - set(DETECTOR_PARTS) - set(OPTIONAL_PARTS)
+        if extra:
+            _fail(path, f"{where}.{sorted(extra)[0]}", "unknown key")
+        entry = {}
+        for part in DETECTOR_PARTS + OPTIONAL_PARTS:
+            if part in table:
+                entry[part] = _device(path, table[part], f"{where}.{part}", kit)
+            elif part in DETECTOR_PARTS:
+                _fail(path, f"{where}.{part}", "missing key")
+        design["detector"][name] = entry
 
     # tree structure and window
     design["tree"] = _tree(path, raw)
     design["window"] = _window(path, raw, design)
+    design["conversion"] = _conversion(path, raw)
 
     # characterisation grid and rank study
     design["characterise"] = _characterise(path, raw, kit)

@@ -8,8 +8,9 @@ from dataclasses import dataclass, field
 
 import jinja2
 
+DETECTOR_CELLS = ["tsense_detector_x1", "tsense_detector_x2"]
 CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4", "tsense_leafquad",
-         "tsense_refquad"]
+         "tsense_refquad"] + DETECTOR_CELLS
 
 # cells whose layout is drawn today
 LAYOUT_CELLS = list(CELLS)
@@ -82,6 +83,7 @@ class Layout:
     contacts: dict = field(default_factory=dict)
     pads: dict = field(default_factory=dict)
     regions: list[dict] = field(default_factory=list)
+    wiring: dict = field(default_factory=dict)
 
     def paint(self, layer, x1, y1, x2, y2):
         self.shapes.append(box_entry(layer=layer, x1=x1, y1=y1, x2=x2, y2=y2))
@@ -361,7 +363,16 @@ def draw_leafquad(devices, cell):
     return layout
 
 
-def draw(devices, cell):
+def draw(devices, cell, netlists=None):
+    """Draw one cell. The detectors are drawn from their device lines in `netlists`, as netlist.cells gives them."""
+    if cell in DETECTOR_CELLS:
+        # Import here, because layout_detector builds on this module
+        from . import layout_detector
+
+        if netlists is None or cell not in netlists:
+            raise ValueError(f"{cell} is drawn from its device lines, so pass netlists = netlist.cells(design)")
+        ports, lines = netlists[cell]
+        return layout_detector.draw_detector(cell, ports, lines)
     if cell in ("tsense_leafquad", "tsense_refquad"):
         return draw_leafquad(devices, cell)
     if cell == "tsense_switch":
@@ -403,8 +414,12 @@ def unexpected_lines(stdout, stderr):
     ]
 
 
-def write_layouts(devices: dict, out_dir: pathlib.Path, cells: list[str], lef_dir: pathlib.Path | None = None) -> dict:
-    """Draw each cell in Magic, write its .mag, .gds and .lef, and return cell -> .mag path."""
+def write_layouts(devices: dict, out_dir: pathlib.Path, cells: list[str], lef_dir: pathlib.Path | None = None,
+                  netlists: dict | None = None) -> dict:
+    """Draw each cell in Magic, write its .mag, .gds and .lef, and return cell -> .mag path.
+
+    The detector cells need `netlists`, the ports and device lines of netlist.cells(design).
+    """
     out_dir = pathlib.Path(out_dir).resolve()
     lef_dir = pathlib.Path(lef_dir).resolve() if lef_dir else out_dir.parent / "lef"
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -424,7 +439,7 @@ def write_layouts(devices: dict, out_dir: pathlib.Path, cells: list[str], lef_di
         for stale in outputs:
             stale.unlink(missing_ok=True)
         script = run_dir / f"{cell}.tcl"
-        script.write_text(render(draw(devices, cell), out_dir, lef_dir))
+        script.write_text(render(draw(devices, cell, netlists), out_dir, lef_dir))
 
         # Run Magic with no input, so that a script error ends it instead of waiting at the prompt
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name]
@@ -460,23 +475,27 @@ def write_layouts(devices: dict, out_dir: pathlib.Path, cells: list[str], lef_di
 DRAINS = {"XSW": "PARENT", "XKP": "VDD", "XDUT": "LEAF", "XREF": "LEAF"}
 
 
-def diffusion_geometry(devices):
-    """Return cell -> device -> ad, as, pd, ps of the drawn diffusion.
+def diffusion_geometry(devices, netlists=None, cells=None):
+    """Return cell -> device -> ad, as, pd, ps of the drawn diffusion, for `cells` or every drawn cell.
 
     A region shared by n devices gives each of them 1/n of its area and of its
     whole perimeter, gate edges included, which is how the netlist counts it.
+    The detectors need `netlists`, as draw does.
     """
     geometry = {}
-    for cell in LAYOUT_CELLS:
-        layout = draw(devices, cell)
+    for cell in LAYOUT_CELLS if cells is None else cells:
+        layout = draw(devices, cell, netlists)
         result = {device["name"]: {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0} for device in layout.devices}
         for region in layout.regions:
             share = len(region["devices"])
             area = region["width"] * region["length"] / share
             perimeter = 2 * (region["width"] + region["length"]) / share
             for name in region["devices"]:
-                drain = DRAINS[name.rstrip("0123456789")]
-                key = "d" if region["node"].rstrip("0123456789") == drain else "s"
+                if "terminal" in region:
+                    key = region["terminal"]
+                else:
+                    drain = DRAINS[name.rstrip("0123456789")]
+                    key = "d" if region["node"].rstrip("0123456789") == drain else "s"
                 result[name][f"a{key}"] += area
                 result[name][f"p{key}"] += perimeter
         geometry[cell] = {

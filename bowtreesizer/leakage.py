@@ -165,6 +165,12 @@ def output_loads(ports):
     return lines
 
 
+def farads(text):
+    """Value of a capacitance written with an f or p suffix, in F."""
+    scale = {"f": 1e-15, "p": 1e-12}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
 def number(text, name):
     try:
         return float(text)

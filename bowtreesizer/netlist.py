@@ -106,26 +106,38 @@ def leafquad_devices(devices, kind="leaf"):
 
 
 def detector_devices(parts):
+    """Latching threshold detector on IN, each device on contacted diffusions of its own."""
     lines = []
-    source_of = lambda part: region(part["w"], CONTACTED)
 
-    # input stack, top device on STAGE
-    stack = parts["input"].get("stack", 1)
-    nodes = ["STAGE"] + [f"S{index}" for index in range(1, stack)] + ["VSS"]
-    for index in range(stack):
-        lines.append(device(f"IN{index}", [nodes[index], "IN", nodes[index + 1], "VSS"],
-                            parts["input"], source_of(parts["input"]), source_of(parts["input"])))
+    def add(name, nodes, spec):
+        diffusion = region(spec["w"], CONTACTED)
+        lines.append(device(name, nodes, spec, diffusion, diffusion))
 
-    # zero-VGS load
-    lines.append(device("LOAD", ["VDD", "STAGE", "STAGE", "VSS"], parts["load"],
-                        source_of(parts["load"]), source_of(parts["load"])))
+    def stack(name, top, gate, bottom, spec, bulk="VSS"):
+        count = spec.get("stack", 1)
+        nodes = [top] + [f"{name}S{index}" for index in range(1, count)] + [bottom]
+        for index in range(count):
+            add(f"{name}{index}", [nodes[index], gate, nodes[index + 1], bulk], spec)
 
-    # two-inverter buffer
-    for name, node_in, node_out in (("1", "STAGE", "MID"), ("2", "MID", "OUT")):
-        lines.append(device(f"BN{name}", [node_out, node_in, "VSS", "VSS"], parts["buffer_n"],
-                            source_of(parts["buffer_n"]), source_of(parts["buffer_n"])))
-        lines.append(device(f"BP{name}", [node_out, node_in, "VDD", "VDD"], parts["buffer_p"],
-                            source_of(parts["buffer_p"]), source_of(parts["buffer_p"])))
+    # input stack against the zero-VGS load on STAGE, over the diode if there is one
+    bottom = "VSS"
+    if "degeneration" in parts:
+        bottom = "D"
+        add("DEG", ["D", "D", "VSS", "VSS"], parts["degeneration"])
+    stack("IN", "STAGE", "IN", bottom, parts["input"])
+    add("LOAD", ["STAGE", "VDD", "VDD", "VDD"], parts["load"])
+
+    # latch, enabled while IN is low
+    add("SET", ["Y", "STAGE", bottom, "VSS"], parts["set"])
+    add("HOLD", ["Y", "VDD", "VDD", "VDD"], parts["hold"])
+    stack("EN", "MID", "IN", "VDD", parts["enable"], "VDD")
+    add("FB", ["STAGE", "Y", "MID", "VDD"], parts["feedback"])
+
+    # two inverters to OUT, the first pulling down to the input's own bottom
+    stack("B1N", "NB", "STAGE", bottom, parts["first_n"])
+    add("B1P", ["NB", "STAGE", "VDD", "VDD"], parts["first_p"])
+    stack("B2N", "OUT", "NB", "VSS", parts["buffer_n"])
+    add("B2P", ["OUT", "NB", "VDD", "VDD"], parts["buffer_p"])
     return lines
 
 

@@ -44,8 +44,10 @@ tsense_leafquad    four leaves, leaf switches paired on shared PARENT         dr
                    their own
 tsense_refquad     tsense_leafquad with the reference device on LEAF0 and     drawn
                    stubs on LEAF1 to LEAF3
-tsense_detector_x1 first-cut detector X1                                       not yet
-tsense_detector_x2 first-cut detector X2                                       not yet
+tsense_detector_x1 latching detector X1 on a diode-connected nfet, threshold   drawn
+                   near 0.55 V at tt and 27 degC
+tsense_detector_x2 latching detector X2, threshold near 0.29 V at tt and      drawn
+                   27 degC
 ================== ========================================================== =========
 
 Benches
@@ -56,6 +58,8 @@ The benches are ngspice decks in bowtreesizer/benches/. bowtreesizer/bench.py wr
 The current-split bench reads one DUT's drain-terminal current at VDS = 0.3 V through a voltage source at tt, ss and ff and at 0, 27 and 100 degC. It equals the channel current plus the drain junction and gate-induced currents within 3%, and in the run of ``pytest -s tests/test_r4_current.py`` within 0.003%. Without ad, as, pd and ps the drain junction sits at a fixed 10 fA, which is five times the whole DUT current at ss and 0 degC. The drawn areas are therefore required on every device.
 
 The stall bench holds one selected path with the DUT at the weak end of rank n and finds the level at which VCL stops falling and the knee of the closed switches, at the three corners and four crossings. sizing.rst gives its results with the leakage inventory and the off-branch leakage bench.
+
+The detector benches of ``python -m bowtreesizer.detector`` sweep each detector alone and drive its input through the threshold at the rank-n slope with a 20 ns step. The conversion bench ``python -m bowtreesizer.conversion`` runs one precharge and discharge of DUT 1, DUT 2 and the reference through the whole core and gives the energy and time of one reading. sizing.rst gives both.
 
 Running it
 ----------
@@ -70,6 +74,7 @@ Page                         Contents
 ============================ ==========================================================
 characterisation.rst         threshold mismatch, zero-VGS current and junction leakage
 ranks.rst                    the rank pair, its Delta-Vth interval and trimmed residuals
-sizing.rst                   leakage inventory, stall and knee levels, off-branch leakage
+sizing.rst                   leakage inventory, stall and knee levels, off-branch leakage,
+                             path structures, detectors, energy and conversion time
 design_review.rst            the project's review table
 ============================ ==========================================================

@@ -138,3 +138,25 @@ The tree uses leafquad, set by ``structure = "leafquad"`` in the ``[tree]`` tabl
 The isolated well is not chosen. Its bound needs the well within about 2 mV of VCL, while the first follower's offset has a sigma of 8.5 mV under mismatch. At 3 sigma, a well 25.5 mV above VCL forward-biases the path diffusions of the leafquad tree until they carry 9.3 pA into the path at ss and 100 degC, and a well 25.5 mV below it leaves 5.1 pA, against 11.0 pA for the passive path. The same script prints these figures. The follower also costs 1.8 to 3.6 pJ per discharge, its settling after the precharge is not shown, and its loop has a second operating point with VCL at 1.54 V at tt and 27 degC. A deep n-well of about 2,100 um2 adds a junction that the follower must sink, and the well's spacing rules would grow the array. The well stays the way to bring J below I at ss if a follower with a stored offset is built.
 
 With J / I near 13 at ss and 100 degC, the error row at ss still rests on the reference path cancelling the path leakage. The trim bench and the datasheet carry that risk, with the error stated for a 1% and a 5% difference between the two paths.
+
+Energy and conversion time
+--------------------------
+
+The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each kind and 48 changes of selection, computed from one simulated cycle of each kind times its count. The reference stops at M = 120 times the count of DUT 2 when it would take longer. K and M are first estimates in the ``[conversion]`` table until the noise study sets them. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector bench above.
+
+The figures below come from ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner C --temp T --vdd V`` on the schematic, which took 4 to 6 minutes per point on 3 cores.
+
+========== ============ ============ ============ ============ ============= ============ ============
+Corner     DUT 1 cycle  DUT 2 cycle  Reference    Selection    Reference     Reading      Reading
+           (pJ, ms)     (pJ, ms)     (pJ, s)      (fC)         timed out     energy (nJ)  time (s)
+========== ============ ============ ============ ============ ============= ============ ============
+tt, 1.8 V  6.1, 17.2    35.4, 103    771, 2.26    111.6        no            13.0         38.1
+ss, 1.8 V  10.4, 153    30.5, 731    84.4, 2.12   109.8        no            2.01         48.1
+ff, 1.8 V  6.1, 2.2     34.4, 12.7   5467, 2.07   116.8        yes           88.1         33.4
+========== ============ ============ ============ ============ ============= ============ ============
+
+All three points are at 27 degC. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 4.4 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and the reference waits about 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes 146 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent.
+
+tests/test_conversion.py checks the DUT 1 cycle at tt against a second deck that drives VCL from a source. Its ramp gives C_eff = 19.3 fF, and a DC sweep across the window gives the discharge current. C_eff (V_start - VM2) / I, integrated over the window, gives 16.7 ms against 17.2 ms simulated. The hand charge is the precharge charge (21.8 fC), the OUT loads charged to VDD (39.6 fC) and the sweep's supply current integrated over the same time (3159 fC), 3221 fC in all against 3372 fC simulated. The test holds both within 20%, and took 144 s with the rest of the file.
+
+At ss, 0 degC and 1.4 V the precharge reaches only 0.757 V, and X1 does not reset from that level. The diode under its input lifts the input's source to about 0.3 V, and at 0 degC the input nfet then conducts too little to pull STAGE down. The bench therefore finds no count there and prints its figures out of range, and the conversion-time row has no measured figure. This is listed as a miss. ``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. With only the path's own diffusions (6.96 fF over the swing from 0.757 V to VM2) and no averaging, DUT 1 (8.2 fA) takes 0.39 s, DUT 2 (1.1 fA) 2.8 s and the reference (0.19 fA of path leakage) 16.4 s, so one reading takes at least 19.6 s against the 100 ms limit, 196 times too long. With K = 16 it takes 314 s. The row is therefore out of reach by analysis. The three recorded attempts that would each cut the time (less gate capacitance on VCL, thresholds nearer the precharged level and the rank pair (1, 184)) are not made yet, because the bench has no figure to compare them with until X1 resets at that corner. The out_of_reach entry is not written either. signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.

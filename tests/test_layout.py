@@ -19,7 +19,7 @@ def loaded():
 @pytest.mark.parametrize("cell", layout.LAYOUT_CELLS)
 def test_cell_is_drawn_clean(tmp_path, loaded, cell):
     print(f"drawing {cell} in {tmp_path}")
-    written = layout.write_layouts(loaded["device"], tmp_path / "layout", [cell])
+    written = layout.write_layouts(loaded["device"], tmp_path / "layout", [cell], netlists=netlist.cells(loaded))
 
     # Check the rule count and the views
     log = (tmp_path / "layout_runs" / cell / "magic.log").read_text()
@@ -46,8 +46,8 @@ def test_garbled_device_is_refused(tmp_path, loaded, key, value, says):
 
 
 def test_drawn_diffusion_matches_netlist(loaded):
-    drawn = layout.diffusion_geometry(loaded["device"])
     table = netlist.cells(loaded)
+    drawn = layout.diffusion_geometry(loaded["device"], table)
     for cell in layout.LAYOUT_CELLS:
         print(f"comparing ad, as, pd and ps of {cell}")
         _, lines = table[cell]
@@ -80,7 +80,7 @@ def test_leafquad_shares_its_path_diffusions(loaded):
 def test_leafquad_leaf_holds_two_contacted_regions(loaded):
     print("reading ad, as, pd and ps of tsense_leafquad")
     width = loaded["device"]["switch"]["w"]
-    geometry = layout.diffusion_geometry(loaded["device"])["tsense_leafquad"]
+    geometry = layout.diffusion_geometry(loaded["device"], cells=["tsense_leafquad"])["tsense_leafquad"]
     shared = width * netlist.CONTACTED / 2
     for index in range(4):
         # Check the leaf and the PARENT share of each switch

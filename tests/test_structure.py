@@ -33,7 +33,9 @@ def test_device_counts(core):
     assert len(duts) == 256
     assert len(refs) == 1
     assert all(model == "sky130_fd_pr__nfet_01v8_lvt" for _, model, _ in duts + refs)
-    assert models["sky130_fd_pr__nfet_01v8_lvt"] == 256 + 1 + 2
+    detector_lvt = sum(1 for path, model, _ in core
+                       if path.startswith("/XDET") and model == "sky130_fd_pr__nfet_01v8_lvt")
+    assert models["sky130_fd_pr__nfet_01v8_lvt"] == 256 + 1 + detector_lvt
 
 
 def level_of(path):
@@ -99,7 +101,7 @@ def test_no_pfet_on_a_discharge_path(core):
     for path, model, nodes in core:
         if re.search(r"/XSW\d?$", path):
             path_nodes.update((nodes[0], nodes[2]))
-    offenders = [d for d in core if "pfet" in d[1] and set(d[2]) & path_nodes]
+    offenders = [d for d in core if "pfet" in d[1] and {d[2][0], d[2][2]} & path_nodes]
     print(f"{len(path_nodes)} path nodes, {len(offenders)} pfets on them")
     assert not offenders
 

@@ -1,0 +1,122 @@
+* One conversion cycle of {{ cell }}, {{ kind }} selected, at {{ corner }}
+{% if header %}
+.include {{ header }}
+{% else %}
+.lib {{ library }} {{ corner }}
+.temp {{ temp }}
+{% endif %}
+.include {{ netlist }}
+* Hold the truncation error tight. With the default, a step of milliseconds
+* across one detector's snap can leave the other latch half set.
+.options gmin={{ gmin }} method=gear itl1=1000 itl2=1000 trtol=1
+
+* supply, precharge pulse and select lines of the {{ kind }}
+VSUPPLY VDD 0 {{ vdd }}
+VPRE PRE 0 PWL(0 0 {{ pre_rise }} 0 {{ pre_rise + edge }} {{ vdd }} {{ pre_fall }} {{ vdd }} {{ pre_fall + edge }} 0)
+
+* VCL held where the last discharge stopped, released before the precharge
+VHOLD HOLD 0 {{ hold }}
+VGRIP GRIP 0 PWL(0 1 {{ release_hold }} 1 {{ release_hold + edge }} 0)
+SHOLD HOLD VCL GRIP 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e21
+
+* core
+{{ core }}
+
+* receiving inverters and wiring on OUT1 and OUT2
+{% for line in loads %}
+{{ line }}
+{% endfor %}
+
+.control
+set num_threads=1
+{% for probe in shifts %}
+
+* shift {{ probe.name }} by {{ "%.6f" | format(probe.shift) }} V on top of the corner's own delvto
+let unshifted = @{{ probe.device }}[delvto]
+let shifted = unshifted + {{ "%.9f" | format(probe.shift) }}
+alter @{{ probe.device }}[delvto] = $&shifted
+echo "RESULT {{ probe.name }}.delvto.unshifted $&unshifted"
+echo "RESULT {{ probe.name }}.delvto.shifted $&shifted"
+{% endfor %}
+
+* precharge and discharge
+tran {{ step }} {{ stop }} 0 {{ max_step }}
+let half = {{ vdd / 2 }}
+
+* detector reset, which may outlast the precharge pulse and this run
+meas tran out1_low min v(OUT1) from={{ pre_rise }} to={{ stop }}
+meas tran out2_low min v(OUT2) from={{ pre_rise }} to={{ stop }}
+let reset1 = -1
+let reset2 = -1
+if out1_low < half
+  meas tran reset1 when v(OUT1)=$&half fall=1
+end
+if out2_low < half
+  meas tran reset2 when v(OUT2)=$&half fall=1
+end
+echo "RESULT reset1 $&reset1"
+echo "RESULT reset2 $&reset2"
+meas tran top find v(VCL) at={{ pre_fall }}
+
+* rising outputs after both have fallen
+let out1_high = 0
+let out2_high = 0
+let ready = {{ stop }}
+if reset1 > 0
+  if reset2 > 0
+    let ready = reset1
+    if reset2 > ready
+      let ready = reset2
+    end
+    meas tran out1_high max v(OUT1) from=$&ready to={{ stop }}
+    meas tran out2_high max v(OUT2) from=$&ready to={{ stop }}
+  end
+end
+echo "RESULT top $&top"
+echo "RESULT out1_high $&out1_high"
+echo "RESULT out2_high $&out2_high"
+let vcl_end = v(VCL)[length(time) - 1]
+echo "RESULT vcl_end $&vcl_end"
+
+* falling edges of OUT1 and OUT2 at the precharge
+let out1_fall = -1
+let out2_fall = -1
+if reset1 > 0
+  meas tran out1_fall trig v(OUT1) val={{ 0.9 * vdd }} fall=1 targ v(OUT1) val={{ 0.1 * vdd }} fall=1
+end
+if reset2 > 0
+  meas tran out2_fall trig v(OUT2) val={{ 0.9 * vdd }} fall=1 targ v(OUT2) val={{ 0.1 * vdd }} fall=1
+end
+echo "RESULT out1_fall $&out1_fall"
+echo "RESULT out2_fall $&out2_fall"
+
+* Take the rising edges' times only. The step grows to milliseconds during a
+* long discharge, so the deck does not resolve the edges themselves.
+if out1_high > half
+  meas tran t1 when v(OUT1)=$&half rise=1 td=$&ready
+  meas tran vcl1 find v(VCL) at=$&t1
+  echo "RESULT t1 $&t1"
+  echo "RESULT vcl1 $&vcl1"
+{% if timeout %}
+  let timeout_at = t1 + {{ timeout }}
+  if timeout_at < {{ stop }}
+    meas tran charge_timeout integ i(VSUPPLY) from=0 to=$&timeout_at
+    echo "RESULT timeout_at $&timeout_at"
+    echo "RESULT charge_timeout $&charge_timeout"
+  end
+{% endif %}
+end
+if out2_high > half
+  meas tran t2 when v(OUT2)=$&half rise=1 td=$&ready
+  meas tran vcl2 find v(VCL) at=$&t2
+  let end_of_edge = t2 + {{ guard }}
+  meas tran charge_cycle integ i(VSUPPLY) from=0 to=$&end_of_edge
+  echo "RESULT t2 $&t2"
+  echo "RESULT vcl2 $&vcl2"
+  echo "RESULT charge_cycle $&charge_cycle"
+end
+meas tran charge_run integ i(VSUPPLY) from=0 to={{ stop }}
+echo "RESULT charge_run $&charge_run"
+.endc
+.end

@@ -1,0 +1,437 @@
+# Conversion bench
+
+import argparse
+import json
+import os
+import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import bench, leakage, netlist, order
+from . import design as designlib
+from . import kit as kitlib
+from . import ranks as rankslib
+
+CELL = "tsense256"
+MESSAGE = 400
+
+# A reading whose discharge gives no count is printed with these figures,
+# far beyond any limit, so that signoff fails the row instead of the run.
+OUT_OF_RANGE = 1e9
+
+# Run a discharge for FIRST_STOP, then for the time that its slope gives
+# to reach the hold level with REACH to spare, at least twice and at most
+# GROWTH times longer each run, up to ATTEMPTS runs, until OUT2 has risen.
+FIRST_STOP = 1e-3
+GROWTH = 1000.0
+REACH = 1.5
+ATTEMPTS = 5
+
+# Timing of the precharge pulse within each deck, in s
+HOLD_RELEASE = 1e-9
+PRE_RISE = 10e-9
+EDGE = 1e-9
+GUARD = 2e-6
+POINTS = 500
+
+# Hold VCL well below both detectors before the precharge, so that the
+# operating point finds both latched. Near VM2 the latch of X1 has a second
+# operating point at ss and 1.4 V.
+HOLD_LEVEL = 0.1
+SELECT_SWITCH = 10e-9
+HAND_STEP = 0.005
+HAND_RAMP = 1e-6
+SELECT_STOP = 1e-6
+
+EDGES = ("out1_fall", "out2_fall")
+
+Cycle = namedtuple("Cycle", "kind index t1 t2 top count cycle charge edges stop timed_out")
+
+
+class ConversionError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"conversion: {text}", flush=True)
+
+
+def setting(value, variable, name):
+    value = value if value is not None else os.environ.get(variable)
+    if value in (None, ""):
+        raise ConversionError(f"no {name}: pass --{name} or run under signoff, which sets {variable}")
+    return value
+
+
+def kinds(design):
+    """Index of DUT 1, DUT 2 and the reference, with DUT 1 and DUT 2 in different level-1 subtrees."""
+    leaves = design["design"]["leaves"]
+    return {"dut1": 0, "dut2": leaves - 1, "reference": leaves}
+
+
+def rank_shifts(ranks_path, dut):
+    """Expected Vth shifts of ranks m and n at the netlist's DUT geometry, in V."""
+    try:
+        record = json.loads(Path(ranks_path).read_text())
+        m, n, leaves = int(record["m"]), int(record["n"]), int(record["leaves"])
+        folder = Path(record["characterisation"]).parent
+    except FileNotFoundError:
+        raise ConversionError(f"{ranks_path}: no rank pair, run bowtreesizer ranks first") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ConversionError(f"{ranks_path}: garbled rank pair ({error!r})") from None
+    w = leakage.number(dut.parameters.get("w"), "w")
+    length = leakage.number(dut.parameters.get("l"), "l")
+    sigma = rankslib.Characterisation(folder).sigma(dut.model, w, length)
+    return {"dut1": order.expected_shift(m, leaves, sigma), "dut2": order.expected_shift(n, leaves, sigma),
+            "m": m, "n": n, "sigma": sigma}
+
+
+def sensing_device(devices, asserted):
+    """The lvt device with its gate on VSS at the end of the closed path."""
+    nodes, frontier = ["VCL"], ["VCL"]
+    closed = [device for device in devices if device.gate in asserted]
+    while frontier:
+        node = frontier.pop(0)
+        for device in closed:
+            for here, there in ((device.drain, device.source), (device.source, device.drain)):
+                if here == node and there not in nodes and there not in leakage.RAILS:
+                    nodes.append(there)
+                    frontier.append(there)
+    found = [device for device in devices
+             if device.gate == "VSS" and "lvt" in device.model
+             and (device.drain in nodes[1:] or device.source in nodes[1:])]
+    if len(found) != 1:
+        names = ", ".join(device.path for device in found) or "none"
+        raise ConversionError(f"expected one sensing device on the selected path, found {names}")
+    return found[0]
+
+
+def cycle_from(kind, index, results, vdd, timeout):
+    """One precharge and discharge from the deck's results, or None while OUT2 has not risen."""
+    if min(results["reset1"], results["reset2"]) < 0:
+        return None
+    edges = {"out1_fall": results["out1_fall"], "out2_fall": results["out2_fall"],
+             "reset": max(results["reset1"], results["reset2"]) - PRE_RISE}
+    late = "t2" not in results or results["t2"] - results.get("t1", results["t2"]) > (timeout or 0)
+    if timeout and "t1" in results and "charge_timeout" in results and late:
+        return Cycle(kind, index, results["t1"], None, results["top"], timeout,
+                     results["timeout_at"] - PRE_RISE, -results["charge_timeout"], edges, None, True)
+    if "t2" in results:
+        if "t1" not in results or results["t2"] <= results["t1"]:
+            return Cycle(kind, index, results.get("t1"), results["t2"], results["top"], None,
+                         None, None, edges, None, False)
+        edges.update(vcl1=results["vcl1"], vcl2=results["vcl2"])
+        return Cycle(kind, index, results["t1"], results["t2"], results["top"],
+                     results["t2"] - results["t1"], results["t2"] + GUARD - PRE_RISE,
+                     -results["charge_cycle"], edges, None, False)
+    return None
+
+
+def hold_level(design):
+    """VCL before each precharge, below both thresholds at every corner and above every stall level."""
+    return HOLD_LEVEL
+
+
+def next_stop(stop, top, end, target):
+    """Stop time of the next run from the slope of the last one."""
+    fallen = top - end
+    if fallen <= 0:
+        return stop * GROWTH
+    needed = REACH * stop * (top - target) / fallen
+    return min(max(needed, 2 * stop), GROWTH * stop)
+
+
+def render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, stop,
+           timeout=None):
+    """Deck of one precharge and discharge of DUT 1, DUT 2 or the reference."""
+    shape = design["design"]
+    asserted = leakage.asserted_selects(index, shape["arity"], shape["levels"])
+    probes = []
+    if kind in shifts:
+        device = sensing_device(devices, asserted)
+        probes.append({"name": kind, "device": leakage.probe(device), "shift": shifts[kind]})
+    pre_fall = PRE_RISE + design["conversion"]["precharge_time"]
+    return bench.render(
+        "conversion.spice.j2", kit=shape["kit"], cell=args.cell, kind=kind, corner=corner,
+        header=str(Path(header).resolve()) if header else None, temp=temp,
+        netlist=str(Path(args.netlist_path).resolve()), vdd=vdd, pre_rise=PRE_RISE,
+        pre_fall=pre_fall, edge=EDGE, release_hold=HOLD_RELEASE,
+        hold=hold_level(design), core=leakage.core_line(ports, asserted, args.cell),
+        loads=leakage.output_loads(ports), shifts=probes, step=stop / POINTS, stop=stop,
+        max_step=stop / POINTS, guard=GUARD, timeout=timeout), probes
+
+
+def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, runs,
+             timeout=None):
+    """Run one kind's deck with growing stop times until OUT2 rises or the time-out is covered."""
+    stop = FIRST_STOP
+    for attempt in range(1, ATTEMPTS + 1):
+        deck, probes = render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
+                              header, stop, timeout)
+        expected = ["top", "out1_high", "out2_high", "reset1", "reset2", "out1_fall",
+                    "out2_fall", "charge_run", "vcl_end"]
+        expected += [f"{probe['name']}.delvto.{key}" for probe in probes for key in ("unshifted", "shifted")]
+        log(f"{kind} (index {index}): run {attempt} of {ATTEMPTS}, {stop:g} s")
+        results = bench.run(f"conversion_{kind}", deck, expected, runs=runs)
+        for probe in probes:
+            bench.check_shift({"delvto.shifted": results[f"{probe['name']}.delvto.shifted"],
+                               "delvto.unshifted": results[f"{probe['name']}.delvto.unshifted"]},
+                              probe["shift"], kind)
+        found = cycle_from(kind, index, results, vdd, timeout)
+        if found is not None:
+            return found._replace(stop=stop)
+        state = "OUT2 has not risen" if min(results["reset1"], results["reset2"]) > 0 else \
+            "OUT1 and OUT2 have not both fallen"
+        log(f"{kind}: {state} by {stop:g} s, VCL at {results['vcl_end']:.4f} V")
+        stop = next_stop(stop, results["top"], results["vcl_end"], hold_level(design))
+    return Cycle(kind, index, None, None, None, None, None, None, {}, stop / GROWTH, False)
+
+
+def select_charge(design, ports, corner, vdd, temp, header, runs, args):
+    """Charge that one change of selection draws from VDD, in C.
+
+    The deck moves from DUT 1's code to DUT 2's, which changes a line at every
+    level. Only the lines that rise draw from VDD, through the drivers of the
+    switch controller, so their sources count with the core's supply.
+    """
+    shape = design["design"]
+    before = leakage.asserted_selects(kinds(design)["dut1"], shape["arity"], shape["levels"])
+    after = leakage.asserted_selects(kinds(design)["dut2"], shape["arity"], shape["levels"])
+    lines = []
+    for port in ports:
+        select, complement = leakage.SELECT.match(port), leakage.COMPLEMENT.match(port)
+        if select:
+            levels = [vdd if port in code else 0.0 for code in (before, after)]
+        elif complement:
+            name = "SEL{}_{}".format(*complement.groups())
+            levels = [0.0 if name in code else vdd for code in (before, after)]
+        else:
+            continue
+        lines.append({"port": port, "before": levels[0], "after": levels[1],
+                      "rising": levels[1] > levels[0]})
+    deck = bench.render(
+        "conversion_select.spice.j2", kit=shape["kit"], cell=args.cell, corner=corner,
+        header=str(Path(header).resolve()) if header else None, temp=temp,
+        netlist=str(Path(args.netlist_path).resolve()), vdd=vdd,
+        hold=hold_level(design),
+        core=select_core_line(ports, args.cell), lines=lines, switch=SELECT_SWITCH, edge=EDGE,
+        stop=SELECT_STOP, loads=leakage.output_loads(ports))
+    rising = sum(line["rising"] for line in lines)
+    log(f"change of selection: {rising} of {len(lines)} select lines rise")
+    results = bench.run("conversion_select", deck, ["select_charge"], runs=runs)
+    return -results["select_charge"]
+
+
+def select_core_line(ports, cell):
+    """Core instance with every select and complement on a net of its own."""
+    nets = []
+    for port in ports:
+        if port == "VSS":
+            nets.append("0")
+        elif port in leakage.PASSED or leakage.SELECT.match(port) or leakage.COMPLEMENT.match(port):
+            nets.append(port)
+        else:
+            raise ConversionError(f"port {port} of {cell} has no drive in this bench")
+    return f"XCORE {' '.join(nets)} {cell}"
+
+
+def hand_check(design, netlist_path, kind, found, corner, vdd, temp, shifts, runs, cell=CELL):
+    """Discharge time and cycle energy of one simulated cycle against hand figures.
+
+    A second deck drives VCL from a source. A ramp from the hold level to the
+    precharged level gives C_eff, and a DC sweep down across the window gives
+    the discharge current I(V) and the supply current. The hand time is the
+    integral of C_eff / I over the window, and the hand energy is VDD times
+    the precharge charge, the OUT loads charged to VDD and the supply current
+    integrated over the same time.
+    """
+    shape = design["design"]
+    devices, ports = leakage.kit_devices(Path(netlist_path).read_text(), cell)
+    asserted = leakage.asserted_selects(kinds(design)[kind], shape["arity"], shape["levels"])
+    probes = []
+    if kind in shifts:
+        device = sensing_device(devices, asserted)
+        probes.append({"name": kind, "device": leakage.probe(device), "shift": shifts[kind]})
+    low, high = hold_level(design), found.top
+    threshold = found.edges["vcl2"]
+    deck = bench.render("conversion_hand.spice.j2", kit=shape["kit"], cell=cell, kind=kind,
+                        corner=corner, temp=temp, netlist=str(Path(netlist_path).resolve()), vdd=vdd,
+                        low=low, high=high, ramp=HAND_RAMP, low_end=threshold, step=HAND_STEP,
+                        core=leakage.core_line(ports, asserted, cell), loads=leakage.output_loads(ports),
+                        shifts=probes)
+    results = bench.run(f"hand_{kind}", deck, ["charge", "points"], runs=runs)
+    levels, current, supply = read_sweep(Path(runs) / f"hand_{kind}" / "currents.txt",
+                                         int(results["points"]))
+
+    # integrate over the window on the trapezoid rule
+    capacitance = results["charge"] / (high - low)
+    if min(current) <= 0:
+        raise ConversionError(f"{kind}: VCL draws no discharge current somewhere in the window")
+    time = bias = 0.0
+    for index in range(len(levels) - 1):
+        step = abs(levels[index + 1] - levels[index])
+        time += capacitance * step * (1 / current[index] + 1 / current[index + 1]) / 2
+        bias += capacitance * step * (supply[index] / current[index]
+                                      + supply[index + 1] / current[index + 1]) / 2
+    loads = sum(leakage.farads(load) for load in leakage.OUTPUT_LOADS.values())
+    charge = capacitance * (high - low) + loads * vdd + bias
+    return {"capacitance": capacitance, "time": time, "charge": charge, "bias": bias,
+            "precharge": capacitance * (high - low), "loads": loads * vdd,
+            "simulated_time": found.t2 - PRE_RISE - design["conversion"]["precharge_time"],
+            "simulated_charge": found.charge}
+
+
+def read_sweep(path, points):
+    """Level, discharge current and supply current of each point of the hand-check sweep."""
+    if not path.is_file():
+        raise ConversionError(f"{path} is missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ConversionError(f"{path}: garbled line {line.strip()!r}") from None
+        if len(values) != 4:
+            raise ConversionError(f"{path}: expected 4 columns, found {len(values)}")
+        rows.append(values)
+    if len(rows) != points:
+        raise ConversionError(f"{path}: {len(rows)} points, the sweep made {points}")
+    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+
+
+def time_bound(design, ranks_path, corner, temp, start, runs=bench.RUNS):
+    """Least time of one reading with no averaging and no capacitance beyond the path's diffusions.
+
+    Each discharge moves only the path's own junction capacitance from the
+    precharged level start down to VM2. The DUTs of ranks m and n carry their
+    expected shifts from the Pelgrom fit, the reference carries the path
+    leakage alone, and every discharge current is held at its level with VCL
+    at VM2, where it is largest.
+    """
+    from . import size
+
+    record = json.loads(Path(ranks_path).read_text())
+    leaves = int(record["leaves"])
+    sigma = float(record["sigma_vth"])
+    shifts = [order.expected_shift(int(record["m"]), leaves, sigma),
+              order.expected_shift(int(record["n"]), leaves, sigma)]
+    vm2 = design["window"]["vm2"]
+    rows = size.terminals(design, 0)
+    charge = size.path_charge(design, rows, vm2, start, runs=runs, name="bound_charge")
+    table = size.simulate(design, rows, [vm2], temps=(temp,), corners=(corner,), runs=runs, workers=1)
+    leakage_current = sum(table[(corner, vm2, temp, size._kind(row))] for row in rows)
+    channels, _ = rankslib.simulate_channels(design, corner, shifts, [temp], vm2, runs)
+    currents = [float(channels.current(shift)[0]) + leakage_current for shift in shifts]
+    times = [charge / current for current in currents] + [charge / leakage_current]
+    return {"charge": charge, "capacitance": charge / (start - vm2), "leakage": leakage_current,
+            "currents": currents, "times": times, "time": sum(times)}
+
+
+def reading(cycles, select, vdd, k):
+    """Energy in nJ and time in ms of one reading of k interleaved discharges of each kind."""
+    if any(cycle.count is None or cycle.count <= 0 for cycle in cycles.values()):
+        return OUT_OF_RANGE, OUT_OF_RANGE
+    charge = sum(cycle.charge for cycle in cycles.values()) + len(cycles) * select
+    time = sum(cycle.cycle for cycle in cycles.values())
+    return k * vdd * charge * 1e9, k * time * 1e3
+
+
+def run(args):
+    """Run the bench and return the cycles, the select charge and the reading's figures."""
+    design = designlib.load(args.design)
+    setup = design["conversion"]
+    args.netlist_path = Path(setting(args.netlist, "SIGNOFF_NETLIST", "netlist"))
+    if not args.netlist_path.is_file():
+        raise ConversionError(f"netlist {args.netlist_path} does not exist")
+    header = args.header or os.environ.get("SIGNOFF_HEADER")
+    if header and not Path(header).is_file():
+        raise ConversionError(f"header {header} does not exist")
+    corner = setting(args.corner, "SIGNOFF_CORNER", "corner")
+    vdd = float(setting(args.vdd, "SIGNOFF_VDD", "vdd"))
+    temp = float(setting(args.temp, "SIGNOFF_TEMP", "temp"))
+    folder = os.environ.get("SIGNOFF_DIR") if args.dir is None else args.dir
+    runs = Path(folder) if folder else bench.RUNS / f"conversion_{corner}_{vdd:g}v_{temp:g}c"
+
+    # read the core and the rank shifts
+    log(f"reading {args.cell} from {args.netlist_path}")
+    devices, ports = leakage.kit_devices(args.netlist_path.read_text(), args.cell)
+    indices = kinds(design)
+    shape = design["design"]
+    first = sensing_device(devices, leakage.asserted_selects(indices["dut1"], shape["arity"], shape["levels"]))
+    shifts = rank_shifts(args.ranks, first)
+    log(f"ranks ({shifts['m']}, {shifts['n']}), sigma(Vth) {1e3 * shifts['sigma']:.2f} mV, DUT 1 "
+        f"{1e3 * shifts['dut1']:+.2f} mV, DUT 2 {1e3 * shifts['dut2']:+.2f} mV; K = {setup['k']}, "
+        f"M = {setup['timeout_multiple']}")
+
+    # run DUT 1 and DUT 2 side by side, then the reference under its time-out
+    common = (devices, ports, shifts, corner, vdd, temp, header)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {kind: pool.submit(run_kind, args, design, kind, indices[kind], *common,
+                                  runs / kind) for kind in ("dut1", "dut2")}
+        cycles = {kind: job.result() for kind, job in jobs.items()}
+    timeout = setup["timeout_multiple"] * cycles["dut2"].count if cycles["dut2"].count else None
+    cycles["reference"] = run_kind(args, design, "reference", indices["reference"], *common,
+                                   runs / "reference", timeout)
+    select = select_charge(design, ports, corner, vdd, temp, header, runs / "select", args)
+    energy, time = reading(cycles, select, vdd, setup["k"])
+    return cycles, select, energy, time, vdd, setup
+
+
+def report(cycles, select, energy, time, vdd, setup):
+    for cycle in cycles.values():
+        if cycle.count is None:
+            log(f"{cycle.kind}: no count, OUT1 at {cycle.t1}, OUT2 at {cycle.t2}")
+            continue
+        timed = ", reference timed out" if cycle.timed_out else ""
+        log(f"{cycle.kind}: start {cycle.top:.4f} V, count {cycle.count:.5g} s, cycle {cycle.cycle:.5g} s, "
+            f"charge {cycle.charge * 1e15:.5g} fC, energy {vdd * cycle.charge * 1e12:.5g} pJ{timed}")
+        log(f"{cycle.kind}: OUT1 and OUT2 low {cycle.edges['reset'] * 1e9:.4g} ns after PRE rose")
+        for name in EDGES:
+            if name in cycle.edges:
+                log(f"{cycle.kind}: {name.replace('_', ' ')} edge {cycle.edges[name] * 1e9:.4g} ns")
+        if "vcl2" in cycle.edges:
+            log(f"{cycle.kind}: VCL at {cycle.edges['vcl1']:.4f} V when OUT1 rose and "
+                f"{cycle.edges['vcl2']:.4f} V when OUT2 rose")
+    log(f"one change of selection draws {select * 1e15:.4g} fC")
+    log(f"one reading is {setup['k']} cycles of each kind, each computed from the single simulated "
+        f"cycle of its kind times its count, with one change of selection per cycle")
+    print(f"energy_nj = {energy:.6g}", flush=True)
+    print(f"time_ms = {time:.6g}", flush=True)
+
+
+def parser():
+    words = argparse.ArgumentParser(
+        prog="python -m bowtreesizer.conversion",
+        description="Energy and time of one reading from one simulated precharge and discharge of "
+                    "DUT 1, DUT 2 and the reference. Under signoff, the netlist, header, corner, "
+                    "supply and run folder come from its SIGNOFF_ variables.")
+    words.add_argument("--netlist", help="netlist that defines the core (SIGNOFF_NETLIST)")
+    words.add_argument("--header", help="models and options to include (SIGNOFF_HEADER)")
+    words.add_argument("--corner", help="process corner (SIGNOFF_CORNER)")
+    words.add_argument("--temp", help="temperature in degC without a header (SIGNOFF_TEMP)")
+    words.add_argument("--vdd", help="supply in V (SIGNOFF_VDD)")
+    words.add_argument("--dir", help="run folder (SIGNOFF_DIR, else build/bench_runs)")
+    words.add_argument("--cell", default=CELL)
+    words.add_argument("--design", default="designs/tsense256.toml")
+    words.add_argument("--ranks", default="data/ranks/tsense256.json")
+    return words
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        report(*run(args))
+    except (ConversionError, leakage.LeakageError, bench.BenchError, designlib.DesignError,
+            rankslib.RankStudyError, order.RankError, kitlib.KitError) as error:
+        text = str(error)
+        if len(text) > MESSAGE:
+            text = text[:MESSAGE] + " ..."
+        print(f"conversion: error: {text}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+# Conversion bench
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bowtreesizer import bench, conversion, design
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def loaded():
+    return design.load(ROOT / "designs" / "tsense256.toml")
+
+
+def results(t1=0.01, t2=0.02, **changes):
+    """Results of one deck whose OUT1 and OUT2 fell at the precharge and rose at t1 and t2."""
+    values = {"top": 1.2, "reset1": 2e-7, "reset2": 5e-8, "out1_fall": 1e-9, "out2_fall": 1e-9,
+              "vcl1": 0.6, "vcl2": 0.3, "charge_cycle": -1e-12}
+    if t1 is not None:
+        values["t1"] = t1
+    if t2 is not None:
+        values["t2"] = t2
+    values.update(changes)
+    return values
+
+
+def cycle(kind, count, charge=1e-12, span=0.03):
+    return conversion.Cycle(kind, 0, 0.0, count, 1.2, count, span, charge, {}, 1.0, False)
+
+
+def test_cycle_counts_from_out1_to_out2():
+    found = conversion.cycle_from("dut1", 0, results(), VDD, None)
+    print(f"count {found.count:g} s, cycle {found.cycle:.6g} s, charge {found.charge:g} C")
+    assert found.count == pytest.approx(0.01)
+    assert found.cycle == pytest.approx(0.02 + conversion.GUARD - conversion.PRE_RISE)
+    assert found.charge == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("t1, t2", [(0.02, 0.01), (0.02, 0.02), (None, 0.02)])
+def test_out2_before_out1_gives_no_count(t1, t2):
+    print(f"OUT1 at {t1}, OUT2 at {t2}")
+    found = conversion.cycle_from("dut1", 0, results(t1, t2), VDD, None)
+    assert found.count is None
+
+
+def test_reference_inside_its_time_out_runs_to_out2():
+    values = results(t1=0.01, t2=0.4, timeout_at=0.5, charge_timeout=-3e-12)
+    found = conversion.cycle_from("reference", 256, values, VDD, 0.49)
+    print(f"count {found.count:g} s against a time-out of 0.49 s: timed out {found.timed_out}")
+    assert not found.timed_out
+    assert found.count == pytest.approx(0.39)
+
+
+@pytest.mark.parametrize("reset1, reset2", [(-1, 5e-8), (2e-7, -1)])
+def test_output_not_yet_reset_asks_for_a_longer_run(reset1, reset2):
+    print(f"OUT1 low at {reset1}, OUT2 low at {reset2}")
+    assert conversion.cycle_from("dut1", 0, results(reset1=reset1, reset2=reset2), VDD, None) is None
+
+
+def test_out2_not_yet_risen_asks_for_a_longer_run():
+    assert conversion.cycle_from("dut1", 0, results(t2=None), VDD, None) is None
+
+
+@pytest.mark.parametrize("t2", [None, 0.6])
+def test_reference_stops_at_its_time_out(t2):
+    values = results(t2=t2, timeout_at=0.5, charge_timeout=-3e-12)
+    found = conversion.cycle_from("reference", 256, values, VDD, 0.49)
+    print(f"timed out: {found.timed_out}, count {found.count} s, cycle {found.cycle:.6g} s")
+    assert found.timed_out
+    assert found.count == pytest.approx(0.49)
+    assert found.charge == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("first, second", [(2e-7, 5e-8), (5e-8, 2e-7)])
+def test_reset_is_the_later_output(first, second):
+    found = conversion.cycle_from("dut1", 0, results(reset1=first, reset2=second), VDD, None)
+    print(f"OUT1 low at {first:g} s, OUT2 low at {second:g} s: reset {found.edges['reset']:g} s")
+    assert found.edges["reset"] == pytest.approx(2e-7 - conversion.PRE_RISE)
+
+
+def test_reading_sums_the_kinds_times_k():
+    cycles = {"dut1": cycle("dut1", 0.01, 1e-12, 0.02), "dut2": cycle("dut2", 0.1, 2e-12, 0.2),
+              "reference": cycle("reference", 1.0, 4e-12, 2.0)}
+    energy, time = conversion.reading(cycles, 0.5e-12, VDD, 16)
+    hand_energy = 16 * VDD * (7e-12 + 3 * 0.5e-12) * 1e9
+    print(f"energy {energy:.6g} nJ against {hand_energy:.6g}, time {time:.6g} ms")
+    assert energy == pytest.approx(hand_energy)
+    assert time == pytest.approx(16 * 2.22 * 1e3)
+
+
+@pytest.mark.parametrize("bad", ["dut1", "dut2", "reference"])
+def test_reading_without_a_count_is_out_of_range(bad):
+    cycles = {kind: cycle(kind, 0.01) for kind in ("dut1", "dut2", "reference")}
+    cycles[bad] = cycles[bad]._replace(count=None)
+    energy, time = conversion.reading(cycles, 0.0, VDD, 16)
+    print(f"{bad} without a count: energy {energy:g} nJ, time {time:g} ms")
+    assert energy == time == conversion.OUT_OF_RANGE
+    assert energy > 20 and time > 100
+
+
+@pytest.mark.parametrize("top, end, expected", [
+    (1.2, 1.1, 1.5 * 1e-3 * (1.2 - 0.25) / 0.1),
+    (1.2, 1.2, 1e-3 * conversion.GROWTH),
+    (1.2, 0.26, 2e-3),
+    (1.2, 1.19999, 1e-3 * conversion.GROWTH),
+])
+def test_next_stop_follows_the_slope_within_its_bounds(top, end, expected):
+    found = conversion.next_stop(1e-3, top, end, 0.25)
+    print(f"VCL {top} V to {end} V in 1 ms: next run {found:.6g} s")
+    assert found == pytest.approx(expected)
+
+
+def test_hold_level_sits_below_the_window(loaded):
+    level = conversion.hold_level(loaded)
+    print(f"VCL held at {level} V before the precharge")
+    assert level < loaded["window"]["vm2"]
+
+
+def test_duts_sit_in_different_level_one_subtrees(loaded):
+    indices = conversion.kinds(loaded)
+    print(f"DUT 1 {indices['dut1']}, DUT 2 {indices['dut2']}, reference {indices['reference']}")
+    assert indices["dut1"] // 64 != indices["dut2"] // 64
+    assert indices["reference"] == 256
+
+
+def run_command(*words):
+    return subprocess.run([sys.executable, "-m", "bowtreesizer.conversion", *words], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_missing_netlist_fails(tmp_path):
+    done = run_command("--netlist", str(tmp_path / "nowhere.spice"), "--corner", "tt",
+                       "--temp", "27", "--vdd", "1.8", "--dir", str(tmp_path))
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert "does not exist" in done.stderr
+
+
+def test_netlist_without_the_core_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("* no core here\n.subckt other A B\n.ends other\n")
+    done = run_command("--netlist", str(garbled), "--corner", "tt", "--temp", "27", "--vdd", "1.8",
+                       "--dir", str(tmp_path))
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert "no subcircuit tsense256" in done.stderr
+
+
+def test_garbled_result_fails():
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.parse("RESULT top nan-ish\n", ["top"], "conversion")
+
+
+@pytest.fixture(scope="module")
+def dut1_at_tt(loaded, tmp_path_factory):
+    """One simulated cycle of DUT 1 at tt, 27 degC and 1.8 V, and its hand figures."""
+    netlist_path = ROOT / "build" / "netlist" / "tsense256.spice"
+    devices, ports = conversion.leakage.kit_devices(netlist_path.read_text())
+    shape = loaded["design"]
+    first = conversion.sensing_device(devices, conversion.leakage.asserted_selects(0, shape["arity"],
+                                                                                   shape["levels"]))
+    shifts = conversion.rank_shifts(ROOT / "data" / "ranks" / "tsense256.json", first)
+    runs = tmp_path_factory.mktemp("conversion")
+    args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL})()
+    print("running one cycle of DUT 1 at tt, 27 degC and 1.8 V", flush=True)
+    found = conversion.run_kind(args, loaded, "dut1", 0, devices, ports, shifts, "tt", VDD, 27.0,
+                                None, runs / "dut1")
+    print("running the hand-check deck", flush=True)
+    hand = conversion.hand_check(loaded, netlist_path, "dut1", found, "tt", VDD, 27.0, shifts,
+                                 runs / "hand")
+    return found, hand
+
+
+def test_discharge_time_against_c_v_over_i(dut1_at_tt):
+    found, hand = dut1_at_tt
+    print(f"C_eff {hand['capacitance'] * 1e15:.3f} fF from the ramp, VCL from {found.top:.4f} V to "
+          f"{found.edges['vcl2']:.4f} V: integral of C_eff dV / I {hand['time'] * 1e3:.4f} ms, "
+          f"simulated {hand['simulated_time'] * 1e3:.4f} ms")
+    assert hand["time"] == pytest.approx(hand["simulated_time"], rel=0.2)
+
+
+def test_cycle_energy_against_c_v_squared_and_bias(dut1_at_tt):
+    found, hand = dut1_at_tt
+    print(f"precharge {hand['precharge'] * 1e15:.4g} fC, OUT loads {hand['loads'] * 1e15:.4g} fC, "
+          f"bias and crowbar {hand['bias'] * 1e15:.4g} fC: hand {hand['charge'] * 1e15:.4g} fC, "
+          f"simulated {hand['simulated_charge'] * 1e15:.4g} fC, at {VDD} V")
+    assert hand["charge"] == pytest.approx(hand["simulated_charge"], rel=0.2)
+
+
+def test_sweep_reader_takes_level_and_both_currents(tmp_path):
+    path = tmp_path / "currents.txt"
+    path.write_text(" 1.2 1e-12 1.2 2e-12\n 1.1 9e-13 1.1 3e-12\n")
+    levels, current, supply = conversion.read_sweep(path, 2)
+    print(f"levels {levels}, discharge {current}, supply {supply}")
+    assert levels == [1.2, 1.1] and current == [1e-12, 9e-13] and supply == [2e-12, 3e-12]
+
+
+@pytest.mark.parametrize("text, points, message", [
+    (" 1.2 1e-12 1.2 2e-12\n", 2, "1 points"),
+    (" 1.2 1e-12 1.2\n", 1, "4 columns"),
+    (" 1.2 x 1.2 2e-12\n", 1, "garbled"),
+])
+def test_cut_or_garbled_sweep_fails(tmp_path, text, points, message):
+    path = tmp_path / "currents.txt"
+    path.write_text(text)
+    with pytest.raises(conversion.ConversionError, match=message):
+        conversion.read_sweep(path, points)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(conversion.ConversionError, match="missing"):
+        conversion.read_sweep(tmp_path / "currents.txt", 1)
