@@ -386,17 +386,18 @@ def dut_current(corner, shift, slope=1.5 * 0.02585):
 def ramp(vm, slope, vdd=NOMINAL["vdd"]):
     """Times and levels of the VCL ramp of one detector with its DC threshold vm.
 
-    The ramp starts from the operating point at VM + 40 mV. A fast drop from
-    the precharge level leaves the source followers of X1 behind, because
-    their zero-VGS sinks slew their nodes at picoamperes per femtofarad, and
-    that lag adds about 0.2 ms to the delay of X1 at tt.
+    The ramp starts at the precharge level, where only the reset state is an
+    operating point, drops fast to VM + 40 mV, and then falls at the slope.
     """
     precharge = vdd - PRECHARGE_DROP
     high, low = vm + APPROACH, vm - APPROACH
-    bottom = SETTLE + (high - low) / slope
+    drop = (precharge - high) / FAST_RATE
+    bottom = drop + SETTLE + (high - low) / slope
     top = bottom + (precharge - low) / FAST_RATE
-    return {"points": [(0.0, high), (SETTLE, high), (bottom, low), (top, precharge)],
-            "vm": vm, "drop": SETTLE, "cross": SETTLE + APPROACH / slope, "bottom": bottom, "top": top}
+    return {"points": [(0.0, precharge), (drop, high), (drop + SETTLE, high), (bottom, low),
+                       (top, precharge)],
+            "vm": vm, "drop": drop + SETTLE, "cross": drop + SETTLE + APPROACH / slope,
+            "bottom": bottom, "top": top}
 
 
 def pwl(points):
@@ -554,7 +555,7 @@ def report(rows, spread, edges, structures, ranks, misses):
             print(f"{structure:<10} {name:<3} {sigma['samples']} samples: mean {1e3 * sigma['mean']:.1f} mV, "
                   f"sigma {1e3 * sigma['sigma']:.2f} mV, {1e3 * sigma['low']:.1f} to "
                   f"{1e3 * sigma['high']:.1f} mV")
-    print("\ncomparison at 27 degC and 1.8 V. VCL starts at its operating point at VM + 40 mV, falls at the rank-n slope "
+    print("\ncomparison at 27 degC and 1.8 V. VCL drops from the precharge level to VM + 40 mV, falls at the rank-n slope "
           "to VM - 40 mV and rises again at 1 V in 50 ns.")
     print("Bias is the DC supply current integrated from the precharge level down to VM over the "
           "rank-n slope, plus the transient's supply charge from VM to the end of the rising edge window.")

@@ -139,10 +139,50 @@ The isolated well is not chosen. Its bound needs the well within about 2 mV of V
 
 With J / I near 13 at ss and 100 degC, the error row at ss still rests on the reference path cancelling the path leakage. The trim bench and the datasheet carry that risk, with the error stated for a 1% and a 5% difference between the two paths.
 
+Detectors
+---------
+
+X1 and X2 are inverting threshold detectors on VCL. OUT1 rises when VCL falls below VM1 and OUT2 when it falls below VM2, and the control logic counts the clock cycles between the two rising edges. Each output must switch within 1 us on its load, a minimum inverter of the project's own and 10 fF on OUT1 or 12 fF on OUT2, while VCL falls at picoamperes per femtofarad.
+
+The chosen structure is a latch. A stack of input nfets on VCL pulls STAGE down against a zero-VGS pfet_01v8_lvt load of 0.42/1 um. Once VCL falls below the threshold, the load lifts STAGE, SET pulls Y down against a zero-VGS hold pfet, and a feedback pfet fed through a stack of two enable pfets, whose gates are on VCL, pulls STAGE to VDD. Until the latch closes, every device in the loop conducts picoamperes, and after it closes unstarved devices drive NB and OUT. X2 has two input nfets of 0.42/0.15 um. X1 has one, with its source, SET and the first inverter on a diode-connected nfet, which puts its threshold about 0.28 V above that of X2. The sizes are in the ``[detector.x1]`` and ``[detector.x2]`` tables of designs/tsense256.toml.
+
+It was compared with the first cut of the design file (a stack of long input nfets against a zero-VGS lvt nfet load, then two plain inverters) and with a conventional skewed inverter (an input nfet against a pfet_01v8_hvt of 0.42/6 um, then two inverters). The figures come from ``.venv/bin/python -m bowtreesizer.detector``, which took 1433 s on 3 workers, and the latch's edges from ``.venv/bin/python -m bowtreesizer.detector --structures latch --stages dc,edges``, which took 240 s after the edge ramp was changed to start at the precharge level. The DC bench sweeps VCL down and up in 2 mV steps. The edge bench drops VCL from the precharge level to VM + 40 mV, lets it fall at the rank-n slope (24.9 V/s at tt, 2.42 V/s at ss and 180 V/s at ff) to VM - 40 mV and raises it at 1 V in 50 ns, with a 20 ns step. The mismatch bench sweeps 200 samples of one detector at tt_mm with seed 6101, the latch with its feedback and enable pfets left out.
+
+================ ============ =============== =============== ============= ============= =================
+Structure        Corner       VM1, VM2 (mV)   Rise X1, X2     Fall X1, X2   Bias X1, X2   (delay X2 - X1)
+                                              (ns)            (ns)          (fC)          / d1
+================ ============ =============== =============== ============= ============= =================
+first cut        tt           185, 106        62,500, none    0.55, none    1.15e7, none  none
+first cut        ss           121, none       427,000, none   0.61, none    4.75e7, none  none
+first cut        ff           265, 165        13,400, none    0.49, none    2.92e6, none  none
+latch            tt           575, 291        13.6, 3.2       3.5, 0.36     206, 322      -0.39
+latch            ss           589, 295        none, 3.7       none, 0.43    none, 1060    none
+latch            ff           661, 341        9.3, 3.0        1.4, 0.30     438, 720      -0.14
+skewed           tt           597, 463        7,010, 13,000   0.21, 0.25    1.77e6, 3.4e6 0.056
+skewed           ss           641, 501        42,100, 64,900  0.24, 0.27    6.0e6, 1.5e7  -0.082
+skewed           ff           561, 409        2,210, 5,140    0.20, 0.28    5.6e5, 1.3e6  -0.028
+================ ============ =============== =============== ============= ============= =================
+
+All figures are at 27 degC and 1.8 V. The crowbar charge of a latch edge is 5 to 13 fC in the detector and under 24 fC in the receiving inverter, against 2e6 fC for a first-cut edge at tt. The bias is the DC supply current integrated from the precharge level to VM over the slope, plus the transient's charge across the edge. d1 is 8 fF (VM1 - VM2) over the rank-m current. The latch's X1 waits longer than X2 after its threshold, by 0.39 d1 at tt and 0.14 d1 at ff, because its diode slows the starved node. That adds the same time to every discharge at a corner and temperature and does not cancel in r, so the trim bench must carry it.
+
+Over the grid of tt, ss and ff at 0, 27 and 100 degC and 1.4, 1.8 and 1.95 V, the latch's VM1 lies between 531 and 731 mV and its VM2 between 263 and 381 mV, inside the 139 to 836 mV that the stall and knee levels leave. The first cut lies outside at 26 of 54 points, and the skewed inverter lies inside but follows VDD.
+
+============ ================== ================== ==================
+Structure    Sigma X1 (mV)      Sigma X2 (mV)      Range X1, X2 (mV)
+============ ================== ================== ==================
+first cut    8.4                not finished       149 to 205, none
+latch        91.1               48.3               285 to 793, 167 to 427
+skewed       44.1               8.4                487 to 725, 435 to 481
+============ ================== ================== ==================
+
+The latch is chosen, because it is the only structure whose edges take nanoseconds at every corner and whose bias stays at hundreds of femtocoulombs per discharge. The skewed inverter keeps the window but spends nanocoulombs in crowbar on each discharge, and the first cut neither switches cleanly nor stays in the window.
+
+Four checks miss and stand as risks. The latch's thresholds spread widely under mismatch, because a minimum input nfet against a minimum load sets them, and the 200 samples of X1 and X2 overlap between 285 and 427 mV, so on some dies OUT2 would rise before OUT1. Larger input and load devices must narrow them before a selection can work on silicon. X1's reset level at 1.4 V is 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 does not reset there (see the conversion bench below). At ss the edge ramp ends 40 mV below X1's DC threshold before X1 switches, so its ss edges are not measured here. The conversion bench shows it switching with VCL at 0.52 to 0.58 V at ss. The first cut's X2 gives no DC result at ss and its mismatch deck was stopped after 21 minutes.
+
 Energy and conversion time
 --------------------------
 
-The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each kind and 48 changes of selection, computed from one simulated cycle of each kind times its count. The reference stops at M = 120 times the count of DUT 2 when it would take longer. K and M are first estimates in the ``[conversion]`` table until the noise study sets them. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector bench above.
+The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each kind and 48 changes of selection, computed from one simulated cycle of each kind times its count. The reference stops at M = 120 times the count of DUT 2 when it would take longer. K and M are first estimates in the ``[conversion]`` table until the noise study sets them. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector benches above.
 
 The figures below come from ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner C --temp T --vdd V`` on the schematic, which took 4 to 6 minutes per point on 3 cores.
 
@@ -155,8 +195,10 @@ ss, 1.8 V  10.4, 153    30.5, 731    84.4, 2.12   109.8        no            2.0
 ff, 1.8 V  6.1, 2.2     34.4, 12.7   5467, 2.07   116.8        yes           88.1         33.4
 ========== ============ ============ ============ ============ ============= ============ ============
 
-All three points are at 27 degC. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 4.4 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and the reference waits about 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes 146 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent.
+All three points are at 27 degC. signoff's own run of the bench, with the passives of each corner, reads 13.03, 2.008 and 87.80 nJ. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 4.4 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and the reference waits about 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes 146 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent.
 
 tests/test_conversion.py checks the DUT 1 cycle at tt against a second deck that drives VCL from a source. Its ramp gives C_eff = 19.3 fF, and a DC sweep across the window gives the discharge current. C_eff (V_start - VM2) / I, integrated over the window, gives 16.7 ms against 17.2 ms simulated. The hand charge is the precharge charge (21.8 fC), the OUT loads charged to VDD (39.6 fC) and the sweep's supply current integrated over the same time (3159 fC), 3221 fC in all against 3372 fC simulated. The test holds both within 20%, and took 144 s with the rest of the file.
 
 At ss, 0 degC and 1.4 V the precharge reaches only 0.757 V, and X1 does not reset from that level. The diode under its input lifts the input's source to about 0.3 V, and at 0 degC the input nfet then conducts too little to pull STAGE down. The bench therefore finds no count there and prints its figures out of range, and the conversion-time row has no measured figure. This is listed as a miss. ``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. With only the path's own diffusions (6.96 fF over the swing from 0.757 V to VM2) and no averaging, DUT 1 (8.2 fA) takes 0.39 s, DUT 2 (1.1 fA) 2.8 s and the reference (0.19 fA of path leakage) 16.4 s, so one reading takes at least 19.6 s against the 100 ms limit, 196 times too long. With K = 16 it takes 314 s. The row is therefore out of reach by analysis. The three recorded attempts that would each cut the time (less gate capacitance on VCL, thresholds nearer the precharged level and the rank pair (1, 184)) are not made yet, because the bench has no figure to compare them with until X1 resets at that corner. The out_of_reach entry is not written either. signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.
+
+The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. The fault run adds 145 s and the bench 192 s to the sign-off on 8 cores.
