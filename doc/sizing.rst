@@ -1,7 +1,7 @@
 Sizing of the tsense256 path
 ============================
 
-The selected DUT discharges VCL through four closed tree switches. Every n+ diffusion on the nodes of that path leaks into the substrate, every open branch hanging off the path draws or feeds a little current, and the path must let VCL fall through the detector window at every corner. This page gives the leakage inventory of the selected path, the stall and knee levels, the off-branch leakage bench, and the comparison that chose the structure of the tree. The planned window is VM1 = 0.6 V and VM2 = 0.3 V, from the ``[window]`` table of designs/tsense256.toml.
+The selected DUT discharges VCL through four closed tree switches. Every n+ diffusion on the nodes of that path leaks into the substrate, every open branch hanging off the path draws or feeds a little current, and the path must let VCL fall through the detector window at every corner. This page gives the leakage inventory of the selected path, the stall and knee levels, the off-branch leakage bench, the comparison that chose the structure of the tree, the detectors, and the energy and time of a reading. The planned window is VM1 = 0.6 V and VM2 = 0.3 V, from the ``[window]`` table of designs/tsense256.toml, and the detectors reach 0.575 V and 0.291 V at tt and 27 degC.
 
 The tree uses the ``leafquad`` structure of the ``[tree]`` table. Each level-3 child holds one tsense_leafquad with four leaves, and the reference branch ends in the matching tsense_refquad. Levels 1 to 3 use tsense_node4, and the reference switch at level 1 is a tsense_switch. The figures below are for this structure unless a row says otherwise.
 
@@ -175,7 +175,7 @@ latch        91.1               48.3               285 to 793, 167 to 427
 skewed       44.1               8.4                487 to 725, 435 to 481
 ============ ================== ================== ==================
 
-The latch is chosen, because it is the only structure whose edges take nanoseconds at every corner and whose bias stays at hundreds of femtocoulombs per discharge. The skewed inverter keeps the window but spends nanocoulombs in crowbar on each discharge, and the first cut neither switches cleanly nor stays in the window.
+The latch is chosen, because it is the only structure whose measured edges take nanoseconds and whose bias stays at hundreds of femtocoulombs per discharge. The skewed inverter keeps the window but spends nanocoulombs in crowbar on each discharge, and the first cut neither switches cleanly nor stays in the window.
 
 Four checks miss and stand as risks. The latch's thresholds spread widely under mismatch, because a minimum input nfet against a minimum load sets them, and the 200 samples of X1 and X2 overlap between 285 and 427 mV, so on some dies OUT2 would rise before OUT1. Larger input and load devices must narrow them before a selection can work on silicon. X1's reset level at 1.4 V is 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 does not reset there (see the conversion bench below). At ss the edge ramp ends 40 mV below X1's DC threshold before X1 switches, so its ss edges are not measured here. The conversion bench shows it switching with VCL at 0.52 to 0.58 V at ss. The first cut's X2 gives no DC result at ss and its mismatch deck was stopped after 21 minutes.
 
