@@ -195,7 +195,7 @@ ss, 1.8 V  10.4, 153    30.5, 731    84.4, 2.12   109.8        no            2.0
 ff, 1.8 V  6.1, 2.2     34.4, 12.7   5467, 2.07   116.8        yes           88.1         33.4
 ========== ============ ============ ============ ============ ============= ============ ============
 
-All three points are at 27 degC. signoff's own run of the bench, with the passives of each corner, reads 13.03, 2.008 and 87.80 nJ. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 4.4 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and the reference waits about 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes 146 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent.
+All three points are at 27 degC. signoff's own run of the bench, with the passives of each corner, reads 13.03, 2.008 and 87.80 nJ. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 4.4 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and the reference waits about 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes longer than 120 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent.
 
 tests/test_conversion.py checks the DUT 1 cycle at tt against a second deck that drives VCL from a source. Its ramp gives C_eff = 19.3 fF, and a DC sweep across the window gives the discharge current. C_eff (V_start - VM2) / I, integrated over the window, gives 16.7 ms against 17.2 ms simulated. The hand charge is the precharge charge (21.8 fC), the OUT loads charged to VDD (39.6 fC) and the sweep's supply current integrated over the same time (3159 fC), 3221 fC in all against 3372 fC simulated. The test holds both within 20%, and took 144 s with the rest of the file.
 
