@@ -35,9 +35,10 @@ EDGE = 1e-9
 GUARD = 2e-6
 POINTS = 500
 
-# Hold VCL well below both detectors before the precharge, so that the
-# operating point finds both latched. Near VM2 the latch of X1 has a second
-# operating point at ss and 1.4 V.
+# Hold VCL at 0.1 V before each precharge, below both detectors at every
+# corner and above every stall level, so that the operating point finds both
+# latched. Near VM2 the latch of X1 has a second operating point at ss and
+# 1.4 V.
 HOLD_LEVEL = 0.1
 SELECT_SWITCH = 10e-9
 HAND_STEP = 0.005
@@ -57,13 +58,6 @@ def log(text):
     print(f"conversion: {text}", flush=True)
 
 
-def setting(value, variable, name):
-    value = value if value is not None else os.environ.get(variable)
-    if value in (None, ""):
-        raise ConversionError(f"no {name}: pass --{name} or run under signoff, which sets {variable}")
-    return value
-
-
 def kinds(design):
     """Index of DUT 1, DUT 2 and the reference, with DUT 1 and DUT 2 in different level-1 subtrees."""
     leaves = design["design"]["leaves"]
@@ -72,17 +66,8 @@ def kinds(design):
 
 def rank_shifts(ranks_path, dut):
     """Expected Vth shifts of ranks m and n at the netlist's DUT geometry, in V."""
-    try:
-        record = json.loads(Path(ranks_path).read_text())
-        m, n, leaves = int(record["m"]), int(record["n"]), int(record["leaves"])
-        folder = Path(record["characterisation"]).parent
-    except FileNotFoundError:
-        raise ConversionError(f"{ranks_path}: no rank pair, run bowtreesizer ranks first") from None
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ConversionError(f"{ranks_path}: garbled rank pair ({error!r})") from None
-    w = leakage.number(dut.parameters.get("w"), "w")
-    length = leakage.number(dut.parameters.get("l"), "l")
-    sigma = rankslib.Characterisation(folder).sigma(dut.model, w, length)
+    record = leakage.rank_record(ranks_path, dut)
+    m, n, leaves, sigma = record["m"], record["n"], record["leaves"], record["sigma"]
     return {"dut1": order.expected_shift(m, leaves, sigma), "dut2": order.expected_shift(n, leaves, sigma),
             "m": m, "n": n, "sigma": sigma}
 
@@ -128,11 +113,6 @@ def cycle_from(kind, index, results, vdd, timeout):
     return None
 
 
-def hold_level(design):
-    """VCL before each precharge, below both thresholds at every corner and above every stall level."""
-    return HOLD_LEVEL
-
-
 def next_stop(stop, top, end, target):
     """Stop time of the next run from the slope of the last one."""
     fallen = top - end
@@ -157,7 +137,7 @@ def render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
         header=str(Path(header).resolve()) if header else None, temp=temp,
         netlist=str(Path(args.netlist_path).resolve()), vdd=vdd, pre_rise=PRE_RISE,
         pre_fall=pre_fall, edge=EDGE, release_hold=HOLD_RELEASE,
-        hold=hold_level(design), core=leakage.core_line(ports, asserted, args.cell),
+        hold=HOLD_LEVEL, core=leakage.core_line(ports, asserted, args.cell),
         loads=leakage.output_loads(ports), shifts=probes, step=stop / POINTS, stop=stop,
         max_step=stop / POINTS, guard=GUARD, timeout=timeout), probes
 
@@ -184,7 +164,7 @@ def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
         state = "OUT2 has not risen" if min(results["reset1"], results["reset2"]) > 0 else \
             "OUT1 and OUT2 have not both fallen"
         log(f"{kind}: {state} by {stop:g} s, VCL at {results['vcl_end']:.4f} V")
-        stop = next_stop(stop, results["top"], results["vcl_end"], hold_level(design))
+        stop = next_stop(stop, results["top"], results["vcl_end"], HOLD_LEVEL)
     return Cycle(kind, index, None, None, None, None, None, None, {}, stop / GROWTH, False)
 
 
@@ -214,7 +194,7 @@ def select_charge(design, ports, corner, vdd, temp, header, runs, args):
         "conversion_select.spice.j2", kit=shape["kit"], cell=args.cell, corner=corner,
         header=str(Path(header).resolve()) if header else None, temp=temp,
         netlist=str(Path(args.netlist_path).resolve()), vdd=vdd,
-        hold=hold_level(design),
+        hold=HOLD_LEVEL,
         core=select_core_line(ports, args.cell), lines=lines, switch=SELECT_SWITCH, edge=EDGE,
         stop=SELECT_STOP, loads=leakage.output_loads(ports))
     rising = sum(line["rising"] for line in lines)
@@ -253,7 +233,7 @@ def hand_check(design, netlist_path, kind, found, corner, vdd, temp, shifts, run
     if kind in shifts:
         device = sensing_device(devices, asserted)
         probes.append({"name": kind, "device": leakage.probe(device), "shift": shifts[kind]})
-    low, high = hold_level(design), found.top
+    low, high = HOLD_LEVEL, found.top
     threshold = found.edges["vcl2"]
     deck = bench.render("conversion_hand.spice.j2", kit=shape["kit"], cell=cell, kind=kind,
                         corner=corner, temp=temp, netlist=str(Path(netlist_path).resolve()), vdd=vdd,
@@ -342,15 +322,15 @@ def run(args):
     """Run the bench and return the cycles, the select charge and the reading's figures."""
     design = designlib.load(args.design)
     setup = design["conversion"]
-    args.netlist_path = Path(setting(args.netlist, "SIGNOFF_NETLIST", "netlist"))
+    args.netlist_path = Path(leakage.setting(args.netlist, "SIGNOFF_NETLIST", "netlist"))
     if not args.netlist_path.is_file():
         raise ConversionError(f"netlist {args.netlist_path} does not exist")
     header = args.header or os.environ.get("SIGNOFF_HEADER")
     if header and not Path(header).is_file():
         raise ConversionError(f"header {header} does not exist")
-    corner = setting(args.corner, "SIGNOFF_CORNER", "corner")
-    vdd = float(setting(args.vdd, "SIGNOFF_VDD", "vdd"))
-    temp = float(setting(args.temp, "SIGNOFF_TEMP", "temp"))
+    corner = leakage.setting(args.corner, "SIGNOFF_CORNER", "corner")
+    vdd = float(leakage.setting(args.vdd, "SIGNOFF_VDD", "vdd"))
+    temp = float(leakage.setting(args.temp, "SIGNOFF_TEMP", "temp"))
     folder = os.environ.get("SIGNOFF_DIR") if args.dir is None else args.dir
     runs = Path(folder) if folder else bench.RUNS / f"conversion_{corner}_{vdd:g}v_{temp:g}c"
 

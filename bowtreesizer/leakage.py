@@ -178,13 +178,13 @@ def number(text, name):
         raise LeakageError(f"cannot read {name}={text!r} in the netlist") from None
 
 
-def rank_shift(ranks_path, dut):
-    """Threshold shift of the weak end of rank n's interval at the netlist's DUT geometry."""
+def rank_record(ranks_path, dut):
+    """Ranks m and n, the array size and sigma(Vth) at the netlist's DUT geometry."""
 
     # read the chosen ranks
     try:
         record = json.loads(Path(ranks_path).read_text())
-        rank, leaves = int(record["n"]), int(record["leaves"])
+        m, n, leaves = int(record["m"]), int(record["n"]), int(record["leaves"])
         folder = Path(record["characterisation"]).parent
     except FileNotFoundError:
         raise LeakageError(f"{ranks_path}: no rank pair, run bowtreesizer ranks first") from None
@@ -195,8 +195,15 @@ def rank_shift(ranks_path, dut):
     w = number(dut.parameters.get("w"), "w")
     length = number(dut.parameters.get("l"), "l")
     sigma = rankslib.Characterisation(folder).sigma(dut.model, w, length)
-    shift = order.rank_quantile(rank, leaves, sigma, PROBABILITY)
-    return {"rank": rank, "leaves": leaves, "sigma": sigma, "shift": shift, "w": w, "l": length}
+    return {"m": m, "n": n, "leaves": leaves, "sigma": sigma, "w": w, "l": length}
+
+
+def rank_shift(ranks_path, dut):
+    """Threshold shift of the weak end of rank n's interval at the netlist's DUT geometry."""
+    record = rank_record(ranks_path, dut)
+    shift = order.rank_quantile(record["n"], record["leaves"], record["sigma"], PROBABILITY)
+    return {"rank": record["n"], "leaves": record["leaves"], "sigma": record["sigma"],
+            "shift": shift, "w": record["w"], "l": record["l"]}
 
 
 def terminal_currents(values, side):

@@ -19,7 +19,7 @@ The one-sided 95% bounds of Delta-Vth come from the exact joint law of the two o
 Results
 -------
 
-All figures come from ``bowtreesizer ranks designs/tsense256.toml --characterisation data/characterisation --out data/ranks/tsense256.json``, which took 12 s on 3 workers.
+All figures come from ``bowtreesizer ranks designs/tsense256.toml --characterisation data/characterisation --out data/ranks/tsense256.json``, which took 15 s on 3 workers after the change to the leafquad tree.
 
 ============================================ ===================================
 Quantity                                     Value

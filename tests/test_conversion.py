@@ -116,7 +116,7 @@ def test_next_stop_follows_the_slope_within_its_bounds(top, end, expected):
 
 
 def test_hold_level_sits_below_the_window(loaded):
-    level = conversion.hold_level(loaded)
+    level = conversion.HOLD_LEVEL
     print(f"VCL held at {level} V before the precharge")
     assert level < loaded["window"]["vm2"]
 
