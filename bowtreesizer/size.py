@@ -21,10 +21,10 @@ class SizingError(RuntimeError):
 
 def leaf_device(design, k):
     """Instance path of DUT k, or of the reference device for k = leaves."""
-    leaves = design["design"]["leaves"]
-    if not 0 <= k <= leaves:
-        raise SizingError(f"DUT {k} is outside 0 to {leaves - 1}")
-    return netlist.sensing_device(design, k)
+    try:
+        return netlist.sensing_device(design, k)
+    except ValueError as error:
+        raise SizingError(str(error)) from None
 
 
 def terminals(design, k):
