@@ -47,6 +47,17 @@ SELECT_STOP = 1e-6
 
 EDGES = ("out1_fall", "out2_fall")
 
+# A long step of the discharge, or the Newton step across X1's snap, can
+# land a latch on its set state, which exists at every VCL while PRE is low.
+# OUT2 then rises first, with OUT1 on one time point, or with VCL above the
+# level at which OUT1 rose. Such a run is repeated with the next setting of
+# this list, extra options and a step divided by the factor, because no
+# single setting avoids it at every corner and a tight reltol fails the
+# operating point at ss, 0 degC and 1.4 V. A design whose thresholds are
+# swapped gives OUT2 first under every setting, and so still gives no count.
+SETTINGS = (("", 1), ("", 10), (" vntol=1e-9", 10), (" reltol=3e-4", 10))
+COINCIDENT = 1e-9
+
 Cycle = namedtuple("Cycle", "kind index t1 t2 top count cycle charge edges stop timed_out")
 
 
@@ -123,7 +134,7 @@ def next_stop(stop, top, end, target):
 
 
 def render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, stop,
-           timeout=None):
+           timeout=None, newton="", divisor=1):
     """Deck of one precharge and discharge of DUT 1, DUT 2 or the reference."""
     shape = design["design"]
     asserted = leakage.asserted_selects(index, shape["arity"], shape["levels"])
@@ -132,14 +143,58 @@ def render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
         device = sensing_device(devices, asserted)
         probes.append({"name": kind, "device": leakage.probe(device), "shift": shifts[kind]})
     pre_fall = PRE_RISE + design["conversion"]["precharge_time"]
+    step = stop / (POINTS * divisor)
+    if args.max_step:
+        step = min(step, args.max_step)
     return bench.render(
         "conversion.spice.j2", kit=shape["kit"], cell=args.cell, kind=kind, corner=corner,
         header=str(Path(header).resolve()) if header else None, temp=temp,
         netlist=str(Path(args.netlist_path).resolve()), vdd=vdd, pre_rise=PRE_RISE,
         pre_fall=pre_fall, edge=EDGE, release_hold=HOLD_RELEASE,
         hold=HOLD_LEVEL, core=leakage.core_line(ports, asserted, args.cell),
-        loads=leakage.output_loads(ports), shifts=probes, step=stop / POINTS, stop=stop,
-        max_step=stop / POINTS, guard=GUARD, timeout=timeout), probes
+        loads=leakage.output_loads(ports), shifts=probes, step=step, stop=stop,
+        max_step=step, guard=GUARD, timeout=timeout, newton=newton), probes
+
+
+def misordered(results):
+    """True when OUT2 rose before OUT1, within COINCIDENT of it, or with VCL no lower."""
+    if "t2" not in results:
+        return False
+    if "t1" not in results or results["t2"] - results["t1"] <= COINCIDENT:
+        return True
+    return results["vcl2"] >= results["vcl1"]
+
+
+def run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, runs,
+             stop, timeout):
+    """One run of a kind's deck, repeated under the next setting while its edges are out of order."""
+    for number, (newton, divisor) in enumerate(SETTINGS):
+        deck, probes = render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
+                              header, stop, timeout, newton, divisor)
+        expected = ["top", "out1_high", "out2_high", "reset1", "reset2", "out1_fall",
+                    "out2_fall", "charge_run", "vcl_end"]
+        expected += [f"{probe['name']}.delvto.{key}" for probe in probes for key in ("unshifted", "shifted")]
+        try:
+            results = bench.run(f"conversion_{kind}", deck, expected, runs=runs)
+        except bench.BenchError as error:
+            if not number:
+                raise
+            log(f"{kind}: the run with{newton or ' the default tolerances'} and {divisor} times the "
+                f"points failed ({str(error)[:MESSAGE]})")
+            continue
+        for probe in probes:
+            bench.check_shift({"delvto.shifted": results[f"{probe['name']}.delvto.shifted"],
+                               "delvto.unshifted": results[f"{probe['name']}.delvto.unshifted"]},
+                              probe["shift"], kind)
+        if not misordered(results):
+            return results
+        following = SETTINGS[number + 1] if number + 1 < len(SETTINGS) else None
+        log(f"{kind}: OUT1 rose at {results.get('t1', 'no time')} s and OUT2 at {results['t2']:g} s"
+            + (f", repeating with{following[0] or ' the default tolerances'} and {following[1]} times "
+               "the points" if following else ", under every setting"))
+
+    # Give the cycle no count when every setting left the edges out of order
+    return dict(results, t2=results.get("t1", results["t2"]))
 
 
 def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, runs,
@@ -147,17 +202,9 @@ def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
     """Run one kind's deck with growing stop times until OUT2 rises or the time-out is covered."""
     stop = FIRST_STOP
     for attempt in range(1, ATTEMPTS + 1):
-        deck, probes = render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
-                              header, stop, timeout)
-        expected = ["top", "out1_high", "out2_high", "reset1", "reset2", "out1_fall",
-                    "out2_fall", "charge_run", "vcl_end"]
-        expected += [f"{probe['name']}.delvto.{key}" for probe in probes for key in ("unshifted", "shifted")]
         log(f"{kind} (index {index}): run {attempt} of {ATTEMPTS}, {stop:g} s")
-        results = bench.run(f"conversion_{kind}", deck, expected, runs=runs)
-        for probe in probes:
-            bench.check_shift({"delvto.shifted": results[f"{probe['name']}.delvto.shifted"],
-                               "delvto.unshifted": results[f"{probe['name']}.delvto.unshifted"]},
-                              probe["shift"], kind)
+        results = run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
+                           header, runs, stop, timeout)
         found = cycle_from(kind, index, results, vdd, timeout)
         if found is not None:
             return found._replace(stop=stop)
@@ -396,6 +443,9 @@ def parser():
     words.add_argument("--cell", default=CELL)
     words.add_argument("--design", default="designs/tsense256.toml")
     words.add_argument("--ranks", default="data/ranks/tsense256.json")
+    words.add_argument("--max-step", type=float, default=None,
+                       help="cap on the time step in s, for long discharges that the default "
+                            "step lets a latch jump across")
     return words
 
 

@@ -12,9 +12,9 @@ class DesignError(ValueError):
 
 
 DEVICE_ROLES = ("dut", "switch", "keeper", "precharge", "reference")
-DETECTOR_PARTS = ("input", "load", "set", "hold", "enable", "feedback", "first_n", "first_p",
+DETECTOR_PARTS = ("input", "load", "set", "hold", "feedback", "clear", "lift", "first_n", "first_p",
                   "buffer_n", "buffer_p")
-OPTIONAL_PARTS = ("degeneration",)
+OPTIONAL_PARTS = ("degeneration", "enable")
 KNOWN_MODELS = (
     "sky130_fd_pr__nfet_01v8",
     "sky130_fd_pr__nfet_01v8_lvt",

@@ -24,6 +24,7 @@ TEMPS = (0, 27, 100)
 VDDS = (1.4, 1.8, 1.95)
 NOMINAL = {"temp": 27, "vdd": 1.8}
 STRUCTURES = ("first_cut", "latch", "skewed")
+CLEARED_BY_PRE = ("latch",)
 DETECTORS = ("x1", "x2")
 LOADS = {"x1": leakage.OUTPUT_LOADS["OUT1"], "x2": leakage.OUTPUT_LOADS["OUT2"]}
 VCL_LOAD = 8e-15
@@ -35,6 +36,7 @@ WINDOW = (0.139, 0.836)
 # Precharge level below VDD, near one nfet threshold with body effect
 PRECHARGE_DROP = 0.55
 SWEEP_STEP = 0.002
+PRE_RELEASE = 0.1
 MISMATCH_CORNER = "tt_mm"
 MISMATCH_SAMPLES = 200
 MISMATCH_SEED = 6101
@@ -46,6 +48,7 @@ RUNS = bench.RUNS
 FAST_RATE = 1.0 / 50e-9
 APPROACH = 0.04
 SETTLE = 1e-6
+PRE_EDGE = 1e-9
 TAIL = 10e-6
 MAX_STEP = 20e-9
 TRTOL = 1
@@ -81,6 +84,7 @@ RECEIVER = leakage.RECEIVER
 # Latch devices that close the loop, left out of the mismatch sweep, with
 # the enable pfets numbered by their place in the stack
 LOOP_DEVICES = re.compile(r"^X(FB|EN\d*)$")
+PORTS = netlist.DETECTOR_PORTS
 
 
 def line(name, drain, gate, source, bulk, spec):
@@ -148,7 +152,7 @@ def cells(design, structures=STRUCTURES, names=DETECTORS):
     found = [{"name": "det_receiver", "ports": ["A", "Y", "VDD", "VSS"], "lines": receiver_lines()}]
     for structure in structures:
         for name in names:
-            found.append({"name": cell_name(structure, name), "ports": ["IN", "OUT", "VDD", "VSS"],
+            found.append({"name": cell_name(structure, name), "ports": PORTS,
                           "lines": structure_lines(design, structure, name)})
     return found
 
@@ -265,7 +269,8 @@ def run_dc(design, corner, runs=RUNS, structures=STRUCTURES, temps=TEMPS, vdds=V
     found_units = units(structures, names)
     deck = bench.render("detector_dc.spice.j2", kit=design["design"]["kit"], corner=corner,
                         cells=cells(design, structures, names), units=found_units,
-                        receiver="det_receiver", cases=cases, step=SWEEP_STEP, folder=folder)
+                        receiver="det_receiver", cases=cases, step=SWEEP_STEP, release=PRE_RELEASE,
+                        folder=folder)
     keys = [f"{case['name']}.{sweep}.points" for case in cases for sweep in ("fall", "rise")]
     print(f"detector: DC sweeps of {', '.join(u['key'] for u in found_units)} at {corner}, "
           f"{len(cases)} cases", flush=True)
@@ -280,6 +285,7 @@ def run_dc(design, corner, runs=RUNS, structures=STRUCTURES, temps=TEMPS, vdds=V
 def read_dc(folder, cases, found_units, results, corner):
     rows = {}
     columns = 1 + 3 * len(found_units)
+    released = round(PRE_RELEASE / SWEEP_STEP)
     for case in cases:
         tables = {}
         for sweep in ("fall", "rise"):
@@ -295,10 +301,10 @@ def read_dc(folder, cases, found_units, results, corner):
             rows[(corner, case["temp"], vdd, unit["key"])] = {
                 "vm": crossing(fall[0], fall[out], vdd / 2, "rise"),
                 "reset": crossing(rise[0], rise[out], vdd / 2, "fall", first=False),
-                "idle": -fall[supply][0], "late": -fall[supply][-1],
+                "idle": -fall[supply][released], "late": -fall[supply][-1],
                 "peak": max(-value for value in fall[supply]),
                 "receiver_peak": max(-value for value in fall[receiver]),
-                "start": case["start"],
+                "start": case["start"], "released": fall[0][released],
                 "vcl": fall[0], "supply": [-value for value in fall[supply]],
             }
     return rows
@@ -307,12 +313,12 @@ def read_dc(folder, cases, found_units, results, corner):
 def quasi_static_charge(row, slope, low=None, high=None):
     """Supply charge of the detector while VCL falls at `slope` from high to low.
 
-    The default runs from the precharge level down to VM.
+    The default runs from the level where PRE is released down to VM.
     """
     if row.get("vm") is None or "vcl" not in row:
         return None
     low = row["vm"] if low is None else low
-    high = row["start"] if high is None else high
+    high = row.get("released", row["start"]) if high is None else high
 
     # Integrate the DC supply current over VCL, which rises along the reversed sweep
     levels = list(reversed(row["vcl"]))
@@ -335,7 +341,7 @@ def run_mismatch(design, structure, name, runs=RUNS, samples=MISMATCH_SAMPLES, s
     # pulls Y down and the closed loop snaps.
     lines = structure_lines(design, structure, name, loop=False)
     probe, direction = ("Y", "fall") if structure == "latch" else ("OUT", "rise")
-    cell = {"name": cell_name(structure, name), "ports": ["IN", "OUT", "VDD", "VSS"], "lines": lines}
+    cell = {"name": cell_name(structure, name), "ports": PORTS, "lines": lines}
     vdd = NOMINAL["vdd"]
     deck = bench.render("detector_mismatch.spice.j2", kit=design["design"]["kit"],
                         corner=MISMATCH_CORNER, title=f"{structure} {name}", cell=cell,
@@ -384,20 +390,27 @@ def dut_current(corner, shift, slope=1.5 * 0.02585):
 
 
 def ramp(vm, slope, vdd=NOMINAL["vdd"]):
-    """Times and levels of the VCL ramp of one detector with its DC threshold vm.
+    """Times and levels of the VCL ramp and PRE pulses of one detector with its DC threshold vm.
 
-    The ramp starts at the precharge level, where only the reset state is an
-    operating point, drops fast to VM + 40 mV, and then falls at the slope.
+    PRE holds the latch clear for SETTLE at the precharge level, where the
+    operating point could otherwise land on the set state. VCL then drops
+    fast to VM + 40 mV and falls at the slope. PRE rises again at the bottom
+    of the ramp, as it does in the core, and falls SETTLE after VCL is back
+    at the precharge level.
     """
     precharge = vdd - PRECHARGE_DROP
     high, low = vm + APPROACH, vm - APPROACH
-    drop = (precharge - high) / FAST_RATE
+    start = SETTLE + PRE_EDGE
+    drop = start + (precharge - high) / FAST_RATE
     bottom = drop + SETTLE + (high - low) / slope
     top = bottom + (precharge - low) / FAST_RATE
-    return {"points": [(0.0, precharge), (drop, high), (drop + SETTLE, high), (bottom, low),
-                       (top, precharge)],
+    release = top + SETTLE
+    return {"points": [(0.0, precharge), (start, precharge), (drop, high), (drop + SETTLE, high),
+                       (bottom, low), (top, precharge)],
+            "pre": [(0.0, vdd), (SETTLE, vdd), (start, 0.0), (bottom, 0.0), (bottom + PRE_EDGE, vdd),
+                    (release, vdd), (release + PRE_EDGE, 0.0)],
             "vm": vm, "drop": drop + SETTLE, "cross": drop + SETTLE + APPROACH / slope,
-            "bottom": bottom, "top": top}
+            "bottom": bottom, "top": top, "release": release}
 
 
 def pwl(points):
@@ -414,7 +427,8 @@ def run_edges(design, structure, corner, vms, slope, runs=RUNS, max_step=MAX_STE
     for unit in found_units:
         unit["ramp"] = ramp(vms[unit["name"]], slope)
         unit["pwl"] = pwl(unit["ramp"]["points"])
-    stop = max(unit["ramp"]["top"] for unit in found_units) + TAIL
+        unit["pre_pwl"] = pwl(unit["ramp"]["pre"])
+    stop = max(unit["ramp"]["release"] for unit in found_units) + TAIL
     deck = bench.render("detector_edge.spice.j2", kit=design["design"]["kit"], corner=corner,
                         title=structure, temp=NOMINAL["temp"], vdd=NOMINAL["vdd"],
                         cells=cells(design, [structure], [u["name"] for u in found_units]),
@@ -525,6 +539,10 @@ def report_dc(rows, structures, misses):
                                   f"grid points outside {1e3 * low:.0f} to {1e3 * high:.0f} mV or not switching")
     print(f"\nreset level for rising VCL in mV against the precharge level VDD - {PRECHARGE_DROP} V")
     for structure in structures:
+        cleared = structure in CLEARED_BY_PRE
+        if cleared:
+            print(f"{structure:<10} cleared by PRE, which the sweep asserts over its top "
+                  f"{1e3 * PRE_RELEASE:.0f} mV, so the level only bounds its set state")
         for name in DETECTORS:
             for corner in CORNERS:
                 levels = [row_of(rows, corner, t, v, f"{structure}_{name}")["reset"] for t in TEMPS for v in VDDS]
@@ -532,10 +550,11 @@ def report_dc(rows, structures, misses):
                 for t in TEMPS:
                     for v in VDDS:
                         row = row_of(rows, corner, t, v, f"{structure}_{name}")
-                        if row["reset"] is None or row["reset"] > row["start"] - 0.02:
+                        if not cleared and (row["reset"] is None or row["reset"] > row["start"] - 0.02):
                             misses.append(f"reset {structure} {name} {corner} {t} degC {v} V: "
                                           f"{fmt(row['reset'], 1e3, 4)} mV against {1e3 * row['start']:.0f} mV")
-    print("\nsupply current of the detector at the precharge level (idle) and after OUT rose (late), pA")
+    print(f"\nsupply current of the detector {1e3 * PRE_RELEASE:.0f} mV below the precharge level, where PRE is "
+          "released (idle), and after OUT rose (late), pA")
     for structure in structures:
         for name in DETECTORS:
             for corner in CORNERS:

@@ -106,7 +106,7 @@ def leafquad_devices(devices, kind="leaf"):
 
 
 def detector_devices(parts):
-    """Latching threshold detector on IN, each device on contacted diffusions of its own."""
+    """Latching threshold detector on IN, cleared by PRE, each device on contacted diffusions of its own."""
     lines = []
 
     def add(name, nodes, spec):
@@ -119,19 +119,26 @@ def detector_devices(parts):
         for index in range(count):
             add(f"{name}{index}", [nodes[index], gate, nodes[index + 1], bulk], spec)
 
-    # input stack against the zero-VGS load on STAGE, over the diode if there is one
+    # input stack against the zero-VGS load on STAGE, over the diode stack if there is one
     bottom = "VSS"
     if "degeneration" in parts:
         bottom = "D"
-        add("DEG", ["D", "D", "VSS", "VSS"], parts["degeneration"])
+        stack("DEG", "D", "D", "VSS", parts["degeneration"])
     stack("IN", "STAGE", "IN", bottom, parts["input"])
     add("LOAD", ["STAGE", "VDD", "VDD", "VDD"], parts["load"])
 
-    # latch, enabled while IN is low
+    # latch, its feedback fed through enable pfets on IN if there are any
     add("SET", ["Y", "STAGE", bottom, "VSS"], parts["set"])
     add("HOLD", ["Y", "VDD", "VDD", "VDD"], parts["hold"])
-    stack("EN", "MID", "IN", "VDD", parts["enable"], "VDD")
-    add("FB", ["STAGE", "Y", "MID", "VDD"], parts["feedback"])
+    supply = "VDD"
+    if "enable" in parts:
+        supply = "MID"
+        stack("EN", "MID", "IN", "VDD", parts["enable"], "VDD")
+    add("FB", ["STAGE", "Y", supply, "VDD"], parts["feedback"])
+
+    # clear on PRE, STAGE low and Y up to one threshold below VDD
+    add("CLEAR", ["STAGE", "PRE", "VSS", "VSS"], parts["clear"])
+    add("LIFT", ["VDD", "PRE", "Y", "VSS"], parts["lift"])
 
     # two inverters to OUT, the first pulling down to the input's own bottom
     stack("B1N", "NB", "STAGE", bottom, parts["first_n"])
@@ -141,6 +148,7 @@ def detector_devices(parts):
     return lines
 
 
+DETECTOR_PORTS = ["IN", "PRE", "OUT", "VDD", "VSS"]
 LEAF_PORTS = ["PARENT", "SEL", "SEL_N", "VDD", "VSS"]
 NODE4_PORTS = (["PARENT"] + [f"CHILD{i}" for i in range(4)] + [f"SEL{i}" for i in range(4)]
                + [f"SEL_N{i}" for i in range(4)] + ["VDD", "VSS"])
@@ -161,7 +169,7 @@ def cells(design):
         "tsense_refquad": (LEAFQUAD_PORTS, leafquad_devices(devices, "refleaf")),
     }
     for name in ("x1", "x2"):
-        table[f"tsense_detector_{name}"] = (["IN", "OUT", "VDD", "VSS"],
+        table[f"tsense_detector_{name}"] = (DETECTOR_PORTS,
                                             detector_devices(design["detector"][name]))
     return table
 
@@ -192,8 +200,8 @@ def core_instances(design):
     pre = design["device"]["precharge"]
     lines.append(device("PRE", ["VDD", "PRE", "VCL", "VSS"], pre,
                         region(pre["w"], CONTACTED), region(pre["w"], CONTACTED)))
-    lines.append("XDET1 VCL OUT1 VDD VSS tsense_detector_x1")
-    lines.append("XDET2 VCL OUT2 VDD VSS tsense_detector_x2")
+    lines.append("XDET1 VCL PRE OUT1 VDD VSS tsense_detector_x1")
+    lines.append("XDET2 VCL PRE OUT2 VDD VSS tsense_detector_x2")
 
     # level 1 with the reference branch
     node4("L1", "VCL", [f"N1_{a}" for a in range(arity)], 1)

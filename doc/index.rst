@@ -44,10 +44,10 @@ tsense_leafquad    four leaves, leaf switches paired on shared PARENT         dr
                    their own
 tsense_refquad     tsense_leafquad with the reference device on LEAF0 and     drawn
                    stubs on LEAF1 to LEAF3
-tsense_detector_x1 latching detector X1 on a diode-connected nfet, threshold   drawn
-                   near 0.55 V at tt and 27 degC
-tsense_detector_x2 latching detector X2, threshold near 0.29 V at tt and      drawn
-                   27 degC
+tsense_detector_x1 latching detector X1 on two diode-connected nfets, cleared  drawn
+                   by PRE, threshold near 0.58 V at tt and 27 degC
+tsense_detector_x2 latching detector X2, cleared by PRE, threshold near       drawn
+                   0.33 V at tt and 27 degC
 ================== ========================================================== =========
 
 Benches

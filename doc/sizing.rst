@@ -1,7 +1,7 @@
 Sizing of the tsense256 path
 ============================
 
-The selected DUT discharges VCL through four closed tree switches. Every n+ diffusion on the nodes of that path leaks into the substrate, every open branch hanging off the path draws or feeds a little current, and the path must let VCL fall through the detector window at every corner. This page gives the leakage inventory of the selected path, the stall and knee levels, the off-branch leakage bench, the comparison that chose the structure of the tree, the detectors, and the energy and time of a reading. The planned window is VM1 = 0.6 V and VM2 = 0.3 V, from the ``[window]`` table of designs/tsense256.toml, and the detectors reach 0.575 V and 0.291 V at tt and 27 degC.
+The selected DUT discharges VCL through four closed tree switches. Every n+ diffusion on the nodes of that path leaks into the substrate, every open branch hanging off the path draws or feeds a little current, and the path must let VCL fall through the detector window at every corner. This page gives the leakage inventory of the selected path, the stall and knee levels, the off-branch leakage bench, the comparison that chose the structure of the tree, the detectors, and the energy and time of a reading. The planned window is VM1 = 0.6 V and VM2 = 0.3 V, from the ``[window]`` table of designs/tsense256.toml, and the detectors reach 0.535 V and 0.317 V at tt and 27 degC.
 
 The tree uses the ``leafquad`` structure of the ``[tree]`` table. Each level-3 child holds one tsense_leafquad with four leaves, and the reference branch ends in the matching tsense_refquad. Levels 1 to 3 use tsense_node4, and the reference switch at level 1 is a tsense_switch. The figures below are for this structure unless a row says otherwise.
 
@@ -144,9 +144,13 @@ Detectors
 
 X1 and X2 are inverting threshold detectors on VCL. OUT1 rises when VCL falls below VM1 and OUT2 when it falls below VM2, and the control logic counts the clock cycles between the two rising edges. Each output must switch within 1 us on its load, a minimum inverter of the project's own and 10 fF on OUT1 or 12 fF on OUT2, while VCL falls at picoamperes per femtofarad.
 
-The chosen structure is a latch. A stack of input nfets on VCL pulls STAGE down against a zero-VGS pfet_01v8_lvt load of 0.42/1 um. Once VCL falls below the threshold, the load lifts STAGE, SET pulls Y down against a zero-VGS hold pfet, and a feedback pfet fed through a stack of two enable pfets, whose gates are on VCL, pulls STAGE to VDD. Until the latch closes, every device in the loop conducts picoamperes, and after it closes unstarved devices drive NB and OUT. X2 has two input nfets of 0.42/0.15 um. X1 has one, with its source, SET and the first inverter on a diode-connected nfet, which puts its threshold about 0.28 V above that of X2. The sizes are in the ``[detector.x1]`` and ``[detector.x2]`` tables of designs/tsense256.toml.
+The chosen structure is a latch that PRE clears. A stack of input nfets on VCL pulls STAGE down against a zero-VGS pfet_01v8_lvt load of 0.84/1 um. Once VCL falls below the threshold, the load lifts STAGE, SET pulls Y down against a zero-VGS hold pfet, and a pfet_01v8_hvt feedback device, fed through two enable pfets whose gates are on VCL, pulls STAGE to VDD. Until the latch closes, every device in the loop conducts picoamperes, and after it closes unstarved devices drive NB and OUT. While PRE is high, CLEAR pulls STAGE low and LIFT, an nfet from VDD, raises Y to one threshold below VDD, where the feedback pfet is off. The hold pfet then lifts Y the rest of the way. X2 has four input nfets of 0.84/0.15 um in series. X1 has two of 1.68/0.15 um, with their source, SET and the first inverter on two diode-connected nfets of 1.68/0.15 um, which put its threshold about 0.22 V above that of X2. The sizes are in the ``[detector.x1]`` and ``[detector.x2]`` tables of designs/tsense256.toml.
 
-It was compared with the first cut of the design file (a stack of long input nfets against a zero-VGS lvt nfet load, then two plain inverters) and with a conventional skewed inverter (an input nfet against a pfet_01v8_hvt of 0.42/6 um, then two inverters). The figures come from ``.venv/bin/python -m bowtreesizer.detector``, which took 1433 s on 3 workers, and the latch's edges from ``.venv/bin/python -m bowtreesizer.detector --structures latch --stages dc,edges``, which took 240 s after the edge ramp was changed to start at the precharge level. The DC bench sweeps VCL down and up in 2 mV steps. The edge bench drops VCL from the precharge level to VM + 40 mV, lets it fall at the rank-n slope (24.9 V/s at tt, 2.42 V/s at ss and 180 V/s at ff) to VM - 40 mV and raises it at 1 V in 50 ns, with a 20 ns step. The mismatch bench sweeps 200 samples of one detector at tt_mm with seed 6101, the latch with its feedback and enable pfets left out.
+The first latch had no CLEAR or LIFT and reset only through its enable pfets, once VCL rose above a reset level. At 1.4 V that level was 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 never reset there and the conversion bench had no count at the corner of the conversion-time row. Weaker enable stacks moved the reset level by under 25 mV at ss, 0 degC and 1.4 V, because the crowbar of the first inverter lifts the diode node as STAGE falls. An nfet that discharges the feedback supply from VCL did reset X1, but it draws the enable current as crowbar through the whole discharge. Clearing the latch from PRE resets it at every precharge level and takes no current between precharges. A version without the enable pfets was tried and dropped. Its set state exists at every VCL while PRE is low, and in the conversion bench a long step of ngspice landed X2 on it during the reference's discharge at ss, 0 degC and 1.4 V under every tolerance that was tried. With the enable pfets the set state of X2 exists only below 523 to 703 mV over the corners, and that of X1 only below 727 to 1125 mV.
+
+Three more changes followed from the conversion bench at ss, 0 degC and 1.4 V. With 0.84/2 um loads X1 switched with VCL at 0.288 V in DUT 1's discharge and at 0.372 V in DUT 2's, because the load carried only tens of femtoamperes into the first inverter's gates and the starved node lagged behind VCL. The loads are now 0.84/1 um and the first inverter has minimum gates. Shorter loads cut the lag further, but a 0.84/0.5 um load draws 210 pA at tt and 27 degC, which costs both detectors about 25 nJ per reading over the reference's 2 s wait. The input and diode devices grew to four times the minimum area or more, which cut the mismatch of the thresholds by a factor of three.
+
+It was compared with the first cut of the design file (a stack of long input nfets against a zero-VGS lvt nfet load, then two plain inverters) and with a conventional skewed inverter (an input nfet against a pfet_01v8_hvt of 0.42/6 um, then two inverters). The first-cut and skewed figures come from the run of ``.venv/bin/python -m bowtreesizer.detector`` before the latch was changed, which took 1433 s on 3 workers. The latch's figures come from ``.venv/bin/python -m bowtreesizer.detector --structures latch``, which took 538 s on 3 workers. The DC bench sweeps VCL down in 2 mV steps from the precharge level and releases PRE over the first 100 mV, so each latch starts cleared. The edge bench holds PRE high for 1 us at the precharge level, drops VCL to VM + 40 mV, lets it fall at the rank-n slope (24.9 V/s at tt, 2.42 V/s at ss and 180 V/s at ff) to VM - 40 mV, raises PRE and brings VCL back at 1 V in 50 ns, with a 20 ns step. The mismatch bench sweeps 200 samples of one detector at tt_mm with seed 6101, the latch with its feedback pfet left out.
 
 ================ ============ =============== =============== ============= ============= =================
 Structure        Corner       VM1, VM2 (mV)   Rise X1, X2     Fall X1, X2   Bias X1, X2   (delay X2 - X1)
@@ -155,29 +159,31 @@ Structure        Corner       VM1, VM2 (mV)   Rise X1, X2     Fall X1, X2   Bias
 first cut        tt           185, 106        62,500, none    0.55, none    1.15e7, none  none
 first cut        ss           121, none       427,000, none   0.61, none    4.75e7, none  none
 first cut        ff           265, 165        13,400, none    0.49, none    2.92e6, none  none
-latch            tt           575, 291        13.6, 3.2       3.5, 0.36     206, 322      -0.39
-latch            ss           589, 295        none, 3.7       none, 0.43    none, 1060    none
-latch            ff           661, 341        9.3, 3.0        1.4, 0.30     438, 720      -0.14
+latch            tt           535, 317        11.4, 2.2       0.21, 0.25    542, 798      -0.14
+latch            ss           423, 263        15.1, 2.5       0.28, 0.32    825, 1200     -0.32
+latch            ff           649, 373        8.9, 2.9        0.18, 0.20    770, 1290     -0.056
 skewed           tt           597, 463        7,010, 13,000   0.21, 0.25    1.77e6, 3.4e6 0.056
 skewed           ss           641, 501        42,100, 64,900  0.24, 0.27    6.0e6, 1.5e7  -0.082
 skewed           ff           561, 409        2,210, 5,140    0.20, 0.28    5.6e5, 1.3e6  -0.028
 ================ ============ =============== =============== ============= ============= =================
 
-All figures are at 27 degC and 1.8 V. The crowbar charge of a latch edge is 5 to 13 fC in the detector and under 24 fC in the receiving inverter, against 2e6 fC for a first-cut edge at tt. The bias is the DC supply current integrated from the precharge level to VM over the slope, plus the transient's charge across the edge. d1 is 8 fF (VM1 - VM2) over the rank-m current. The latch's X1 waits longer than X2 after its threshold, by 0.39 d1 at tt and 0.14 d1 at ff, because its diode slows the starved node. That adds the same time to every discharge at a corner and temperature and does not cancel in r, so the trim bench must carry it.
+All figures are at 27 degC and 1.8 V. The crowbar charge of a latch edge is 6.0 to 13.1 fC in the detector and under 23 fC in the receiving inverter, against 2e6 fC for a first-cut edge at tt. The bias is the DC supply current integrated from the level where PRE is released down to VM over the slope, plus the transient's charge across the edge. d1 is 8 fF (VM1 - VM2) over the rank-m current. X1 waits longer than X2 after its threshold, by 0.14 d1 at tt, 0.32 d1 at ss and 0.056 d1 at ff, because its diodes slow the starved node. That adds the same time to every discharge at a corner and temperature and does not cancel in r, so the trim bench must carry it.
 
-Over the grid of tt, ss and ff at 0, 27 and 100 degC and 1.4, 1.8 and 1.95 V, the latch's VM1 lies between 531 and 731 mV and its VM2 between 263 and 381 mV, inside the 139 to 836 mV that the stall and knee levels leave. The first cut lies outside at 26 of 54 points, and the skewed inverter lies inside but follows VDD.
+Over the grid of tt, ss and ff at 0, 27 and 100 degC and 1.4, 1.8 and 1.95 V, the latch's VM1 lies between 369 and 745 mV and its VM2 between 235 and 437 mV, inside the 139 to 836 mV that the stall and knee levels leave. The first cut lies outside at 26 of 54 points, and the skewed inverter lies inside but follows VDD. Each detector draws 2.6 to 3.2 pA at ss, 20 to 23 pA at tt and 260 to 290 pA at ff while VCL waits above its threshold at 27 degC and 1.8 V.
 
 ============ ================== ================== ==================
 Structure    Sigma X1 (mV)      Sigma X2 (mV)      Range X1, X2 (mV)
 ============ ================== ================== ==================
 first cut    8.4                not finished       149 to 205, none
-latch        91.1               48.3               285 to 793, 167 to 427
+latch        26.2               18.8               475 to 602, 277 to 366
 skewed       44.1               8.4                487 to 725, 435 to 481
 ============ ================== ================== ==================
 
+The first latch, with minimum input and load devices, spread by 91.1 mV for X1 and 48.3 mV for X2, and its samples overlapped between 285 and 427 mV. The larger devices separate the two ranges by 109 mV.
+
 The latch is chosen, because it is the only structure whose measured edges take nanoseconds and whose bias stays at hundreds of femtocoulombs per discharge. The skewed inverter keeps the window but spends nanocoulombs in crowbar on each discharge, and the first cut neither switches cleanly nor stays in the window.
 
-Four checks miss and stand as risks. The latch's thresholds spread widely under mismatch, because a minimum input nfet against a minimum load sets them, and the 200 samples of X1 and X2 overlap between 285 and 427 mV, so on some dies OUT2 would rise before OUT1. Larger input and load devices must narrow them before a selection can work on silicon. X1's reset level at 1.4 V is 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 does not reset there (see the conversion bench below). At ss the edge ramp ends 40 mV below X1's DC threshold before X1 switches, so its ss edges are not measured here. The conversion bench shows it switching with VCL at 0.52 to 0.58 V at ss. The first cut's X2 gives no DC result at ss and its mismatch deck was stopped after 21 minutes.
+Two checks miss and stand as risks. The starved node still lags the threshold when VCL falls fast. In the conversion bench at ss, 0 degC and 1.4 V (below) X1 switches lower in DUT 1's discharge than in DUT 2's, which changes the counted window between the two DUTs and so the ratio. The first cut's X2 gives no DC result at ss and its mismatch deck was stopped after 21 minutes.
 
 Energy and conversion time
 --------------------------

@@ -48,6 +48,22 @@ def test_out2_before_out1_gives_no_count(t1, t2):
     assert found.count is None
 
 
+@pytest.mark.parametrize("t1, t2, levels, expected", [
+    (0.01, 0.01, (0.6, 0.3), True),
+    (0.01, 0.01 + 0.9e-9, (0.6, 0.3), True),
+    (0.01, 0.01 + 1.1e-9, (0.6, 0.3), False),
+    (0.01 + 0.5e-9, 0.01, (0.6, 0.3), True),
+    (0.02, 0.01, (0.6, 0.3), True),
+    (None, 0.01, (0.6, 0.3), True),
+    (0.01, None, (0.6, 0.3), False),
+    (0.01, 0.02, (0.38, 0.40), True),
+    (0.01, 0.02, (0.40, 0.38), False),
+])
+def test_misordered_edges_ask_for_a_repeat(t1, t2, levels, expected):
+    print(f"OUT1 at {t1} s and {levels[0]} V, OUT2 at {t2} s and {levels[1]} V: repeat {expected}")
+    assert conversion.misordered(results(t1, t2, vcl1=levels[0], vcl2=levels[1])) is expected
+
+
 def test_reference_inside_its_time_out_runs_to_out2():
     values = results(t1=0.01, t2=0.4, timeout_at=0.5, charge_timeout=-3e-12)
     found = conversion.cycle_from("reference", 256, values, VDD, 0.49)

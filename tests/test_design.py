@@ -26,13 +26,13 @@ def test_default_design_reads():
     ('[device.switch]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42',
      '[device.switch]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.41', "device.switch.w"),
     ('kit = "sky130A"', 'kit = "nokit"', "design.kit"),
-    ('[detector.x2]\ninput = { model = "sky130_fd_pr__nfet_01v8", w = 0.42, l = 0.15',
-     '[detector.x2]\ninput = { model = "sky130_fd_pr__nfet_01v8", w = 0.42, l = 0.149',
+    ('[detector.x2]\ninput = { model = "sky130_fd_pr__nfet_01v8", w = 0.84, l = 0.15',
+     '[detector.x2]\ninput = { model = "sky130_fd_pr__nfet_01v8", w = 0.84, l = 0.149',
      "detector.x2.input.l"),
     ('degeneration = { model = "sky130_fd_pr__nfet_01v8", w',
      'degeneration = { model = "sky130_fd_pr__nfet_01v8_zvt", w', "detector.x1.degeneration.model"),
     ('[detector.x2]\n', '[detector.x2]\ncomparator = 1\n', "detector.x2.comparator"),
-    ('[detector.x2]\ninput = { model = "sky130_fd_pr__nfet_01v8", w = 0.42, l = 0.15, stack = 2 }\n',
+    ('[detector.x2]\ninput = { model = "sky130_fd_pr__nfet_01v8", w = 0.84, l = 0.15, stack = 4 }\n',
      '[detector.x2]\n', "detector.x2.input"),
     ('structure = "leafquad"', 'structure = "ring"', "tree.structure"),
     ('structure = "leafquad"', '', "tree.structure"),
@@ -54,9 +54,9 @@ def test_bad_design_is_refused(tmp_path, old, new, key):
 
 def test_width_at_minimum_is_accepted(tmp_path):
     print("checking that a width at the model's minimum reads")
-    old = '[detector.x2]\ninput = { model = "sky130_fd_pr__nfet_01v8", w = 0.42,'
+    old = 'w = 0.84, l = 1.0 }\nset = { model = "sky130_fd_pr__nfet_01v8", w = 0.42,'
     path = variant(tmp_path, old, old.replace("w = 0.42", "w = 0.420"))
-    assert design.load(path)["detector"]["x2"]["input"]["w"] == 0.42
+    assert design.load(path)["detector"]["x1"]["set"]["w"] == 0.42
 
 
 def test_missing_and_garbled_files_fail(tmp_path):

@@ -8,7 +8,7 @@
 .include {{ netlist }}
 * Hold the truncation error tight. With the default, a step of milliseconds
 * across one detector's snap can leave the other latch half set.
-.options gmin={{ gmin }} method=gear itl1=1000 itl2=1000 trtol=1
+.options gmin={{ gmin }} method=gear itl1=1000 itl2=1000 trtol=1{{ newton }}
 
 * supply, precharge pulse and select lines of the {{ kind }}
 VSUPPLY VDD 0 {{ vdd }}

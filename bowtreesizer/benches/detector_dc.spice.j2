@@ -22,10 +22,19 @@ VDDR_{{ unit.key }} VDDR_{{ unit.key }} 0 {{ cases[0].vdd }}
 
 * detectors on one VCL, each OUT loaded by its receiving inverter and wiring
 {% for unit in units %}
-X{{ unit.key }} VCL OUT_{{ unit.key }} VDD_{{ unit.key }} 0 {{ unit.cell }}
+X{{ unit.key }} VCL PRE OUT_{{ unit.key }} VDD_{{ unit.key }} 0 {{ unit.cell }}
 XR{{ unit.key }} OUT_{{ unit.key }} Y_{{ unit.key }} VDDR_{{ unit.key }} 0 {{ receiver }}
 C{{ unit.key }} OUT_{{ unit.key }} 0 {{ unit.load }}
 {% endfor %}
+
+* Release PRE over the first {{ (1e3 * release) | round | int }} mV of each falling sweep, so a latch starts
+* cleared and the sweep follows its reset branch. With PRE low throughout,
+* the set state is a second operating point at every VCL, and a sudden
+* release lets the Newton step land on it.
+VPRE_LEVEL PRE_LEVEL 0 {{ "%.4f" | format(cases[0].start - release) }}
+VPRE_HIGH PRE_HIGH 0 {{ cases[0].vdd }}
+BPRE PRE 0 V = v(PRE_HIGH) * min(max((v(VCL) - v(PRE_LEVEL)) / {{ release }}, 0), 1)
+.nodeset{% for unit in units %} v(X{{ unit.key }}.STAGE)=0{% endfor %}
 
 .control
 set num_threads=1
@@ -40,6 +49,8 @@ option temp={{ case.temp }}
 alter VDD_{{ unit.key }} dc={{ case.vdd }}
 alter VDDR_{{ unit.key }} dc={{ case.vdd }}
 {% endfor %}
+alter VPRE_LEVEL dc={{ "%.4f" | format(case.start - release) }}
+alter VPRE_HIGH dc={{ case.vdd }}
 {% for sweep in ("fall", "rise") %}
 
 * {{ case.name }}, VCL {{ "falling from" if sweep == "fall" else "rising to" }} the precharge level

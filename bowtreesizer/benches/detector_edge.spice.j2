@@ -19,16 +19,17 @@ VSUPPLY VDD 0 {{ vdd }}
 
 * {{ unit.key }}, VCL through VM = {{ "%.4f" | format(unit.ramp.vm) }} V at {{ slope }} V/s
 VCL_{{ unit.key }} VCL_{{ unit.key }} 0 {{ unit.pwl }}
+VPRE_{{ unit.key }} PRE_{{ unit.key }} 0 {{ unit.pre_pwl }}
 VDD_{{ unit.key }} VDD VDD_{{ unit.key }} 0
 VSS_{{ unit.key }} VSS_{{ unit.key }} 0 0
 VDDR_{{ unit.key }} VDD VDDR_{{ unit.key }} 0
 VSSR_{{ unit.key }} VSSR_{{ unit.key }} 0 0
-X{{ unit.key }} VCL_{{ unit.key }} OUT_{{ unit.key }} VDD_{{ unit.key }} VSS_{{ unit.key }} {{ unit.cell }}
+X{{ unit.key }} VCL_{{ unit.key }} PRE_{{ unit.key }} OUT_{{ unit.key }} VDD_{{ unit.key }} VSS_{{ unit.key }} {{ unit.cell }}
 XR{{ unit.key }} OUT_{{ unit.key }} Y_{{ unit.key }} VDDR_{{ unit.key }} VSSR_{{ unit.key }} {{ receiver }}
 C{{ unit.key }} OUT_{{ unit.key }} 0 {{ unit.load }}
 
 * start the operating point on the reset branch, STAGE and OUT low
-.nodeset v(X{{ unit.key }}.STAGE)=0 v(OUT_{{ unit.key }})=0
+.nodeset v(X{{ unit.key }}.STAGE)=0 v(OUT_{{ unit.key }})=0{% if unit.structure == "latch" %} v(X{{ unit.key }}.Y)={{ vdd }}{% endif %}
 {% endfor %}
 
 * keep only the traces that the reader needs

@@ -8,11 +8,11 @@
 {% endfor %}
 .ends {{ cell.name }}
 
-* detector samples alone on one VCL, each drawing its own mismatch
+* detector samples alone on one VCL with PRE low, each drawing its own mismatch
 VDD VDD 0 {{ vdd }}
 VCL VCL 0 {{ start }}
 {% for sample in range(samples) %}
-XS{{ sample }} VCL OUT{{ sample }} VDD 0 {{ cell.name }}
+XS{{ sample }} VCL 0 OUT{{ sample }} VDD 0 {{ cell.name }}
 {% endfor %}
 
 .control
