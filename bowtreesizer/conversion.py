@@ -25,6 +25,11 @@ OUT_OF_RANGE = 1e9
 # GROWTH times longer each run, up to ATTEMPTS runs, until OUT2 has risen.
 FIRST_STOP = 1e-3
 GROWTH = 1000.0
+
+# Run ten times longer when VCL has not fallen below its level at the end of
+# the precharge, because the kick of PRE's fall can outlast a short run and
+# a thousandfold run then costs hours at ss and 0 degC.
+STALLED_GROWTH = 10.0
 REACH = 1.5
 ATTEMPTS = 5
 
@@ -128,7 +133,7 @@ def next_stop(stop, top, end, target):
     """Stop time of the next run from the slope of the last one."""
     fallen = top - end
     if fallen <= 0:
-        return stop * GROWTH
+        return stop * STALLED_GROWTH
     needed = REACH * stop * (top - target) / fallen
     return min(max(needed, 2 * stop), GROWTH * stop)
 

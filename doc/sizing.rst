@@ -146,7 +146,7 @@ X1 and X2 are inverting threshold detectors on VCL. OUT1 rises when VCL falls be
 
 The chosen structure is a latch that PRE clears. A stack of input nfets on VCL pulls STAGE down against a zero-VGS pfet_01v8_lvt load of 0.84/1 um. Once VCL falls below the threshold, the load lifts STAGE, SET pulls Y down against a zero-VGS hold pfet, and a pfet_01v8_hvt feedback device, fed through two enable pfets whose gates are on VCL, pulls STAGE to VDD. Until the latch closes, every device in the loop conducts picoamperes, and after it closes unstarved devices drive NB and OUT. While PRE is high, CLEAR pulls STAGE low and LIFT, an nfet from VDD, raises Y to one threshold below VDD, where the feedback pfet is off. The hold pfet then lifts Y the rest of the way. X2 has four input nfets of 0.84/0.15 um in series. X1 has two of 1.68/0.15 um, with their source, SET and the first inverter on two diode-connected nfets of 1.68/0.15 um, which put its threshold about 0.22 V above that of X2. The sizes are in the ``[detector.x1]`` and ``[detector.x2]`` tables of designs/tsense256.toml.
 
-The first latch had no CLEAR or LIFT and reset only through its enable pfets, once VCL rose above a reset level. At 1.4 V that level was 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 never reset there and the conversion bench had no count at the corner of the conversion-time row. Weaker enable stacks moved the reset level by under 25 mV at ss, 0 degC and 1.4 V, because the crowbar of the first inverter lifts the diode node as STAGE falls. An nfet that discharges the feedback supply from VCL did reset X1, but it draws the enable current as crowbar through the whole discharge. Clearing the latch from PRE resets it at every precharge level and takes no current between precharges. A version without the enable pfets was tried and dropped. Its set state exists at every VCL while PRE is low, and in the conversion bench a long step of ngspice landed X2 on it during the reference's discharge at ss, 0 degC and 1.4 V under every tolerance that was tried. With the enable pfets the set state of X2 exists only below 523 to 703 mV over the corners, and that of X1 only below 727 to 1125 mV.
+The first latch had no CLEAR or LIFT and reset only through its enable pfets, once VCL rose above a reset level. At 1.4 V that level was 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 never reset there and the conversion bench had no count at the corner of the conversion-time row. Weaker enable stacks moved the reset level by under 25 mV at ss, 0 degC and 1.4 V, because the crowbar of the first inverter lifts the diode node as STAGE falls. An nfet that discharges the feedback supply from VCL did reset X1, but it draws the enable current as crowbar through the whole discharge. Clearing the latch from PRE resets it at every precharge level and takes no current between precharges. A version without the enable pfets was tried and dropped. Its set state exists at every VCL while PRE is low, and in the conversion bench a long step of ngspice landed X2 on it during the reference's discharge at ss, 0 degC and 1.4 V under every tolerance that was tried. With the enable pfets the set state of X2 exists only below 513 to 735 mV over the DC grid below, and that of X1 only below 1.01 to 1.12 V at 1.8 and 1.95 V. At 1.4 V X1 holds until PRE, which the DC sweep asserts over the top 100 mV of its range, clears it at 763 to 771 mV (``.venv/bin/python -m bowtreesizer.detector --structures latch --stages dc``, 106 s on 3 workers).
 
 Three more changes followed from the conversion bench at ss, 0 degC and 1.4 V. With 0.84/2 um loads X1 switched with VCL at 0.288 V in DUT 1's discharge and at 0.372 V in DUT 2's, because the load carried only tens of femtoamperes into the first inverter's gates and the starved node lagged behind VCL. The loads are now 0.84/1 um and the first inverter has minimum gates. Shorter loads cut the lag further, but a 0.84/0.5 um load draws 210 pA at tt and 27 degC, which costs both detectors about 25 nJ per reading over the reference's 2 s wait. The input and diode devices grew to four times the minimum area or more, which cut the mismatch of the thresholds by a factor of three.
 

@@ -121,7 +121,8 @@ def test_reading_without_a_count_is_out_of_range(bad):
 
 @pytest.mark.parametrize("top, end, expected", [
     (1.2, 1.1, 1.5 * 1e-3 * (1.2 - 0.25) / 0.1),
-    (1.2, 1.2, 1e-3 * conversion.GROWTH),
+    (1.2, 1.2, 1e-3 * conversion.STALLED_GROWTH),
+    (1.2, 1.21, 1e-3 * conversion.STALLED_GROWTH),
     (1.2, 0.26, 2e-3),
     (1.2, 1.19999, 1e-3 * conversion.GROWTH),
 ])
@@ -182,7 +183,7 @@ def dut1_at_tt(loaded, tmp_path_factory):
                                                                                    shape["levels"]))
     shifts = conversion.rank_shifts(ROOT / "data" / "ranks" / "tsense256.json", first)
     runs = tmp_path_factory.mktemp("conversion")
-    args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL})()
+    args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL, "max_step": None})()
     print("running one cycle of DUT 1 at tt, 27 degC and 1.8 V", flush=True)
     found = conversion.run_kind(args, loaded, "dut1", 0, devices, ports, shifts, "tt", VDD, 27.0,
                                 None, runs / "dut1")
