@@ -130,7 +130,11 @@ def cycle_from(kind, index, results, vdd, timeout):
 
 
 def next_stop(stop, top, end, target):
-    """Stop time of the next run from the slope of the last one."""
+    """Stop time of the next run from the slope of the last one.
+
+    top is the highest VCL after PRE fell, which can lie a few tens of
+    millivolts above the level at PRE's fall.
+    """
     fallen = top - end
     if fallen <= 0:
         return stop * STALLED_GROWTH
@@ -176,7 +180,7 @@ def run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
     for number, (newton, divisor) in enumerate(SETTINGS):
         deck, probes = render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
                               header, stop, timeout, newton, divisor)
-        expected = ["top", "out1_high", "out2_high", "reset1", "reset2", "out1_fall",
+        expected = ["top", "peak", "out1_high", "out2_high", "reset1", "reset2", "out1_fall",
                     "out2_fall", "charge_run", "vcl_end"]
         expected += [f"{probe['name']}.delvto.{key}" for probe in probes for key in ("unshifted", "shifted")]
         try:
@@ -216,7 +220,7 @@ def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
         state = "OUT2 has not risen" if min(results["reset1"], results["reset2"]) > 0 else \
             "OUT1 and OUT2 have not both fallen"
         log(f"{kind}: {state} by {stop:g} s, VCL at {results['vcl_end']:.4f} V")
-        stop = next_stop(stop, results["top"], results["vcl_end"], HOLD_LEVEL)
+        stop = next_stop(stop, results["peak"], results["vcl_end"], HOLD_LEVEL)
     return Cycle(kind, index, None, None, None, None, None, None, {}, stop / GROWTH, False)
 
 

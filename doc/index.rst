@@ -45,9 +45,9 @@ tsense_leafquad    four leaves, leaf switches paired on shared PARENT         dr
 tsense_refquad     tsense_leafquad with the reference device on LEAF0 and     drawn
                    stubs on LEAF1 to LEAF3
 tsense_detector_x1 latching detector X1 on two diode-connected nfets, cleared  drawn
-                   by PRE, threshold near 0.58 V at tt and 27 degC
+                   by PRE, threshold near 0.54 V at tt and 27 degC
 tsense_detector_x2 latching detector X2, cleared by PRE, threshold near       drawn
-                   0.33 V at tt and 27 degC
+                   0.32 V at tt and 27 degC
 ================== ========================================================== =========
 
 Benches

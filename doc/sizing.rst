@@ -144,13 +144,13 @@ Detectors
 
 X1 and X2 are inverting threshold detectors on VCL. OUT1 rises when VCL falls below VM1 and OUT2 when it falls below VM2, and the control logic counts the clock cycles between the two rising edges. Each output must switch within 1 us on its load, a minimum inverter of the project's own and 10 fF on OUT1 or 12 fF on OUT2, while VCL falls at picoamperes per femtofarad.
 
-The chosen structure is a latch that PRE clears. A stack of input nfets on VCL pulls STAGE down against a zero-VGS pfet_01v8_lvt load of 0.84/1 um. Once VCL falls below the threshold, the load lifts STAGE, SET pulls Y down against a zero-VGS hold pfet, and a pfet_01v8_hvt feedback device, fed through two enable pfets whose gates are on VCL, pulls STAGE to VDD. Until the latch closes, every device in the loop conducts picoamperes, and after it closes unstarved devices drive NB and OUT. While PRE is high, CLEAR pulls STAGE low and LIFT, an nfet from VDD, raises Y to one threshold below VDD, where the feedback pfet is off. The hold pfet then lifts Y the rest of the way. X2 has four input nfets of 0.84/0.15 um in series. X1 has two of 1.68/0.15 um, with their source, SET and the first inverter on two diode-connected nfets of 1.68/0.15 um, which put its threshold about 0.22 V above that of X2. The sizes are in the ``[detector.x1]`` and ``[detector.x2]`` tables of designs/tsense256.toml.
+The chosen structure is a latch that PRE clears. A stack of input nfets on VCL pulls STAGE down against a zero-VGS pfet_01v8_lvt load of 0.84/1 um. Once VCL falls below the threshold, the load lifts STAGE, SET pulls Y down against a zero-VGS hold pfet, and a pfet_01v8_hvt feedback device, fed through two pfet_01v8_hvt enable devices whose gates are on VCL, pulls STAGE to VDD. Until the latch closes, every device in the loop conducts picoamperes, and after it closes unstarved devices drive NB and OUT. While PRE is high, CLEAR pulls STAGE low and LIFT, an nfet from VDD, raises Y to one threshold below VDD, where the feedback pfet is off. The hold pfet then lifts Y the rest of the way. X2 has four input nfets of 0.84/0.15 um in series. X1 has two of 1.68/0.15 um, with their source, SET and the first inverter on two diode-connected nfets of 1.68/0.15 um, which put its threshold about 0.22 V above that of X2. The sizes are in the ``[detector.x1]`` and ``[detector.x2]`` tables of designs/tsense256.toml.
 
-The first latch had no CLEAR or LIFT and reset only through its enable pfets, once VCL rose above a reset level. At 1.4 V that level was 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 never reset there and the conversion bench had no count at the corner of the conversion-time row. Weaker enable stacks moved the reset level by under 25 mV at ss, 0 degC and 1.4 V, because the crowbar of the first inverter lifts the diode node as STAGE falls. An nfet that discharges the feedback supply from VCL did reset X1, but it draws the enable current as crowbar through the whole discharge. Clearing the latch from PRE resets it at every precharge level and takes no current between precharges. A version without the enable pfets was tried and dropped. Its set state exists at every VCL while PRE is low, and in the conversion bench a long step of ngspice landed X2 on it during the reference's discharge at ss, 0 degC and 1.4 V under every tolerance that was tried. With the enable pfets the set state of X2 exists only below 513 to 735 mV over the DC grid below, and that of X1 only below 1.01 to 1.12 V at 1.8 and 1.95 V. At 1.4 V X1 holds until PRE, which the DC sweep asserts over the top 100 mV of its range, clears it at 763 to 771 mV (``.venv/bin/python -m bowtreesizer.detector --structures latch --stages dc``, 106 s on 3 workers).
+The first latch had no CLEAR or LIFT and reset only through its enable pfets, once VCL rose above a reset level. At 1.4 V that level was 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 never reset there and the conversion bench had no count at the corner of the conversion-time row. Weaker enable stacks moved the reset level by under 25 mV at ss, 0 degC and 1.4 V, because the crowbar of the first inverter lifts the diode node as STAGE falls. An nfet that discharges the feedback supply from VCL did reset X1, but it draws the enable current as crowbar through the whole discharge. Clearing the latch from PRE resets it at every precharge level and takes no current between precharges. A version without the enable pfets was tried and dropped. Its set state exists at every VCL while PRE is low, and in the conversion bench a long step of ngspice landed X2 on it during the reference's discharge at ss, 0 degC and 1.4 V under every tolerance that was tried. With the enable pfets the set state of X2 exists only below 597 to 857 mV over the DC grid below, and that of X1 only below 1.09 to 1.27 V at 1.8 and 1.95 V. At 1.4 V X1 holds until PRE, which the DC sweep asserts over the top 100 mV of its range, clears it at 783 to 785 mV. The enable pfets are 0.42/0.15 um, because their gates sit on VCL in inversion. With 0.42/1 um pfets the reading at tt took 52 s and 20.4 nJ, over the energy row's limit, against 38.8 s and 15.1 nJ with the short ones.
 
 Three more changes followed from the conversion bench at ss, 0 degC and 1.4 V. With 0.84/2 um loads X1 switched with VCL at 0.288 V in DUT 1's discharge and at 0.372 V in DUT 2's, because the load carried only tens of femtoamperes into the first inverter's gates and the starved node lagged behind VCL. The loads are now 0.84/1 um and the first inverter has minimum gates. Shorter loads cut the lag further, but a 0.84/0.5 um load draws 210 pA at tt and 27 degC, which costs both detectors about 25 nJ per reading over the reference's 2 s wait. The input and diode devices grew to four times the minimum area or more, which cut the mismatch of the thresholds by a factor of three.
 
-It was compared with the first cut of the design file (a stack of long input nfets against a zero-VGS lvt nfet load, then two plain inverters) and with a conventional skewed inverter (an input nfet against a pfet_01v8_hvt of 0.42/6 um, then two inverters). The first-cut and skewed figures come from the run of ``.venv/bin/python -m bowtreesizer.detector`` before the latch was changed, which took 1433 s on 3 workers. The latch's figures come from ``.venv/bin/python -m bowtreesizer.detector --structures latch``, which took 538 s on 3 workers. The DC bench sweeps VCL down in 2 mV steps from the precharge level and releases PRE over the first 100 mV, so each latch starts cleared. The edge bench holds PRE high for 1 us at the precharge level, drops VCL to VM + 40 mV, lets it fall at the rank-n slope (24.9 V/s at tt, 2.42 V/s at ss and 180 V/s at ff) to VM - 40 mV, raises PRE and brings VCL back at 1 V in 50 ns, with a 20 ns step. The mismatch bench sweeps 200 samples of one detector at tt_mm with seed 6101, the latch with its feedback pfet left out.
+It was compared with the first cut of the design file (a stack of long input nfets against a zero-VGS lvt nfet load, then two plain inverters) and with a conventional skewed inverter (an input nfet against a pfet_01v8_hvt of 0.42/6 um, then two inverters). The first-cut and skewed figures come from the run of ``.venv/bin/python -m bowtreesizer.detector`` before the latch was changed, which took 1433 s on 3 workers. The latch's figures come from ``.venv/bin/python -m bowtreesizer.detector --structures latch``, which took 698 s on 3 workers. The DC bench sweeps VCL down in 2 mV steps from the precharge level and releases PRE over the first 100 mV, so each latch starts cleared. The edge bench holds PRE high for 1 us at the precharge level, drops VCL to VM + 40 mV, lets it fall at the rank-n slope (24.9 V/s at tt, 2.42 V/s at ss and 180 V/s at ff) to VM - 40 mV, raises PRE and brings VCL back at 1 V in 50 ns, with a 20 ns step. The mismatch bench sweeps 200 samples of one detector at tt_mm with seed 6101, the latch with its feedback pfet left out.
 
 ================ ============ =============== =============== ============= ============= =================
 Structure        Corner       VM1, VM2 (mV)   Rise X1, X2     Fall X1, X2   Bias X1, X2   (delay X2 - X1)
@@ -159,15 +159,15 @@ Structure        Corner       VM1, VM2 (mV)   Rise X1, X2     Fall X1, X2   Bias
 first cut        tt           185, 106        62,500, none    0.55, none    1.15e7, none  none
 first cut        ss           121, none       427,000, none   0.61, none    4.75e7, none  none
 first cut        ff           265, 165        13,400, none    0.49, none    2.92e6, none  none
-latch            tt           535, 317        11.4, 2.2       0.21, 0.25    542, 798      -0.14
-latch            ss           423, 263        15.1, 2.5       0.28, 0.32    825, 1200     -0.32
-latch            ff           649, 373        8.9, 2.9        0.18, 0.20    770, 1290     -0.056
+latch            tt           535, 317        11.1, 3.0       0.21, 0.25    542, 788      -0.14
+latch            ss           423, 263        14.9, 2.8       0.28, 0.32    825, 1190     -0.32
+latch            ff           649, 373        8.6, 2.1        0.18, 0.20    769, 1290     -0.056
 skewed           tt           597, 463        7,010, 13,000   0.21, 0.25    1.77e6, 3.4e6 0.056
 skewed           ss           641, 501        42,100, 64,900  0.24, 0.27    6.0e6, 1.5e7  -0.082
 skewed           ff           561, 409        2,210, 5,140    0.20, 0.28    5.6e5, 1.3e6  -0.028
 ================ ============ =============== =============== ============= ============= =================
 
-All figures are at 27 degC and 1.8 V. The crowbar charge of a latch edge is 6.0 to 13.1 fC in the detector and under 23 fC in the receiving inverter, against 2e6 fC for a first-cut edge at tt. The bias is the DC supply current integrated from the level where PRE is released down to VM over the slope, plus the transient's charge across the edge. d1 is 8 fF (VM1 - VM2) over the rank-m current. X1 waits longer than X2 after its threshold, by 0.14 d1 at tt, 0.32 d1 at ss and 0.056 d1 at ff, because its diodes slow the starved node. That adds the same time to every discharge at a corner and temperature and does not cancel in r, so the trim bench must carry it.
+All figures are at 27 degC and 1.8 V. The crowbar charge of a latch edge is 7.5 to 12.6 fC in the detector and under 22 fC in the receiving inverter, against 2e6 fC for a first-cut edge at tt. The bias is the DC supply current integrated from the level where PRE is released down to VM over the slope, plus the transient's charge across the edge. d1 is 8 fF (VM1 - VM2) over the rank-m current. X1 waits longer than X2 after its threshold, by 0.14 d1 at tt, 0.32 d1 at ss and 0.056 d1 at ff, because its diodes slow the starved node. That adds the same time to every discharge at a corner and temperature and does not cancel in r, so the trim bench must carry it.
 
 Over the grid of tt, ss and ff at 0, 27 and 100 degC and 1.4, 1.8 and 1.95 V, the latch's VM1 lies between 369 and 745 mV and its VM2 between 235 and 437 mV, inside the 139 to 836 mV that the stall and knee levels leave. The first cut lies outside at 26 of 54 points, and the skewed inverter lies inside but follows VDD. Each detector draws 2.6 to 3.2 pA at ss, 20 to 23 pA at tt and 260 to 290 pA at ff while VCL waits above its threshold at 27 degC and 1.8 V.
 
@@ -183,28 +183,48 @@ The first latch, with minimum input and load devices, spread by 91.1 mV for X1 a
 
 The latch is chosen, because it is the only structure whose measured edges take nanoseconds and whose bias stays at hundreds of femtocoulombs per discharge. The skewed inverter keeps the window but spends nanocoulombs in crowbar on each discharge, and the first cut neither switches cleanly nor stays in the window.
 
-Two checks miss and stand as risks. The starved node still lags the threshold when VCL falls fast. In the conversion bench at ss, 0 degC and 1.4 V (below) X1 switches lower in DUT 1's discharge than in DUT 2's, which changes the counted window between the two DUTs and so the ratio. The first cut's X2 gives no DC result at ss and its mismatch deck was stopped after 21 minutes.
+Two checks miss and stand as risks. The starved nodes still lag VCL when it falls fast, so the counted window differs between the two DUTs, and the ratio with it. In the conversion bench below, VCL moves from OUT1's rise to OUT2's by 221.7 mV for DUT 1 and 227.1 mV for DUT 2 at tt, by 157.6 and 166.9 mV at ss and by 292.3 and 283.8 mV at ff, all at 27 degC and 1.8 V. A difference of 2.4% to 5.6% is worth several degC of r, and the trim bench must show how much of it the trim removes. The first cut's X2 gives no DC result at ss and its mismatch deck was stopped after 21 minutes.
 
 Energy and conversion time
 --------------------------
 
 The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each kind and 48 changes of selection, computed from one simulated cycle of each kind times its count. The reference stops at M = 120 times the count of DUT 2 when it would take longer. K and M are first estimates in the ``[conversion]`` table until the noise study sets them. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector benches above.
 
-The figures below come from ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner C --temp T --vdd V`` on the schematic, which took 4 to 6 minutes per point on 3 cores.
+The figures below come from ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner C --temp T --vdd V`` on the schematic, which took 9 to 15 minutes per point with seven runs sharing 8 cores.
 
 ========== ============ ============ ============ ============ ============= ============ ============
 Corner     DUT 1 cycle  DUT 2 cycle  Reference    Selection    Reference     Reading      Reading
            (pJ, ms)     (pJ, ms)     (pJ, s)      (fC)         timed out     energy (nJ)  time (s)
 ========== ============ ============ ============ ============ ============= ============ ============
-tt, 1.8 V  6.1, 17.2    35.4, 103    771, 2.26    111.6        no            13.0         38.1
-ss, 1.8 V  10.4, 153    30.5, 731    84.4, 2.12   109.8        no            2.01         48.1
-ff, 1.8 V  6.1, 2.2     34.4, 12.7   5467, 2.07   116.8        yes           88.1         33.4
+tt, 1.8 V  6.3, 15.9    37.6, 96.1   899, 2.31    111.6        no            15.1         38.8
+ss, 1.8 V  6.7, 154     31.6, 752    93.3, 2.24   109.8        no            2.11         50.3
+ff, 1.8 V  6.9, 2.15    39.1, 12.4   6887, 2.22   117.1        yes           111          35.7
 ========== ============ ============ ============ ============ ============= ============ ============
 
-All three points are at 27 degC. signoff's own run of the bench, with the passives of each corner, reads 13.03, 2.008 and 87.80 nJ. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 4.4 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and the reference waits about 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes longer than 120 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent.
+All three points are at 27 degC. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 5.5 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and each detector adds about 20 pA at tt and 290 pA at ff through its load. The reference waits over 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes longer than 120 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent. Against the first latch (13.0, 2.01 and 87.8 nJ in signoff's run) the reading costs more at tt and ff, because the loads draw more during the reference's wait. C_eff fell from 19.3 to 17.2 fF, since the short enable pfets load VCL less than the long ones did, more than the larger input devices add. At tt one run of DUT 2, and at ff one run of DUT 1 and one of the reference, put both rising edges on one time point. The repeat with ten times the points gave ordered edges, for the reference at ff only with vntol = 1e-9 added.
 
-tests/test_conversion.py checks the DUT 1 cycle at tt against a second deck that drives VCL from a source. Its ramp gives C_eff = 19.3 fF, and a DC sweep across the window gives the discharge current. C_eff (V_start - VM2) / I, integrated over the window, gives 16.7 ms against 17.2 ms simulated. The hand charge is the precharge charge (21.8 fC), the OUT loads charged to VDD (39.6 fC) and the sweep's supply current integrated over the same time (3159 fC), 3221 fC in all against 3372 fC simulated. The test holds both within 20%, and took 144 s with the rest of the file.
+tests/test_conversion.py checks the DUT 1 cycle at tt against a second deck that drives VCL from a source. Its ramp gives C_eff = 17.2 fF, and a DC sweep across the window gives the discharge current. C_eff (V_start - VM2) / I, integrated over the window, gives 14.0 ms against 15.9 ms simulated. The hand charge is the precharge charge (19.4 fC), the OUT loads charged to VDD (39.6 fC) and the sweep's supply current integrated over the same time (3016 fC), 3075 fC in all against 3520 fC simulated. The test holds both within 20%. The simulated cycle is longer than the hand figure mostly because the starved nodes lag VCL, which the DC sweep does not see. The whole pytest run took 544 s with other runs sharing the cores.
 
-At ss, 0 degC and 1.4 V the precharge reaches only 0.757 V, and X1 does not reset from that level. The diode under its input lifts the input's source to about 0.3 V, and at 0 degC the input nfet then conducts too little to pull STAGE down. The bench therefore finds no count there and prints its figures out of range, and the conversion-time row has no measured figure. This is listed as a miss. ``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. With only the path's own diffusions (6.96 fF over the swing from 0.757 V to VM2) and no averaging, DUT 1 (8.2 fA) takes 0.39 s, DUT 2 (1.1 fA) 2.8 s and the reference (0.19 fA of path leakage) 16.4 s, so one reading takes at least 19.6 s against the 100 ms limit, 196 times too long. With K = 16 it takes 314 s. The row is therefore out of reach by analysis. The three recorded attempts that would each cut the time (less gate capacitance on VCL, thresholds nearer the precharged level and the rank pair (1, 184)) are not made yet, because the bench has no figure to compare them with until X1 resets at that corner. The out_of_reach entry is not written either. signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.
+At ss, 0 degC and 1.4 V, the corner of the conversion-time row, PRE now resets X1 from the 0.76 V that the precharge reaches, but the bench's default step lets a latch jump. In the reference's 40 s discharge X2 lands on its set state within a step or two of X1's snap, under every setting of the bench's list and even with the step held to 1 ms, and the repeat with a 100 us step would take about an hour. The bench therefore prints no count there for the chosen design, and the row has no measured figure for it. This is listed as a miss.
+
+``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. With only the path's own diffusions (6.96 fF over the swing from 0.757 V to VM2) and no averaging, DUT 1 (8.2 fA) takes 0.39 s, DUT 2 (1.1 fA) 2.8 s and the reference (0.19 fA of path leakage) 16.4 s, so one reading takes at least 19.6 s against the 100 ms limit, 196 times too long. With K = 16 it takes 314 s. The row is therefore out of reach by analysis.
+
+Three attempts to cut the time were run with ``.venv/bin/python -m bowtreesizer.conversion --corner ss --temp 0 --vdd 1.4 --max-step 1e-3`` on netlists of design-file variants, each taking 10 to 25 minutes with other runs sharing the cores. The starting point is the first latch that PRE clears, without enable pfets and with 0.84/2 um loads. None of the attempts cut the time.
+
+=============================================== =========== =========== =========== ===========
+Design                                          DUT 1 cycle DUT 2 cycle Reference   Reading
+                                                (s)         (s)         cycle (s)   (s)
+=============================================== =========== =========== =========== ===========
+starting point                                  0.897       6.12        39.8        749.8
+1: 0.84/1 um loads, short enable pfets and a    0.823       5.97        40.4        754.4
+small first inverter, thresholds nearer the
+precharged level
+2: chosen design with six X2 input nfets, VM2   0.981       7.14        48.7        909.4
+higher by about 40 mV
+3: chosen design with the rank pair (1, 193)    stopped     stopped     stopped     none
+chosen design, X1 inputs and diodes 1.68 um     none        none        none        none
+=============================================== =========== =========== =========== ===========
+
+The reference's cycle is 85% of the reading, and it scales with C_eff. Raising the thresholds shortened the swing by 10 to 40 mV out of about 0.52 V, and the gates that did it added about as much capacitance to VCL. The detectors' input gates are now the largest part of C_eff that the design sets. The stronger rank pair (1, 193) only shortens the DUT cycles, 15% of the reading, and its run was stopped when its reference cycle, which does not depend on the pair, ran into the same jump of X2 as the chosen design's. The best measured figure is 747.1 s, for the starting point with the bench's default step. The out_of_reach entry is not written, because signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.
 
 The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. The fault run adds 145 s and the bench 192 s to the sign-off on 8 cores.

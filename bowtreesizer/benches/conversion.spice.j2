@@ -58,6 +58,7 @@ end
 echo "RESULT reset1 $&reset1"
 echo "RESULT reset2 $&reset2"
 meas tran top find v(VCL) at={{ pre_fall }}
+meas tran peak max v(VCL) from={{ pre_fall }} to={{ stop }}
 
 * rising outputs after both have fallen
 let out1_high = 0
@@ -74,6 +75,7 @@ if reset1 > 0
   end
 end
 echo "RESULT top $&top"
+echo "RESULT peak $&peak"
 echo "RESULT out1_high $&out1_high"
 echo "RESULT out2_high $&out2_high"
 let vcl_end = v(VCL)[length(time) - 1]
