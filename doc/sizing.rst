@@ -201,11 +201,11 @@ ss, 1.8 V  6.7, 154     31.6, 752    93.3, 2.24   109.8        no            2.1
 ff, 1.8 V  6.9, 2.15    39.1, 12.4   6887, 2.22   117.1        yes           111          35.7
 ========== ============ ============ ============ ============ ============= ============ ============
 
-All three points are at 27 degC. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 5.5 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and each detector adds about 20 pA at tt and 290 pA at ff through its load. The reference waits over 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes longer than 120 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent. Against the first latch (13.0, 2.01 and 87.8 nJ in signoff's run) the reading costs more at tt and ff, because the loads draw more during the reference's wait. C_eff fell from 19.3 to 17.2 fF, since the short enable pfets load VCL less than the long ones did, more than the larger input devices add. At tt one run of DUT 2, and at ff one run of DUT 1 and one of the reference, put both rising edges on one time point. The repeat with ten times the points gave ordered edges, for the reference at ff only with vntol = 1e-9 added.
+All three points are at 27 degC. signoff's own run of the bench, with the passives of each corner, reads 15.10, 2.120 and 110.8 nJ. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 5.5 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and each detector adds about 20 pA at tt and 290 pA at ff through its load. The reference waits over 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes longer than 120 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent. Against the first latch (13.0, 2.01 and 87.8 nJ in signoff's run) the reading costs more at tt and ff, because the loads draw more during the reference's wait. C_eff fell from 19.3 to 17.2 fF, since the short enable pfets load VCL less than the long ones did, more than the larger input devices add. At tt one run of DUT 2, and at ff one run of DUT 1 and one of the reference, put both rising edges on one time point. The repeat with ten times the points gave ordered edges, for the reference at ff only with vntol = 1e-9 added.
 
 tests/test_conversion.py checks the DUT 1 cycle at tt against a second deck that drives VCL from a source. Its ramp gives C_eff = 17.2 fF, and a DC sweep across the window gives the discharge current. C_eff (V_start - VM2) / I, integrated over the window, gives 14.0 ms against 15.9 ms simulated. The hand charge is the precharge charge (19.4 fC), the OUT loads charged to VDD (39.6 fC) and the sweep's supply current integrated over the same time (3016 fC), 3075 fC in all against 3520 fC simulated. The test holds both within 20%. The simulated cycle is longer than the hand figure mostly because the starved nodes lag VCL, which the DC sweep does not see. The whole pytest run took 544 s with other runs sharing the cores.
 
-At ss, 0 degC and 1.4 V, the corner of the conversion-time row, PRE now resets X1 from the 0.76 V that the precharge reaches, but the bench's default step lets a latch jump. In the reference's 40 s discharge X2 lands on its set state within a step or two of X1's snap, under every setting of the bench's list and even with the step held to 1 ms, and the repeat with a 100 us step would take about an hour. The bench therefore prints no count there for the chosen design, and the row has no measured figure for it. This is listed as a miss.
+At ss, 0 degC and 1.4 V, the corner of the conversion-time row, PRE now resets X1 from the 0.76 V that the precharge reaches. In signoff's run of the bench the reference's first run put both rising edges on one time point, and the repeat with ten times the points gave a reading of 861.0 s, with cycles of 0.935 s for DUT 1, 6.81 s for DUT 2 and 46.1 s for the reference, 8,610 times the 100 ms limit.
 
 ``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. With only the path's own diffusions (6.96 fF over the swing from 0.757 V to VM2) and no averaging, DUT 1 (8.2 fA) takes 0.39 s, DUT 2 (1.1 fA) 2.8 s and the reference (0.19 fA of path leakage) 16.4 s, so one reading takes at least 19.6 s against the 100 ms limit, 196 times too long. With K = 16 it takes 314 s. The row is therefore out of reach by analysis.
 
@@ -222,9 +222,9 @@ precharged level
 2: chosen design with six X2 input nfets, VM2   0.981       7.14        48.7        909.4
 higher by about 40 mV
 3: chosen design with the rank pair (1, 193)    stopped     stopped     stopped     none
-chosen design, X1 inputs and diodes 1.68 um     none        none        none        none
+chosen design, X1 inputs and diodes 1.68 um     0.935       6.81        46.1        861.0
 =============================================== =========== =========== =========== ===========
 
-The reference's cycle is 85% of the reading, and it scales with C_eff. Raising the thresholds shortened the swing by 10 to 40 mV out of about 0.52 V, and the gates that did it added about as much capacitance to VCL. The detectors' input gates are now the largest part of C_eff that the design sets. The stronger rank pair (1, 193) only shortens the DUT cycles, 15% of the reading, and its run was stopped when its reference cycle, which does not depend on the pair, ran into the same jump of X2 as the chosen design's. The best measured figure is 747.1 s, for the starting point with the bench's default step. The out_of_reach entry is not written, because signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.
+The reference's cycle is 85% of the reading, and it scales with C_eff. Raising the thresholds shortened the swing by 10 to 40 mV out of about 0.52 V, and the gates that did it added about as much capacitance to VCL. The detectors' input gates are now the largest part of C_eff that the design sets. The stronger rank pair (1, 193) only shortens the DUT cycles, 15% of the reading. Its run was stopped, because with the step held to 1 ms its reference cycle, which does not depend on the pair, ran into a jump of X2 at X1's snap under every setting, as the chosen design's did. The chosen design's row comes from signoff's run with the default step. It takes 15% longer than the starting point, because its larger X1 devices and the enable pfets add capacitance to VCL, which buys a third of the threshold mismatch and a latch whose set state does not exist at the top of the discharge. The best measured figure is 747.1 s, for the starting point with the bench's default step. The out_of_reach entry is not written, because signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.
 
-The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. The fault run adds 145 s and the bench 192 s to the sign-off on 8 cores.
+The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle and under every setting of the bench's repeat list, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. In that run the fault took 539 s and the spec group, with the bench, 269 s on 8 cores. The fault takes longer than the bench, because each of its cycles is repeated three times before the bench gives up on its order.
