@@ -53,13 +53,13 @@ SELECT_STOP = 1e-6
 EDGES = ("out1_fall", "out2_fall")
 
 # A long step of the discharge, or the Newton step across X1's snap, can
-# land a latch on its set state, which exists at every VCL while PRE is low.
-# OUT2 then rises first, with OUT1 on one time point, or with VCL above the
-# level at which OUT1 rose. Such a run is repeated with the next setting of
-# this list, extra options and a step divided by the factor, because no
-# single setting avoids it at every corner and a tight reltol fails the
-# operating point at ss, 0 degC and 1.4 V. A design whose thresholds are
-# swapped gives OUT2 first under every setting, and so still gives no count.
+# land X2 on its set state, which exists below 0.6 to 0.86 V while PRE is
+# low. OUT2 then rises before OUT1, on the same time point, or at a VCL no
+# lower than OUT1's. Such a run is repeated with the next setting of this
+# list, extra options and a step divided by the factor, because no single
+# setting avoids it at every corner and a tight reltol fails the operating
+# point at ss, 0 degC and 1.4 V. A design whose thresholds are swapped gives
+# OUT2 first under every setting, and so still gives no count.
 SETTINGS = (("", 1), ("", 10), (" vntol=1e-9", 10), (" reltol=3e-4", 10))
 COINCIDENT = 1e-9
 
