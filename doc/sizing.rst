@@ -209,22 +209,23 @@ At ss, 0 degC and 1.4 V, the corner of the conversion-time row, PRE now resets X
 
 ``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. With only the path's own diffusions (6.96 fF over the swing from 0.757 V to VM2) and no averaging, DUT 1 (8.2 fA) takes 0.39 s, DUT 2 (1.1 fA) 2.8 s and the reference (0.19 fA of path leakage) 16.4 s, so one reading takes at least 19.6 s against the 100 ms limit, 196 times too long. With K = 16 it takes 314 s. The row is therefore out of reach by analysis.
 
-Three attempts to cut the time were run with ``.venv/bin/python -m bowtreesizer.conversion --corner ss --temp 0 --vdd 1.4 --max-step 1e-3`` on netlists of design-file variants, each taking 10 to 25 minutes with other runs sharing the cores. The starting point is the first latch that PRE clears, without enable pfets and with 0.84/2 um loads. None of the attempts cut the time.
+Five variants were started with ``.venv/bin/python -m bowtreesizer.conversion --corner ss --temp 0 --vdd 1.4`` on their own netlists, each taking 10 to 25 minutes with other runs sharing the cores. The first is the latch before the enable pfets came back, and the others are attempts on the chosen design. The runs marked 1 ms held the step to 1 ms with ``--max-step 1e-3``.
 
 =============================================== =========== =========== =========== ===========
 Design                                          DUT 1 cycle DUT 2 cycle Reference   Reading
                                                 (s)         (s)         cycle (s)   (s)
 =============================================== =========== =========== =========== ===========
-starting point                                  0.897       6.12        39.8        749.8
-1: 0.84/1 um loads, short enable pfets and a    0.823       5.97        40.4        754.4
-small first inverter, thresholds nearer the
-precharged level
-2: chosen design with six X2 input nfets, VM2   0.981       7.14        48.7        909.4
-higher by about 40 mV
-3: chosen design with the rank pair (1, 193)    stopped     stopped     stopped     none
-chosen design, X1 inputs and diodes 1.68 um     0.935       6.81        46.1        861.0
+chosen design (signoff's run)                   0.935       6.81        46.1        861.0
+first PRE-cleared latch, no enable pfets,       0.897       6.12        39.8        749.8
+0.84/2 um loads (1 ms)
+attempt 1: six X2 input nfets, VM2 higher by    0.981       7.14        48.7        909.4
+about 40 mV (1 ms)
+attempt 2: X1 inputs and diodes 0.84 um wide,   0.823       5.97        40.4        754.4
+less gate on VCL (1 ms)
+attempt 3: every detector input 0.42 um wide    0.482       3.50        25.0        463.8
+attempt with the rank pair (1, 193) (1 ms)      stopped     stopped     stopped     none
 =============================================== =========== =========== =========== ===========
 
-The reference's cycle is 85% of the reading, and it scales with C_eff. Raising the thresholds shortened the swing by 10 to 40 mV out of about 0.52 V, and the gates that did it added about as much capacitance to VCL. The detectors' input gates are now the largest part of C_eff that the design sets. The stronger rank pair (1, 193) only shortens the DUT cycles, 15% of the reading. Its run was stopped, because with the step held to 1 ms its reference cycle, which does not depend on the pair, ran into a jump of X2 at X1's snap under every setting, as the chosen design's did. The chosen design's row comes from signoff's run with the default step. It takes 15% longer than the starting point, because its larger X1 devices and the enable pfets add capacitance to VCL, which buys a third of the threshold mismatch and a latch whose set state does not exist at the top of the discharge. The best measured figure is 747.1 s, for the starting point with the bench's default step. The out_of_reach entry is not written, because signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.
+The reference's cycle is 85% of the reading, and it scales with C_eff. The chosen design takes 15% longer than the first PRE-cleared latch, because its larger X1 devices and the enable pfets add capacitance to VCL. That buys a third of the threshold mismatch and a latch whose set state does not exist at the top of the discharge. Attempt 1 shortened the swing by about 40 mV out of 0.52 V, and its two extra input gates added more capacitance to VCL than that saved. Attempts 2 and 3 cut the time by 12% and 46%. The detectors' input gates are the largest part of C_eff that the design sets, and in attempt 3 the weaker inputs also raise VM1 above the 0.77 V precharged level at this corner, so OUT1 rises as PRE falls and the count runs from the precharged level. At tt, 27 degC and 1.8 V attempt 3 reads 10.3 nJ and 25.2 s against the chosen 15.1 nJ and 38.8 s. Neither attempt is adopted yet, because by the area of their inputs each should raise the threshold mismatch by a factor of about 1.4 or 2, which was not simulated, and attempt 3 counts from the precharged level at ss, and the trim bench that would show what that costs in the error rows does not exist yet. The stronger rank pair (1, 193) only shortens the DUT cycles, 15% of the reading. Its run was stopped, because with the step held to 1 ms its reference cycle, which does not depend on the pair, ran into a jump of X2 at X1's snap under every setting, as the chosen design's did. The best measured figure is 463.8 s, for attempt 3. The out_of_reach entry is not written, because signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.
 
 The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle and under every setting of the bench's repeat list, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. In that run the fault took 539 s and the spec group, with the bench, 269 s on 8 cores. The fault takes longer than the bench, because each of its cycles is repeated three times before the bench gives up on its order.
