@@ -146,9 +146,9 @@ X1 and X2 are inverting threshold detectors on VCL. OUT1 rises when VCL falls be
 
 The chosen structure is a latch that PRE clears. A stack of input nfets on VCL pulls STAGE down against a zero-VGS pfet_01v8_lvt load of 0.84/1 um. Once VCL falls below the threshold, the load lifts STAGE, SET pulls Y down against a zero-VGS hold pfet, and a pfet_01v8_hvt feedback device, fed through two pfet_01v8_hvt enable devices whose gates are on VCL, pulls STAGE to VDD. Until the latch closes, every device in the loop conducts picoamperes, and after it closes unstarved devices drive NB and OUT. While PRE is high, CLEAR pulls STAGE low and LIFT, an nfet from VDD, raises Y to one threshold below VDD, where the feedback pfet is off. The hold pfet then lifts Y the rest of the way. X2 has four input nfets of 0.84/0.15 um in series. X1 has two of 1.68/0.15 um, with their source, SET and the first inverter on two diode-connected nfets of 1.68/0.15 um, which put its threshold about 0.22 V above that of X2. The sizes are in the ``[detector.x1]`` and ``[detector.x2]`` tables of designs/tsense256.toml.
 
-The first latch had no CLEAR or LIFT and reset only through its enable pfets, once VCL rose above a reset level. At 1.4 V that level was 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 never reset there and the conversion bench had no count at the corner of the conversion-time row. Weaker enable stacks moved the reset level by under 25 mV at ss, 0 degC and 1.4 V, because the crowbar of the first inverter lifts the diode node as STAGE falls. An nfet that discharges the feedback supply from VCL did reset X1, but it draws the enable current as crowbar through the whole discharge. Clearing the latch from PRE resets it at every precharge level and takes no current between precharges. A version without the enable pfets was tried and dropped. Its set state exists at every VCL while PRE is low, and in the conversion bench a long step of ngspice landed X2 on it during the reference's discharge at ss, 0 degC and 1.4 V under every tolerance that was tried. With the enable pfets the set state of X2 exists only below 597 to 857 mV over the DC grid below, and that of X1 only below 1.09 to 1.27 V at 1.8 and 1.95 V. At 1.4 V X1 holds until PRE, which the DC sweep asserts over the top 100 mV of its range, clears it at 783 to 785 mV. The enable pfets are 0.42/0.15 um, because their gates sit on VCL in inversion. With 0.42/1 um pfets the reading at tt took 52 s and 20.4 nJ, over the energy row's limit, against 38.8 s and 15.1 nJ with the short ones.
+The first latch had no CLEAR or LIFT and reset only through its enable pfets, once VCL rose above a reset level. At 1.4 V that level was 831 to 841 mV at ss, above the 757 mV that the precharge reaches at 0 degC, so X1 never reset there and the conversion bench had no count at the corner of the conversion-time row. In DC sweeps of X1 alone, run from scratch decks that are not kept, weaker enable stacks moved the reset level by under 25 mV at ss, 0 degC and 1.4 V, because the crowbar of the first inverter lifts the diode node as STAGE falls. In the same sweeps an nfet that discharges the feedback supply from VCL did reset X1, but it draws the enable current as crowbar through the whole discharge. Clearing the latch from PRE resets it at every precharge level and takes no current between precharges. A version without the enable pfets was tried and dropped. Its set state exists at every VCL while PRE is low, and in the conversion bench a long step of ngspice landed X2 on it during the reference's discharge at ss, 0 degC and 1.4 V under every tolerance that was tried. With the enable pfets the set state of X2 exists only below 597 to 857 mV over the DC grid below, and that of X1 only below 1.09 to 1.27 V at 1.8 and 1.95 V. At 1.4 V X1 holds until PRE, which the DC sweep asserts over the top 100 mV of its range, clears it at 783 to 785 mV. The enable pfets are 0.42/0.15 um, because their gates sit on VCL in inversion. In a run of the conversion bench at tt, 27 degC and 1.8 V with 0.42/1 um enable pfets, the reading took 52 s and 20.4 nJ, over the energy row's limit, against 38.8 s and 15.1 nJ with the short ones.
 
-Three more changes followed from the conversion bench at ss, 0 degC and 1.4 V. With 0.84/2 um loads X1 switched with VCL at 0.288 V in DUT 1's discharge and at 0.372 V in DUT 2's, because the load carried only tens of femtoamperes into the first inverter's gates and the starved node lagged behind VCL. The loads are now 0.84/1 um and the first inverter has minimum gates. Shorter loads cut the lag further, but a 0.84/0.5 um load draws 210 pA at tt and 27 degC, which costs both detectors about 25 nJ per reading over the reference's 2 s wait. The input and diode devices grew to four times the minimum area or more, which cut the mismatch of the thresholds by a factor of three.
+Three more changes followed from the conversion bench at ss, 0 degC and 1.4 V. With 0.84/2 um loads X1 switched with VCL at 0.288 V in DUT 1's discharge and at 0.372 V in DUT 2's, because the load carried only tens of femtoamperes into the first inverter's gates and the starved node lagged behind VCL. The loads are now 0.84/1 um and the first inverter has minimum gates. In scratch transients of one detector, not kept, shorter loads cut the lag further, but an operating point of the load alone shows a 0.84/0.5 um load drawing 210 pA at tt and 27 degC, which would cost both detectors about 25 nJ per reading over the reference's 2 s wait. The input and diode devices grew to four times the minimum area or more, which cut the mismatch of the thresholds by a factor of three.
 
 It was compared with the first cut of the design file (a stack of long input nfets against a zero-VGS lvt nfet load, then two plain inverters) and with a conventional skewed inverter (an input nfet against a pfet_01v8_hvt of 0.42/6 um, then two inverters). The first-cut and skewed figures come from the run of ``.venv/bin/python -m bowtreesizer.detector`` before the latch was changed, which took 1433 s on 3 workers. The latch's figures come from ``.venv/bin/python -m bowtreesizer.detector --structures latch``, which took 698 s on 3 workers. The DC bench sweeps VCL down in 2 mV steps from the precharge level and releases PRE over the first 100 mV, so each latch starts cleared. The edge bench holds PRE high for 1 us at the precharge level, drops VCL to VM + 40 mV, lets it fall at the rank-n slope (24.9 V/s at tt, 2.42 V/s at ss and 180 V/s at ff) to VM - 40 mV, raises PRE and brings VCL back at 1 V in 50 ns, with a 20 ns step. The mismatch bench sweeps 200 samples of one detector at tt_mm with seed 6101, the latch with its feedback pfet left out.
 
@@ -209,7 +209,7 @@ At ss, 0 degC and 1.4 V, the corner of the conversion-time row, PRE now resets X
 
 ``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. With only the path's own diffusions (6.96 fF over the swing from 0.757 V to VM2) and no averaging, DUT 1 (8.2 fA) takes 0.39 s, DUT 2 (1.1 fA) 2.8 s and the reference (0.19 fA of path leakage) 16.4 s, so one reading takes at least 19.6 s against the 100 ms limit, 196 times too long. With K = 16 it takes 314 s. The row is therefore out of reach by analysis.
 
-Five variants were started with ``.venv/bin/python -m bowtreesizer.conversion --corner ss --temp 0 --vdd 1.4`` on their own netlists, each taking 10 to 25 minutes with other runs sharing the cores. The first is the latch before the enable pfets came back, and the others are attempts on the chosen design. The runs marked 1 ms held the step to 1 ms with ``--max-step 1e-3``.
+Five variants were started with ``.venv/bin/python -m bowtreesizer.conversion --corner ss --temp 0 --vdd 1.4`` on their own netlists, each taking 10 to 25 minutes with other runs sharing the cores. The patches in designs/attempts/ give the variants against the design file of the commit that added them. To repeat one, apply its patch to a copy of designs/tsense256.toml, write its netlist with ``.venv/bin/python -m bowtreesizer.cli emit COPY --build DIR`` and pass ``--design COPY --netlist DIR/netlist/tsense256.spice`` to the bench. The rank-pair run took data/ranks/tsense256.json with m = 1 and n = 193 through ``--ranks``, and no file of it is kept. The first is the latch before the enable pfets came back, and the others are attempts on the chosen design. The runs marked 1 ms held the step to 1 ms with ``--max-step 1e-3``.
 
 =============================================== =========== =========== =========== ===========
 Design                                          DUT 1 cycle DUT 2 cycle Reference   Reading
