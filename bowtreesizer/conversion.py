@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 from collections import namedtuple
@@ -62,6 +63,9 @@ EDGES = ("out1_fall", "out2_fall")
 # OUT2 first under every setting, and so still gives no count.
 SETTINGS = (("", 1), ("", 10), (" vntol=1e-9", 10), (" reltol=3e-4", 10))
 COINCIDENT = 1e-9
+
+# Levels across the swing at which the bound takes its currents
+BOUND_POINTS = 17
 
 Cycle = namedtuple("Cycle", "kind index t1 t2 top count cycle charge edges stop timed_out")
 
@@ -337,32 +341,104 @@ def read_sweep(path, points):
     return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
 
-def time_bound(design, ranks_path, corner, temp, start, runs=bench.RUNS):
+def swing_currents(design, corner, temp, shifts, levels, runs=bench.RUNS):
+    """Channel current of each shifted DUT with its drain at each level, in A, by shift then level."""
+    duts, probes = [], []
+    for index in range(len(shifts)):
+        duts.append(bench.dut_line(design, f"DUT{index}", ["DRAIN", "0", "0", "0"]))
+        probes.append(f"m.xdut{index}.m{design['device']['dut']['model']}")
+    deck = bench.render("swing_currents.spice.j2", kit=design["design"]["kit"], corner=corner,
+                        temp=temp, levels=levels, duts=duts, probes=probes, shifts=shifts)
+    keys = [f"v{v}.s{s}" for v in range(len(levels)) for s in range(len(shifts))]
+    keys += [f"s{s}.applied" for s in range(len(shifts))]
+    log(f"bound: {len(shifts)} shifted DUTs at {len(levels)} drain levels, {corner}, {temp:g} degC")
+    results = bench.run(f"swing_{corner}", deck, keys, runs=runs)
+    for index, shift in enumerate(shifts):
+        bench.check_shift({"delvto.shifted": results[f"s{index}.applied"], "delvto.unshifted": 0.0},
+                          shift, "swing currents")
+    return [[results[f"v{v}.s{s}"] for v in range(len(levels))] for s in range(len(shifts))]
+
+
+def integrate_time(charges, currents):
+    """Time to move the given segment charges at the currents of their end levels, in s.
+
+    Each segment takes its charge times the mean of 1/I at its two ends,
+    which is the trapezoid rule for the integral of C dV / I(V).
+    """
+    if len(currents) != len(charges) + 1 or not charges:
+        raise ConversionError(f"{len(charges)} segments need {len(charges) + 1} currents, "
+                              f"not {len(currents)}")
+    for current in currents:
+        if not current > 0:
+            raise ConversionError(f"discharge current {current!r} A is not positive")
+    for charge in charges:
+        if not charge > 0:
+            raise ConversionError(f"segment charge {charge!r} C is not positive")
+    return sum(charge * (1 / currents[index] + 1 / currents[index + 1]) / 2
+               for index, charge in enumerate(charges))
+
+
+def floor_time(charges, currents):
+    """Time to move the whole charge at the largest current over the swing, in s."""
+    integrate_time(charges, currents)
+    return sum(charges) / max(currents)
+
+
+def exponential_time(capacitance, low, high, current_low, current_high):
+    """Hand figure of C dV / I integrated from low to high, with I exponential in V between its ends."""
+    if not (current_low > 0 and current_high > 0 and high > low and capacitance > 0):
+        raise ConversionError("the hand figure needs positive currents, capacitance and swing")
+    if current_high == current_low:
+        return capacitance * (high - low) / current_low
+    slope = (high - low) / math.log(current_high / current_low)
+    return capacitance * slope * (1 / current_low - 1 / current_high)
+
+
+def time_bound(design, ranks_path, corner, temp, low, high, runs=bench.RUNS, points=BOUND_POINTS):
     """Least time of one reading with no averaging and no capacitance beyond the path's diffusions.
 
-    Each discharge moves only the path's own junction capacitance from the
-    precharged level start down to VM2. The DUTs of ranks m and n carry their
-    expected shifts from the Pelgrom fit, the reference carries the path
-    leakage alone, and every discharge current is held at its level with VCL
-    at VM2, where it is largest.
+    Each discharge moves only the path's own junction capacitance from high
+    down to low. The DUTs of ranks m and n carry their expected shifts from
+    the Pelgrom fit, and the reference carries the path leakage alone. Every
+    current is taken at each of the given number of levels across the swing
+    and C dV / I is integrated over it, because the DUT channel (through
+    DIBL) and the junctions carry their largest current at the top of the
+    swing, not at the bottom. The floor beside each time moves the same
+    charge at the largest current over the swing.
     """
     from . import size
 
     record = json.loads(Path(ranks_path).read_text())
-    leaves = int(record["leaves"])
-    sigma = float(record["sigma_vth"])
-    shifts = [order.expected_shift(int(record["m"]), leaves, sigma),
-              order.expected_shift(int(record["n"]), leaves, sigma)]
-    vm2 = design["window"]["vm2"]
+    try:
+        leaves = int(record["leaves"])
+        sigma = float(record["sigma_vth"])
+        ranks = (int(record["m"]), int(record["n"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConversionError(f"{ranks_path}: no usable rank record ({error})") from None
+    shifts = [order.expected_shift(rank, leaves, sigma) for rank in ranks]
+    if points < 2:
+        raise ConversionError(f"the swing needs at least two levels, not {points}")
+    levels = [low + (high - low) * index / (points - 1) for index in range(points)]
+
+    # charge each segment of the path's diffusions
     rows = size.terminals(design, 0)
-    charge = size.path_charge(design, rows, vm2, start, runs=runs, name="bound_charge")
-    table = size.simulate(design, rows, [vm2], temps=(temp,), corners=(corner,), runs=runs, workers=1)
-    leakage_current = sum(table[(corner, vm2, temp, size._kind(row))] for row in rows)
-    channels, _ = rankslib.simulate_channels(design, corner, shifts, [temp], vm2, runs)
-    currents = [float(channels.current(shift)[0]) + leakage_current for shift in shifts]
-    times = [charge / current for current in currents] + [charge / leakage_current]
-    return {"charge": charge, "capacitance": charge / (start - vm2), "leakage": leakage_current,
-            "currents": currents, "times": times, "time": sum(times)}
+    charges = size.swing_charges(design, rows, levels, temp=temp, runs=runs, name="bound_charge")
+
+    # junction and channel currents at each level
+    table = size.simulate(design, rows, levels, temps=(temp,), corners=(corner,), runs=runs, workers=1)
+    leakage_currents = [sum(table[(corner, level, temp, size._kind(row))] for row in rows)
+                        for level in levels]
+    channels = swing_currents(design, corner, temp, shifts, levels, runs)
+    currents = {"dut1": [c + j for c, j in zip(channels[0], leakage_currents)],
+                "dut2": [c + j for c, j in zip(channels[1], leakage_currents)],
+                "reference": leakage_currents}
+
+    # integrate each discharge over the swing
+    times = {kind: integrate_time(charges, values) for kind, values in currents.items()}
+    floors = {kind: floor_time(charges, values) for kind, values in currents.items()}
+    return {"levels": levels, "charges": charges, "charge": sum(charges),
+            "capacitance": sum(charges) / (high - low), "currents": currents, "times": times,
+            "floors": floors, "time": sum(times.values()), "shifts": shifts, "ranks": ranks}
 
 
 def reading(cycles, select, vdd, k):

@@ -100,9 +100,37 @@ def path_charge(design, rows, low, high, temp=27, runs=bench.RUNS, name="path_ch
     ramp = 1e-6 if current is None else 1e-3
     deck = bench.render("path_charge.spice.j2", kit=design["design"]["kit"], corner="tt",
                         low=low, high=high, ramp=ramp, step=ramp / 1000, temp=temp,
-                        devices=lines, current=current)
+                        devices=lines, current=current, segments=())
     print(f"size: charging {len(rows)} diffusions from {low} V to {high} V", flush=True)
     return bench.run(name, deck, ["charge"], runs=runs)["charge"]
+
+
+def swing_charges(design, rows, levels, temp=27, corner="tt", runs=bench.RUNS, name="swing_charge"):
+    """Charge that the given diffusions take between each pair of neighbouring levels, in C.
+
+    One ramp from the first level to the last gives every segment, because
+    the ramp is linear and each segment is the integral of its current over
+    the time that the ramp spends between the two levels.
+    """
+    levels = [float(level) for level in levels]
+    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise SizingError(f"levels must rise and hold at least two values, not {levels}")
+    lines = []
+    for index, row in enumerate(rows):
+        spec = {"model": row["model"], "w": row["w"], "l": row["l"]}
+        lines.append(netlist.device(f"C{index}", ["NODE", "0", "0", "0"], spec,
+                                    (row["area"], row["perimeter"]), (0.0, 0.0)))
+    ramp = 1e-6
+    span = levels[-1] - levels[0]
+    times = [ramp * (level - levels[0]) / span for level in levels]
+    deck = bench.render("path_charge.spice.j2", kit=design["design"]["kit"], corner=corner,
+                        low=levels[0], high=levels[-1], ramp=ramp, step=ramp / 2000, temp=temp,
+                        devices=lines, current=None, segments=list(zip(times, times[1:])))
+    print(f"size: charging {len(rows)} diffusions over {len(levels) - 1} segments from "
+          f"{levels[0]} V to {levels[-1]} V", flush=True)
+    keys = [f"segment{index}" for index in range(len(levels) - 1)]
+    results = bench.run(name, deck, keys + ["charge"], runs=runs)
+    return [results[key] for key in keys]
 
 
 def inventory(design, ks, runs=bench.RUNS, workers=3):

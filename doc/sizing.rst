@@ -207,7 +207,22 @@ tests/test_conversion.py checks the DUT 1 cycle at tt against a second deck that
 
 At ss, 0 degC and 1.4 V, the corner of the conversion-time row, PRE now resets X1 from the 0.76 V that the precharge reaches. In signoff's run of the bench the reference's first run put both rising edges on one time point, and the repeat with ten times the points gave a reading of 861.0 s, with cycles of 0.935 s for DUT 1, 6.81 s for DUT 2 and 46.1 s for the reference, 8,610 times the 100 ms limit.
 
-``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. With only the path's own diffusions (6.96 fF over the swing from 0.757 V to VM2) and no averaging, DUT 1 (8.2 fA) takes 0.39 s, DUT 2 (1.1 fA) 2.8 s and the reference (0.19 fA of path leakage) 16.4 s, so one reading takes at least 19.6 s against the 100 ms limit, 196 times too long. With K = 16 it takes 314 s. The row is therefore out of reach by analysis.
+``.venv/bin/python scripts/conversion_bound.py`` gives the least time that the design could reach at that point. It charges only the path's own diffusions, takes the current of each discharge with VCL at 17 levels from VM2 to the precharged 0.757 V, and integrates C dV / I over the swing. The current of a DUT is largest at the top of the swing, not at VM2, because of the channel's DIBL. DUT 2 conducts 0.93 fA of channel current at VM2 and 1.72 fA at 0.757 V, and 0.19 fA of path leakage at both, since the path junctions are in reverse saturation at 0 degC. An earlier form of the bound took every current at VM2. The run took 30 s and gave the figures below.
+
+=============================== ============ ============ ============== ===========================
+Discharge                       Current at   Current at   Time (s)       Floor at the largest
+                                VM2 (fA)     top (fA)                    current (s)
+=============================== ============ ============ ============== ===========================
+DUT 1, 0.757 V to VM2           8.24         14.9         0.289          0.212
+DUT 2, 0.757 V to VM2           1.13         1.91         2.19           1.66
+reference, 0.757 V to VM2       0.194        0.194        16.3           16.3
+one reading, no averaging                                 18.8           18.2
+one reading, K = 16                                       301            292
+DUT 2, narrowest window         1.13         1.42         1.10           0.975
+one reading, narrowest window                             8.39           8.25
+=============================== ============ ============ ============== ===========================
+
+The path's diffusions take 3.17 fC over the swing, 6.94 fF on average. The narrowest window is 193.5 mV above VM2. It is six times the combined sigma of the two thresholds (26.2 mV for X1 and 18.8 mV for X2 in the mismatch bench above), so VM1 stays above VM2 except in about one part in a billion. Even DUT 2 alone over that window, with no averaging and no reference, takes 1.10 s, eleven times the 100 ms limit. The row is therefore out of reach by analysis. As a hand check, C (V_top - VM2) / ln(I_top / I_VM2) times (1 / I_VM2 - 1 / I_top), which takes DUT 2's current as exponential in VCL between its two ends, gives 2.19 s, within 0.1% of the integral. tests/test_conversion.py repeats that comparison on five levels and holds it within 10%.
 
 Five variants were started with ``.venv/bin/python -m bowtreesizer.conversion --corner ss --temp 0 --vdd 1.4`` on their own netlists, each taking 10 to 25 minutes with other runs sharing the cores. The patches in designs/attempts/ give the variants against the design file of the commit that added them. To repeat one, apply its patch to a copy of designs/tsense256.toml, write its netlist with ``.venv/bin/python -m bowtreesizer.cli emit COPY --build DIR`` and pass ``--design COPY --netlist DIR/netlist/tsense256.spice`` to the bench. The rank-pair run took data/ranks/tsense256.json with m = 1 and n = 193 through ``--ranks``, and no file of it is kept. The first is the latch before the enable pfets came back, and the others are attempts on the chosen design. The runs marked 1 ms held the step to 1 ms with ``--max-step 1e-3``.
 
@@ -226,6 +241,6 @@ attempt 3: every detector input 0.42 um wide    0.482       3.50        25.0    
 attempt with the rank pair (1, 193) (1 ms)      stopped     stopped     stopped     none
 =============================================== =========== =========== =========== ===========
 
-The reference's cycle is 85% of the reading, and it scales with C_eff. The chosen design takes 15% longer than the first PRE-cleared latch, because its larger X1 devices and the enable pfets add capacitance to VCL. That buys a third of the threshold mismatch and a latch whose set state does not exist at the top of the discharge. Attempt 1 shortened the swing by about 40 mV out of 0.52 V, and its two extra input gates added more capacitance to VCL than that saved. Attempts 2 and 3 cut the time by 12% and 46%. The detectors' input gates are the largest part of C_eff that the design sets, and in attempt 3 the weaker inputs also raise VM1 above the 0.77 V precharged level at this corner, so OUT1 rises as PRE falls and the count runs from the precharged level. At tt, 27 degC and 1.8 V attempt 3 reads 10.3 nJ and 25.2 s against the chosen 15.1 nJ and 38.8 s. Neither attempt is adopted yet, because by the area of their inputs each should raise the threshold mismatch by a factor of about 1.4 or 2, which was not simulated, and attempt 3 counts from the precharged level at ss, and the trim bench that would show what that costs in the error rows does not exist yet. The stronger rank pair (1, 193) only shortens the DUT cycles, 15% of the reading. Its run was stopped, because with the step held to 1 ms its reference cycle, which does not depend on the pair, ran into a jump of X2 at X1's snap under every setting, as the chosen design's did. The best measured figure is 463.8 s, for attempt 3. The out_of_reach entry is not written, because signoff takes it only on the row itself, which sits in the locked limits file, and refuses a second row of the same name in signoff/tsense256.toml.
+The reference's cycle is 85% of the reading, and it scales with C_eff. The chosen design takes 15% longer than the first PRE-cleared latch, because its larger X1 devices and the enable pfets add capacitance to VCL. That buys a third of the threshold mismatch and a latch whose set state does not exist at the top of the discharge. Attempt 1 shortened the swing by about 40 mV out of 0.52 V, and its two extra input gates added more capacitance to VCL than that saved. Attempts 2 and 3 cut the time by 12% and 46%. The detectors' input gates are the largest part of C_eff that the design sets, and in attempt 3 the weaker inputs also raise VM1 above the 0.77 V precharged level at this corner, so OUT1 rises as PRE falls and the count runs from the precharged level. At tt, 27 degC and 1.8 V attempt 3 reads 10.3 nJ and 25.2 s against the chosen 15.1 nJ and 38.8 s. Neither attempt is adopted yet, because by the area of their inputs each should raise the threshold mismatch by a factor of about 1.4 or 2, which was not simulated, and attempt 3 counts from the precharged level at ss, and the trim bench that would show what that costs in the error rows does not exist yet. The stronger rank pair (1, 193) only shortens the DUT cycles, 15% of the reading. Its run was stopped, because with the step held to 1 ms its reference cycle, which does not depend on the pair, ran into a jump of X2 at X1's snap under every setting, as the chosen design's did. The best measured figure is 463.8 s, for attempt 3. The locked conversion_time row names the three attempt patches as its out_of_reach records, and each patch begins with its record: what it changes, the figure that it reached and the commands that measured it against the design file of commit 7d072d2.
 
-The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle and under every setting of the bench's repeat list, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. In that run the fault took 539 s and the spec group, with the bench, 269 s on 8 cores. The fault takes longer than the bench, because each of its cycles is repeated three times before the bench gives up on its order.
+The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle and under every setting of the bench's repeat list, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. Under the fault, the last run of DUT 1 and of DUT 2 is repeated under every setting before the bench gives up on its order. The bench then leaves the reference out, because the reading is out of range whatever the reference does, and its long runs would only repeat the same misordered edges. In ``signoff run signoff/tsense256.toml`` on the working tree before this change was committed, the fault took 273 s against 326 s in a clean clone's CI run of the commit before it, both on 8 cores. The fault's log says "reference: not run, because dut1 and dut2 gave no count" at tt, ss and ff.

@@ -232,3 +232,78 @@ def test_cut_or_garbled_sweep_fails(tmp_path, text, points, message):
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(conversion.ConversionError, match="missing"):
         conversion.read_sweep(tmp_path / "currents.txt", 1)
+
+
+def test_constant_current_takes_charge_over_current():
+    time = conversion.integrate_time([1e-15, 2e-15], [1e-15, 1e-15, 1e-15])
+    print(f"3 fC at 1 fA: {time:.6g} s")
+    assert time == pytest.approx(3.0)
+
+
+def test_trapezoid_meets_the_exponential_hand_figure():
+    capacitance, low, high, bottom, top = 7e-15, 0.3, 0.757, 0.93e-15, 1.7e-15
+    levels = [low + (high - low) * index / 64 for index in range(65)]
+    currents = [bottom * (top / bottom) ** ((level - low) / (high - low)) for level in levels]
+    charges = [capacitance * (b - a) for a, b in zip(levels, levels[1:])]
+    time = conversion.integrate_time(charges, currents)
+    hand = conversion.exponential_time(capacitance, low, high, bottom, top)
+    print(f"64 segments {time:.6g} s, closed form {hand:.6g} s")
+    assert time == pytest.approx(hand, rel=1e-3)
+    assert capacitance * (high - low) / top < time < capacitance * (high - low) / bottom
+
+
+def test_equal_end_currents_give_charge_over_current():
+    assert conversion.exponential_time(7e-15, 0.3, 0.8, 1e-15, 1e-15) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("currents", [[1e-15, 2e-15, 4e-15], [4e-15, 2e-15, 1e-15]])
+def test_floor_takes_the_largest_current_in_either_order(currents):
+    floor = conversion.floor_time([1e-15, 1e-15], currents)
+    print(f"currents {currents}: floor {floor:.4g} s")
+    assert floor == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("charges, currents, message", [
+    ([1e-15], [1e-15], "need 2 currents"),
+    ([], [1e-15], "need 1 currents"),
+    ([1e-15], [1e-15, 0.0], "not positive"),
+    ([1e-15], [1e-15, -1e-15], "not positive"),
+    ([1e-15], [1e-15, float("nan")], "not positive"),
+    ([-1e-15], [1e-15, 1e-15], "not positive"),
+])
+def test_short_or_garbled_swing_fails(charges, currents, message):
+    with pytest.raises(conversion.ConversionError, match=message):
+        conversion.integrate_time(charges, currents)
+    with pytest.raises(conversion.ConversionError, match=message):
+        conversion.floor_time(charges, currents)
+
+
+@pytest.mark.parametrize("values", [(7e-15, 0.3, 0.757, 0.0, 1e-15), (7e-15, 0.757, 0.3, 1e-15, 2e-15),
+                                    (0.0, 0.3, 0.757, 1e-15, 2e-15)])
+def test_hand_figure_refuses_a_bad_swing(values):
+    with pytest.raises(conversion.ConversionError):
+        conversion.exponential_time(*values)
+
+
+def test_bound_without_a_rank_record_fails(loaded, tmp_path):
+    record = tmp_path / "ranks.json"
+    record.write_text('{"m": 3}')
+    with pytest.raises(conversion.ConversionError, match="no usable rank record"):
+        conversion.time_bound(loaded, record, "ss", 0.0, 0.3, 0.757, runs=tmp_path)
+
+
+def test_bound_at_ss_against_the_hand_figure(loaded, tmp_path):
+    print("bounding one reading at ss, 0 degC, from 0.757 V to VM2 on 5 levels", flush=True)
+    vm2 = loaded["window"]["vm2"]
+    bound = conversion.time_bound(loaded, ROOT / "data" / "ranks" / "tsense256.json", "ss", 0.0, vm2,
+                                  0.757, runs=tmp_path, points=5)
+    currents = bound["currents"]["dut2"]
+    hand = conversion.exponential_time(bound["capacitance"], vm2, 0.757, currents[0], currents[-1])
+    print(f"DUT 2: {currents[0] * 1e15:.4g} fA at VM2, {currents[-1] * 1e15:.4g} fA at the top, "
+          f"C {bound['capacitance'] * 1e15:.4g} fF: {bound['times']['dut2']:.4g} s against the "
+          f"hand figure {hand:.4g} s, floor {bound['floors']['dut2']:.4g} s")
+    assert currents[-1] > 1.3 * currents[0]
+    assert bound["times"]["dut2"] == pytest.approx(hand, rel=0.1)
+    assert bound["floors"]["dut2"] < bound["times"]["dut2"] < bound["charge"] / currents[0]
+    assert bound["time"] == pytest.approx(sum(bound["times"].values()))
+

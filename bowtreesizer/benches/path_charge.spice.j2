@@ -25,6 +25,11 @@ let charge = {{ current }} * rise
 tran {{ step }} {{ ramp }}
 meas tran drawn integ i(VNODE) from=0 to={{ ramp }}
 let charge = -drawn
+{% for start, stop in segments %}
+meas tran part integ i(VNODE) from={{ start }} to={{ stop }}
+let segment = -part
+echo "RESULT segment{{ loop.index0 }} $&segment"
+{% endfor %}
 {% endif %}
 echo "RESULT charge $&charge"
 .endc
