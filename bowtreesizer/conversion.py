@@ -483,9 +483,18 @@ def run(args):
         jobs = {kind: pool.submit(run_kind, args, design, kind, indices[kind], *common,
                                   runs / kind) for kind in ("dut1", "dut2")}
         cycles = {kind: job.result() for kind, job in jobs.items()}
-    timeout = setup["timeout_multiple"] * cycles["dut2"].count if cycles["dut2"].count else None
-    cycles["reference"] = run_kind(args, design, "reference", indices["reference"], *common,
-                                   runs / "reference", timeout)
+    # Skip the reference once a DUT gives no count, because the reading is
+    # then out of range whatever the reference does, and its long runs would
+    # only repeat the misordered edges.
+    missing = [kind for kind in ("dut1", "dut2") if cycles[kind].count is None]
+    if missing:
+        log(f"reference: not run, because {' and '.join(missing)} gave no count")
+        cycles["reference"] = Cycle("reference", indices["reference"], None, None, None, None, None,
+                                    None, {}, None, False)
+    else:
+        timeout = setup["timeout_multiple"] * cycles["dut2"].count
+        cycles["reference"] = run_kind(args, design, "reference", indices["reference"], *common,
+                                       runs / "reference", timeout)
     select = select_charge(design, ports, corner, vdd, temp, header, runs / "select", args)
     energy, time = reading(cycles, select, vdd, setup["k"])
     return cycles, select, energy, time, vdd, setup

@@ -307,3 +307,44 @@ def test_bound_at_ss_against_the_hand_figure(loaded, tmp_path):
     assert bound["floors"]["dut2"] < bound["times"]["dut2"] < bound["charge"] / currents[0]
     assert bound["time"] == pytest.approx(sum(bound["times"].values()))
 
+
+def stand_in(counts, calls):
+    """A run_kind that returns the given count for each kind and records what it was asked."""
+    def run_kind(args, design, kind, index, *rest):
+        timeout = rest[-1] if kind == "reference" else None
+        calls.append((kind, timeout))
+        count = counts[kind]
+        return conversion.Cycle(kind, index, 0.0, count, 0.8, count, count and 2 * count, 1e-13,
+                                {}, 1e-3, False)
+    return run_kind
+
+
+@pytest.mark.parametrize("missing", ["dut1", "dut2"])
+def test_reference_is_skipped_when_a_dut_gives_no_count(monkeypatch, tmp_path, missing):
+    counts = {"dut1": 0.01, "dut2": 0.05, "reference": 1.0}
+    counts[missing] = None
+    calls = []
+    monkeypatch.setattr(conversion, "run_kind", stand_in(counts, calls))
+    monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
+    args = conversion.parser().parse_args(
+        ["--netlist", str(ROOT / "build" / "netlist" / "tsense256.spice"), "--corner", "tt",
+         "--temp", "27", "--vdd", "1.8", "--dir", str(tmp_path)])
+    cycles, select, energy, time, vdd, setup = conversion.run(args)
+    print(f"{missing} without a count: runs {calls}, energy {energy:g} nJ, time {time:g} ms")
+    assert sorted(kind for kind, _ in calls) == ["dut1", "dut2"]
+    assert cycles["reference"].count is None
+    assert energy == time == conversion.OUT_OF_RANGE
+
+
+def test_reference_runs_under_its_time_out_when_both_duts_count(monkeypatch, tmp_path, loaded):
+    counts = {"dut1": 0.01, "dut2": 0.05, "reference": 1.0}
+    calls = []
+    monkeypatch.setattr(conversion, "run_kind", stand_in(counts, calls))
+    monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
+    args = conversion.parser().parse_args(
+        ["--netlist", str(ROOT / "build" / "netlist" / "tsense256.spice"), "--corner", "tt",
+         "--temp", "27", "--vdd", "1.8", "--dir", str(tmp_path)])
+    cycles, select, energy, time, vdd, setup = conversion.run(args)
+    print(f"runs {calls}, energy {energy:g} nJ, time {time:g} ms")
+    assert calls[-1] == ("reference", pytest.approx(loaded["conversion"]["timeout_multiple"] * 0.05))
+    assert energy < conversion.OUT_OF_RANGE

@@ -64,4 +64,10 @@ The row's limit is 5%, so it stays on signoff/pending. The bench adds 4 to 6 s t
 
 signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each kind, computed from the single simulated cycle of each kind times its count. The reference stops at M times the count of DUT 2 when it takes longer. K, M and the precharge pulse come from the `[conversion]` table of the design file. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
 
+When DUT 1 or DUT 2 gives no count, the bench leaves the reference out and prints 1e9 at once, because the reading is out of range whatever the reference does.
+
 The planted fault tests/faults/x_thresholds_swapped.patch exchanges the detector tables, and signoff checks that the energy row then fails.
+
+## Least conversion time
+
+`.venv/bin/python scripts/conversion_bound.py` bounds the conversion time at ss, 0 degC and 1.4 V with the path's own diffusions alone. It integrates C dV / I over the swing from the precharged level to VM2, with each current taken at 17 levels, and prints the floor that the largest current over the swing gives beside it. It also bounds DUT 2 alone over the narrowest window that the detectors' threshold mismatch allows. doc/sizing.rst gives its figures. It takes about 30 s.
