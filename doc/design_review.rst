@@ -1,61 +1,169 @@
 Design review table
 ===================
 
-Each row is a finding of the design review of the plan, with the case that fails, its severity, the fix, and the test or run that covers it here.
+Each row is a finding of the design review of the plan, with the case that fails, its severity, the fix, and the test or run that covers it here. Where a row is still open, it names the open issue that will cover it.
 
-==== ============================================ ======== ============================================ ==================================================
-#    Failing case                                 Severity Fix                                          Test or run
-==== ============================================ ======== ============================================ ==================================================
-R1   off pfets on the path stall VCL above VM2    high     keepers and precharge are nfets              tests/test_structure.py checks that no pfet has a terminal on a path node. tests/test_r1_stall.py checks the stall level and the knee at the three corners and four crossings with the DUT at the weak end of rank n, worst stall 88.9 mV at ff 100 degC 1.95 V on the chosen leafquad tree
-R2   path junction leakage does not cancel        high     leakage reference path, shared diffusions    the reference branch is in the core netlist and its select is tested. The rank study and trim bench are not built yet
-R3   off-branch leakage budget wrong by ten times high     terminal currents, a shifted rank-n DUT      the leakage bench of the sign-off reads 16.4% at ff and 100 degC on the leafquad tree (22.1% with single leaves), so the row stays pending. tests/test_leakage.py checks its sign handling, the 5% edge and bad inputs
-R4   default gmin and missing areas swamp fA      medium   gmin 1e-18 S, ad, as, pd, ps on every device signoff sets gmin 1e-18 S. tests/test_structure.py checks ad, as, pd and ps on every device. tests/test_r4_current.py checks the current split and shows the 10 fA floor
-R5   energy at tt only, starving not realisable   medium   zero-VGS loads in the detectors              latching detectors with zero-VGS loads. The conversion bench of the sign-off gives the energy at tt, ss and ff, and tests/test_conversion.py checks one cycle at tt against C V^2 and the integrated supply current
-R6   one clock and 24-bit counter do not cover    medium   sized counter with flags                     not built yet (control logic)
-R7   dut_length fault could not break the trim    medium   trim bench reads the DUT geometry            not built yet (trim bench and fault)
-R8   selection takes far longer than planned      low      rank m from the minimum, rank n from the max not built yet (sorter)
-==== ============================================ ======== ============================================ ==================================================
+==== ============================== ======== ============================== ============================================================
+No.  Failing case                   Severity Fix                            Test or run
+==== ============================== ======== ============================== ============================================================
+R1   off pfets on the path stall    high     keepers and precharge are      tests/test_structure.py checks that no pfet has a drain or
+     VCL above VM2                           nfets                          source on a path node. tests/test_r1_stall.py checks the
+                                                                            stall level and the knee at the finding's five points and at
+                                                                            four crossings of the specification's ranges, with the DUT
+                                                                            at the weak end of rank n. On the leafquad tree its run
+                                                                            gives the highest stall level, 88.9 mV, at ff, 100 degC and
+                                                                            1.95 V. The trim, supply and conversion benches on the
+                                                                            extracted core wait for the core layout issue and the issue
+                                                                            on the trim and supply benches.
+R2   path junction leakage does not high     leakage reference path, shared The reference branch is in the core netlist, and
+     cancel                                  diffusions, rank residual from tests/test_inventory.py checks that its path has the
+                                             the full discharge currents    diffusions of a DUT path. ``bowtreesizer ranks`` computes
+                                                                            the trimmed residual with the path leakage, with and without
+                                                                            compensation, at tt, ss and ff. The run in "Results" of *The
+                                                                            rank pair of tsense256* gives 0.17 to 0.32 degC with
+                                                                            compensation and 14.4 to 25.7 degC without.
+                                                                            tests/test_order.py and tests/test_ranks.py cover the study.
+                                                                            The trim bench with the reference path is not built yet (the
+                                                                            issue on the trim and supply benches).
+R3   off-branch leakage budget      high     terminal currents, a shifted   The leakage bench of the sign-off reads 16.4% at ff and 100
+     wrong by ten times                      rank-n DUT, magnitudes of both degC on the schematic of the leafquad tree (22.1% with
+                                             parts                          single leaves), so the row stays pending.
+                                                                            tests/test_leakage.py checks its sign handling, the 5% edge,
+                                                                            bad inputs and its junction current against a hand sum. The
+                                                                            run on the extracted core waits for the core layout issue,
+                                                                            and the well that would cut the junctions for the issue on
+                                                                            the well held at VCL.
+R4   default gmin and missing areas medium   gmin 1e-18 S, ad, as, pd, ps   signoff sets gmin to 1e-18 S, and tests/test_bench.py checks
+     swamp fA                                on every device                that the bench runner refuses a deck without gmin or with a
+                                                                            larger one. tests/test_structure.py checks ad, as, pd and ps
+                                                                            on every device of the core netlist.
+                                                                            tests/test_r4_current.py checks the current split and shows
+                                                                            the 10 fA floor.
+R5   energy at tt only, starving    medium   zero-VGS loads in the          The detectors are latches with zero-VGS pfet loads. The
+     not realisable                          detectors, energy at all three conversion bench of the sign-off reads 15.1 nJ at tt, 2.1 nJ
+                                             corners                        at ss and 110.8 nJ at ff on the schematic, so the row misses
+                                                                            at ff and stays pending. tests/test_conversion.py checks one
+                                                                            cycle at tt against C V^2 and the integrated supply current.
+                                                                            Bringing ff under the limit belongs to the energy issue, and
+                                                                            the run on the extracted core to the core layout issue.
+R6   one clock and 24-bit counter   medium   sized counter with flags       Not built yet. The counter, its width, its flags and their
+     do not cover the range                                                 tests belong to the control-logic issue.
+R7   dut_length fault could not     medium   trim bench reads the DUT       Not built yet. The trim bench and the dut_length fault
+     break the trim                          geometry                       belong to the issue on the trim and supply benches.
+R8   selection takes far longer     low      rank m from the minimum, rank  ``bowtreesizer ranks`` counts 964 conversions in 4 passes
+     than planned                            n from the maximum             for the chosen pair (3, 230), against 3,358 from the minimum
+                                                                            only, and tests/test_order.py checks the count by hand. The
+                                                                            sorter and its tests are not built yet (the control-logic
+                                                                            issue), and neither is the Verilog-A selection run (the
+                                                                            co-simulation issue).
+==== ============================== ======== ============================== ============================================================
 
 Cases from the second review
 ----------------------------
 
-A second reading of the plan raised five cases. Each held for the plan as it was then written. The table gives the rule that the project now follows and where it stands here.
+A second reading of the plan raised five cases, S1 to S5. Each held for the plan as it was then written. The table gives the rule that the project now follows and where it stands here.
 
-==== ============================================ ================================================== ==================================================
-#    Case                                         Rule                                               Status
-==== ============================================ ================================================== ==================================================
-1    subtracting the path leakage amplifies the   the tool propagates shot noise and quantization    not built yet. The noise propagation and the trim
-     shot noise of d0 and d2 to tens of degC at   of d0, d1 and d2 through r and chooses C_L, path   bench with noise are open, and trim_error stays on
-     ss and 100 degC (S1)                         leakage and averaging together                     signoff/pending. The path part is studied in
-                                                                                                     sizing.rst by tests/test_wellbound.py,
-                                                                                                     tests/test_follower.py and
-                                                                                                     scripts/compare_leafquad_path.py, and no
-                                                                                                     structure is chosen yet
-2    OUT1 and OUT2 drive an unspecified load      OUT1 carries 10 fF and OUT2 12 fF with a minimum   the conversion bench, the leakage bench and the
-     with picoampere-starved stages               inverter of the project's own, in every bench,     detector benches load both outputs so, and the
-                                                  and the receiving gates count in the energy        conversion bench counts the receiving gates
-3    the reference path is complete for only one  the reference is closed only by SEL1_4 with        the core closes it only at that code.
-     lower select code (S3)                       SEL2_0, SEL3_0 and SEL4_0, and the controller and  tests/test_structure.py checks all 64 lower codes
-                                                  every bench drive that code with SEL1_4            under SEL1_4, and tests/test_inventory.py that the
-                                                                                                     reference path has the diffusions of a DUT path.
-                                                                                                     The controller is not built yet
-4    the compensated ratio was the reciprocal of  r = d1 (d0 - d2) / (d2 (d0 - d1)) = I2/I1, the     not built yet (control logic and trim bench)
-     the ratio that the trim is designed for      rising ratio, everywhere
-5    whether d0 is measured depended on a corner  the reference is converted in every reading, with  not built yet (control logic and benches)
-     and temperature the chip does not know       a time-out of M times d2 (M at least 120), and
-                                                  1/d0 is zero only on time-out
-==== ============================================ ================================================== ==================================================
+==== ======================================== ============================================== ============================================================
+No.  Case                                     Rule                                           Status
+==== ======================================== ============================================== ============================================================
+S1   subtracting the path leakage amplifies   the tool propagates shot noise and             Not built yet. The noise propagation and its Poisson
+     the shot noise of d0 and d2 to tens of   quantization of d0, d1 and d2 through r and    cross-check belong to the noise issue, and the trim bench
+     degC at ss and 100 degC                  chooses C_L, path leakage and averaging        with noise to the issue on the trim and supply benches, so
+                                              together                                       trim_error stays pending. The path part is in "Path
+                                                                                             structures" and "Choice of structure" of *Sizing of the
+                                                                                             tsense256 path*, from scripts/compare_path_structures.py,
+                                                                                             tests/test_wellbound.py and tests/test_follower.py. The
+                                                                                             leafquad tree is chosen, and in the run of that script it
+                                                                                             lowers J / I at ss, 100 degC and VM2 from 17.2 to 13.1. A
+                                                                                             well held at VCL is left to the issue on the well held at
+                                                                                             VCL.
+S2   OUT1 and OUT2 drive an unspecified load  OUT1 carries 10 fF and OUT2 12 fF with a       The conversion bench, the leakage bench and the detector
+     with picoampere-starved stages           minimum inverter of the project's own, in      benches load both outputs so, and the conversion bench
+                                              every bench, and the receiving gates count in  counts the receiving gates, which it feeds from VDD. The
+                                              the energy                                     output edges are in the next section.
+S3   the reference path is complete for only  the reference is closed only by SEL1_4 with    The core closes it only at that code, and the conversion
+     one lower select code                    SEL2_0, SEL3_0 and SEL4_0, and the controller  bench drives that code for the reference.
+                                              and every bench drive that code with SEL1_4    tests/test_structure.py checks all 64 lower codes under
+                                                                                             SEL1_4, and tests/test_inventory.py that the reference path
+                                                                                             has the diffusions of a DUT path. The switch controller and
+                                                                                             its test are not built yet (the control-logic issue).
+S4   the compensated ratio was the reciprocal r = d1 (d0 - d2) / (d2 (d0 - d1)) = I2/I1, the The rank study trims I2/I1, the rising ratio. The function
+     of the ratio that the trim is designed   rising ratio, everywhere                       that forms r from d0, d1 and d2 and the trim bench are not
+     for                                                                                     built yet (the issue on the trim and supply benches), and
+                                                                                             neither is the logic test of the quotient (the control-logic
+                                                                                             issue).
+S5   whether d0 is measured depended on a     the reference is converted in every reading    The conversion bench converts the reference in every reading
+     corner and temperature that the chip     under one time-out, M times DUT 2's whole      and counts its wait in time and energy, and
+     does not know                            cycle, both counted from the release of PRE,   tests/test_conversion.py checks a reference that stops at
+                                              and 1/d0 is zero only on time-out              its time-out and one that ends before it. The bench still
+                                                                                             counts the time-out from the reference's OUT1 (U1). M = 120
+                                                                                             is a first estimate until the noise issue sets it. The logic
+                                                                                             and the trim bench are not built yet (the control-logic
+                                                                                             issue, the issue on the trim and supply benches).
+==== ======================================== ============================================== ============================================================
 
 Findings on the detectors
 -------------------------
 
-==== ============================================ ================================================== ==================================================
-#    Finding                                      Fix                                                Test or run
-==== ============================================ ================================================== ==================================================
-S2   no load on OUT1 and OUT2, so every row could a minimum inverter and 10 fF on OUT1, 12 fF on     the conversion bench of signoff/tsense256.toml at
-     pass with a core that cannot drive its       OUT2, in every bench, and an output edge driven    tt, ss and ff, and the edge bench of
-     counter                                      by unstarved devices                               ``python -m bowtreesizer.detector``
-T1   a starved output stage costs hundreds of     the latch, whose OUT edge unstarved devices drive  the edge bench of ``python -m bowtreesizer.detector``
-     nanojoules per edge                          once it regenerates                                at tt, ss and ff, tests/test_detector.py, and the
-                                                                                                     conversion bench's energy
-==== ============================================ ================================================== ==================================================
+Two findings concern the edges that the detectors give the control logic.
+
+==== ======================================== ============================================== ============================================================
+No.  Finding                                  Fix                                            Test or run
+==== ======================================== ============================================== ============================================================
+S2   no load on OUT1 and OUT2, so every row   a minimum inverter and 10 fF on OUT1, 12 fF on The conversion bench of the sign-off at tt, ss and ff, and
+     could pass with a core that cannot drive OUT2, in every bench, and an output edge       the edge bench of ``python -m bowtreesizer.detector``.
+     its counter                              driven by unstarved devices                    tests/test_detector.py checks the edges of X2 at ff under 1
+                                                                                             us and the charge of its rising edge by hand. The conversion
+                                                                                             bench cannot resolve the rising edges, because its step
+                                                                                             grows to milliseconds.
+T1   a starved output stage costs hundreds of the latch, whose OUT edge unstarved devices    The edge bench of ``python -m bowtreesizer.detector
+     nanojoules per edge                      drive once it regenerates                      --structures latch`` at tt, ss and ff gives rising edges of
+                                                                                             2.1 to 14.9 ns in the run given in "Detectors" of *Sizing of
+                                                                                             the tsense256 path*. tests/test_detector.py checks X2's
+                                                                                             edges at ff, and the conversion bench counts the energy of
+                                                                                             the chosen latch.
+==== ======================================== ============================================== ============================================================
+
+Review after the first sizing results
+-------------------------------------
+
+The first sizing results led to a further review of the reference's time-out, the off-branch row, the conversion time and the energy. Its findings are U1 to U5. The plan carries each fix, the figures of U4 are corrected there, and the locked row carries the record of U5. The rest is not built yet, and each row names the open issue that will cover it.
+
+==== ======================================== ======================================== ============================================================
+No.  Finding                                  Fix                                      Test or run
+==== ======================================== ======================================== ============================================================
+U1   In a well held at VCL the reference      The time-out is M times DUT 2's whole    Not built yet. The conversion bench still starts the
+     keeps only its own drain junction, whose cycle, both counted from the release of  time-out at the reference's OUT1 and sets it to M times DUT
+     current can turn negative near VM2, so   PRE. The follower's budget counts the    2's count from OUT1 to OUT2. A bench case whose reference
+     the reference may never reach VM1. A     reference's wait and the sign of J at    current is zero or negative and that ends at the time-out
+     time-out that starts at the reference's  VM2.                                     counted from PRE belongs to the energy issue, and the
+     OUT1 then bounds nothing.                                                         tsense_ctrl test of that time-out to the control-logic
+                                                                                       issue.
+U2   The follower's budget for the off-branch Three sigma of the offset within about   Not built yet. The chosen leafquad tree has no well, and
+     row was wrong in its offset, its sink    6.5 mV, the whole well current in the    tests/test_follower.py keeps the first follower, whose
+     current and its settling model. The open sink, the open switches' channels in the offset under mismatch and settling stand as expected
+     switches' channels grow in the well, the well counted, settling with the kit's    failures. The follower bench under mismatch at ff and 100
+     well draws far more than its deep n-well resistor-free well diode, and the input  degC and its settling transient belong to the issue on the
+     junction, and the combined library's     capacitance counted in C_eff and energy. well held at VCL.
+     pw2dn does not simulate a large well.
+U3   A count of reference cycles keyed on d0  The number of reference cycles is keyed  Not built yet. The conversion bench takes K = 16 cycles of
+     alone starves ss, because d0 is about    on the measured d0/d2.                   every kind. The rule and its tests belong to the energy
+     the same at every corner while J / I                                              issue, and the noise propagation at ss and 27 degC under
+     differs about a hundredfold between ss                                            that rule to the noise issue.
+     and ff.
+U4   Four figures of the first sizing results Corrected in the plan, in "The sensor    The energy budget table with one entry checked by hand is
+     did not add up. They were the floor of   core" and "Energy per conversion".       not built yet (the energy issue).
+     the reference's cycle, the reference's
+     share of the ff reading, the time-out
+     step in degC and J / I at ss and 0 degC.
+U5   The conversion-time row's out_of_reach   The locked row names the three recorded  The locked row names the three patches in designs/attempts/,
+     entry did not exist, because signoff     attempts, and the pending reason gives   and each patch begins with what it changed, its figure at
+     takes it only on the locked row.         the bound and the best figure.           ss, 0 degC and 1.4 V and the commands that measured it.
+                                                                                       scripts/conversion_bound.py integrates C dV / I over the
+                                                                                       swing and gives 18.8 s per reading without averaging, and
+                                                                                       tests/test_conversion.py holds it to a hand figure. In
+                                                                                       signoff's run on the working tree before the commit, the row
+                                                                                       printed as failed at 861013 ms and stood on its pending
+                                                                                       rows, and that run printed nothing of its own about the
+                                                                                       out_of_reach records.
+==== ======================================== ======================================== ============================================================
