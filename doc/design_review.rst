@@ -161,9 +161,10 @@ U5   The conversion-time row's out_of_reach   The locked row names the three rec
      takes it only on the locked row.         the bound and the best figure.           ss, 0 degC and 1.4 V and the commands that measured it.
                                                                                        scripts/conversion_bound.py integrates C dV / I over the
                                                                                        swing and gives 18.8 s per reading without averaging, and
-                                                                                       tests/test_conversion.py holds it to a hand figure. In
-                                                                                       signoff's run on the working tree before the commit, the row
-                                                                                       printed as failed at 861013 ms and stood on its pending
-                                                                                       rows, and that run printed nothing of its own about the
-                                                                                       out_of_reach records.
+                                                                                       tests/test_conversion.py holds it to a hand figure. The row
+                                                                                       prints as failed at 861013 ms on the schematic and stands on
+                                                                                       its pending rows. signoff takes the records only for a row
+                                                                                       measured on the extracted core, so neither its normal run
+                                                                                       nor a release run printed anything about them. That waits
+                                                                                       for the core layout issue.
 ==== ======================================== ======================================== ============================================================

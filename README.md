@@ -71,3 +71,19 @@ The planted fault tests/faults/x_thresholds_swapped.patch exchanges the detector
 ## Least conversion time
 
 `.venv/bin/python scripts/conversion_bound.py` bounds the conversion time at ss, 0 degC and 1.4 V with the path's own diffusions alone. It integrates C dV / I over the swing from the precharged level to VM2, with each current taken at 17 levels, and prints the floor that the largest current over the swing gives beside it. It also bounds DUT 2 alone over the narrowest window that the detectors' threshold mismatch allows. doc/sizing.rst gives its figures. It takes about 30 s.
+
+## CI time
+
+The table gives the time of each stage of `.ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it, on 8 cores. The first column is the run of commit 4499be5. The second is the run of commit 0c1ca3f, where the conversion bench leaves the reference out of a reading that a DUT already put out of range, which shortens the planted fault. The CI limit is 60 minutes.
+
+| Stage | 4499be5 (s) | 0c1ca3f (s) |
+|---|---|---|
+| make in a fresh clone, with the install | 24 | 26 |
+| make in the checkout | 24 | 24 |
+| pytest | 321 (339 passed, 3 listed misses) | 373 (358 passed, 3 listed misses) |
+| signoff drc, lvs, pex and lef | 9 | 10 |
+| signoff spec benches | 161 | 146 |
+| signoff faults | 326 | 193 |
+| whole run | 867 | 773 |
+
+The time on 2 cores was not measured in this round, so whether a 2-core machine stays within the limit is open.
