@@ -343,10 +343,7 @@ def read_sweep(path, points):
 
 def swing_currents(design, corner, temp, shifts, levels, runs=bench.RUNS):
     """Channel current of each shifted DUT with its drain at each level, in A, by shift then level."""
-    duts, probes = [], []
-    for index in range(len(shifts)):
-        duts.append(bench.dut_line(design, f"DUT{index}", ["DRAIN", "0", "0", "0"]))
-        probes.append(f"m.xdut{index}.m{design['device']['dut']['model']}")
+    duts, probes = rankslib.shifted_duts(design, len(shifts))
     deck = bench.render("swing_currents.spice.j2", kit=design["design"]["kit"], corner=corner,
                         temp=temp, levels=levels, duts=duts, probes=probes, shifts=shifts)
     keys = [f"v{v}.s{s}" for v in range(len(levels)) for s in range(len(shifts))]

@@ -138,13 +138,18 @@ class ChannelTable:
         return np.array([math.exp(spline(shift)) for spline in self._splines])
 
 
+def shifted_duts(design, count):
+    """Instance lines and model probes of count DUTs that share the node DRAIN."""
+    duts, probes = [], []
+    for index in range(count):
+        duts.append(bench.dut_line(design, f"DUT{index}", ["DRAIN", "0", "0", "0"]))
+        probes.append(f"m.xdut{index}.m{design['device']['dut']['model']}")
+    return duts, probes
+
+
 def simulate_channels(design, corner, shifts, temps, vds, runs=bench.RUNS):
     """Run one deck of shifted DUTs at a corner and return its table and junction."""
-    dut = design["device"]["dut"]
-    duts, probes = [], []
-    for index in range(len(shifts)):
-        duts.append(bench.dut_line(design, f"DUT{index}", ["DRAIN", "0", "0", "0"]))
-        probes.append(f"m.xdut{index}.m{dut['model']}")
+    duts, probes = shifted_duts(design, len(shifts))
     deck = bench.render("rank_currents.spice.j2", kit=design["design"]["kit"], corner=corner,
                         vds=vds, duts=duts, probes=probes, shifts=shifts, temps=temps)
     keys = [f"t{t}.s{i}" for t in temps for i in range(len(shifts))]

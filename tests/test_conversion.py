@@ -319,6 +319,13 @@ def stand_in(counts, calls):
     return run_kind
 
 
+def stand_in_arguments(folder):
+    """Bench arguments for the core netlist at tt, 27 degC and 1.8 V."""
+    return conversion.parser().parse_args(
+        ["--netlist", str(ROOT / "build" / "netlist" / "tsense256.spice"), "--corner", "tt",
+         "--temp", "27", "--vdd", "1.8", "--dir", str(folder)])
+
+
 @pytest.mark.parametrize("missing", ["dut1", "dut2"])
 def test_reference_is_skipped_when_a_dut_gives_no_count(monkeypatch, tmp_path, missing):
     counts = {"dut1": 0.01, "dut2": 0.05, "reference": 1.0}
@@ -326,10 +333,7 @@ def test_reference_is_skipped_when_a_dut_gives_no_count(monkeypatch, tmp_path, m
     calls = []
     monkeypatch.setattr(conversion, "run_kind", stand_in(counts, calls))
     monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
-    args = conversion.parser().parse_args(
-        ["--netlist", str(ROOT / "build" / "netlist" / "tsense256.spice"), "--corner", "tt",
-         "--temp", "27", "--vdd", "1.8", "--dir", str(tmp_path)])
-    cycles, select, energy, time, vdd, setup = conversion.run(args)
+    cycles, select, energy, time, vdd, setup = conversion.run(stand_in_arguments(tmp_path))
     print(f"{missing} without a count: runs {calls}, energy {energy:g} nJ, time {time:g} ms")
     assert sorted(kind for kind, _ in calls) == ["dut1", "dut2"]
     assert cycles["reference"].count is None
@@ -341,10 +345,7 @@ def test_reference_runs_under_its_time_out_when_both_duts_count(monkeypatch, tmp
     calls = []
     monkeypatch.setattr(conversion, "run_kind", stand_in(counts, calls))
     monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
-    args = conversion.parser().parse_args(
-        ["--netlist", str(ROOT / "build" / "netlist" / "tsense256.spice"), "--corner", "tt",
-         "--temp", "27", "--vdd", "1.8", "--dir", str(tmp_path)])
-    cycles, select, energy, time, vdd, setup = conversion.run(args)
+    cycles, select, energy, time, vdd, setup = conversion.run(stand_in_arguments(tmp_path))
     print(f"runs {calls}, energy {energy:g} nJ, time {time:g} ms")
     assert calls[-1] == ("reference", pytest.approx(loaded["conversion"]["timeout_multiple"] * 0.05))
     assert energy < conversion.OUT_OF_RANGE
