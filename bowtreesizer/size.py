@@ -84,6 +84,16 @@ def simulate(design, rows, levels, temps=TEMPERATURES, corners=CORNERS, runs=ben
     return table
 
 
+def charge_devices(rows):
+    """Each diffusion as the drain of a device of its own on NODE, with the rest at 0 V."""
+    lines = []
+    for index, row in enumerate(rows):
+        spec = {"model": row["model"], "w": row["w"], "l": row["l"]}
+        lines.append(netlist.device(f"C{index}", ["NODE", "0", "0", "0"], spec,
+                                    (row["area"], row["perimeter"]), (0.0, 0.0)))
+    return lines
+
+
 def path_charge(design, rows, low, high, temp=27, runs=bench.RUNS, name="path_charge",
                 current=None):
     """Charge that the given diffusions take from low to high at tt, in C.
@@ -92,11 +102,7 @@ def path_charge(design, rows, low, high, temp=27, runs=bench.RUNS, name="path_ch
     steady current instead, the deck times the rise, so the two agree only if
     both are right.
     """
-    lines = []
-    for index, row in enumerate(rows):
-        spec = {"model": row["model"], "w": row["w"], "l": row["l"]}
-        lines.append(netlist.device(f"C{index}", ["NODE", "0", "0", "0"], spec,
-                                    (row["area"], row["perimeter"]), (0.0, 0.0)))
+    lines = charge_devices(rows)
     ramp = 1e-6 if current is None else 1e-3
     deck = bench.render("path_charge.spice.j2", kit=design["design"]["kit"], corner="tt",
                         low=low, high=high, ramp=ramp, step=ramp / 1000, temp=temp,
@@ -115,11 +121,7 @@ def swing_charges(design, rows, levels, temp=27, corner="tt", runs=bench.RUNS, n
     levels = [float(level) for level in levels]
     if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
         raise SizingError(f"levels must rise and hold at least two values, not {levels}")
-    lines = []
-    for index, row in enumerate(rows):
-        spec = {"model": row["model"], "w": row["w"], "l": row["l"]}
-        lines.append(netlist.device(f"C{index}", ["NODE", "0", "0", "0"], spec,
-                                    (row["area"], row["perimeter"]), (0.0, 0.0)))
+    lines = charge_devices(rows)
     ramp = 1e-6
     span = levels[-1] - levels[0]
     times = [ramp * (level - levels[0]) / span for level in levels]

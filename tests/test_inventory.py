@@ -93,3 +93,21 @@ def test_path_charge_without_a_rise_fails(loaded, tmp_path):
     rows = size.terminals(loaded, 0)[:1]
     with pytest.raises(bench.BenchError, match="out of interval"):
         size.path_charge(loaded, rows, 0.3, 1.2, runs=tmp_path, name="stalled", current=1e-15)
+
+
+@pytest.mark.parametrize("levels", [[0.3], [0.3, 0.3, 0.5], [0.5, 0.3]])
+def test_swing_without_rising_levels_fails(loaded, tmp_path, levels):
+    rows = size.terminals(loaded, 0)
+    with pytest.raises(size.SizingError, match="levels must rise"):
+        size.swing_charges(loaded, rows, levels, runs=tmp_path)
+
+
+def test_swing_segments_add_up_to_the_whole_charge(loaded, tmp_path):
+    rows = size.terminals(loaded, 0)
+    print("charging the path of DUT 0 over four segments and in one piece", flush=True)
+    parts = size.swing_charges(loaded, rows, [0.3, 0.45, 0.6, 0.75, 0.9], runs=tmp_path)
+    whole = size.path_charge(loaded, rows, 0.3, 0.9, runs=tmp_path, name="whole")
+    print(f"segments {[f'{part * 1e15:.4g}' for part in parts]} fC, sum {sum(parts) * 1e15:.4g} fC, "
+          f"whole {whole * 1e15:.4g} fC")
+    assert sum(parts) == pytest.approx(whole, rel=0.02)
+    assert parts[0] > parts[-1]
