@@ -9,7 +9,7 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, leakage, netlist, order
+from . import bench, core, netlist, order
 from . import design as designlib
 from . import kit as kitlib
 from . import ranks as rankslib
@@ -64,6 +64,14 @@ EDGES = ("out1_fall", "out2_fall")
 SETTINGS = (("", 1), ("", 10), (" vntol=1e-9", 10), (" reltol=3e-4", 10))
 COINCIDENT = 1e-9
 
+# The Newton step across X1's snap can also leave X2 half set, with STAGE
+# lifted and Y pulled part way down, while VCL still lies far above X2's
+# threshold. OUT2 then rises in order, but the half-set latch draws tens of
+# nanoamperes until it does. X2 must stay clear, with STAGE below the first
+# fraction of VDD and Y above the second, over the first half of the count.
+CLEAR_STAGE = 0.1
+CLEAR_Y = 0.9
+
 # Levels across the swing at which the bound takes its currents
 BOUND_POINTS = 17
 
@@ -86,7 +94,7 @@ def kinds(design):
 
 def rank_shifts(ranks_path, dut):
     """Expected Vth shifts of ranks m and n at the netlist's DUT geometry, in V."""
-    record = leakage.rank_record(ranks_path, dut)
+    record = core.rank_record(ranks_path, dut)
     m, n, leaves, sigma = record["m"], record["n"], record["leaves"], record["sigma"]
     return {"dut1": order.expected_shift(m, leaves, sigma), "dut2": order.expected_shift(n, leaves, sigma),
             "m": m, "n": n, "sigma": sigma}
@@ -100,7 +108,7 @@ def sensing_device(devices, asserted):
         node = frontier.pop(0)
         for device in closed:
             for here, there in ((device.drain, device.source), (device.source, device.drain)):
-                if here == node and there not in nodes and there not in leakage.RAILS:
+                if here == node and there not in nodes and there not in core.RAILS:
                     nodes.append(there)
                     frontier.append(there)
     found = [device for device in devices
@@ -150,11 +158,11 @@ def render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
            timeout=None, newton="", divisor=1):
     """Deck of one precharge and discharge of DUT 1, DUT 2 or the reference."""
     shape = design["design"]
-    asserted = leakage.asserted_selects(index, shape["arity"], shape["levels"])
+    asserted = core.asserted_selects(index, shape["arity"], shape["levels"])
     probes = []
     if kind in shifts:
         device = sensing_device(devices, asserted)
-        probes.append({"name": kind, "device": leakage.probe(device), "shift": shifts[kind]})
+        probes.append({"name": kind, "device": core.probe(device), "shift": shifts[kind]})
     pre_fall = PRE_RISE + design["conversion"]["precharge_time"]
     step = stop / (POINTS * divisor)
     if args.max_step:
@@ -164,9 +172,40 @@ def render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
         header=str(Path(header).resolve()) if header else None, temp=temp,
         netlist=str(Path(args.netlist_path).resolve()), vdd=vdd, pre_rise=PRE_RISE,
         pre_fall=pre_fall, edge=EDGE, release_hold=HOLD_RELEASE,
-        hold=HOLD_LEVEL, core=leakage.core_line(ports, asserted, args.cell),
-        loads=leakage.output_loads(ports), shifts=probes, step=step, stop=stop,
-        max_step=step, guard=GUARD, timeout=timeout, newton=newton), probes
+        hold=HOLD_LEVEL, core=core.core_line(ports, asserted, args.cell),
+        loads=core.output_loads(ports), shifts=probes, step=step, stop=stop,
+        max_step=step, guard=GUARD, timeout=timeout, newton=newton,
+        latch=detector_nodes(devices)), probes
+
+
+def detector_nodes(devices, output="OUT2", cell_nodes=("STAGE", "Y")):
+    """ngspice names of the latch nodes of the detector that drives one output."""
+    drivers = {device.path.rsplit("/", 1)[0] for device in devices
+               if output in (device.drain, device.source) and device.path.count("/") > 1}
+    if len(drivers) != 1:
+        raise ConversionError(f"expected one detector instance driving {output}, found "
+                              f"{', '.join(sorted(drivers)) or 'none'}")
+    instance = drivers.pop()
+    nodes = {node for device in devices for node in (device.drain, device.gate, device.source)}
+    names = {}
+    for name in cell_nodes:
+        node = f"{instance}/{name}"
+        if node not in nodes:
+            raise ConversionError(f"the detector {instance} on {output} has no node {name}")
+        names[name.lower()] = ".".join(["xcore"] + [part for part in node.split("/") if part]).lower()
+    return names
+
+
+def jumped(results, vdd):
+    """True when X2 left its cleared state over the first half of a finished count."""
+    if "t1" not in results or not ("t2" in results or "timeout_at" in results):
+        return False
+    if "t2" in results and results["t2"] <= results["t1"]:
+        return False
+    missing = [key for key in ("x2_stage_peak", "x2_y_least") if key not in results]
+    if missing:
+        raise ConversionError(f"no {' or '.join(missing)} for a finished count")
+    return results["x2_stage_peak"] > CLEAR_STAGE * vdd or results["x2_y_least"] < CLEAR_Y * vdd
 
 
 def misordered(results):
@@ -199,15 +238,22 @@ def run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
             bench.check_shift({"delvto.shifted": results[f"{probe['name']}.delvto.shifted"],
                                "delvto.unshifted": results[f"{probe['name']}.delvto.unshifted"]},
                               probe["shift"], kind)
-        if not misordered(results):
+        disorder = misordered(results)
+        if not disorder and not jumped(results, vdd):
             return results
         following = SETTINGS[number + 1] if number + 1 < len(SETTINGS) else None
-        log(f"{kind}: OUT1 rose at {results.get('t1', 'no time')} s and OUT2 at {results['t2']:g} s"
-            + (f", repeating with{following[0] or ' the default tolerances'} and {following[1]} times "
-               "the points" if following else ", under every setting"))
+        if disorder:
+            seen = f"OUT1 rose at {results.get('t1', 'no time')} s and OUT2 at {results['t2']:g} s"
+        else:
+            seen = (f"X2 left its cleared state after OUT1 rose, with STAGE up to "
+                    f"{results['x2_stage_peak']:.4g} V and Y down to {results['x2_y_least']:.4g} V")
+        log(f"{kind}: {seen}" + (f", repeating with{following[0] or ' the default tolerances'} and "
+                                 f"{following[1]} times the points" if following else ", under every setting"))
 
-    # Give the cycle no count when every setting left the edges out of order
-    return dict(results, t2=results.get("t1", results["t2"]))
+    # Give the cycle no count when every setting left the edges out of order or X2 half set
+    final = {key: value for key, value in results.items() if key not in ("timeout_at", "charge_timeout")}
+    final["t2"] = results.get("t1", results.get("t2"))
+    return final
 
 
 def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, runs,
@@ -236,11 +282,11 @@ def select_charge(design, ports, corner, vdd, temp, header, runs, args):
     switch controller, so their sources count with the core's supply.
     """
     shape = design["design"]
-    before = leakage.asserted_selects(kinds(design)["dut1"], shape["arity"], shape["levels"])
-    after = leakage.asserted_selects(kinds(design)["dut2"], shape["arity"], shape["levels"])
+    before = core.asserted_selects(kinds(design)["dut1"], shape["arity"], shape["levels"])
+    after = core.asserted_selects(kinds(design)["dut2"], shape["arity"], shape["levels"])
     lines = []
     for port in ports:
-        select, complement = leakage.SELECT.match(port), leakage.COMPLEMENT.match(port)
+        select, complement = core.SELECT.match(port), core.COMPLEMENT.match(port)
         if select:
             levels = [vdd if port in code else 0.0 for code in (before, after)]
         elif complement:
@@ -256,7 +302,7 @@ def select_charge(design, ports, corner, vdd, temp, header, runs, args):
         netlist=str(Path(args.netlist_path).resolve()), vdd=vdd,
         hold=HOLD_LEVEL,
         core=select_core_line(ports, args.cell), lines=lines, switch=SELECT_SWITCH, edge=EDGE,
-        stop=SELECT_STOP, loads=leakage.output_loads(ports))
+        stop=SELECT_STOP, loads=core.output_loads(ports))
     rising = sum(line["rising"] for line in lines)
     log(f"change of selection: {rising} of {len(lines)} select lines rise")
     results = bench.run("conversion_select", deck, ["select_charge"], runs=runs)
@@ -269,7 +315,7 @@ def select_core_line(ports, cell):
     for port in ports:
         if port == "VSS":
             nets.append("0")
-        elif port in leakage.PASSED or leakage.SELECT.match(port) or leakage.COMPLEMENT.match(port):
+        elif port in core.PASSED or core.SELECT.match(port) or core.COMPLEMENT.match(port):
             nets.append(port)
         else:
             raise ConversionError(f"port {port} of {cell} has no drive in this bench")
@@ -287,18 +333,18 @@ def hand_check(design, netlist_path, kind, found, corner, vdd, temp, shifts, run
     integrated over the same time.
     """
     shape = design["design"]
-    devices, ports = leakage.kit_devices(Path(netlist_path).read_text(), cell)
-    asserted = leakage.asserted_selects(kinds(design)[kind], shape["arity"], shape["levels"])
+    devices, ports = core.kit_devices(Path(netlist_path).read_text(), cell)
+    asserted = core.asserted_selects(kinds(design)[kind], shape["arity"], shape["levels"])
     probes = []
     if kind in shifts:
         device = sensing_device(devices, asserted)
-        probes.append({"name": kind, "device": leakage.probe(device), "shift": shifts[kind]})
+        probes.append({"name": kind, "device": core.probe(device), "shift": shifts[kind]})
     low, high = HOLD_LEVEL, found.top
     threshold = found.edges["vcl2"]
     deck = bench.render("conversion_hand.spice.j2", kit=shape["kit"], cell=cell, kind=kind,
                         corner=corner, temp=temp, netlist=str(Path(netlist_path).resolve()), vdd=vdd,
                         low=low, high=high, ramp=HAND_RAMP, low_end=threshold, step=HAND_STEP,
-                        core=leakage.core_line(ports, asserted, cell), loads=leakage.output_loads(ports),
+                        core=core.core_line(ports, asserted, cell), loads=core.output_loads(ports),
                         shifts=probes)
     results = bench.run(f"hand_{kind}", deck, ["charge", "points"], runs=runs)
     levels, current, supply = read_sweep(Path(runs) / f"hand_{kind}" / "currents.txt",
@@ -314,7 +360,7 @@ def hand_check(design, netlist_path, kind, found, corner, vdd, temp, shifts, run
         time += capacitance * step * (1 / current[index] + 1 / current[index + 1]) / 2
         bias += capacitance * step * (supply[index] / current[index]
                                       + supply[index + 1] / current[index + 1]) / 2
-    loads = sum(leakage.farads(load) for load in leakage.OUTPUT_LOADS.values())
+    loads = sum(core.farads(load) for load in core.OUTPUT_LOADS.values())
     charge = capacitance * (high - low) + loads * vdd + bias
     return {"capacitance": capacitance, "time": time, "charge": charge, "bias": bias,
             "precharge": capacitance * (high - low), "loads": loads * vdd,
@@ -451,24 +497,24 @@ def run(args):
     """Run the bench and return the cycles, the select charge and the reading's figures."""
     design = designlib.load(args.design)
     setup = design["conversion"]
-    args.netlist_path = Path(leakage.setting(args.netlist, "SIGNOFF_NETLIST", "netlist"))
+    args.netlist_path = Path(core.setting(args.netlist, "SIGNOFF_NETLIST", "netlist"))
     if not args.netlist_path.is_file():
         raise ConversionError(f"netlist {args.netlist_path} does not exist")
     header = args.header or os.environ.get("SIGNOFF_HEADER")
     if header and not Path(header).is_file():
         raise ConversionError(f"header {header} does not exist")
-    corner = leakage.setting(args.corner, "SIGNOFF_CORNER", "corner")
-    vdd = float(leakage.setting(args.vdd, "SIGNOFF_VDD", "vdd"))
-    temp = float(leakage.setting(args.temp, "SIGNOFF_TEMP", "temp"))
+    corner = core.setting(args.corner, "SIGNOFF_CORNER", "corner")
+    vdd = float(core.setting(args.vdd, "SIGNOFF_VDD", "vdd"))
+    temp = float(core.setting(args.temp, "SIGNOFF_TEMP", "temp"))
     folder = os.environ.get("SIGNOFF_DIR") if args.dir is None else args.dir
     runs = Path(folder) if folder else bench.RUNS / f"conversion_{corner}_{vdd:g}v_{temp:g}c"
 
     # read the core and the rank shifts
     log(f"reading {args.cell} from {args.netlist_path}")
-    devices, ports = leakage.kit_devices(args.netlist_path.read_text(), args.cell)
+    devices, ports = core.kit_devices(args.netlist_path.read_text(), args.cell)
     indices = kinds(design)
     shape = design["design"]
-    first = sensing_device(devices, leakage.asserted_selects(indices["dut1"], shape["arity"], shape["levels"]))
+    first = sensing_device(devices, core.asserted_selects(indices["dut1"], shape["arity"], shape["levels"]))
     shifts = rank_shifts(args.ranks, first)
     log(f"ranks ({shifts['m']}, {shifts['n']}), sigma(Vth) {1e3 * shifts['sigma']:.2f} mV, DUT 1 "
         f"{1e3 * shifts['dut1']:+.2f} mV, DUT 2 {1e3 * shifts['dut2']:+.2f} mV; K = {setup['k']}, "
@@ -544,7 +590,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         report(*run(args))
-    except (ConversionError, leakage.LeakageError, bench.BenchError, designlib.DesignError,
+    except (ConversionError, core.CoreError, bench.BenchError, designlib.DesignError,
             rankslib.RankStudyError, order.RankError, kitlib.KitError) as error:
         text = str(error)
         if len(text) > MESSAGE:

@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, leakage, netlist
+from . import bench, core, netlist
 from . import design as designlib
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -26,7 +26,7 @@ NOMINAL = {"temp": 27, "vdd": 1.8}
 STRUCTURES = ("first_cut", "latch", "skewed")
 CLEARED_BY_PRE = ("latch",)
 DETECTORS = ("x1", "x2")
-LOADS = {"x1": leakage.OUTPUT_LOADS["OUT1"], "x2": leakage.OUTPUT_LOADS["OUT2"]}
+LOADS = {"x1": core.OUTPUT_LOADS["OUT1"], "x2": core.OUTPUT_LOADS["OUT2"]}
 VCL_LOAD = 8e-15
 EDGE_LIMIT = 1e-6
 
@@ -79,7 +79,7 @@ SKEWED = {
            "buffer_n": part(NFET, 0.42, 0.15), "buffer_p": part(PFET, 0.42, 0.15)},
 }
 
-RECEIVER = leakage.RECEIVER
+RECEIVER = core.RECEIVER
 
 # Latch devices that close the loop, left out of the mismatch sweep, with
 # the enable pfets numbered by their place in the stack

@@ -2,7 +2,7 @@
 
 import statistics
 
-from . import bench, netlist, wellbound
+from . import bench, netlist, well
 
 NFET = "sky130_fd_pr__nfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
@@ -97,23 +97,23 @@ def hand_offset():
     return 0.0, 0.2e-3
 
 
-def render_deck(design, corner, shift, temps=wellbound.TEMPS, samples=0, seed=None,
+def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
                 path_instances=True, steps=None):
-    lines, terminals = wellbound.path_lines(design)
+    lines, terminals = well.path_lines(design)
     window = design["window"]
     levels = [{"name": "vm1", "volts": window["vm1"]}, {"name": "vm2", "volts": window["vm2"]}]
     devices = sorted({terminal.device for terminal in terminals})
-    probes = [{"device": wellbound.probe(design, device), "key": device.replace(".", "_"),
+    probes = [{"device": well.probe(design, device), "key": device.replace(".", "_"),
                "quantity": quantity}
-              for device in devices for quantity in wellbound.QUANTITIES]
-    vdd = wellbound.CORNERS[corner.removesuffix("_mm")]
+              for device in devices for quantity in well.QUANTITIES]
+    vdd = well.CORNERS[corner.removesuffix("_mm")]
     deck = bench.render(
         "well_follower.spice.j2", kit=design["design"]["kit"], corner=corner, vdd=vdd,
-        cells=wellbound.well_cells(design), path=lines, follower=follower_lines(),
+        cells=well.well_cells(design), path=lines, follower=follower_lines(),
         load_lines=load_lines(), levels=levels, temps=temps, load=LOAD, shift=shift,
-        probes=probes, held_dut=wellbound.probe(design, "xleaf0.xdut"),
-        free_dut=wellbound.probe(design, "xleaf0.xdut", "xfree"),
-        high_dut=wellbound.probe(design, "xleaf0.xdut", "xhigh"),
+        probes=probes, held_dut=well.probe(design, "xleaf0.xdut"),
+        free_dut=well.probe(design, "xleaf0.xdut", "xfree"),
+        high_dut=well.probe(design, "xleaf0.xdut", "xhigh"),
         samples=samples, seed=seed, path_instances=path_instances,
         steps=steps or {}, settle_band=SETTLE_BAND)
     keys = ["delvto.unshifted", "delvto.shifted"] if path_instances else []
@@ -130,10 +130,10 @@ def render_deck(design, corner, shift, temps=wellbound.TEMPS, samples=0, seed=No
     return deck, keys, terminals, levels
 
 
-def run_corner(design, corner, shift, runs=RUNS, temps=wellbound.TEMPS):
+def run_corner(design, corner, shift, runs=RUNS, temps=well.TEMPS):
     """Offset, J, supply current and settling of one corner, a row per temperature and level."""
     deck, keys, terminals, levels = render_deck(design, corner, shift, temps)
-    vdd = wellbound.CORNERS[corner]
+    vdd = well.CORNERS[corner]
     print(f"follower: running {corner} at {vdd} V, {', '.join(f'{t} degC' for t in temps)}", flush=True)
     results = bench.run(f"well_follower_{corner}", deck, keys, runs=runs)
 
@@ -152,13 +152,13 @@ def run_corner(design, corner, shift, runs=RUNS, temps=wellbound.TEMPS):
                    "injection": results[f"{stem}.injection"],
                    "stall": results[f"{stem}.stall"], "stall_high": results[f"{stem}.stall_high"],
                    "well_high": results[f"{stem}.well_high"]}
-            row.update(wellbound.path_leakage(results, f"{stem}", terminals))
+            row.update(well.path_leakage(results, f"{stem}", terminals))
             row["ratio"] = row["j"] / row["dut"]
             rows.append(row)
     return rows
 
 
-def run_steps(design, corner, runs=RUNS, temps=wellbound.TEMPS):
+def run_steps(design, corner, runs=RUNS, temps=well.TEMPS):
     """Settling after a step of VCL from VDD to VM1, by temperature."""
     deck, keys, _, _ = render_deck(design, corner, 0.0, temps, path_instances=False, steps=STEPS)
     print(f"follower: stepping VCL from VDD to VM1 at {corner}", flush=True)
@@ -173,7 +173,7 @@ def discharge_time(row, load=8e-15, swing=DISCHARGE_SWING):
     return load * swing / row["dut"]
 
 
-def run_mismatch(design, runs=RUNS, samples=SAMPLES, seed=SEED, temps=wellbound.TEMPS):
+def run_mismatch(design, runs=RUNS, samples=SAMPLES, seed=SEED, temps=well.TEMPS):
     """Offsets of seeded mismatch samples at tt_mm, by temperature and level."""
     deck, keys, _, levels = render_deck(design, "tt_mm", 0.0, temps, samples=samples, seed=seed,
                                         path_instances=False)

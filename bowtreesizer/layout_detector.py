@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from . import layout as drawing
+from . import drawing
 
 SUPPLY = "VDD"
 GROUND = "VSS"

@@ -2,15 +2,13 @@
 
 import argparse
 import csv
-import json
 import math
 import os
-import re
 import sys
 from collections import namedtuple
 from pathlib import Path
 
-from . import bench, netlist, order
+from . import bench, core, order
 from . import design as designlib
 from . import kit as kitlib
 from . import ranks as rankslib
@@ -18,66 +16,14 @@ from . import ranks as rankslib
 CELL = "tsense256"
 FIGURE = "off_branch_pct"
 PROBABILITY = 0.95
-QUANTITIES = ("id", "vds", "ibd", "ibs", "isub", "igidl", "igisl", "igd", "igs", "igcd", "igcs")
-SELECT = re.compile(r"^SEL(\d+)_(\d+)$")
-COMPLEMENT = re.compile(r"^SEL(\d+)_N_(\d+)$")
-RAILS = ("VDD", "VSS")
-PASSED = ("VDD", "VCL", "PRE", "OUT1", "OUT2")
-RECEIVER = {"n": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
-            "p": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.42, "l": 0.15}}
-OUTPUT_LOADS = {"OUT1": "10f", "OUT2": "12f"}
 MESSAGE = 400
 
-Device = namedtuple("Device", "path model drain gate source bulk parameters")
 Switch = namedtuple("Switch", "device side node")
 Level = namedtuple("Level", "name volts charging discharging dut junction share rows")
 
 
 class LeakageError(RuntimeError):
     pass
-
-
-def kit_devices(text, cell=CELL):
-    """Flattened transistors of a cell, and the cell's ports, from a SPICE netlist."""
-
-    # join continuation lines and keep subcircuit frames and instances
-    statements = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and statements:
-            statements[-1] += " " + stripped[1:]
-        else:
-            statements.append(stripped)
-    kept, ports = [], None
-    for statement in statements:
-        words = statement.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head in (".subckt", ".ends"):
-            kept.append(" ".join([head] + words[1:]))
-            if head == ".subckt" and len(words) > 1 and words[1] == cell:
-                ports = words[2:]
-        elif head.startswith("x"):
-            kept.append(statement)
-    if ports is None:
-        raise LeakageError(f"the netlist holds no subcircuit {cell}")
-
-    # flatten down to kit transistors
-    try:
-        flat = netlist.flatten("\n".join(kept), cell)
-    except (KeyError, IndexError) as error:
-        raise LeakageError(f"cannot flatten {cell}: {error!r}") from None
-    devices = [Device(path, model, *nodes, parameters)
-               for path, model, nodes, parameters in flat
-               if re.match(r"sky130_fd_pr__[np]fet", model) and len(nodes) == 4]
-    return devices, ports
-
-
-def asserted_selects(index, arity, levels):
-    """Select nets driven high for one DUT, level 1 first."""
-    digits = netlist.select_nets(index, arity, levels)
-    return {f"SEL{level + 1}_{digit}" for level, digit in enumerate(digits)}
 
 
 def selected_path(devices, asserted):
@@ -90,7 +36,7 @@ def selected_path(devices, asserted):
         node = frontier.pop(0)
         for device in closed:
             for here, there in ((device.drain, device.source), (device.source, device.drain)):
-                if here == node and there not in nodes and there not in RAILS:
+                if here == node and there not in nodes and there not in core.RAILS:
                     nodes.append(there)
                     frontier.append(there)
 
@@ -109,7 +55,7 @@ def selected_path(devices, asserted):
     # collect the open switches with a diffusion on the path
     switches = []
     for device in devices:
-        if not SELECT.match(device.gate) or device.gate in asserted:
+        if not core.SELECT.match(device.gate) or device.gate in asserted:
             continue
         sides = [(side, node) for side, node in (("d", device.drain), ("s", device.source))
                  if node in nodes]
@@ -122,109 +68,12 @@ def selected_path(devices, asserted):
     return nodes, duts[0], switches
 
 
-def probe(device):
-    """ngspice name of the transistor inside a kit device of the core instance."""
-    parts = [part for part in device.path.split("/") if part]
-    return ".".join(["m", "xcore"] + parts + ["m" + device.model]).lower()
-
-
-def core_line(ports, asserted, cell=CELL):
-    """Core instance with the selects of one DUT and every other select open."""
-    nets = []
-    for port in ports:
-        select, complement = SELECT.match(port), COMPLEMENT.match(port)
-        if port == "VSS":
-            nets.append("0")
-        elif port in PASSED:
-            nets.append(port)
-        elif select:
-            nets.append("VDD" if port in asserted else "0")
-        elif complement:
-            level, index = complement.groups()
-            nets.append("0" if f"SEL{level}_{index}" in asserted else "VDD")
-        else:
-            raise LeakageError(f"port {port} of {cell} has no drive in this bench")
-    missing = [port for port in ("VDD", "VSS", "VCL") if port not in ports]
-    if missing:
-        raise LeakageError(f"{cell} has no port {', '.join(missing)}")
-    return f"XCORE {' '.join(nets)} {cell}"
-
-
-def output_loads(ports):
-    """A minimum inverter and the wiring capacitance on each output."""
-    lines = []
-    for port, load in OUTPUT_LOADS.items():
-        if port not in ports:
-            continue
-        for kind, rail in (("n", "0"), ("p", "VDD")):
-            part = RECEIVER[kind]
-            diffusion = netlist.region(part["w"], netlist.CONTACTED)
-            lines.append(netlist.device(f"R{kind.upper()}_{port}", [f"RX_{port}", port, rail, rail],
-                                        part, diffusion, diffusion))
-        lines.append(f"C_{port} {port} 0 {load}")
-    return lines
-
-
-def farads(text):
-    """Value of a capacitance written with an f or p suffix, in F."""
-    scale = {"f": 1e-15, "p": 1e-12}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-
-
-def number(text, name):
-    try:
-        return float(text)
-    except (TypeError, ValueError):
-        raise LeakageError(f"cannot read {name}={text!r} in the netlist") from None
-
-
-def rank_record(ranks_path, dut):
-    """Ranks m and n, the array size and sigma(Vth) at the netlist's DUT geometry."""
-
-    # read the chosen ranks
-    try:
-        record = json.loads(Path(ranks_path).read_text())
-        m, n, leaves = int(record["m"]), int(record["n"]), int(record["leaves"])
-        folder = Path(record["characterisation"]).parent
-    except FileNotFoundError:
-        raise LeakageError(f"{ranks_path}: no rank pair, run bowtreesizer ranks first") from None
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise LeakageError(f"{ranks_path}: garbled rank pair ({error!r})") from None
-
-    # take sigma(Vth) at the drawn DUT from the Pelgrom fit
-    w = number(dut.parameters.get("w"), "w")
-    length = number(dut.parameters.get("l"), "l")
-    sigma = rankslib.Characterisation(folder).sigma(dut.model, w, length)
-    return {"m": m, "n": n, "leaves": leaves, "sigma": sigma, "w": w, "l": length}
-
-
 def rank_shift(ranks_path, dut):
     """Threshold shift of the weak end of rank n's interval at the netlist's DUT geometry."""
-    record = rank_record(ranks_path, dut)
+    record = core.rank_record(ranks_path, dut)
     shift = order.rank_quantile(record["n"], record["leaves"], record["sigma"], PROBABILITY)
     return {"rank": record["n"], "leaves": record["leaves"], "sigma": record["sigma"],
             "shift": shift, "w": record["w"], "l": record["l"]}
-
-
-def terminal_currents(values, side):
-    """Channel and diffusion currents into a device at one terminal, in A.
-
-    ngspice's BSIM4 gives [id] for the effective drain, which is the source terminal
-    when vds is negative, so the channel current is turned to the terminal here.
-    """
-    forward = values["vds"] >= 0
-    into_drain = values["id"] if forward else -values["id"]
-    if side == "d":
-        channel = into_drain
-        diffusion = values["igidl"] - values["ibd"] - values["igd"] - values["igcd"]
-        if forward:
-            diffusion += values["isub"]
-    else:
-        channel = -into_drain
-        diffusion = values["igisl"] - values["ibs"] - values["igs"] - values["igcs"]
-        if not forward:
-            diffusion += values["isub"]
-    return channel, diffusion
 
 
 def split_parts(parts):
@@ -244,17 +93,17 @@ def share(charging, discharging, dut):
 def evaluate(results, level, volts, dut, switches):
     """Charging and discharging parts, DUT current and share at one VCL level."""
     def values(key):
-        return {quantity: results[f"{level}.{key}.{quantity}"] for quantity in QUANTITIES}
+        return {quantity: results[f"{level}.{key}.{quantity}"] for quantity in core.QUANTITIES}
 
     parts, rows, junction = [], [], 0.0
     for index, switch in enumerate(switches):
         found = values(f"switch{index}")
-        channel, diffusion = terminal_currents(found, switch.side)
+        channel, diffusion = core.terminal_currents(found, switch.side)
         parts += [channel, diffusion]
         junction += -found["ibd" if switch.side == "d" else "ibs"]
         rows.append({"level": level, "switch": switch.device.path, "side": switch.side,
                      "node": switch.node, "channel_a": channel, "diffusion_a": diffusion})
-    current = terminal_currents(values("dut"), dut.side)[0]
+    current = core.terminal_currents(values("dut"), dut.side)[0]
     charging, discharging = split_parts(parts)
     return Level(level, volts, charging, discharging, current, junction,
                  share(charging, discharging, current), rows)
@@ -288,13 +137,6 @@ def log(text):
     print(f"leakage: {text}", flush=True)
 
 
-def setting(value, variable, name):
-    value = value if value is not None else os.environ.get(variable)
-    if value in (None, ""):
-        raise LeakageError(f"no {name}: pass --{name} or run under signoff, which sets {variable}")
-    return value
-
-
 def run(args):
     """Run the bench and return the levels that it measured."""
     design = designlib.load(args.design)
@@ -302,12 +144,12 @@ def run(args):
     shape = design["design"]
 
     # read the core from the netlist
-    netlist_path = Path(setting(args.netlist, "SIGNOFF_NETLIST", "netlist"))
+    netlist_path = Path(core.setting(args.netlist, "SIGNOFF_NETLIST", "netlist"))
     if not netlist_path.is_file():
         raise LeakageError(f"netlist {netlist_path} does not exist")
     log(f"reading {args.cell} from {netlist_path}")
-    devices, ports = kit_devices(netlist_path.read_text(), args.cell)
-    asserted = asserted_selects(args.dut, shape["arity"], shape["levels"])
+    devices, ports = core.kit_devices(netlist_path.read_text(), args.cell)
+    asserted = core.asserted_selects(args.dut, shape["arity"], shape["levels"])
     nodes, dut, switches = selected_path(devices, asserted)
     log(f"DUT {args.dut} is {dut.device.path} ({dut.device.model}) on node {dut.node}, "
         f"selected by {', '.join(sorted(asserted))}")
@@ -324,22 +166,22 @@ def run(args):
 
     # write and run the deck
     header = args.header or os.environ.get("SIGNOFF_HEADER")
-    corner = setting(args.corner, "SIGNOFF_CORNER", "corner")
-    vdd = float(setting(args.vdd, "SIGNOFF_VDD", "vdd"))
-    temp = float(setting(args.temp, "SIGNOFF_TEMP", "temp"))
+    corner = core.setting(args.corner, "SIGNOFF_CORNER", "corner")
+    vdd = float(core.setting(args.vdd, "SIGNOFF_VDD", "vdd"))
+    temp = float(core.setting(args.temp, "SIGNOFF_TEMP", "temp"))
     if header and not Path(header).is_file():
         raise LeakageError(f"header {header} does not exist")
     levels = [("vm1", window["vm1"]), ("vm2", window["vm2"])]
-    probes = [{"device": probe(switch.device), "key": f"switch{index}", "quantity": quantity}
-              for index, switch in enumerate(switches) for quantity in QUANTITIES]
-    probes += [{"device": probe(dut.device), "key": "dut", "quantity": quantity}
-               for quantity in QUANTITIES]
+    probes = [{"device": core.probe(switch.device), "key": f"switch{index}", "quantity": quantity}
+              for index, switch in enumerate(switches) for quantity in core.QUANTITIES]
+    probes += [{"device": core.probe(dut.device), "key": "dut", "quantity": quantity}
+               for quantity in core.QUANTITIES]
     deck = bench.render("leakage.spice.j2", kit=shape["kit"], cell=args.cell, index=args.dut,
                         corner=corner, header=str(Path(header).resolve()) if header else None,
                         temp=temp, netlist=str(netlist_path.resolve()), vdd=vdd,
                         levels=[{"name": name, "volts": volts} for name, volts in levels],
-                        core=core_line(ports, asserted, args.cell), loads=output_loads(ports),
-                        dut=probe(dut.device), shift=rank["shift"], probes=probes)
+                        core=core.core_line(ports, asserted, args.cell), loads=core.output_loads(ports),
+                        dut=core.probe(dut.device), shift=rank["shift"], probes=probes)
     folder = os.environ.get("SIGNOFF_DIR") if args.dir is None else args.dir
     runs = Path(folder) if folder else bench.RUNS
     name = "leakage" if folder else f"leakage_{corner}_{temp:g}c"
@@ -405,8 +247,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         report(run(args))
-    except (LeakageError, bench.BenchError, designlib.DesignError, rankslib.RankStudyError,
-            order.RankError, kitlib.KitError) as error:
+    except (LeakageError, core.CoreError, bench.BenchError, designlib.DesignError,
+            rankslib.RankStudyError, order.RankError, kitlib.KitError) as error:
         text = str(error)
         if len(text) > MESSAGE:
             text = text[:MESSAGE] + " ..."

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import stats
 
 from bowtreesizer import characterise, cli, design, kit
 from variants import variant
@@ -118,6 +119,37 @@ def test_pelgrom_fit_adds_b_only_when_the_residuals_call_for_it():
           f"B term {fit['b_term']}")
     assert not fit["b_term"]
     assert fit["a_vt"] == pytest.approx(5e-3, rel=relative)
+
+
+def test_two_term_fit_reports_its_own_chi_square():
+    print("fitting data with a 2 mV floor and a scatter of a quarter of the sampling error")
+    counts = [400] * len(GRID)
+    relative = 0.25 / math.sqrt(2 * (400 - 1))
+    sigmas = [math.sqrt((5e-3 / math.sqrt(w * l)) ** 2 + 2e-3 ** 2) * (1 + relative * (-1) ** index)
+              for index, (w, l) in enumerate(GRID)]
+    fit = characterise.pelgrom_fit(GRID, sigmas, counts)
+    chi_square = 0.0
+    for (w, l), sigma in zip(GRID, sigmas):
+        predicted = math.sqrt((fit["a_vt"] / math.sqrt(w * l)) ** 2 + fit["b"] ** 2)
+        chi_square += ((sigma - predicted) / (sigma / math.sqrt(2 * (400 - 1)))) ** 2
+    print(f"B term {fit['b_term']}, chi-square {fit['chi_square']:.6g} against {chi_square:.6g} by hand, "
+          f"{fit['dof']} degrees of freedom, p = {fit['p_value']:.4g}")
+    assert fit["b_term"]
+    assert fit["dof"] == len(GRID) - 2
+    assert fit["chi_square"] == pytest.approx(chi_square, rel=1e-9)
+    assert fit["p_value"] == pytest.approx(stats.chi2.sf(chi_square, len(GRID) - 2), rel=1e-9)
+
+
+@pytest.mark.parametrize("fit, w, l, expected", [
+    ({"a_vt": 5e-3, "b": 2e-3}, 1.0, 1.0, math.sqrt(29) * 1e-3),
+    ({"a_vt": 5e-3, "b": 2e-3}, 4.0, 1.0, math.sqrt(10.25) * 1e-3),
+    ({"a_vt": 5e-3, "b": None}, 4.0, 1.0, 2.5e-3),
+])
+def test_prediction_with_and_without_a_b_term(fit, w, l, expected):
+    predicted = characterise.pelgrom_predict(fit, w, l)
+    print(f"A {fit['a_vt']} V um, B {fit['b']} V at {w}/{l} um: {1e3 * predicted:.6f} mV, "
+          f"by hand {1e3 * expected:.6f} mV")
+    assert predicted == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("measured, passes", [

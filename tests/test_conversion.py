@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bowtreesizer import bench, conversion, design
+from bowtreesizer import bench, conversion, core, design
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -62,6 +62,82 @@ def test_out2_before_out1_gives_no_count(t1, t2):
 def test_misordered_edges_ask_for_a_repeat(t1, t2, levels, expected):
     print(f"OUT1 at {t1} s and {levels[0]} V, OUT2 at {t2} s and {levels[1]} V: repeat {expected}")
     assert conversion.misordered(results(t1, t2, vcl1=levels[0], vcl2=levels[1])) is expected
+
+
+CLEAR = {"x2_stage_peak": 1e-4, "x2_y_least": 1.79}
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, False),
+    ({"x2_stage_peak": 0.1 * VDD - 1e-4}, False),
+    ({"x2_stage_peak": 0.1 * VDD + 1e-4}, True),
+    ({"x2_y_least": 0.9 * VDD + 1e-4}, False),
+    ({"x2_y_least": 0.9 * VDD - 1e-4}, True),
+    ({"x2_stage_peak": 0.27, "x2_y_least": 0.34}, True),
+])
+def test_half_set_x2_asks_for_a_repeat(changes, expected):
+    values = results(**(CLEAR | changes))
+    print(f"STAGE up to {values['x2_stage_peak']:.4g} V, Y down to {values['x2_y_least']:.4g} V "
+          f"at {VDD} V: repeat {expected}")
+    assert conversion.jumped(values, VDD) is expected
+
+
+@pytest.mark.parametrize("values", [results(t2=None), results(t1=None), results(t1=0.02, t2=0.01)])
+def test_latch_check_waits_for_an_ordered_count(values):
+    assert conversion.jumped(values, VDD) is False
+
+
+@pytest.mark.parametrize("values", [results(), results(t2=None, timeout_at=0.5),
+                                    results(x2_stage_peak=1e-4)])
+def test_finished_count_without_the_latch_figures_fails(values):
+    with pytest.raises(conversion.ConversionError, match="for a finished count"):
+        conversion.jumped(values, VDD)
+
+
+def run_deck_with(monkeypatch, runs, tmp_path):
+    """run_deck over canned results, one per setting, and the log that it wrote."""
+    queue = list(runs)
+    lines = []
+    monkeypatch.setattr(conversion, "render", lambda *args: ("* deck", []))
+    monkeypatch.setattr(conversion.bench, "run", lambda *args, **kwargs: queue.pop(0))
+    monkeypatch.setattr(conversion, "log", lines.append)
+    arguments = (None, None, "dut2", 255, [], [], {}, "ff", VDD, 0.0, None, tmp_path, 0.1, None)
+    return conversion.run_deck(*arguments), lines, queue
+
+
+def test_half_set_run_is_repeated_with_more_points(monkeypatch, tmp_path):
+    half_set = results(**(CLEAR | {"x2_stage_peak": 0.27, "x2_y_least": 0.34}))
+    clear = results(t2=0.03, **CLEAR)
+    found, lines, left = run_deck_with(monkeypatch, [half_set, clear], tmp_path)
+    print("\n".join(lines))
+    assert found["t2"] == 0.03
+    assert not left
+    assert "X2 left its cleared state" in lines[0] and "10 times the points" in lines[0]
+
+
+def test_half_set_under_every_setting_gives_no_count(monkeypatch, tmp_path):
+    half_set = results(t2=None, timeout_at=0.5, charge_timeout=-3e-12,
+                       **(CLEAR | {"x2_y_least": 0.34}))
+    found, lines, _ = run_deck_with(monkeypatch, [half_set] * len(conversion.SETTINGS), tmp_path)
+    print("\n".join(lines))
+    assert "under every setting" in lines[-1]
+    assert conversion.cycle_from("reference", 256, found, VDD, 0.49).count is None
+
+
+def test_latch_nodes_of_the_detector_on_out2():
+    devices, _ = core.kit_devices((ROOT / "build" / "netlist" / "tsense256.spice").read_text())
+    nodes = conversion.detector_nodes(devices)
+    print(f"X2 latch nodes {nodes}")
+    assert nodes == {"stage": "xcore.xdet2.stage", "y": "xcore.xdet2.y"}
+
+
+@pytest.mark.parametrize("drop, message", [("OUT2", "found none"), ("/XDET2/Y", "has no node Y")])
+def test_latch_nodes_missing_fail(drop, message):
+    devices, _ = core.kit_devices((ROOT / "build" / "netlist" / "tsense256.spice").read_text())
+    renamed = [device._replace(**{terminal: "ELSEWHERE" for terminal in ("drain", "gate", "source")
+                                  if getattr(device, terminal) == drop}) for device in devices]
+    with pytest.raises(conversion.ConversionError, match=message):
+        conversion.detector_nodes(renamed)
 
 
 def test_reference_inside_its_time_out_runs_to_out2():
@@ -177,10 +253,9 @@ def test_garbled_result_fails():
 def dut1_at_tt(loaded, tmp_path_factory):
     """One simulated cycle of DUT 1 at tt, 27 degC and 1.8 V, and its hand figures."""
     netlist_path = ROOT / "build" / "netlist" / "tsense256.spice"
-    devices, ports = conversion.leakage.kit_devices(netlist_path.read_text())
+    devices, ports = core.kit_devices(netlist_path.read_text())
     shape = loaded["design"]
-    first = conversion.sensing_device(devices, conversion.leakage.asserted_selects(0, shape["arity"],
-                                                                                   shape["levels"]))
+    first = conversion.sensing_device(devices, core.asserted_selects(0, shape["arity"], shape["levels"]))
     shifts = conversion.rank_shifts(ROOT / "data" / "ranks" / "tsense256.json", first)
     runs = tmp_path_factory.mktemp("conversion")
     args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL, "max_step": None})()
@@ -191,6 +266,29 @@ def dut1_at_tt(loaded, tmp_path_factory):
     hand = conversion.hand_check(loaded, netlist_path, "dut1", found, "tt", VDD, 27.0, shifts,
                                  runs / "hand")
     return found, hand
+
+
+def test_crossing_ff_1v4_0c_keeps_x2_clear(loaded, tmp_path, monkeypatch):
+    """The reference at ff, 0 degC and 1.4 V, the crossing where X2 once stayed half set.
+
+    With the models of the corner alone and no header, the reference's run to 86.4 s took
+    one 21.6 ms step across X1's snap and left X2 half set for 23 s, which drew 167 nC in
+    place of 6.7 nC. The time-out is 120 times the DUT 2 count of 28.12 ms at this point.
+    """
+    netlist_path = ROOT / "build" / "netlist" / "tsense256.spice"
+    devices, ports = core.kit_devices(netlist_path.read_text())
+    shifts = {"m": 3, "n": 230, "sigma": 0.0}
+    lines = []
+    monkeypatch.setattr(conversion, "log", lambda text: (lines.append(text), print(text, flush=True)))
+    args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL, "max_step": None})()
+    print("running the reference at ff, 0 degC and 1.4 V", flush=True)
+    found = conversion.run_kind(args, loaded, "reference", 256, devices, ports, shifts, "ff", 1.4, 0.0,
+                                None, tmp_path, timeout=120 * 0.02812)
+    print(f"reference: count {found.count} s, charge {found.charge * 1e9:.4g} nC, "
+          f"timed out {found.timed_out}", flush=True)
+    assert any("X2 left its cleared state" in line for line in lines)
+    assert found.count is not None
+    assert found.charge < 20e-9
 
 
 def test_discharge_time_against_c_v_over_i(dut1_at_tt):
@@ -207,6 +305,14 @@ def test_cycle_energy_against_c_v_squared_and_bias(dut1_at_tt):
           f"bias and crowbar {hand['bias'] * 1e15:.4g} fC: hand {hand['charge'] * 1e15:.4g} fC, "
           f"simulated {hand['simulated_charge'] * 1e15:.4g} fC, at {VDD} V")
     assert hand["charge"] == pytest.approx(hand["simulated_charge"], rel=0.2)
+
+
+def test_hand_charge_parts(dut1_at_tt):
+    _, hand = dut1_at_tt
+    loads = (10e-15 + 12e-15) * VDD
+    print(f"OUT loads {hand['loads'] * 1e15:.4g} fC against 22 fF times {VDD} V, {loads * 1e15:.4g} fC")
+    assert hand["loads"] == pytest.approx(loads, rel=1e-9)
+    assert hand["charge"] == pytest.approx(hand["precharge"] + hand["loads"] + hand["bias"], rel=1e-9)
 
 
 def test_sweep_reader_takes_level_and_both_currents(tmp_path):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from bowtreesizer import design, leakage, netlist
+from bowtreesizer import core, design, leakage, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tsense256.limits.toml"
@@ -26,13 +26,13 @@ def row_limit():
 
 
 def open_switch(path, side="d"):
-    device = leakage.Device(path, "sky130_fd_pr__nfet_01v8", "PARENT", "SEL1_1", "CHILD",
+    device = core.Device(path, "sky130_fd_pr__nfet_01v8", "PARENT", "SEL1_1", "CHILD",
                             "VSS", {"w": "0.42", "l": "0.15"})
     return leakage.Switch(device, side, "VCL")
 
 
 def probe_values(level, key, **given):
-    values = dict.fromkeys(leakage.QUANTITIES, 0.0)
+    values = dict.fromkeys(core.QUANTITIES, 0.0)
     values.update(given)
     return {f"{level}.{key}.{quantity}": value for quantity, value in values.items()}
 
@@ -79,17 +79,17 @@ def run_command(*words, path=None):
 
 def test_channel_sign_follows_the_terminal():
     print("reverse mode: [id] positive with vds negative charges the drain's node")
-    values = dict.fromkeys(leakage.QUANTITIES, 0.0)
+    values = dict.fromkeys(core.QUANTITIES, 0.0)
     values.update(vds=-1.2, id=2e-15, ibd=-3e-13)
-    channel, diffusion = leakage.terminal_currents(values, "d")
+    channel, diffusion = core.terminal_currents(values, "d")
     print(f"  drain side: channel {channel:.3e} A, diffusion {diffusion:.3e} A into the device")
     assert channel == pytest.approx(-2e-15)
     assert diffusion == pytest.approx(3e-13)
 
     print("forward mode: [id] positive with vds positive discharges the drain's node")
     values.update(vds=0.3)
-    assert leakage.terminal_currents(values, "d")[0] == pytest.approx(2e-15)
-    assert leakage.terminal_currents(values, "s")[0] == pytest.approx(-2e-15)
+    assert core.terminal_currents(values, "d")[0] == pytest.approx(2e-15)
+    assert core.terminal_currents(values, "s")[0] == pytest.approx(-2e-15)
 
 
 @pytest.mark.parametrize("charging, discharging", [(3e-12, 1e-12), (1e-12, 3e-12)],
@@ -135,8 +135,8 @@ def test_worse_level_is_reported():
 
 @pytest.mark.parametrize("index", [0, 37, 255])
 def test_path_is_found_in_the_schematic(loaded, schematic, index):
-    devices, ports = leakage.kit_devices(schematic.read_text())
-    asserted = leakage.asserted_selects(index, 4, 4)
+    devices, ports = core.kit_devices(schematic.read_text())
+    asserted = core.asserted_selects(index, 4, 4)
     nodes, dut, switches = leakage.selected_path(devices, asserted)
     print(f"DUT {index}: {dut.device.path} on {dut.node}, {len(switches)} open switches, "
           f"path {' '.join(nodes)}")
@@ -189,8 +189,8 @@ def bench_ff(schematic):
     finally:
         os.chdir(cwd)
     leakage.report(levels)
-    devices, _ = leakage.kit_devices(schematic.read_text())
-    _, _, switches = leakage.selected_path(devices, leakage.asserted_selects(0, 4, 4))
+    devices, _ = core.kit_devices(schematic.read_text())
+    _, _, switches = leakage.selected_path(devices, core.asserted_selects(0, 4, 4))
     return levels, switches
 
 

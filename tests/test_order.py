@@ -96,6 +96,26 @@ def test_brute_force_sees_a_wrong_rank():
     assert abs(drawn - checks[0]["analytic"]) / error > 4
 
 
+@pytest.mark.parametrize("delta", [0.5 * SIGMA, SIGMA, 3 * SIGMA])
+def test_density_of_a_pair_of_two_by_hand(delta):
+    # Ranks 1 and 2 of two leaves differ by sigma |Z1 - Z2|, a half-normal of scale sigma sqrt(2)
+    expected = math.exp(-delta ** 2 / (4 * SIGMA ** 2)) / (SIGMA * math.sqrt(math.pi))
+    density = order.delta_density(delta, 1, 2, 2, SIGMA)
+    print(f"density at {1e3 * delta:.2f} mV: {density:.6g} per V, by hand {expected:.6g} per V")
+    assert density == pytest.approx(expected, rel=1e-3)
+
+
+def test_brute_force_sees_a_wrong_quantile():
+    checks = ranks.brute_force(2, 224, LEAVES, SIGMA, 100_000, seed=7001)
+    low, high = order.draw_pairs(2, 200, LEAVES, 100_000, seed=7001)
+    drawn = float(np.quantile(SIGMA * (high - low), 0.5))
+    median = next(check for check in checks if check["what"] == "Delta-Vth quantile 0.5")
+    deviations = abs(drawn - median["analytic"]) / median["standard_error"]
+    print(f"median Delta-Vth of ranks (2, 200) {1e3 * drawn:.3f} mV against (2, 224) analytic "
+          f"{1e3 * median['analytic']:.3f} mV, {deviations:.1f} standard errors")
+    assert deviations > 4
+
+
 def test_selection_count_by_hand():
     # rank 2 takes one pass from the minimum, rank 224 four passes from the maximum
     assert order.selection_conversions(LEAVES, 2, 224) == (256 + 246 + 236 + 226 + 216, 5)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bowtreesizer import bench, design, wellbound
+from bowtreesizer import bench, design, well, wellbound
 
 ROOT = Path(__file__).resolve().parent.parent
 RANKS = ROOT / "data" / "ranks" / "tsense256.json"
@@ -47,7 +47,7 @@ def channels(loaded):
 
 
 def test_well_cells_move_only_switch_and_keeper_bulks(loaded):
-    for cell in wellbound.well_cells(loaded):
+    for cell in well.well_cells(loaded):
         for line in cell["lines"]:
             words = line.split()
             expected = "WELL" if words[0].startswith(("XSW", "XKP")) else "VSS"
@@ -57,7 +57,7 @@ def test_well_cells_move_only_switch_and_keeper_bulks(loaded):
 
 @pytest.mark.parametrize("structure", ["leaf", "leafquad"])
 def test_path_has_the_inventory_terminals(loaded, structure):
-    _, terminals = wellbound.path_lines(loaded, structure)
+    _, terminals = well.path_lines(loaded, structure)
     roles = {}
     for terminal in terminals:
         roles[terminal.role] = roles.get(terminal.role, 0) + 1

@@ -118,6 +118,29 @@ if out2_high > half
   echo "RESULT vcl2 $&vcl2"
   echo "RESULT charge_cycle $&charge_cycle"
 end
+
+* X2's latch nodes over the first half of the count, while VCL lies well above its threshold
+if out1_high > half
+  let count_end = {{ stop }}
+{% if timeout %}
+  if timeout_at < count_end
+    let count_end = timeout_at
+  end
+{% endif %}
+  if out2_high > half
+    if t2 < count_end
+      let count_end = t2
+    end
+  end
+  let clear_from = t1 + {{ guard }}
+  let clear_to = t1 + (count_end - t1) / 2
+  if clear_to > clear_from
+    meas tran x2_stage_peak max v({{ latch.stage }}) from=$&clear_from to=$&clear_to
+    meas tran x2_y_least min v({{ latch.y }}) from=$&clear_from to=$&clear_to
+    echo "RESULT x2_stage_peak $&x2_stage_peak"
+    echo "RESULT x2_y_least $&x2_y_least"
+  end
+end
 meas tran charge_run integ i(VSUPPLY) from=0 to={{ stop }}
 echo "RESULT charge_run $&charge_run"
 .endc

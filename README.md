@@ -62,7 +62,7 @@ The row's limit is 5%, so it stays on signoff/pending. The bench adds 4 to 6 s t
 
 ## Conversion bench
 
-signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each kind, computed from the single simulated cycle of each kind times its count. The reference stops at M times the count of DUT 2 when it takes longer. K, M and the precharge pulse come from the `[conversion]` table of the design file. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
+signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each kind, computed from the single simulated cycle of each kind times its count. The reference stops at M times the count of DUT 2 when it takes longer. K, M and the precharge pulse come from the `[conversion]` table of the design file. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. The same step can also leave X2 half set while VCL still lies far above its threshold, and OUT2 then rises in order while X2 draws tens of nanoamperes. The bench therefore reads X2's STAGE and Y over the first half of each finished count and repeats the run in the same way when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
 
 When DUT 1 or DUT 2 gives no count, the bench leaves the reference out and prints 1e9 at once, because the reading is out of range whatever the reference does.
 
