@@ -243,6 +243,19 @@ attempt with the rank pair (1, 193) (1 ms)      stopped     stopped     stopped 
 
 The reference's cycle is 85% of the reading, and it scales with C_eff. The chosen design takes 15% longer than the first PRE-cleared latch, because its larger X1 devices and the enable pfets add capacitance to VCL. That buys a third of the threshold mismatch and a latch whose set state does not exist at the top of the discharge. Attempt 1 shortened the swing by about 40 mV out of 0.52 V, and its two extra input gates added more capacitance to VCL than that saved. Attempts 2 and 3 cut the time by 12% and 46%. The detectors' input gates are the largest part of C_eff that the design sets, and in attempt 3 the weaker inputs also raise VM1 above the 0.77 V precharged level at this corner, so OUT1 rises as PRE falls and the count runs from the precharged level. At tt, 27 degC and 1.8 V attempt 3 reads 10.3 nJ and 25.2 s against the chosen 15.1 nJ and 38.8 s. Neither attempt is adopted yet, because by the area of their inputs each should raise the threshold mismatch by a factor of about 1.4 or 2, which was not simulated, and attempt 3 counts from the precharged level at ss, and the trim bench that would show what that costs in the error rows does not exist yet. The stronger rank pair (1, 193) only shortens the DUT cycles, 15% of the reading. Its run was stopped, because with the step held to 1 ms its reference cycle, which does not depend on the pair, ran into a jump of X2 at X1's snap under every setting, as the chosen design's did. The best measured figure is 463.8 s, for attempt 3. The locked conversion_time row names the three attempt patches as its out_of_reach records, and each patch begins with its record: what it changes, the figure that it reached and the commands that measured it against the design file of commit 7d072d2.
 
+The bench also ran at five crossings of the specification's ranges, outside CI, with ``signoff sim signoff/tsense256.toml conversion --schematic -j 1 --corner C --at vdd=V --at temp=T`` on commit d834da0, the passives of each corner included. Every point converted in order. Only the run at ff, 0 degC and 1.4 V repeated a run, DUT 2's, whose edges fell on one time point, and the reference timed out there. The figures equal those of the same runs on commit 6fec736.
+
+=============== ========== =========== =========== ============= ============ ============
+Crossing        DUT 1      DUT 2       Reference   Reference     Energy (nJ)  Time (s)
+                count (s)  count (s)   count (s)   timed out
+=============== ========== =========== =========== ============= ============ ============
+ff, 0, 1.4 V    3.92e-3    2.80e-2     3.36        yes           149.9        480.6
+ss, 0, 1.95 V   0.377      2.73        15.9        no            35.47        1678
+ff, 100, 1.4 V  2.85e-5    9.23e-5     4.52e-4     no            1.238        0.0190
+ss, 100, 1.4 V  2.01e-4    2.64e-4     2.89e-4     no            0.1233       0.0368
+tt, 100, 1.4 V  9.84e-5    2.32e-4     3.86e-4     no            0.3571       0.0265
+=============== ========== =========== =========== ============= ============ ============
+
 A half-set X2 is the other way in which a long step goes wrong. Run with the models of the corner alone and no header, as ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner ff --temp 0 --vdd 1.4``, the bench on commit 6fec736 printed 3,740 nJ. The reference's run to 86.4 s crossed X1's snap in one step of 21.6 ms, and X2 came out of it with STAGE at 0.27 V and Y at 0.34 V while VCL stood at 0.63 V. X2 then drew 76 nA at first and 2.0 nA in the median until OUT2 rose 23 s later, so the cycle took 167 nC against 6.7 nC. OUT2 still rose after OUT1 and with VCL lower, so the order check passed. The bench now reads X2's STAGE and Y over the first half of every finished count, from 2 us after OUT1's rise, and repeats the run as it repeats misordered edges when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. In the waveforms of the same runs, written with ``wrdata`` from copies of the bench's decks, STAGE reached 1.6 mV for DUT 1 and 1.3 mV for DUT 2 over that half, and Y stayed at 1.40 V. tests/test_conversion.py keeps the reference at this point as a test case. It now logs the half-set latch, repeats the run with ten times the points and gets 6.71 nC, in 145 s.
 
 The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle and under every setting of the bench's repeat list, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. Under the fault, the last run of DUT 1 and of DUT 2 is repeated under every setting before the bench gives up on its order. The bench then leaves the reference out, because the reading is out of range whatever the reference does, and its long runs would only repeat the same misordered edges. In ``signoff run signoff/tsense256.toml`` on the working tree before this change was committed, the fault took 273 s against 326 s in a clean clone's CI run of the commit before it, both on 8 cores. The fault's log says "reference: not run, because dut1 and dut2 gave no count" at tt, ss and ff.
