@@ -178,14 +178,19 @@ def render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
         latch=detector_nodes(devices)), probes
 
 
-def detector_nodes(devices, output="OUT2", cell_nodes=("STAGE", "Y")):
-    """ngspice names of the latch nodes of the detector that drives one output."""
+def detector_instance(devices, output):
+    """Instance path of the one detector whose devices drive an output."""
     drivers = {device.path.rsplit("/", 1)[0] for device in devices
                if output in (device.drain, device.source) and device.path.count("/") > 1}
     if len(drivers) != 1:
         raise ConversionError(f"expected one detector instance driving {output}, found "
                               f"{', '.join(sorted(drivers)) or 'none'}")
-    instance = drivers.pop()
+    return drivers.pop()
+
+
+def detector_nodes(devices, output="OUT2", cell_nodes=("STAGE", "Y")):
+    """ngspice names of the latch nodes of the detector that drives one output."""
+    instance = detector_instance(devices, output)
     nodes = {node for device in devices for node in (device.drain, device.gate, device.source)}
     names = {}
     for name in cell_nodes:

@@ -293,13 +293,19 @@ def _conversion(path, raw):
         _fail(path, "conversion", "missing table")
     result = {"k": _take(path, table, "k", int, "conversion"),
               "timeout_multiple": _take(path, table, "timeout_multiple", int, "conversion"),
-              "precharge_time": _take(path, table, "precharge_time", float, "conversion")}
+              "precharge_time": _take(path, table, "precharge_time", float, "conversion"),
+              "load_capacitance": _take(path, table, "load_capacitance", float, "conversion"),
+              "clock_hz": _take(path, table, "clock_hz", float, "conversion")}
     if result["k"] < 1:
         _fail(path, "conversion.k", "needs at least one discharge of each kind")
     if result["timeout_multiple"] < TIMEOUT_MULTIPLE_MIN:
         _fail(path, "conversion.timeout_multiple", f"must be at least {TIMEOUT_MULTIPLE_MIN}")
     if not 0 < result["precharge_time"] <= 1e-3:
         _fail(path, "conversion.precharge_time", "must lie above 0 and at most 1 ms")
+    if result["load_capacitance"] < 0:
+        _fail(path, "conversion.load_capacitance", "must not be negative")
+    if not result["clock_hz"] > 0:
+        _fail(path, "conversion.clock_hz", "must lie above 0")
     return result
 
 

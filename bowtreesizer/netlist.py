@@ -1,5 +1,6 @@
 # SPICE netlists of tsense256
 
+import math
 import re
 from pathlib import Path
 
@@ -182,6 +183,22 @@ def select_nets(k, arity=4, levels=4):
     return digits
 
 
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Area and perimeter capacitance of the kit's MIM capacitor at tt, from
+# ramps of 4 and 8 um squares, in F per um2 and F per um
+MIM_AREA = 1.999e-15
+MIM_PERIMETER = 0.1537e-15
+
+
+def mim_side(capacitance):
+    """Side in um of a square MIM capacitor of the given capacitance, on a 0.01 um grid."""
+    if not capacitance > 0:
+        raise ValueError(f"a MIM capacitor needs a positive capacitance, not {capacitance!r}")
+    a, b = MIM_AREA, 4 * MIM_PERIMETER
+    return round((-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a), 2)
+
+
 def core_instances(design):
     """Instance lines of the tsense256 core, above the central cells."""
     arity, levels = design["design"]["arity"], design["design"]["levels"]
@@ -202,6 +219,12 @@ def core_instances(design):
                         region(pre["w"], CONTACTED), region(pre["w"], CONTACTED)))
     lines.append("XDET1 VCL PRE OUT1 VDD VSS tsense_detector_x1")
     lines.append("XDET2 VCL PRE OUT2 VDD VSS tsense_detector_x2")
+
+    # load capacitor
+    added = design["conversion"]["load_capacitance"]
+    if added > 0:
+        side = mim_side(added)
+        lines.append(f"XCL VCL VSS {MIM} w={side:.2f} l={side:.2f}")
 
     # level 1 with the reference branch
     node4("L1", "VCL", [f"N1_{a}" for a in range(arity)], 1)

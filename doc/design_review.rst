@@ -41,7 +41,7 @@ R4   default gmin and missing areas medium   gmin 1e-18 S, ad, as, pd, ps   sign
                                                                             the 10 fA floor.
 R5   energy at tt only, starving    medium   zero-VGS loads in the          The detectors are latches with zero-VGS pfet loads. The
      not realisable                          detectors, energy at all three conversion bench of the sign-off reads 15.1 nJ at tt, 2.1 nJ
-                                             corners                        at ss and 110.8 nJ at ff on the schematic, so the row misses
+                                             corners                        at ss and 118.2 nJ at ff on the schematic, so the row misses
                                                                             at ff and stays pending. tests/test_conversion.py checks one
                                                                             cycle at tt against C V^2 and the integrated supply current.
                                                                             Bringing ff under the limit belongs to the energy issue, and
@@ -66,17 +66,20 @@ A second reading of the plan raised five cases, S1 to S5. Each held for the plan
 ==== ======================================== ============================================== ============================================================
 No.  Case                                     Rule                                           Status
 ==== ======================================== ============================================== ============================================================
-S1   subtracting the path leakage amplifies   the tool propagates shot noise and             Not built yet. The noise propagation and its Poisson
-     the shot noise of d0 and d2 to tens of   quantization of d0, d1 and d2 through r and    cross-check belong to the noise issue, and the trim bench
-     degC at ss and 100 degC                  chooses C_L, path leakage and averaging        with noise to the issue on the trim and supply benches, so
-                                              together                                       trim_error stays pending. The path part is in "Path
-                                                                                             structures" and "Choice of structure" of *Sizing of the
-                                                                                             tsense256 path*, from scripts/compare_path_structures.py,
-                                                                                             tests/test_wellbound.py and tests/test_follower.py. The
-                                                                                             leafquad tree is chosen, and in the run of that script it
-                                                                                             lowers J / I at ss, 100 degC and VM2 from 17.2 to 13.1. A
-                                                                                             well held at VCL is left to the issue on the well held at
-                                                                                             VCL.
+S1   subtracting the path leakage amplifies   the tool propagates shot noise and             The noise propagation of ``python -m bowtreesizer.noise``
+     the shot noise of d0 and d2 to tens of   quantization of d0, d1 and d2 through r and    and its Poisson cross-check are in "Noise and resolution" of
+     degC at ss and 100 degC                  chooses C_L, path leakage and averaging        *Sizing of the tsense256 path*, and the tests are in the
+                                              together                                       section below. The study kept K = 16 and no C_L and raised M
+                                                                                             to 240. Three sigma of the trimmed reading exceeds the noise
+                                                                                             budget at ss from 25 to 100 degC and at tt at 75 and 100
+                                                                                             degC, so trim_error stays pending with those points as
+                                                                                             risks. The trim bench with noise belongs to the issue on the
+                                                                                             trim and supply benches. The path part is in "Path
+                                                                                             structures" and "Choice of structure", from
+                                                                                             scripts/compare_path_structures.py, tests/test_wellbound.py
+                                                                                             and tests/test_follower.py. The leafquad tree lowers J / I
+                                                                                             at ss, 100 degC and VM2 from 17.2 to 13.1. A well held at
+                                                                                             VCL is left to the issue on the well held at VCL.
 S2   OUT1 and OUT2 drive an unspecified load  OUT1 carries 10 fF and OUT2 12 fF with a       The conversion bench, the leakage bench and the detector
      with picoampere-starved stages           minimum inverter of the project's own, in      benches load both outputs so, and the conversion bench
                                               every bench, and the receiving gates count in  counts the receiving gates, which it feeds from VDD. The
@@ -96,10 +99,12 @@ S5   whether d0 is measured depended on a     the reference is converted in ever
      corner and temperature that the chip     under one time-out, M times DUT 2's whole      and counts its wait in time and energy, and
      does not know                            cycle, both counted from the release of PRE,   tests/test_conversion.py checks a reference that stops at
                                               and 1/d0 is zero only on time-out              its time-out and one that ends before it. The bench still
-                                                                                             counts the time-out from the reference's OUT1 (U1). M = 120
-                                                                                             is a first estimate until the noise issue sets it. The logic
-                                                                                             and the trim bench are not built yet (the control-logic
-                                                                                             issue, the issue on the trim and supply benches).
+                                                                                             counts the time-out from the reference's OUT1 (U1). The
+                                                                                             noise study applies the same rule, sets M = 240 from the
+                                                                                             step that the time-out leaves, and tests/test_noise.py
+                                                                                             checks that 1/d0 is dropped only past the time-out. The
+                                                                                             logic and the trim bench are not built yet (the control-
+                                                                                             logic issue, the issue on the trim and supply benches).
 ==== ======================================== ============================================== ============================================================
 
 Findings on the detectors
@@ -123,6 +128,32 @@ T1   a starved output stage costs hundreds of the latch, whose OUT edge unstarve
                                                                                              edges at ff, and the conversion bench counts the energy of
                                                                                              the chosen latch.
 ==== ======================================== ============================================== ============================================================
+
+Tests of the noise study
+------------------------
+
+``python -m bowtreesizer.noise`` propagates the noise of the reading and chooses K, M and C_L. These tests in tests/test_noise.py stand for the noise part of S1 and for S5, T2, T3 and T5.
+
+==== ============================================================================================================
+No.  Test
+==== ============================================================================================================
+S1   A trimmed reading at ss and 50 degC with the chosen K, M and C_L, propagated from the committed record of
+     the study, agrees with 2,000 seeded readings drawn from Poisson arrivals of electrons at the DUT channel,
+     the path junctions and both detectors' stages within 10% (3.204 against 3.235 degC rms). The chooser is
+     tested just inside and just past the energy limit, the time limit and the noise budget, in both orders of
+     its candidates, and with garbled or missing points, which fail.
+S5   The ratio drops 1/d0 only where the reference's whole cycle exceeds M times DUT 2's, checked just past and
+     just short of the time-out.
+T2   The temperature at which the time-out fires is interpolated at each corner and reported, and the test
+     holds it to hand figures for a crossing in either direction, for no crossing and for a time-out over the
+     whole range. The step that the time-out leaves sets M, tested just inside and past its 0.5 degC limit.
+T3   The order of the 3 K single discharges repeats DUT 1, DUT 2, reference, reference, DUT 2, DUT 1, and the
+     test checks that each kind has the same mean position, so that a linear drift cancels, and that an odd K
+     fails. The reading under a ramp belongs to the trim bench.
+T5   The tool's noise density of one zero-VGS lvt DUT, from its simulated current at tt and 27 degC, equals the
+     density of Poisson arrivals of its electrons within 10%, and so equals 2qI (7.424e-32 against
+     7.471e-32 A^2/Hz at 231.7 fA).
+==== ============================================================================================================
 
 Review after the first sizing results
 -------------------------------------

@@ -59,7 +59,7 @@ The current-split bench reads one DUT's drain-terminal current at VDS = 0.3 V th
 
 The stall bench holds one selected path with the DUT at the weak end of rank n and finds the level at which VCL stops falling and the knee of the closed switches, at the three corners and four crossings. sizing.rst gives its results with the leakage inventory and the off-branch leakage bench.
 
-The detector benches of ``python -m bowtreesizer.detector`` sweep each detector alone and drive its input through the threshold at the rank-n slope with a 20 ns step. The conversion bench ``python -m bowtreesizer.conversion`` runs one precharge and discharge of DUT 1, DUT 2 and the reference through the whole core and gives the energy and time of one reading. sizing.rst gives both.
+The detector benches of ``python -m bowtreesizer.detector`` sweep each detector alone and drive its input through the threshold at the rank-n slope with a 20 ns step. The conversion bench ``python -m bowtreesizer.conversion`` runs one precharge and discharge of DUT 1, DUT 2 and the reference through the whole core and gives the energy and time of one reading. The noise study ``python -m bowtreesizer.noise`` propagates the shot noise of every discharge through r, chooses K, M and C_L and gives the resolution of a reading. sizing.rst gives all three.
 
 Running it
 ----------
@@ -75,6 +75,7 @@ Page                         Contents
 characterisation.rst         threshold mismatch, zero-VGS current and junction leakage
 ranks.rst                    the rank pair, its Delta-Vth interval and trimmed residuals
 sizing.rst                   leakage inventory, stall and knee levels, off-branch leakage,
-                             path structures, detectors, energy and conversion time
+                             path structures, detectors, energy and conversion time, noise
+                             and resolution
 design_review.rst            the project's review table
 ============================ ==========================================================

@@ -188,7 +188,7 @@ Two checks miss and stand as risks. The starved nodes still lag VCL when it fall
 Energy and conversion time
 --------------------------
 
-The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each kind and 48 changes of selection, computed from one simulated cycle of each kind times its count. The reference stops at M = 120 times the count of DUT 2 when it would take longer. K and M are first estimates in the ``[conversion]`` table until the noise study sets them. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector benches above.
+The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each kind and 48 changes of selection, computed from one simulated cycle of each kind times its count. The reference stops at M times the count of DUT 2 when it would take longer. K and M come from the ``[conversion]`` table, which the noise study below sets to K = 16 and M = 240. The figures of this section were taken with M = 120, and the last paragraph of that study gives the run with M = 240. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector benches above.
 
 The figures below come from ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner C --temp T --vdd V`` on the schematic, which took 9 to 15 minutes per point with seven runs sharing 8 cores.
 
@@ -259,3 +259,56 @@ tt, 100, 1.4 V  9.84e-5    2.32e-4     3.86e-4     no            0.3571       0.
 A half-set X2 is the other way in which a long step goes wrong. Run with the models of the corner alone and no header, as ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner ff --temp 0 --vdd 1.4``, the bench on commit 6fec736 printed 3,740 nJ. The reference's run to 86.4 s crossed X1's snap in one step of 21.6 ms, and X2 came out of it with STAGE at 0.27 V and Y at 0.34 V while VCL stood at 0.63 V. X2 then drew 76 nA at first and 2.0 nA in the median until OUT2 rose 23 s later, so the cycle took 167 nC against 6.7 nC. OUT2 still rose after OUT1 and with VCL lower, so the order check passed. The bench now reads X2's STAGE and Y over the first half of every finished count, from 2 us after OUT1's rise, and repeats the run as it repeats misordered edges when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. In the waveforms of the same runs, written with ``wrdata`` from copies of the bench's decks, STAGE reached 1.6 mV for DUT 1 and 1.3 mV for DUT 2 over that half, and Y stayed at 1.40 V. tests/test_conversion.py keeps the reference at this point as a test case. It now logs the half-set latch, repeats the run with ten times the points and gets 6.71 nC, in 145 s.
 
 The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle and under every setting of the bench's repeat list, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. Under the fault, the last run of DUT 1 and of DUT 2 is repeated under every setting before the bench gives up on its order. The bench then leaves the reference out, because the reading is out of range whatever the reference does, and its long runs would only repeat the same misordered edges. In ``signoff run signoff/tsense256.toml`` on the working tree before this change was committed, the fault took 273 s against 326 s in a clean clone's CI run of the commit before it, both on 8 cores. The fault's log says "reference: not run, because dut1 and dut2 gave no count" at tt, ss and ff.
+
+Noise and resolution
+--------------------
+
+``python -m bowtreesizer.noise`` propagates the noise of one reading through r = d1 (d0 - d2) / (d2 (d0 - d1)) at tt, ss and ff and at 0, 25, 50, 75 and 100 degC, all at 1.8 V, and chooses K, M and C_L. It simulates the whole core on the schematic at each point with each of DUT 1, DUT 2 and the reference selected. A short run of the conversion deck gives the precharged level. A ramp of VCL from 0.1 V to that level gives C_eff. A DC sweep of VCL from there down to 0.2 V in 5 mV steps gives the discharge current I(V), the supply current, VM1 and VM2 where OUT1 and OUT2 rise, and the current of each detector's zero-VGS load just above its threshold. An operating point gives the capacitance of each detector's starved stage from the cgg, capbd and capbs of the devices on it. The measurement took 451 s on 4 workers in the run of ``python -m bowtreesizer.noise --design designs/tsense256.toml --netlist build/netlist/tsense256.spice --ranks data/ranks/tsense256.json --limits signoff/tsense256.limits.toml --out data/noise/tsense256.json --workers 4``, and ``python -m bowtreesizer.noise --points data/noise/tsense256.json --write`` then made the choice from the kept points in 22 s. data/noise/tsense256.json holds both commands, the points and the figures below.
+
+The study counts these terms in each discharge.
+
+======================== ==================================================================================
+Term                     Model
+======================== ==================================================================================
+DUT channel, junctions   full shot noise 2qI of the whole discharge current. Each 5 mV segment of the window
+                         is the first passage of its electrons, C dV / q, so its time has the mean
+                         C dV / I and the variance q C dV / I^2
+detector stages          each starved stage slews from VSS to VDD / 2 on its load's current once VCL has
+                         crossed the threshold, also as a first passage of its electrons
+quantization             an asynchronous 10 MHz clock, 1 / (6 f^2) for each count
+kT/C of the precharge    0.26 to 0.30 mV on VCL. It moves only the start of the discharge, and the count
+                         runs from OUT1, so it adds nothing to d
+======================== ==================================================================================
+
+The kit's noise analysis is not used, because it gives about a tenth of 2qI for a zero-VGS device. tests/test_noise.py checks that the tool's density for the lvt DUT, from its simulated current at tt and 27 degC, equals the density of Poisson arrivals of its electrons within 10%. The shot noise of the window dominates at every point. Over every kind and point, the detector stages add at most 1.7% of its variance and the quantization at most 7.5%, the latter for DUT 1 at ff and 100 degC, whose count is about 270 clock cycles.
+
+The variances of d1, d2 and d0, each divided by K, go through the gradient of r. The trimmed reading maps r linearly through its values at 0 and 100 degC, and its variance at T is sigma(T)^2 + (1 - x)^2 sigma(0)^2 + x^2 sigma(100)^2 with x = T / 100 degC, where the trim readings use the same K. The reference drops out of r only where its whole cycle from the release of PRE exceeds M times DUT 2's. tests/test_noise.py compares the propagated deviation of the trimmed reading at ss and 50 degC with 2,000 seeded readings drawn from Poisson arrivals at the DUT channel, the junctions and both detector stages, with the counter's random phase. They agree within 1%, 3.204 against 3.235 degC rms.
+
+The chooser takes M first. M = 120 lets the time-out fire at ff and 23 degC and moves the trimmed reading by 0.68 degC there, against a limit of 0.5 degC, and M = 240 moves it by 0.10 degC, because the trim reading at 0 degC at ff still times out. M is therefore 240. The noise budget is the trim_error limit of 3 degC less the rank pair's worst compensated residual, 0.32 degC, and that step, which leaves 2.58 degC for three sigma of the trimmed reading. K (2 to 128, even, for the interleaved order) and C_L (0, 10, 20, 40 and 80 fF) must keep the modelled energy at 25 degC within the energy row's 20 nJ at every corner where the current design keeps it, which is tt and ss, and must not lengthen the reading at ss and 0 degC, the corner of the conversion-time row. Among these the chooser takes the fewest points over the noise budget, then the least three sigma, then the least energy. It kept K = 16 and no C_L. Without the time rule it took K = 6 with 40 fF, which cuts three sigma by about 10% within the same energy, but the reference's OUT1 at ss, 0 degC and 1.4 V then rose only after 108 s, and the conversion bench put X2's edge too close to it under every setting of its repeat list, so that point gave no count.
+
+================ ============ ============ ============== ============ ============ ============== =========
+Corner, T (degC) One reading  Trimmed      Three sigma,   Energy (nJ)  Time (s)     E sigma^2      d0 / d2
+                 (degC rms)   (degC rms)   trimmed (degC)                           (nJ degC^2)
+================ ============ ============ ============== ============ ============ ============== =========
+tt, 0            0.309        0.437        1.31           68.5         1189         6.53           106
+tt, 25           0.363        0.499        1.50           14.7         43.4         1.94           26.5
+tt, 50           0.438        0.686        2.06           4.29         2.67         0.825          8.19
+tt, 75           0.601        0.969        2.91           1.64         0.264        0.593          3.39
+tt, 100          1.01         1.43         4.28           0.785        0.0378       0.798          1.90
+ss, 0            0.392        0.554        1.66           13.0         1325         2.00           8.21
+ss, 25           0.594        1.63         4.89           2.02         55.4         0.713          3.18
+ss, 50           1.16         3.20         9.61           0.738        3.89         0.997          1.74
+ss, 75           2.62         5.18         15.5           0.380        0.398        2.60           1.29
+ss, 100          5.96         8.43         25.3           0.244        0.0531       8.65           1.12
+ff, 0            0.275        0.389        1.17           141          278          10.6           1050
+ff, 25           0.317        0.401        1.20           119          43.2         12.0           211
+ff, 50           0.365        0.471        1.41           26.8         2.42         3.56           51.1
+ff, 75           0.420        0.582        1.74           7.56         0.211        1.34           15.3
+ff, 100          0.528        0.746        2.24           2.66         0.0270       0.740          5.72
+================ ============ ============ ============== ============ ============ ============== =========
+
+The energy and time are the model's, K cycles of each kind at the simulated supply current, with the precharge and the output loads. At tt and 25 degC the model gives 14.7 nJ against the 15.10 nJ of signoff's run of the conversion bench at 27 degC, and 43.4 s against 38.8 s. The time-out fires nowhere in 0 to 100 degC at tt (d0 / d2 is 106 at 0 degC) and at ss (8.2 at 0 degC), and at 23.0 degC at ff, where the trim benches must check both sides.
+
+Three sigma of the trimmed reading alone exceeds the 3 degC limit at ss from 25 to 100 degC (4.9 to 25 degC) and at tt at 100 degC (4.3 degC), and it exceeds the 2.58 degC budget also at tt and 75 degC (2.9 degC). These points are risks of the error row. The reference path's leakage, J, is close to the DUT current there (d0 / d2 of 1.1 to 3.2 at ss), and subtracting it amplifies the shot noise of d0 and d2. Meeting the budget at ss and 100 degC by averaging alone would take about 1,500 cycles of each kind, whose energy the reading at 27 degC could not afford with a fixed K. A K that grows where the discharges are short, or a path that leaks less, is the way to close them.
+
+With M = 240 in the design file, ``signoff sim signoff/tsense256.toml conversion --schematic -j 1`` at the four points of the energy and conversion-time rows reads 15.10 nJ at tt, 2.120 nJ at ss and 118.2 nJ at ff, all at 27 degC and 1.8 V, and 861.0 s at ss, 0 degC and 1.4 V. Only ff moves, from 110.8 nJ, because its reference no longer times out at 27 degC and waits 2.36 s for OUT2. The energy row still misses its limit at ff by 5.9 times.

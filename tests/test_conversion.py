@@ -1,12 +1,13 @@
 # Conversion bench
 
+import copy
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from bowtreesizer import bench, conversion, core, design
+from bowtreesizer import bench, conversion, core, design, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -274,16 +275,20 @@ def test_crossing_ff_1v4_0c_keeps_x2_clear(loaded, tmp_path, monkeypatch):
     With the models of the corner alone and no header, the reference's run to 86.4 s took
     one 21.6 ms step across X1's snap and left X2 half set for 23 s, which drew 167 nC in
     place of 6.7 nC. The time-out is 120 times the DUT 2 count of 28.12 ms at this point.
+    The core keeps the design of that run, without C_L.
     """
-    netlist_path = ROOT / "build" / "netlist" / "tsense256.spice"
+    without = copy.deepcopy(loaded)
+    without["conversion"]["load_capacitance"] = 0.0
+    netlist.write_netlists(without, tmp_path)
+    netlist_path = tmp_path / "tsense256.spice"
     devices, ports = core.kit_devices(netlist_path.read_text())
     shifts = {"m": 3, "n": 230, "sigma": 0.0}
     lines = []
     monkeypatch.setattr(conversion, "log", lambda text: (lines.append(text), print(text, flush=True)))
     args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL, "max_step": None})()
     print("running the reference at ff, 0 degC and 1.4 V", flush=True)
-    found = conversion.run_kind(args, loaded, "reference", 256, devices, ports, shifts, "ff", 1.4, 0.0,
-                                None, tmp_path, timeout=120 * 0.02812)
+    found = conversion.run_kind(args, without, "reference", 256, devices, ports, shifts, "ff", 1.4, 0.0,
+                                None, tmp_path / "runs", timeout=120 * 0.02812)
     print(f"reference: count {found.count} s, charge {found.charge * 1e9:.4g} nC, "
           f"timed out {found.timed_out}", flush=True)
     assert any("X2 left its cleared state" in line for line in lines)

@@ -37,9 +37,11 @@ def test_default_design_reads():
     ('structure = "leafquad"', 'structure = "ring"', "tree.structure"),
     ('structure = "leafquad"', '', "tree.structure"),
     ('[tree]\n', '[trees]\n', "tree"),
-    ('timeout_multiple = 120', 'timeout_multiple = 119', "conversion.timeout_multiple"),
+    ('timeout_multiple = 240', 'timeout_multiple = 119', "conversion.timeout_multiple"),
     ('k = 16', 'k = 0', "conversion.k"),
     ('precharge_time = 1e-6', 'precharge_time = "1u"', "conversion.precharge_time"),
+    ('load_capacitance = 0.0', 'load_capacitance = -1e-15', "conversion.load_capacitance"),
+    ('clock_hz = 1e7', 'clock_hz = 0.0', "conversion.clock_hz"),
 ])
 def test_bad_design_is_refused(tmp_path, old, new, key):
     print(f"checking that {key} is refused")

@@ -68,6 +68,10 @@ When DUT 1 or DUT 2 gives no count, the bench leaves the reference out and print
 
 The planted fault tests/faults/x_thresholds_swapped.patch exchanges the detector tables, and signoff checks that the energy row then fails.
 
+## Noise study
+
+`.venv/bin/python -m bowtreesizer.noise` simulates the whole core at tt, ss and ff and 0, 25, 50, 75 and 100 degC at 1.8 V, propagates the shot noise of the discharges, the detectors' starved stages and the counter's quantization through r, and chooses K, the reference time-out multiple M and the load capacitance C_L. It writes data/noise/tsense256.json, and with `--write` it writes its choice into the `[conversion]` table of the design file. `--points data/noise/tsense256.json` makes the choice again from the kept points without simulating. The simulation takes about 8 minutes on 4 workers and the choice about 20 s. doc/sizing.rst gives the method, the choice (K = 16, M = 240, no C_L) and the resolution at each corner and temperature, with the points where the trimmed reading's noise alone exceeds the error row.
+
 ## Least conversion time
 
 `.venv/bin/python scripts/conversion_bound.py` bounds the conversion time at ss, 0 degC and 1.4 V with the path's own diffusions alone. It integrates C dV / I over the swing from the precharged level to VM2, with each current taken at 17 levels, and prints the floor that the largest current over the swing gives beside it. It also bounds DUT 2 alone over the narrowest window that the detectors' threshold mismatch allows. doc/sizing.rst gives its figures. It takes about 30 s.
