@@ -34,6 +34,11 @@ STALLED_GROWTH = 10.0
 REACH = 1.5
 ATTEMPTS = 5
 
+# Stop a run under a time-out this far past it, and allow this many runs
+# more to reach it
+COVER = 1.01
+LATE_ATTEMPTS = 5
+
 # Timing of the precharge pulse within each deck, in s
 HOLD_RELEASE = 1e-9
 PRE_RISE = 10e-9
@@ -121,15 +126,19 @@ def sensing_device(devices, asserted):
 
 
 def cycle_from(kind, index, results, vdd, timeout):
-    """One precharge and discharge from the deck's results, or None while OUT2 has not risen."""
+    """One precharge and discharge from the deck's results, or None while OUT2 has not risen.
+
+    A reference whose OUT2 has not risen by its time-out, counted from the
+    release of PRE, has no count, so 1/d0 is taken as zero.
+    """
     if min(results["reset1"], results["reset2"]) < 0:
         return None
     edges = {"out1_fall": results["out1_fall"], "out2_fall": results["out2_fall"],
              "reset": max(results["reset1"], results["reset2"]) - PRE_RISE}
-    late = "t2" not in results or results["t2"] - results.get("t1", results["t2"]) > (timeout or 0)
-    if timeout and "t1" in results and "charge_timeout" in results and late:
-        return Cycle(kind, index, results["t1"], None, results["top"], timeout,
-                     results["timeout_at"] - PRE_RISE, -results["charge_timeout"], edges, None, True)
+    if timeout and "timeout_at" in results and "charge_timeout" in results:
+        if "t2" not in results or results["t2"] > results["timeout_at"]:
+            return Cycle(kind, index, results.get("t1"), None, results["top"], math.inf,
+                         results["timeout_at"] - PRE_RISE, -results["charge_timeout"], edges, None, True)
     if "t2" in results:
         if "t1" not in results or results["t2"] <= results["t1"]:
             return Cycle(kind, index, results.get("t1"), results["t2"], results["top"], None,
@@ -263,10 +272,17 @@ def run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
 
 def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, runs,
              timeout=None):
-    """Run one kind's deck with growing stop times until OUT2 rises or the time-out is covered."""
-    stop = FIRST_STOP
-    for attempt in range(1, ATTEMPTS + 1):
-        log(f"{kind} (index {index}): run {attempt} of {ATTEMPTS}, {stop:g} s")
+    """Run one kind's deck with growing stop times until OUT2 rises or the time-out is covered.
+
+    Under a time-out no run stops more than COVER past it, and LATE_ATTEMPTS
+    more runs are allowed, because a reference whose current is zero or
+    negative never reaches VM1 and only a run past its time-out ends it.
+    """
+    deadline = PRE_RISE + design["conversion"]["precharge_time"] + timeout if timeout else None
+    attempts = ATTEMPTS if deadline is None else ATTEMPTS + LATE_ATTEMPTS
+    stop = FIRST_STOP if deadline is None else min(FIRST_STOP, deadline * COVER)
+    for attempt in range(1, attempts + 1):
+        log(f"{kind} (index {index}): run {attempt} of {attempts}, {stop:g} s")
         results = run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
                            header, runs, stop, timeout)
         found = cycle_from(kind, index, results, vdd, timeout)
@@ -276,6 +292,8 @@ def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
             "OUT1 and OUT2 have not both fallen"
         log(f"{kind}: {state} by {stop:g} s, VCL at {results['vcl_end']:.4f} V")
         stop = next_stop(stop, results["peak"], results["vcl_end"], HOLD_LEVEL)
+        if deadline is not None:
+            stop = min(stop, deadline * COVER)
     return Cycle(kind, index, None, None, None, None, None, None, {}, stop / GROWTH, False)
 
 
@@ -489,13 +507,21 @@ def time_bound(design, ranks_path, corner, temp, low, high, runs=bench.RUNS, poi
             "floors": floors, "time": sum(times.values()), "shifts": shifts, "ranks": ranks}
 
 
-def reading(cycles, select, vdd, k):
-    """Energy in nJ and time in ms of one reading of k interleaved discharges of each kind."""
+def reading(cycles, select, vdd, k, ratio):
+    """Energy in nJ, time in ms and reference discharges of one reading.
+
+    The reading holds k discharges of each DUT and as many of the reference as
+    the rule takes from the counts, with one change of selection per discharge.
+    """
     if any(cycle.count is None or cycle.count <= 0 for cycle in cycles.values()):
-        return OUT_OF_RANGE, OUT_OF_RANGE
-    charge = sum(cycle.charge for cycle in cycles.values()) + len(cycles) * select
-    time = sum(cycle.cycle for cycle in cycles.values())
-    return k * vdd * charge * 1e9, k * time * 1e3
+        return OUT_OF_RANGE, OUT_OF_RANGE, None
+    reference = cycles["reference"]
+    repeats = {"dut1": k, "dut2": k,
+               "reference": core.reference_discharges(reference.count, cycles["dut2"].count, k, ratio,
+                                                      reference.timed_out)}
+    charge = sum(repeats[kind] * (cycle.charge + select) for kind, cycle in cycles.items())
+    time = sum(repeats[kind] * cycle.cycle for kind, cycle in cycles.items())
+    return vdd * charge * 1e9, time * 1e3, repeats["reference"]
 
 
 def run(args):
@@ -540,22 +566,25 @@ def run(args):
         cycles["reference"] = Cycle("reference", indices["reference"], None, None, None, None, None,
                                     None, {}, None, False)
     else:
-        timeout = setup["timeout_multiple"] * cycles["dut2"].count
+        whole = cycles["dut2"].t2 - PRE_RISE - setup["precharge_time"]
+        timeout = setup["timeout_multiple"] * whole
+        log(f"reference: time-out {timeout:.5g} s from the release of PRE, {setup['timeout_multiple']} "
+            f"times DUT 2's whole cycle of {whole:.5g} s")
         cycles["reference"] = run_kind(args, design, "reference", indices["reference"], *common,
                                        runs / "reference", timeout)
     select = select_charge(design, ports, corner, vdd, temp, header, runs / "select", args)
-    energy, time = reading(cycles, select, vdd, setup["k"])
-    return cycles, select, energy, time, vdd, setup
+    energy, time, references = reading(cycles, select, vdd, setup["k"], setup["reference_ratio"])
+    return cycles, select, energy, time, vdd, setup, references
 
 
-def report(cycles, select, energy, time, vdd, setup):
+def report(cycles, select, energy, time, vdd, setup, references=None):
     for cycle in cycles.values():
         if cycle.count is None:
             log(f"{cycle.kind}: no count, OUT1 at {cycle.t1}, OUT2 at {cycle.t2}")
             continue
-        timed = ", reference timed out" if cycle.timed_out else ""
-        log(f"{cycle.kind}: start {cycle.top:.4f} V, count {cycle.count:.5g} s, cycle {cycle.cycle:.5g} s, "
-            f"charge {cycle.charge * 1e15:.5g} fC, energy {vdd * cycle.charge * 1e12:.5g} pJ{timed}")
+        counted = "no count, timed out" if cycle.timed_out else f"count {cycle.count:.5g} s"
+        log(f"{cycle.kind}: start {cycle.top:.4f} V, {counted}, cycle {cycle.cycle:.5g} s, "
+            f"charge {cycle.charge * 1e15:.5g} fC, energy {vdd * cycle.charge * 1e12:.5g} pJ")
         log(f"{cycle.kind}: OUT1 and OUT2 low {cycle.edges['reset'] * 1e9:.4g} ns after PRE rose")
         for name in EDGES:
             if name in cycle.edges:
@@ -564,8 +593,14 @@ def report(cycles, select, energy, time, vdd, setup):
             log(f"{cycle.kind}: VCL at {cycle.edges['vcl1']:.4f} V when OUT1 rose and "
                 f"{cycle.edges['vcl2']:.4f} V when OUT2 rose")
     log(f"one change of selection draws {select * 1e15:.4g} fC")
-    log(f"one reading is {setup['k']} cycles of each kind, each computed from the single simulated "
-        f"cycle of its kind times its count, with one change of selection per cycle")
+    if references is not None:
+        reference, dut2 = cycles["reference"], cycles["dut2"]
+        ratio = "the reference timed out" if reference.timed_out else \
+            f"d0 / d2 = {reference.count / dut2.count:.4g}"
+        log(f"{ratio} against a reference ratio of {setup['reference_ratio']}, so the reading takes "
+            f"{references} reference discharge{'s' if references > 1 else ''}")
+    log(f"one reading is {setup['k']} cycles of each DUT and the reference cycles above, each computed "
+        f"from the single simulated cycle of its kind, with one change of selection per cycle")
     print(f"energy_nj = {energy:.6g}", flush=True)
     print(f"time_ms = {time:.6g}", flush=True)
 

@@ -171,3 +171,21 @@ def setting(value, variable, name):
     if value in (None, ""):
         raise CoreError(f"no {name}: pass --{name} or run under signoff, which sets {variable}")
     return value
+
+
+def reference_discharges(d0, d2, k, ratio, timed_out=False):
+    """Reference discharges of one reading under the rule that the chip applies to its own counts.
+
+    The reading takes one reference discharge when the first gives d0 at
+    least ratio times d2 or times out, and k otherwise.
+    """
+    if not (isinstance(k, int) and k >= 1):
+        raise CoreError(f"K = {k!r} is not a positive count")
+    if not (isinstance(ratio, int) and ratio >= 2 and ratio & (ratio - 1) == 0):
+        raise CoreError(f"the reference ratio {ratio!r} is not a power of two from 2")
+    if timed_out:
+        return 1
+    for name, value in (("d0", d0), ("d2", d2)):
+        if not isinstance(value, (int, float)) or not value > 0 or value != value:
+            raise CoreError(f"{name} = {value!r} is not a positive count")
+    return 1 if d0 >= ratio * d2 else k

@@ -285,6 +285,10 @@ def _tree(path, raw):
 
 TIMEOUT_MULTIPLE_MIN = 120
 
+# A single reference discharge off the centre of the reading does not cancel a
+# temperature ramp, so the rule keeps K of them wherever d0 is under this many d2.
+REFERENCE_RATIO_MIN = 16
+
 
 def _conversion(path, raw):
     """Check the averaging, the reference time-out and the precharge pulse."""
@@ -293,6 +297,7 @@ def _conversion(path, raw):
         _fail(path, "conversion", "missing table")
     result = {"k": _take(path, table, "k", int, "conversion"),
               "timeout_multiple": _take(path, table, "timeout_multiple", int, "conversion"),
+              "reference_ratio": _take(path, table, "reference_ratio", int, "conversion"),
               "precharge_time": _take(path, table, "precharge_time", float, "conversion"),
               "load_capacitance": _take(path, table, "load_capacitance", float, "conversion"),
               "clock_hz": _take(path, table, "clock_hz", float, "conversion")}
@@ -300,6 +305,9 @@ def _conversion(path, raw):
         _fail(path, "conversion.k", "needs at least one discharge of each kind")
     if result["timeout_multiple"] < TIMEOUT_MULTIPLE_MIN:
         _fail(path, "conversion.timeout_multiple", f"must be at least {TIMEOUT_MULTIPLE_MIN}")
+    ratio = result["reference_ratio"]
+    if ratio < REFERENCE_RATIO_MIN or ratio & (ratio - 1):
+        _fail(path, "conversion.reference_ratio", f"must be a power of two of at least {REFERENCE_RATIO_MIN}")
     if not 0 < result["precharge_time"] <= 1e-3:
         _fail(path, "conversion.precharge_time", "must lie above 0 and at most 1 ms")
     if result["load_capacitance"] < 0:

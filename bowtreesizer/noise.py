@@ -43,6 +43,14 @@ STEP_LIMIT = 0.5
 SIGMAS = 3.0
 TIME_CORNER = "ss"
 
+# Candidates of the reference ratio T. The least one is taken that raises the
+# trimmed deviation by at most GROWTH at every point against K reference
+# discharges, and that keeps the energy row with d0 / d2 divided by MARGIN,
+# so that a weaker DUT 2 or a warmer die does not tip a corner into K of them.
+RATIO_CHOICES = (16, 32, 64, 128, 256)
+GROWTH = 1.1
+MARGIN = 2.0
+
 # Interleaved order of the single discharges within each group of six
 ORDER = ("dut1", "dut2", "reference", "reference", "dut2", "dut1")
 
@@ -285,20 +293,51 @@ def kind_figures(entry, top, added=0.0):
             "top_supply": supply[-1], "stages": delays}
 
 
-def sequence(k):
-    """Order of the 3 k single discharges of one reading, which cancels a linear drift in each kind's mean."""
+def point_figures(point, extra, kept={}):
+    """Figures of every kind at one point, kept per point and added capacitance.
+
+    The chooser evaluates each point hundreds of times. The kept entry holds
+    the point itself, so that a new point at a reused address is not mistaken
+    for it.
+    """
+    key = (id(point), extra)
+    found = kept.get(key)
+    if found is None or found[0] is not point:
+        found = (point, {kind: kind_figures(point["kinds"][kind], point["top"], extra) for kind in KINDS})
+        kept[key] = found
+    return found[1]
+
+
+def sequence(k, references=None):
+    """Order of the single discharges of one reading.
+
+    With k reference discharges it repeats ORDER, which cancels a linear drift
+    in each kind's mean. With one, the reading keeps the first and leaves out
+    the reference's later places, so DUT 1 and DUT 2 still share their mean
+    position.
+    """
     if k < 2 or k % 2:
         raise NoiseError(f"K = {k} does not fill the interleaved order of pairs")
-    return list(ORDER) * (k // 2)
+    order = list(ORDER) * (k // 2)
+    if references in (None, k):
+        return order
+    if references != 1:
+        raise NoiseError(f"a reading takes 1 or K = {k} reference discharges, not {references!r}")
+    first = order.index("reference")
+    return order[:first + 1] + [kind for kind in order[first + 1:] if kind != "reference"]
 
 
-def evaluate(point, k, m, clock_hz, added=0.0):
-    """Mean ratio, its variance, cycles and energy of one reading at one point."""
+def evaluate(point, k, m, clock_hz, added=0.0, reference_ratio=None, margin=1.0):
+    """Mean ratio, its variance, cycles and energy of one reading at one point.
+
+    With a reference ratio the reading takes as many reference discharges as
+    the rule gives from the counts, with d2 taken margin times longer.
+    """
     missing = [kind for kind in KINDS if kind not in point.get("kinds", {})]
     if missing:
         raise NoiseError(f"{point.get('corner')}, {point.get('temp')} degC: no {', '.join(missing)}")
     extra = added - point.get("load_capacitance", 0.0)
-    figures = {kind: kind_figures(point["kinds"][kind], point["top"], extra) for kind in KINDS}
+    figures = point_figures(point, extra)
     quantization = quantization_variance(clock_hz)
     variances = {kind: figure["shot"] + figure["detectors"] + quantization
                  for kind, figure in figures.items()}
@@ -306,12 +345,15 @@ def evaluate(point, k, m, clock_hz, added=0.0):
     whole2, whole0 = figures["dut2"]["whole"], figures["reference"]["whole"]
     timed_out = whole0 > m * whole2
     kept = None if timed_out else d0
+    references = k if reference_ratio is None else \
+        core.reference_discharges(d0, margin * d2, k, reference_ratio, timed_out)
     gradient = ratio_gradient(d1, d2, kept)
-    variance = (gradient[0] ** 2 * variances["dut1"] + gradient[1] ** 2 * variances["dut2"]
-                + (0.0 if timed_out else gradient[2] ** 2 * variances["reference"])) / k
+    variance = ((gradient[0] ** 2 * variances["dut1"] + gradient[1] ** 2 * variances["dut2"]) / k
+                + (0.0 if timed_out else gradient[2] ** 2 * variances["reference"] / references))
 
-    # cycles and charge of k discharges of each kind
+    # cycles and charge of k discharges of each DUT and of the reference's discharges
     loads = sum(core.farads(load) for load in core.OUTPUT_LOADS.values()) * VDD
+    repeats = {"dut1": k, "dut2": k, "reference": references}
     cycles, charges = {}, {}
     for kind, figure in figures.items():
         cycle, drawn = figure["whole"], figure["drawn"]
@@ -322,13 +364,14 @@ def evaluate(point, k, m, clock_hz, added=0.0):
     return {"corner": point["corner"], "temp": point["temp"], "k": k, "m": m, "added": added,
             "ratio": ratio(d1, d2, kept), "true_ratio": ratio(d1, d2, d0), "variance": variance,
             "timed_out": timed_out, "reference_multiple": whole0 / whole2,
-            "counts": {"dut1": d1, "dut2": d2, "reference": d0},
+            "references": references, "counts": {"dut1": d1, "dut2": d2, "reference": d0},
             "variances": variances, "shot": {kind: figures[kind]["shot"] for kind in KINDS},
             "detectors": {kind: figures[kind]["detectors"] for kind in KINDS},
             "quantization": quantization,
             "thermal_volts": thermal_charge(figures["dut1"]["capacitance"], point["temp"])
             / figures["dut1"]["capacitance"],
-            "time": k * sum(cycles.values()), "energy": k * VDD * sum(charges.values()),
+            "time": sum(repeats[kind] * cycles[kind] for kind in KINDS),
+            "energy": VDD * sum(repeats[kind] * charges[kind] for kind in KINDS),
             "cycles": cycles, "charges": charges}
 
 
@@ -347,13 +390,37 @@ def firing_temperature(temps, multiples, m):
     raise NoiseError("the time-out changes state without a crossing")
 
 
-def corner_study(points, k, m, clock_hz, added=0.0):
-    """Deviation of one reading and of the trimmed reading, in degC, over one corner's temperatures."""
+def firing_step(rows, firing, slope):
+    """Jump of the trimmed reading in degC where the time-out starts to fire, or zero outside the range.
+
+    Each count is interpolated exponentially in temperature to the firing
+    point, and the jump is the change of r when 1/d0 is dropped there.
+    """
+    if not isinstance(firing, float):
+        return 0.0
+    temps = [row["temp"] for row in rows]
+    index = next((i for i in range(1, len(temps)) if temps[i - 1] <= firing <= temps[i]), None)
+    if index is None:
+        raise NoiseError(f"the firing temperature {firing:g} degC lies outside the points")
+    share = (firing - temps[index - 1]) / (temps[index] - temps[index - 1])
+    counts = {kind: rows[index - 1]["counts"][kind] * (rows[index]["counts"][kind]
+                                                       / rows[index - 1]["counts"][kind]) ** share
+              for kind in KINDS}
+    jump = ratio(counts["dut1"], counts["dut2"], counts["reference"]) - ratio(counts["dut1"], counts["dut2"])
+    return abs(jump / slope)
+
+
+def corner_study(points, k, m, clock_hz, added=0.0, reference_ratio=None, margin=1.0):
+    """Deviation of one reading and of the trimmed reading, in degC, over one corner's temperatures.
+
+    Each row's step is the error that the time-out leaves at its temperature,
+    and the corner's step adds the jump where the time-out starts to fire.
+    """
     by_temp = {point["temp"]: point for point in points}
     temps = sorted(by_temp)
     if len(temps) < 3 or len(points) != len(temps):
         raise NoiseError("a corner needs three or more distinct temperatures")
-    rows = [evaluate(by_temp[temp], k, m, clock_hz, added) for temp in temps]
+    rows = [evaluate(by_temp[temp], k, m, clock_hz, added, reference_ratio, margin) for temp in temps]
     low, high = rows[0], rows[-1]
     span = temps[-1] - temps[0]
     slope = (high["ratio"] - low["ratio"]) / span
@@ -369,6 +436,7 @@ def corner_study(points, k, m, clock_hz, added=0.0):
         true_reading = temps[0] + (row["true_ratio"] - low["true_ratio"]) / true_slope
         row["step"] = abs(reading - true_reading)
     firing = firing_temperature(temps, [row["reference_multiple"] for row in rows], m)
+    rows[0]["firing_step"] = firing_step(rows, firing, slope)
     return rows, firing
 
 
@@ -379,29 +447,60 @@ def by_corner(points):
     return groups
 
 
-def energies(groups, k, m, clock_hz, added, nearest):
+def energies(groups, k, m, clock_hz, added, nearest, reference_ratio=None, margin=1.0):
     """Energy and time of one reading at the energy row's temperature, by corner."""
     found = {}
     for corner, corner_points in groups.items():
-        rows, _ = corner_study(corner_points, k, m, clock_hz, added)
+        rows, _ = corner_study(corner_points, k, m, clock_hz, added, reference_ratio, margin)
         near = min(rows, key=lambda row: (abs(row["temp"] - nearest), row["temp"]))
         found[corner] = (near["energy"], near["time"])
     return found
 
 
-def choose(points, residual, limit, clock_hz, energy_limit, current, ks=K_CHOICES, ms=M_CHOICES,
-           loads=LOAD_CHOICES, nearest=27.0, longest=None):
-    """Time-out multiple, K and C_L of the reading.
+def corner_step(rows):
+    """Largest step of a corner, at its points and where the time-out starts to fire."""
+    return max([row["step"] for row in rows] + [rows[0]["firing_step"]])
 
-    M is the least candidate whose step stays within STEP_LIMIT. K and C_L
-    must keep the energy at the energy row's temperature within its limit at
-    every corner where the current design keeps it there, so that the choice
-    never breaks that row, and must not lengthen the reading beyond the
-    current design's, or beyond longest where it is given, at the coldest
-    point of the conversion-time row's corner, which is out of reach. Among those, the choice has the fewest points where
-    three sigma of the trimmed reading exceeds the noise budget, then the
-    least of the largest three sigma over all points, then the least energy
-    at the worst corner. The points over the budget are risks of the error row.
+
+def least_ratio(groups, k, m, clock_hz, added, energy_limit, nearest, ratios=RATIO_CHOICES):
+    """Least reference ratio that keeps the noise within GROWTH and the energy within its limit.
+
+    The energy is checked at every corner with d0 / d2 divided by MARGIN.
+    Returns the ratio, or None when no candidate fits.
+    """
+    full = {corner: corner_study(corner_points, k, m, clock_hz, added)[0]
+            for corner, corner_points in groups.items()}
+    for candidate in sorted(set(ratios)):
+        if candidate < designlib.REFERENCE_RATIO_MIN:
+            continue
+        grown = False
+        for corner, corner_points in groups.items():
+            rows, _ = corner_study(corner_points, k, m, clock_hz, added, candidate)
+            grown |= any(row["trimmed"] > GROWTH * whole["trimmed"] for row, whole in zip(rows, full[corner]))
+        if grown:
+            continue
+        found = energies(groups, k, m, clock_hz, added, nearest, candidate, MARGIN)
+        if all(energy <= energy_limit for energy, _ in found.values()):
+            return candidate
+    return None
+
+
+def choose(points, residual, limit, clock_hz, energy_limit, current, ks=K_CHOICES, ms=M_CHOICES,
+           loads=LOAD_CHOICES, nearest=27.0, longest=None, ratios=RATIO_CHOICES):
+    """Time-out multiple, K, C_L and the reference ratio of the reading.
+
+    M is the least candidate whose step stays within STEP_LIMIT, at the points
+    and where the time-out starts to fire. For each K and C_L the reference
+    ratio is the least candidate that keeps the trimmed deviation within
+    GROWTH of K reference discharges at every point and the energy at the
+    energy row's temperature within its limit at every corner, with d0 / d2
+    divided by MARGIN. The reading must not grow beyond the current design's,
+    or beyond longest where it is given, at the coldest point of the
+    conversion-time row's corner, which is out of reach. Among those, the
+    choice has the fewest points where three sigma of the trimmed reading
+    exceeds the noise budget, then the least of the largest three sigma over
+    all points, then the least energy at the worst corner. The points over the
+    budget are risks of the error row.
     """
     groups = by_corner(points)
     if not groups:
@@ -413,8 +512,8 @@ def choose(points, residual, limit, clock_hz, energy_limit, current, ks=K_CHOICE
     # time-out multiple
     steps = {}
     for m in allowed:
-        steps[m] = max(row["step"] for corner_points in groups.values()
-                       for row in corner_study(corner_points, min(ks), m, clock_hz)[0])
+        steps[m] = max(corner_step(corner_study(corner_points, min(ks), m, clock_hz)[0])
+                       for corner_points in groups.values())
     fitting = [m for m in allowed if steps[m] <= STEP_LIMIT]
     if not fitting:
         raise NoiseError(f"no time-out multiple keeps its step within {STEP_LIMIT} degC "
@@ -425,47 +524,46 @@ def choose(points, residual, limit, clock_hz, energy_limit, current, ks=K_CHOICE
         raise NoiseError(f"the residual {residual:.3g} and the step {steps[m]:.3g} degC leave no "
                          f"noise budget under {limit:g} degC")
 
-    # corners where the current design meets the energy row
-    today = energies(groups, current["k"], current["timeout_multiple"], clock_hz,
-                     current["load_capacitance"], nearest)
-    kept = sorted(corner for corner, (energy, _) in today.items() if energy <= energy_limit)
+    # longest reading at the conversion-time row's corner
     if TIME_CORNER not in groups:
         raise NoiseError(f"no points at {TIME_CORNER}, the conversion-time row's corner")
     coldest = min(point["temp"] for point in groups[TIME_CORNER])
     if longest is None:
         longest = energies(groups, current["k"], current["timeout_multiple"], clock_hz,
-                           current["load_capacitance"], coldest)[TIME_CORNER][1]
+                           current["load_capacitance"], coldest,
+                           current.get("reference_ratio"))[TIME_CORNER][1]
 
-    # averaging and C_L
+    # averaging, C_L and the reference ratio
     options = []
     for added in sorted(set(loads)):
         if added < 0:
             raise NoiseError(f"C_L candidate {added!r} F is negative")
         for k in sorted(set(ks)):
             sequence(k)
-            found = energies(groups, k, m, clock_hz, added, nearest)
-            if any(found[corner][0] > energy_limit for corner in kept):
+            chosen_ratio = least_ratio(groups, k, m, clock_hz, added, energy_limit, nearest, ratios)
+            if chosen_ratio is None:
                 continue
-            if energies(groups, k, m, clock_hz, added, coldest)[TIME_CORNER][1] > longest:
+            if energies(groups, k, m, clock_hz, added, coldest, chosen_ratio)[TIME_CORNER][1] > longest:
                 continue
+            found = energies(groups, k, m, clock_hz, added, nearest, chosen_ratio)
             spreads = []
             for corner, corner_points in sorted(groups.items()):
-                rows, _ = corner_study(corner_points, k, m, clock_hz, added)
+                rows, _ = corner_study(corner_points, k, m, clock_hz, added, chosen_ratio)
                 spreads += [(corner, row["temp"], SIGMAS * row["trimmed"]) for row in rows]
             risks = [spread for spread in spreads if spread[2] > budget]
             worst = max(spread[2] for spread in spreads)
             energy = max(value[0] for value in found.values())
             time = max(value[1] for value in found.values())
-            options.append((len(risks), worst, energy, time, added, k, risks))
+            options.append((len(risks), worst, energy, time, added, k, chosen_ratio, risks))
     if not options:
-        raise NoiseError(f"no candidate keeps the energy within {energy_limit * 1e9:g} nJ at "
-                         f"{', '.join(kept)} and the reading at {TIME_CORNER} and {coldest:g} degC "
-                         f"within {longest:.4g} s")
-    _, worst, energy, time, added, k, risks = min(options, key=lambda option: option[:6])
-    return {"k": k, "timeout_multiple": m, "load_capacitance": added, "budget": budget,
-            "step": steps[m], "steps": steps, "worst": worst, "energy": energy, "time": time,
-            "energy_corners": kept, "longest": longest, "risks": [{"corner": c, "temp": t, "three_sigma": s}
-                                               for c, t, s in risks]}
+        raise NoiseError(f"no candidate keeps the energy within {energy_limit * 1e9:g} nJ at every "
+                         f"corner and the reading at {TIME_CORNER} and {coldest:g} degC within "
+                         f"{longest:.4g} s")
+    _, worst, energy, time, added, k, chosen_ratio, risks = min(options, key=lambda option: option[:7])
+    return {"k": k, "timeout_multiple": m, "load_capacitance": added, "reference_ratio": chosen_ratio,
+            "budget": budget, "step": steps[m], "steps": steps, "worst": worst, "energy": energy,
+            "time": time, "longest": longest,
+            "risks": [{"corner": c, "temp": t, "three_sigma": s} for c, t, s in risks]}
 
 
 # Poisson arrivals
@@ -497,8 +595,13 @@ def simulate_counts(figure_entry, k, clock_hz, readings, generator, added=0.0):
     return counts.mean(axis=1) / clock_hz
 
 
-def simulate_trimmed(points, temp, k, m, clock_hz, readings=READINGS, seed=SEED, added=0.0):
-    """Deviation in degC of seeded trimmed readings at one temperature of one corner."""
+def simulate_trimmed(points, temp, k, m, clock_hz, readings=READINGS, seed=SEED, added=0.0,
+                     reference_ratio=None):
+    """Deviation in degC of seeded trimmed readings at one temperature of one corner.
+
+    The number of reference discharges at each point follows the rule from
+    the mean counts, as in the propagation.
+    """
     if readings < 2:
         raise NoiseError("the simulation needs two or more readings")
     by_temp = {point["temp"]: point for point in points}
@@ -512,7 +615,12 @@ def simulate_trimmed(points, temp, k, m, clock_hz, readings=READINGS, seed=SEED,
         extra = added - point.get("load_capacitance", 0.0)
         figures = {kind: kind_figures(point["kinds"][kind], point["top"], extra) for kind in KINDS}
         timed_out = figures["reference"]["whole"] > m * figures["dut2"]["whole"]
-        counts = {kind: simulate_counts(point["kinds"][kind], k, clock_hz, readings, generator, extra)
+        repeats = {"dut1": k, "dut2": k, "reference": k}
+        if reference_ratio is not None:
+            repeats["reference"] = core.reference_discharges(
+                figures["reference"]["count"], figures["dut2"]["count"], k, reference_ratio, timed_out)
+        counts = {kind: simulate_counts(point["kinds"][kind], repeats[kind], clock_hz, readings, generator,
+                                        extra)
                   for kind in KINDS}
         d0 = None if timed_out else counts["reference"]
         ratios[at] = ratio(counts["dut1"], counts["dut2"], d0)
@@ -528,10 +636,13 @@ def study(points, clock_hz, residual, limit, energy_limit, current, chosen=None)
     corners = {}
     for corner, corner_points in by_corner(points).items():
         rows, firing = corner_study(corner_points, chosen["k"], chosen["timeout_multiple"], clock_hz,
-                                    chosen["load_capacitance"])
+                                    chosen["load_capacitance"], chosen["reference_ratio"])
+        full, _ = corner_study(corner_points, chosen["k"], chosen["timeout_multiple"], clock_hz,
+                               chosen["load_capacitance"])
         single, _ = corner_study(corner_points, 2, chosen["timeout_multiple"], clock_hz,
-                                 chosen["load_capacitance"])
-        corners[corner] = {"rows": rows, "firing": firing, "single": single}
+                                 chosen["load_capacitance"], chosen["reference_ratio"])
+        corners[corner] = {"rows": rows, "firing": firing, "firing_step": rows[0]["firing_step"],
+                           "full": full, "single": single}
     return chosen, corners
 
 
@@ -561,9 +672,10 @@ def limit_of(limits_path, row="trim_error"):
 
 
 def write_choice(design_path, chosen):
-    """Write K, M and C_L into the [conversion] table of the design file."""
+    """Write K, M, the reference ratio and C_L into the [conversion] table of the design file."""
     text = Path(design_path).read_text()
     for key, value in (("k", str(chosen["k"])), ("timeout_multiple", str(chosen["timeout_multiple"])),
+                       ("reference_ratio", str(chosen["reference_ratio"])),
                        ("load_capacitance", repr(float(chosen["load_capacitance"])))):
         text, found = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.MULTILINE)
         if not found:
@@ -583,30 +695,34 @@ def rounded(value):
 
 
 def report(chosen, corners, clock_hz):
-    log(f"chosen: K = {chosen['k']}, M = {chosen['timeout_multiple']}, C_L "
-        f"{chosen['load_capacitance'] * 1e15:g} fF, clock {clock_hz / 1e6:g} MHz; time-out step "
-        f"{chosen['step']:.3g} degC, noise budget {chosen['budget']:.3g} degC, energy within the "
-        f"energy row at {', '.join(chosen['energy_corners']) or 'no corner'}")
+    log(f"chosen: K = {chosen['k']}, M = {chosen['timeout_multiple']}, reference ratio "
+        f"{chosen['reference_ratio']}, C_L {chosen['load_capacitance'] * 1e15:g} fF, clock "
+        f"{clock_hz / 1e6:g} MHz; time-out step {chosen['step']:.3g} degC, noise budget "
+        f"{chosen['budget']:.3g} degC, energy at most {chosen['energy'] * 1e9:.4g} nJ")
     for risk in chosen["risks"]:
         log(f"risk of the error row: three sigma of the trimmed reading {risk['three_sigma']:.3g} degC "
             f"at {risk['corner']}, {risk['temp']:g} degC, over the budget")
     for corner, found in corners.items():
         firing = found["firing"]
-        where = f"{firing:.1f} degC" if isinstance(firing, float) else firing
+        where = f"at {firing:.1f} degC, with a jump of {found['firing_step']:.3g} degC" \
+            if isinstance(firing, float) else firing
         log(f"{corner}: the time-out fires {where}")
-        for row, single in zip(found["rows"], found["single"]):
+        for row, full, single in zip(found["rows"], found["full"], found["single"]):
+            counts = row["counts"]
             log(f"{corner}, {row['temp']:g} degC: one reading {row['sigma']:.3g} degC rms, trimmed "
-                f"{row['trimmed']:.3g} degC rms, single pair {single['sigma']:.3g} degC, d1 "
-                f"{row['counts']['dut1'] * 1e3:.4g} ms, d2 {row['counts']['dut2'] * 1e3:.4g} ms, d0/d2 "
-                f"{row['reference_multiple']:.3g}{' (timed out)' if row['timed_out'] else ''}, "
-                f"{row['energy'] * 1e9:.4g} nJ, {row['time']:.4g} s")
+                f"{row['trimmed']:.3g} degC rms ({full['trimmed']:.3g} with K reference discharges), "
+                f"single pair {single['sigma']:.3g} degC, d1 {counts['dut1'] * 1e3:.4g} ms, d2 "
+                f"{counts['dut2'] * 1e3:.4g} ms, d0/d2 {counts['reference'] / counts['dut2']:.3g} "
+                f"(whole cycles {row['reference_multiple']:.3g}{', timed out' if row['timed_out'] else ''}), "
+                f"{row['references']} reference discharges, {row['energy'] * 1e9:.4g} nJ, {row['time']:.4g} s")
 
 
 def parser():
     words = argparse.ArgumentParser(
         prog="python -m bowtreesizer.noise",
         description="Shot noise, detector noise and quantization of the reading, propagated "
-                    "through r at tt, ss and ff and 0 to 100 degC, and the choice of K, M and C_L.")
+                    "through r at tt, ss and ff and 0 to 100 degC, and the choice of K, M, the "
+                    "reference ratio and C_L.")
     words.add_argument("--design", default="designs/tsense256.toml")
     words.add_argument("--netlist", default="build/netlist/tsense256.spice")
     words.add_argument("--ranks", default="data/ranks/tsense256.json")
@@ -648,7 +764,7 @@ def main(argv=None):
         log(f"wrote {out}")
         if args.write:
             write_choice(args.design, chosen)
-            log(f"wrote K, M and C_L into {args.design}")
+            log(f"wrote K, M, the reference ratio and C_L into {args.design}")
     except (NoiseError, conversion.ConversionError, core.CoreError, bench.BenchError,
             designlib.DesignError, json.JSONDecodeError, OSError) as error:
         print(f"noise: error: {str(error)[:conversion.MESSAGE]}", file=sys.stderr, flush=True)

@@ -95,16 +95,16 @@ S4   the compensated ratio was the reciprocal r = d1 (d0 - d2) / (d2 (d0 - d1)) 
      for                                                                                     built yet (the issue on the trim and supply benches), and
                                                                                              neither is the logic test of the quotient (the control-logic
                                                                                              issue).
-S5   whether d0 is measured depended on a     the reference is converted in every reading    The conversion bench converts the reference in every reading
-     corner and temperature that the chip     under one time-out, M times DUT 2's whole      and counts its wait in time and energy, and
-     does not know                            cycle, both counted from the release of PRE,   tests/test_conversion.py checks a reference that stops at
-                                              and 1/d0 is zero only on time-out              its time-out and one that ends before it. The bench still
-                                                                                             counts the time-out from the reference's OUT1 (U1). The
-                                                                                             noise study applies the same rule, sets M = 240 from the
-                                                                                             step that the time-out leaves, and tests/test_noise.py
-                                                                                             checks that 1/d0 is dropped only past the time-out. The
-                                                                                             logic and the trim bench are not built yet (the control-
-                                                                                             logic issue, the issue on the trim and supply benches).
+S5   whether d0 is measured depended on a     the reference is converted in every reading    The conversion bench converts the reference in every
+     corner and temperature that the chip     under one time-out, M times DUT 2's whole      reading, counts its time-out from the release of PRE and
+     does not know                            cycle, both counted from the release of PRE,   counts its wait in time and energy. tests/test_conversion.py
+                                              and 1/d0 is zero only on time-out              checks a reference that stops at its time-out, with and
+                                                                                             without OUT1, and one that ends before it. The noise study
+                                                                                             applies the same rule, sets M = 480 from the step that the
+                                                                                             time-out leaves, and tests/test_noise.py checks that 1/d0 is
+                                                                                             dropped only past the time-out. The logic and the trim bench
+                                                                                             are not built yet (the control-logic issue, the issue on the
+                                                                                             trim and supply benches).
 ==== ======================================== ============================================== ============================================================
 
 Findings on the detectors
@@ -132,24 +132,28 @@ T1   a starved output stage costs hundreds of the latch, whose OUT edge unstarve
 Tests of the noise study
 ------------------------
 
-``python -m bowtreesizer.noise`` propagates the noise of the reading and chooses K, M and C_L. These tests in tests/test_noise.py stand for the noise part of S1 and for S5, T2, T3 and T5.
+``python -m bowtreesizer.noise`` propagates the noise of the reading and chooses K, M, the reference ratio and C_L. These tests in tests/test_noise.py stand for the noise part of S1 and for S5, T2, T3 and T5.
 
 ==== ============================================================================================================
 No.  Test
 ==== ============================================================================================================
-S1   A trimmed reading at ss and 50 degC with the chosen K, M and C_L, propagated from the committed record of
+S1   A trimmed reading at ss and 50 degC with the chosen K, M, ratio and C_L, propagated from the record of
      the study, agrees with 2,000 seeded readings drawn from Poisson arrivals of electrons at the DUT channel,
      the path junctions and both detectors' stages within 10% (3.204 against 3.235 degC rms). The chooser is
      tested just inside and just past the energy limit, the time limit and the noise budget, in both orders of
      its candidates, and with garbled or missing points, which fail.
 S5   The ratio drops 1/d0 only where the reference's whole cycle exceeds M times DUT 2's, checked just past and
      just short of the time-out.
-T2   The temperature at which the time-out fires is interpolated at each corner and reported, and the test
-     holds it to hand figures for a crossing in either direction, for no crossing and for a time-out over the
-     whole range. The step that the time-out leaves sets M, tested just inside and past its 0.5 degC limit.
+T2   The temperature at which the time-out fires is interpolated at each corner and reported, and the test holds
+     it to hand figures for a crossing in either direction, for no crossing and for a time-out over the whole
+     range. The step that the time-out leaves sets M, tested just inside and past its 0.5 degC limit. The step
+     includes the jump of the trimmed reading where the time-out starts to fire, which a test holds to a hand
+     figure from counts interpolated to the firing temperature.
 T3   The order of the 3 K single discharges repeats DUT 1, DUT 2, reference, reference, DUT 2, DUT 1, and the
      test checks that each kind has the same mean position, so that a linear drift cancels, and that an odd K
-     fails. The reading under a ramp belongs to the trim bench.
+     fails. With one reference discharge the order keeps the first and leaves out the later ones, and the test
+     checks that DUT 1 and DUT 2 keep the same mean position and that no other count of reference discharges is
+     accepted. The reading under a ramp belongs to the trim bench.
 T5   The tool's noise density of one zero-VGS lvt DUT, from its simulated current at tt and 27 degC, equals the
      density of Poisson arrivals of its electrons within 10%, and so equals 2qI (7.424e-32 against
      7.471e-32 A^2/Hz at 231.7 fA).
@@ -158,18 +162,24 @@ T5   The tool's noise density of one zero-VGS lvt DUT, from its simulated curren
 Review after the first sizing results
 -------------------------------------
 
-The first sizing results led to a further review of the reference's time-out, the off-branch row, the conversion time and the energy. Its findings are U1 to U5. The plan carries each fix, the figures of U4 are corrected there, and the locked row carries the record of U5. The rest is not built yet, and each row names the open issue that will cover it.
+The first sizing results led to a further review of the reference's time-out, the off-branch row, the conversion time and the energy. Its findings are U1 to U5. The plan carries each fix, the figures of U4 are corrected there, and the locked row carries the record of U5. The conversion bench, the noise study and the budget now cover U1, U3 and U4. Each row names what is left and the open issue that will cover it.
 
 ==== ======================================== ======================================== ============================================================
 No.  Finding                                  Fix                                      Test or run
 ==== ======================================== ======================================== ============================================================
-U1   In a well held at VCL the reference      The time-out is M times DUT 2's whole    Not built yet. The conversion bench still starts the
-     keeps only its own drain junction, whose cycle, both counted from the release of  time-out at the reference's OUT1 and sets it to M times DUT
-     current can turn negative near VM2, so   PRE. The follower's budget counts the    2's count from OUT1 to OUT2. A bench case whose reference
-     the reference may never reach VM1. A     reference's wait and the sign of J at    current is zero or negative and that ends at the time-out
-     time-out that starts at the reference's  VM2.                                     counted from PRE belongs to the energy issue, and the
-     OUT1 then bounds nothing.                                                         tsense_ctrl test of that time-out to the control-logic
-                                                                                       issue.
+U1   In a well held at VCL the reference      The time-out is M times DUT 2's whole    The conversion bench counts the time-out from the release of
+     keeps only its own drain junction, whose cycle, both counted from the release of  PRE, M times DUT 2's cycle from the release of PRE to OUT2.
+     current can turn negative near VM2, so   PRE. The follower's budget counts the    tests/test_conversion.py adds a 30 pA source that charges
+     the reference may never reach VM1. A     reference's wait and the sign of J at    the reference leaf
+     time-out that starts at the reference's  VM2.                                     (tests/cases/reference_charging_source.spice) and runs the
+     OUT1 then bounds nothing.                                                         reference at ff, 100 degC and 1.8 V under a 50 ms time-out.
+                                                                                       VCL never reaches VM1 and the cycle ends at the time-out
+                                                                                       counted from PRE. Unit tests cover a timed-out reference
+                                                                                       with and without OUT1, a stalled reference that runs on to
+                                                                                       its time-out and the extra runs under a long time-out. The
+                                                                                       tsense_ctrl test of the time-out belongs to the control-
+                                                                                       logic issue, and the follower to the issue on the well held
+                                                                                       at VCL.
 U2   The follower's budget for the off-branch Three sigma of the offset within about   Not built yet. The chosen leafquad tree has no well, and
      row was wrong in its offset, its sink    6.5 mV, the whole well current in the    tests/test_follower.py keeps the first follower, whose
      current and its settling model. The open sink, the open switches' channels in the offset under mismatch and settling stand as expected
@@ -177,16 +187,20 @@ U2   The follower's budget for the off-branch Three sigma of the offset within a
      well draws far more than its deep n-well resistor-free well diode, and the input  degC and its settling transient belong to the issue on the
      junction, and the combined library's     capacitance counted in C_eff and energy. well held at VCL.
      pw2dn does not simulate a large well.
-U3   A count of reference cycles keyed on d0  The number of reference cycles is keyed  Not built yet. The conversion bench takes K = 16 cycles of
-     alone starves ss, because d0 is about    on the measured d0/d2.                   every kind. The rule and its tests belong to the energy
-     the same at every corner while J / I                                              issue, and the noise propagation at ss and 27 degC under
-     differs about a hundredfold between ss                                            that rule to the noise issue.
-     and ff.
-U4   Four figures of the first sizing results Corrected in the plan, in "The sensor    The energy budget table with one entry checked by hand is
-     did not add up. They were the floor of   core" and "Energy per conversion".       not built yet (the energy issue).
-     the reference's cycle, the reference's
-     share of the ff reading, the time-out
-     step in degC and J / I at ss and 0 degC.
+U3   A count of reference cycles keyed on d0  The number of reference cycles is keyed  A reading takes one reference discharge when the first gives
+     alone starves ss, because d0 is about    on the measured d0/d2.                   d0 at least T = 16 times d2 or times out, and K otherwise
+     the same at every corner while J / I                                              (core.reference_discharges, used by the conversion bench and
+     differs about a hundredfold between ss                                            the noise study). Tests hold the rule just short of and past
+     and ff.                                                                           the ratio, on a time-out, and on missing or garbled counts,
+                                                                                       which fail. In the noise propagation ss keeps 16 reference
+                                                                                       discharges at every temperature (d0 / d2 of the counts at
+                                                                                       most 5.79), and the conversion bench reads d0 / d2 = 2.348
+                                                                                       at ss, 27 degC and 1.8 V, where the reading keeps 16.
+U4   Four figures of the first sizing results Corrected in the plan, in "The sensor    The budget table in doc/sizing.rst comes from python -m
+     did not add up. They were the floor of   core" and "Energy per conversion".       bowtreesizer.budget. tests/test_budget.py holds the current
+     the reference's cycle, the reference's                                            of the 256 unselected DUTs at ff, 27 degC and 1.8 V to 256
+     share of the ff reading, the time-out                                             single DUTs with their drains at the held leaf level within
+     step in degC and J / I at ss and 0 degC.                                          5%, and checks that the energy parts add up to the reading.
 U5   The conversion-time row's out_of_reach   The locked row names the three recorded  The locked row names the three patches in designs/attempts/,
      entry did not exist, because signoff     attempts, and the pending reason gives   and each patch begins with what it changed, its figure at
      takes it only on the locked row.         the bound and the best figure.           ss, 0 degC and 1.4 V and the commands that measured it.
@@ -199,3 +213,51 @@ U5   The conversion-time row's out_of_reach   The locked row names the three rec
                                                                                        nor a release run printed anything about them. That waits
                                                                                        for the core layout issue.
 ==== ======================================== ======================================== ============================================================
+
+Review of the reference rule
+----------------------------
+
+Before the reference rule was built, one reviewer who had only the plan, the specification and the proposal reviewed it, working by hand and with two short ngspice runs of single devices on the combined models (gmin 1e-18 S, drawn diffusion areas). The proposal was one reference discharge when the first gives d0 at least T times d2 and K otherwise, with the time-out counted from PRE and T, K and M chosen by the noise study. The rule was built with the fixes below.
+
+==== ======================================== ======== ======================================== ========================================================
+No.  Finding and failing case                 Severity Fix                                      Test or run
+==== ======================================== ======== ======================================== ========================================================
+V1   The proposal's own tie-break, the least  high     T is the least candidate from 16 up      tests/test_noise.py holds the least ratio just inside
+     three sigma, takes the largest ratio              under which no trimmed deviation grows   and past the growth limit and the energy limit with the
+     that the energy row admits, T = 128. At           by more than 10% against K reference     margin, and in both orders of its candidates. signoff
+     ff, 27 degC and 1.8 V d0 / d2 is about            discharges and the energy stays within   sim of the conversion bench reads d0 / d2 = 17.61 at tt
+     188, and at the weak end of rank n's              20 nJ at every corner with d0 / d2       and 149.3 at ff (27 degC, 1.8 V). The bench was not run
+     interval (d2 longer by 1.40) about 134,           halved. The noise study takes T = 16, so at the ends of the Delta-Vth interval. At tt, the weak
+     so 5.7% more, about 1 K, tips ff into K           that tt and ff at 27 degC take one       end's 1.40 would take the reading into K reference
+     reference discharges and 117.5 nJ.                reference discharge with a factor of     discharges, which the margin check keeps within the
+                                                       about 1.1 and 9 to spare.                limit (about 15 nJ).
+V2   A single reference discharge at the      medium   The design file refuses a ratio under    tests/test_design.py refuses 8 and 24.
+     start of the reading does not cancel a            16. Where the single branch is taken (d0 tests/test_noise.py checks the order with one reference
+     linear drift. With T = 8, the ss trim             / d2 of 16 or more), the reviewer's      discharge. The reading under the ramp belongs to the
+     reading at 0 degC and 1.8 V (d0 / d2 of           figure for the ramp error over 0 to 100  trim bench (the issue on the trim and supply benches).
+     8.21 whole cycles) would take either              degC at 1.8 V is 0.03 degC at most. The
+     branch at random, and in the single               order keeps DUT 1 and DUT 2 on the same
+     branch a ramp of 1 degC per minute moves          mean position. Placing the one reference
+     it by 1.2 to 2.8 degC.                            discharge in the middle of the reading,
+                                                       with the branch taken from the previous
+                                                       reading, was not adopted.
+V3   The control logic must scale the single  medium   Scale the single d0 by K, compare d0     Not built yet. The logic and its tests belong to the
+     d0 against sums of K counts, or r is off          shifted right by log2 T with d2, and     control-logic issue.
+     by about 200 degC at 27 degC, and a               treat a time-out, a zero d0 and a
+     shifter that forms T d2 at the count              saturated d0 as d0 at least T d2.
+     width wraps and sends ss into the single
+     branch.
+V4   The time-out is M times DUT 2's whole    low      Store DUT 2's whole-cycle count once and Not built yet (the control-logic issue).
+     cycle, up to 480 x 6.81 s at ss, 0 degC           count M repeats of it, or state the
+     and 1.4 V, about 3.8e10 counts of the             wider counter and its area.
+     slow end's clock, which a counter of the
+     count width cannot hold.
+V5   Counted from PRE, the time-out fires at  low      The chooser now checks the jump at the   tests/test_noise.py checks the jump against a hand
+     ff near 23 degC for M = 240, where                firing temperature too. It gives 1.44,   figure. Both sides of the firing temperature belong to
+     dropping 1/d0 moves the reading by about          0.68 and 0.32 degC for M = 120, 240 and  the trim bench.
+     0.5 degC, on the chooser's limit, while           480, so M = 480, which fires at ff and
+     the study looked only at its five                 12.2 degC.
+     points.
+==== ======================================== ======== ======================================== ========================================================
+
+The reviewer also found that at ff the reference device, with its far diffusion on VDD, charges its leaf through its reverse-biased channel, by 0.58 fA at 27 degC and 79 fA at 100 degC with VCL at 0.3 V, a current that the DUT paths do not carry. At ff and 100 degC it is about 0.46% of the path leakage, about 0.5 degC of reading. The trim and leakage benches should report it on its own.

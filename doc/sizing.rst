@@ -188,7 +188,7 @@ Two checks miss and stand as risks. The starved nodes still lag VCL when it fall
 Energy and conversion time
 --------------------------
 
-The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each kind and 48 changes of selection, computed from one simulated cycle of each kind times its count. The reference stops at M times the count of DUT 2 when it would take longer. K and M come from the ``[conversion]`` table, which the noise study below sets to K = 16 and M = 240. The figures of this section were taken with M = 120, and the last paragraph of that study gives the run with M = 240. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector benches above.
+The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each DUT and one or K cycles of the reference, with one change of selection per cycle, computed from one simulated cycle of each kind times its count. The rule that sets the reference's cycles and its time-out are in the section on the energy of a reading below. K, M and the rule's ratio T come from the ``[conversion]`` table, which the noise study below sets to K = 16, M = 480 and T = 16. The figures of this section were taken with M = 120, a time-out counted from the reference's OUT1 and K reference cycles in every reading. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector benches above.
 
 The figures below come from ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner C --temp T --vdd V`` on the schematic, which took 9 to 15 minutes per point with seven runs sharing 8 cores.
 
@@ -201,7 +201,7 @@ ss, 1.8 V  6.7, 154     31.6, 752    93.3, 2.24   109.8        no            2.1
 ff, 1.8 V  6.9, 2.15    39.1, 12.4   6887, 2.22   117.1        yes           111          35.7
 ========== ============ ============ ============ ============ ============= ============ ============
 
-All three points are at 27 degC. signoff's own run of the bench, with the passives of each corner, reads 15.10, 2.120 and 110.8 nJ. The energy row holds at tt and ss and misses its 20 nJ limit at ff by 5.5 times, so it stays on signoff/pending. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and each detector adds about 20 pA at tt and 290 pA at ff through its load. The reference waits over 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes longer than 120 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent. Against the first latch (13.0, 2.01 and 87.8 nJ in signoff's run) the reading costs more at tt and ff, because the loads draw more during the reference's wait. C_eff fell from 19.3 to 17.2 fF, since the short enable pfets load VCL less than the long ones did, more than the larger input devices add. At tt one run of DUT 2, and at ff one run of DUT 1 and one of the reference, put both rising edges on one time point. The repeat with ten times the points gave ordered edges, for the reference at ff only with vntol = 1e-9 added.
+All three points are at 27 degC. signoff's own run of the bench, with the passives of each corner, reads 15.10, 2.120 and 110.8 nJ. The energy row held at tt and ss and missed its 20 nJ limit at ff by 5.5 times, until the reference rule of the section on the energy of a reading below. The reference's cycle carries nearly all of it. The core draws about 0.19 nA at tt and 1.47 nA at ff from VDD while VCL waits, mostly through the 255 unselected DUTs that their keepers hold near VDD, and each detector adds about 20 pA at tt and 290 pA at ff through its load. The reference waits over 2 s at 27 degC at every corner, because its discharge current is the path leakage alone. The plan's estimate of under 0.1 nJ for the unselected DUTs did not count this wait. At ff and 27 degC the reference also takes longer than 120 times the count of DUT 2, so the time-out of M = 120 fires inside the trim range, which M must be raised to prevent. Against the first latch (13.0, 2.01 and 87.8 nJ in signoff's run) the reading costs more at tt and ff, because the loads draw more during the reference's wait. C_eff fell from 19.3 to 17.2 fF, since the short enable pfets load VCL less than the long ones did, more than the larger input devices add. At tt one run of DUT 2, and at ff one run of DUT 1 and one of the reference, put both rising edges on one time point. The repeat with ten times the points gave ordered edges, for the reference at ff only with vntol = 1e-9 added.
 
 tests/test_conversion.py checks the DUT 1 cycle at tt against a second deck that drives VCL from a source. Its ramp gives C_eff = 17.2 fF, and a DC sweep across the window gives the discharge current. C_eff (V_start - VM2) / I, integrated over the window, gives 14.0 ms against 15.9 ms simulated. The hand charge is the precharge charge (19.4 fC), the OUT loads charged to VDD (39.6 fC) and the sweep's supply current integrated over the same time (3016 fC), 3075 fC in all against 3520 fC simulated. The test holds both within 20%. The simulated cycle is longer than the hand figure mostly because the starved nodes lag VCL, which the DC sweep does not see. The whole pytest run took 544 s with other runs sharing the cores.
 
@@ -282,33 +282,109 @@ kT/C of the precharge    0.26 to 0.30 mV on VCL. It moves only the start of the 
 
 The kit's noise analysis is not used, because it gives about a tenth of 2qI for a zero-VGS device. tests/test_noise.py checks that the tool's density for the lvt DUT, from its simulated current at tt and 27 degC, equals the density of Poisson arrivals of its electrons within 10%. The shot noise of the window dominates at every point. Over every kind and point, the detector stages add at most 1.7% of its variance and the quantization at most 7.5%, the latter for DUT 1 at ff and 100 degC, whose count is about 270 clock cycles.
 
-The variances of d1, d2 and d0, each divided by K, go through the gradient of r. The trimmed reading maps r linearly through its values at 0 and 100 degC, and its variance at T is sigma(T)^2 + (1 - x)^2 sigma(0)^2 + x^2 sigma(100)^2 with x = T / 100 degC, where the trim readings use the same K. The reference drops out of r only where its whole cycle from the release of PRE exceeds M times DUT 2's. tests/test_noise.py compares the propagated deviation of the trimmed reading at ss and 50 degC with 2,000 seeded readings drawn from Poisson arrivals at the DUT channel, the junctions and both detector stages, with the counter's random phase. They agree within 1%, 3.204 against 3.235 degC rms.
+The variances of d1 and d2, each divided by K, and of d0, divided by the number of reference discharges, go through the gradient of r. The trimmed reading maps r linearly through its values at 0 and 100 degC, and its variance at T is sigma(T)^2 + (1 - x)^2 sigma(0)^2 + x^2 sigma(100)^2 with x = T / 100 degC, where the trim readings use the same K. The reference drops out of r only where its whole cycle from the release of PRE exceeds M times DUT 2's. tests/test_noise.py compares the propagated deviation of the trimmed reading at ss and 50 degC with 2,000 seeded readings drawn from Poisson arrivals at the DUT channel, the junctions and both detector stages, with the counter's random phase. They agree within 1%, 3.204 against 3.235 degC rms.
 
-The chooser takes M first. M = 120 lets the time-out fire at ff and 23 degC and moves the trimmed reading by 0.68 degC there, against a limit of 0.5 degC, and M = 240 moves it by 0.10 degC, because the trim reading at 0 degC at ff still times out. M is therefore 240. The noise budget is the trim_error limit of 3 degC less the rank pair's worst compensated residual, 0.32 degC, and that step, which leaves 2.58 degC for three sigma of the trimmed reading. K (2 to 128, even, for the interleaved order) and C_L (0, 10, 20, 40 and 80 fF) must keep the modelled energy at 25 degC within the energy row's 20 nJ at every corner where the current design keeps it, which is tt and ss, and must not lengthen the reading at ss and 0 degC, the corner of the conversion-time row. Among these the chooser takes the fewest points over the noise budget, then the least three sigma, then the least energy. It kept K = 16 and no C_L. Without the time rule it took K = 6 with 40 fF, which cuts three sigma by about 10% within the same energy, but the reference's OUT1 at ss, 0 degC and 1.4 V then rose only after 108 s, and the conversion bench put X2's edge too close to it under every setting of its repeat list, so that point gave no count.
+The chooser takes M first. The step that it checks is the larger of the error that the time-out leaves at each point and the jump of the trimmed reading at the temperature where the time-out starts to fire, with each count interpolated exponentially to that temperature. The first choice looked only at the points, where M = 240 moved the reading by 0.10 degC at most. At the firing temperature the jump is 1.44, 0.68 and 0.32 degC for M = 120, 240 and 480, so M is now 480, which fires at ff and 12.2 degC and nowhere in 0 to 100 degC at tt and ss. The noise budget is the trim_error limit of 3 degC less the rank pair's worst compensated residual, 0.32 degC, and that step, which leaves 2.37 degC for three sigma of the trimmed reading. K (2 to 128, even, for the interleaved order) and C_L (0, 10, 20, 40 and 80 fF) must keep the reading at ss and 0 degC, the corner of the conversion-time row, no longer than the current design's. For each K and C_L the chooser takes the least reference ratio T (16, 32, 64, 128 or 256) under which no point's trimmed deviation grows by more than 10% against K reference discharges, and under which the energy at 25 degC stays within the energy row's 20 nJ at every corner with d0 / d2 halved. Among these it takes the fewest points over the noise budget, then the least three sigma, then the least energy. It kept K = 16 and no C_L, and took T = 16. Before the rule it kept K = 16 for the same reasons, and without the time rule it took K = 6 with 40 fF, but the reference's OUT1 at ss, 0 degC and 1.4 V then rose only after 108 s, and the conversion bench put X2's edge too close to it under every setting of its repeat list, so that point gave no count.
 
-================ ============ ============ ============== ============ ============ ============== =========
-Corner, T (degC) One reading  Trimmed      Three sigma,   Energy (nJ)  Time (s)     E sigma^2      d0 / d2
-                 (degC rms)   (degC rms)   trimmed (degC)                           (nJ degC^2)
-================ ============ ============ ============== ============ ============ ============== =========
-tt, 0            0.309        0.437        1.31           68.5         1189         6.53           106
-tt, 25           0.363        0.499        1.50           14.7         43.4         1.94           26.5
-tt, 50           0.438        0.686        2.06           4.29         2.67         0.825          8.19
-tt, 75           0.601        0.969        2.91           1.64         0.264        0.593          3.39
-tt, 100          1.01         1.43         4.28           0.785        0.0378       0.798          1.90
-ss, 0            0.392        0.554        1.66           13.0         1325         2.00           8.21
-ss, 25           0.594        1.63         4.89           2.02         55.4         0.713          3.18
-ss, 50           1.16         3.20         9.61           0.738        3.89         0.997          1.74
-ss, 75           2.62         5.18         15.5           0.380        0.398        2.60           1.29
-ss, 100          5.96         8.43         25.3           0.244        0.0531       8.65           1.12
-ff, 0            0.275        0.389        1.17           141          278          10.6           1050
-ff, 25           0.317        0.401        1.20           119          43.2         12.0           211
-ff, 50           0.365        0.471        1.41           26.8         2.42         3.56           51.1
-ff, 75           0.420        0.582        1.74           7.56         0.211        1.34           15.3
-ff, 100          0.528        0.746        2.24           2.66         0.0270       0.740          5.72
-================ ============ ============ ============== ============ ============ ============== =========
+================ ============ ============ ============== ============ ============ ============== ========= ==========
+Corner, T (degC) One reading  Trimmed      Three sigma,   Energy (nJ)  Time (s)     E sigma^2      d0 / d2   Reference
+                 (degC rms)   (degC rms)   trimmed (degC)                           (nJ degC^2)              discharges
+================ ============ ============ ============== ============ ============ ============== ========= ==========
+tt, 0            0.309        0.437        1.31           4.97         86.1         0.474          75.4      1
+tt, 25           0.365        0.501        1.5            1.5          4.42         0.201          19.1      1
+tt, 50           0.438        0.686        2.06           4.29         2.67         0.825          6.22      16
+tt, 75           0.601        0.969        2.91           1.64         0.264        0.593          2.76      16
+tt, 100          1.01         1.43         4.28           0.785        0.0378       0.798          1.67      16
+ss, 0            0.392        0.554        1.66           13           1.32e+03     2              5.79      16
+ss, 25           0.594        1.63         4.89           2.02         55.4         0.713          2.43      16
+ss, 50           1.16         3.2          9.61           0.738        3.89         0.997          1.5       16
+ss, 75           2.62         5.18         15.5           0.38         0.398        2.6            1.2       16
+ss, 100          5.96         8.43         25.3           0.244        0.0531       8.65           1.09      16
+ff, 0            0.275        0.389        1.17           18.2         36           1.37           826       1
+ff, 25           0.317        0.401        1.2            8.05         2.92         0.811          165       1
+ff, 50           0.365        0.471        1.41           2.26         0.204        0.301          40.7      1
+ff, 75           0.42         0.582        1.74           7.56         0.211        1.34           12.5      16
+ff, 100          0.528        0.746        2.24           2.66         0.027        0.74           4.83      16
+================ ============ ============ ============== ============ ============ ============== ========= ==========
 
-The energy and time are the model's, K cycles of each kind at the simulated supply current, with the precharge and the output loads. At tt and 25 degC the model gives 14.7 nJ against the 15.10 nJ of signoff's run of the conversion bench at 27 degC, and 43.4 s against 38.8 s. The time-out fires nowhere in 0 to 100 degC at tt (d0 / d2 is 106 at 0 degC) and at ss (8.2 at 0 degC), and at 23.0 degC at ff, where the trim benches must check both sides.
+The energy and time are the model's, K cycles of each DUT and the reference's cycles under the rule at the simulated supply current, with the precharge and the output loads. The column d0 / d2 is the ratio of the counts, from OUT1 to OUT2, on which the rule acts, and the reading takes one reference discharge where it reaches 16. Every trimmed deviation is within 0.4% of the figure with K reference discharges, and the largest change is at tt and 25 degC, from 0.499 to 0.501 degC rms. At tt and 25 degC the model gives 1.50 nJ and 4.42 s, against 14.7 nJ and 43.4 s with K reference discharges. The time-out fires nowhere in 0 to 100 degC at tt and ss, and at 12.2 degC at ff, where the trim benches must check both sides.
 
-Three sigma of the trimmed reading alone exceeds the 3 degC limit at ss from 25 to 100 degC (4.9 to 25 degC) and at tt at 100 degC (4.3 degC), and it exceeds the 2.58 degC budget also at tt and 75 degC (2.9 degC). These points are risks of the error row. The reference path's leakage, J, is close to the DUT current there (d0 / d2 of 1.1 to 3.2 at ss), and subtracting it amplifies the shot noise of d0 and d2. Meeting the budget at ss and 100 degC by averaging alone would take about 1,500 cycles of each kind, whose energy the reading at 27 degC could not afford with a fixed K. A K that grows where the discharges are short, or a path that leaks less, is the way to close them.
+Three sigma of the trimmed reading alone exceeds the 3 degC limit at ss from 25 to 100 degC (4.9 to 25 degC) and at tt at 100 degC (4.3 degC), and it exceeds the 2.37 degC budget also at tt and 75 degC (2.9 degC). These points are risks of the error row. The reference path's leakage, J, is close to the DUT current there (d0 / d2 of 1.1 to 3.2 at ss), and subtracting it amplifies the shot noise of d0 and d2. Meeting the budget at ss and 100 degC by averaging alone would take about 1,500 cycles of each kind, whose energy the reading at 27 degC could not afford with a fixed K. A K that grows where the discharges are short, or a path that leaks less, is the way to close them.
 
-With M = 240 in the design file, ``signoff sim signoff/tsense256.toml conversion --schematic -j 1`` at the four points of the energy and conversion-time rows reads 15.10 nJ at tt, 2.120 nJ at ss and 118.2 nJ at ff, all at 27 degC and 1.8 V, and 861.0 s at ss, 0 degC and 1.4 V. Only ff moves, from 110.8 nJ, because its reference no longer times out at 27 degC and waits 2.36 s for OUT2. The energy row still misses its limit at ff by 5.9 times.
+With M = 240 and K reference discharges in every reading, ``signoff sim signoff/tsense256.toml conversion --schematic -j 1`` at the four points of the energy and conversion-time rows read 15.10 nJ at tt, 2.120 nJ at ss and 118.2 nJ at ff, all at 27 degC and 1.8 V, and 861.0 s at ss, 0 degC and 1.4 V. The section below gives the same runs with the reference rule.
+
+Energy of a reading
+-------------------
+
+The reference's wait was nearly all of the energy of a reading at tt and ff. The reference discharges VCL through the path leakage alone, which takes 2.2 to 2.4 s at 27 degC at every corner, while its noise and any error in d0 enter r scaled by about d2 / d0. A reading therefore now takes K = 16 discharges of each DUT and as many reference discharges as a rule gives from the chip's own counts. The first reference discharge follows the first of DUT 2. If its count d0 is at least T = 16 times DUT 2's count d2, or the reference times out, the reading keeps that one and leaves the reference's later places out of the interleaved order. Otherwise it takes K, as before. DUT 1 and DUT 2 keep the same mean position in both orders. The rule needs no knowledge of the corner or the temperature, and at ss, where J is close to the DUT current, it keeps every reference discharge, because d0 / d2 of the counts stays under 6 from 0 to 100 degC. The time-out is M = 480 times DUT 2's whole cycle, both counted from the release of PRE, and the conversion bench now counts it so, whether or not the reference's OUT1 has risen. The noise study above chose T and M.
+
+Before it was built, the rule was reviewed by one reviewer who had only the plan, the specification and a short proposal. doc/design_review.rst keeps the five findings. They made T at least 16, added the energy check with d0 / d2 halved, which keeps the row within its limit if a weaker DUT 2 or a warmer die takes a corner into K reference discharges, and moved M to 480, because the jump at the firing temperature was 0.68 degC for M = 240.
+
+The table gives signoff's runs of the conversion bench at the points of the energy and conversion-time rows and at the crossing where the reference times out, with ``signoff sim signoff/tsense256.toml conversion --schematic -j 1 --corner C --at vdd=V --at temp=T`` on snapshots of the working tree of this change. Each run took 3 to 5 minutes. The figures before the change come from the same command with M = 240 and K reference discharges, except the crossing, which was run with M = 120 and the time-out counted from OUT1, as the crossing table above gives. At ss the reading is unchanged.
+
+==================== ================== ================== ========== =====================
+Point                Before             After              d0 / d2    Reference discharges
+==================== ================== ================== ========== =====================
+tt, 27 degC, 1.8 V   15.10 nJ           1.610 nJ, 4.104 s  17.61      1
+ss, 27 degC, 1.8 V   2.120 nJ           2.120 nJ, 50.39 s  2.348      16
+ff, 27 degC, 1.8 V   118.2 nJ           8.083 nJ, 2.594 s  149.3      1
+ss, 0 degC, 1.4 V    861.0 s            1.976 nJ, 861.0 s  5.734      16
+ff, 0 degC, 1.4 V    149.9 nJ, 480.6 s  8.267 nJ, 27.10 s  timed out  1
+==================== ================== ================== ========== =====================
+
+The energy row holds at every corner on the schematic, and each corner is under the goal of 10 nJ. The conversion-time row is unchanged at 861.0 s, because ss keeps its 16 reference discharges, and stays out of reach. The resolution of one reading at tt and 25 degC, the study's nearest point to 27 degC, is 0.365 degC rms against 0.363 before the rule, and the trimmed reading's is 0.501 against 0.499.
+
+The core netlist is the same, byte for byte, before and after this change, because the rule and the time-out live in the benches and the control logic. The stall and knee bench, the leakage bench and the noise study's measured points therefore stand as they are, and the noise propagation was run again on the kept points with the rule.
+
+Energy budget
+~~~~~~~~~~~~~
+
+``.venv/bin/python -m bowtreesizer.budget --out data/budget/tsense256.json --workers 3`` took 7 minutes on a snapshot of the working tree of this change. It flattens the core into a deck in which each group of devices draws from VDD through a sense source of its own, and the 256 unselected DUTs return to VSS through another. With the reference selected, it holds VCL at 0.1 V, precharges it for 1 us, takes the charge of the precharge over the first 5 us, and takes the mean currents from 20 to 40 ms, while VCL still waits near its precharged level. In the first few milliseconds after PRE the detectors' loads draw about twice their bias at ss (5.0 and 6.3 pA against 2.6 and 3.2 pA), which counts with the edges below. It then runs the conversion bench at each corner without a header (1.8 V, 27 degC) and splits the reading's energy into the static current of each source over the reading's time, the precharge and selection charge of each discharge, and the rest of each cycle's charge, which is its edges, its crowbar and that settling. The parts add up to the bench's figure, which differs from signoff's by under 0.3% because signoff's runs add the passives of each corner.
+
+================================ ========== ========== ==========
+Source                           tt (pA)    ss (pA)    ff (pA)
+================================ ========== ========== ==========
+unselected DUTs (256)            167.9      16.37      1096
+keepers, with the DUTs' current  168.4      16.83      1096
+detector X1                      20.32      2.613      261.9
+detector X2                      22.5       3.168      289.9
+receiving inverters              0.07168    0.0024     0.8115
+precharge device                 0.00065    0.00065    0.00065
+reference device                 0.00067    0.00067    0.00067
+select lines                     0.00017    0.00039    1.2e-05
+all of VDD                       211.3      22.61      1649
+================================ ========== ========== ==========
+
+The keepers carry the current of the unselected DUTs, whose leaves they hold near VDD less one threshold, 1.34 to 1.43 V, and add under 0.5 pA of their own. The loads of X1 and X2 draw the rest. The receiving inverters, the precharge device, the reference device and the select lines are negligible.
+
+============================ =============== =============== ===============
+Item                         tt              ss              ff
+============================ =============== =============== ===============
+DUT 1 cycle (s, pC)          0.01587, 3.52   0.1545, 3.715   0.002146, 3.844
+DUT 2 cycle (s, pC)          0.09601, 20.9   0.7522, 17.54   0.0124, 21.83
+reference cycle (s, pC)      2.312, 499.6    2.245, 51.96    2.356, 4088
+precharge per discharge (fC) 42.69           39.47           50.19
+selection per discharge (fC) 111.6           109.8           117.1
+reference discharges         1               16              1
+reading (s)                  4.103           50.43           2.589
+============================ =============== =============== ===============
+
+================================ ========== ========== ==========
+Part                             tt (nJ)    ss (nJ)    ff (nJ)
+================================ ========== ========== ==========
+keepers, with the DUTs' current  1.244      1.528      5.107
+detector X1                      0.15       0.2372     1.22
+detector X2                      0.1661     0.2876     1.351
+receiving inverters              0.00053    0.00021    0.0038
+precharge device                 4.8e-06    5.9e-05    3e-06
+reference device                 4.9e-06    6.1e-05    3.1e-06
+select lines                     1.2e-06    3.5e-05    5.5e-08
+precharge charge                 0.0025     0.0034     0.003
+selection charge                 0.0066     0.0095     0.007
+edges, crowbar and settling      0.03963    0.05244    0.4119
+reading                          1.609      2.118      8.104
+================================ ========== ========== ==========
+
+As a hand check, 256 single DUTs with their drains at the mean of two held leaves (one held by its own keeper, one through a closed leaf switch) draw 166.5, 16.23 and 1088 pA at tt, ss and ff, within 0.9% of the flattened core's 167.9, 16.37 and 1096 pA. The command refuses a difference over 5%, and tests/test_budget.py repeats the comparison at ff.
+
+With one reference discharge the static current sets the energy at tt and ff. At ff the unselected DUTs give 5.1 nJ of the 8.1 nJ and the detectors' loads 2.6 nJ. Two levers of the plan were not taken, because the row and its goal hold at every corner without them. A keeper fed from the level-1 select of its subtree instead of VDD would leave only the unselected DUTs of the selected level-1 subtree and one chain in each other subtree held, 66 of the 256 by count. Scaled from the table, that would take about 3.8 nJ off the reading at ff, and it would change the cells, their layout and the off-branch row's environment. Detector loads that draw only while a detector can switch would take off up to 2.6 nJ at ff. Neither was simulated.

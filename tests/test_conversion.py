@@ -149,6 +149,53 @@ def test_reference_inside_its_time_out_runs_to_out2():
     assert found.count == pytest.approx(0.39)
 
 
+def run_kind_with(monkeypatch, runs, timeout):
+    """run_kind over canned deck results, and the stop time of each run."""
+    queue, stops = list(runs), []
+
+    def run_deck(*args):
+        stops.append(args[12])
+        return queue.pop(0)
+    monkeypatch.setattr(conversion, "run_deck", run_deck)
+    monkeypatch.setattr(conversion, "log", lambda text: print(text, flush=True))
+    setup = {"conversion": {"precharge_time": 1e-6}}
+    found = conversion.run_kind(None, setup, "reference", 256, [], [], {}, "ff", VDD, 100.0, None,
+                                None, timeout)
+    return found, stops
+
+
+def test_stalled_reference_runs_on_to_its_time_out(monkeypatch):
+    stalled = results(t1=None, t2=None, peak=1.2, vcl_end=1.25)
+    timed_out = results(t1=None, t2=None, peak=1.2, vcl_end=1.3, timeout_at=0.05 + 1.01e-6,
+                        charge_timeout=-5e-12)
+    found, stops = run_kind_with(monkeypatch, [stalled, stalled, timed_out], 0.05)
+    deadline = 0.05 + conversion.PRE_RISE + 1e-6
+    print(f"stops {stops}, deadline {deadline:g} s, timed out {found.timed_out}")
+    assert stops == [pytest.approx(1e-3), pytest.approx(1e-2), pytest.approx(deadline * conversion.COVER)]
+    assert found.timed_out and found.count == float("inf")
+
+
+def test_stalled_reference_under_a_long_time_out_gets_the_late_runs(monkeypatch):
+    stalled = results(t1=None, t2=None, peak=1.2, vcl_end=1.25)
+    timed_out = results(t1=None, t2=None, peak=1.2, vcl_end=1.3, timeout_at=3000.0, charge_timeout=-5e-9)
+    runs = conversion.ATTEMPTS + conversion.LATE_ATTEMPTS
+    found, stops = run_kind_with(monkeypatch, [stalled] * (runs - 1) + [timed_out], 3000.0)
+    print(f"{len(stops)} runs, stops {stops}")
+    assert len(stops) == runs
+    assert stops[-1] == pytest.approx((3000.0 + conversion.PRE_RISE + 1e-6) * conversion.COVER)
+    assert found.timed_out
+
+
+def test_run_under_a_time_out_never_stops_far_past_it(monkeypatch):
+    falling = results(t1=None, t2=None, peak=1.2, vcl_end=1.1999)
+    timed_out = results(t1=None, t2=None, peak=1.2, vcl_end=1.19, timeout_at=0.002 + 1.01e-6,
+                        charge_timeout=-5e-12)
+    found, stops = run_kind_with(monkeypatch, [falling, timed_out], 0.002)
+    print(f"stops {stops}")
+    assert stops[1] == pytest.approx((0.002 + conversion.PRE_RISE + 1e-6) * conversion.COVER)
+    assert found.timed_out
+
+
 @pytest.mark.parametrize("reset1, reset2", [(-1, 5e-8), (2e-7, -1)])
 def test_output_not_yet_reset_asks_for_a_longer_run(reset1, reset2):
     print(f"OUT1 low at {reset1}, OUT2 low at {reset2}")
@@ -159,13 +206,15 @@ def test_out2_not_yet_risen_asks_for_a_longer_run():
     assert conversion.cycle_from("dut1", 0, results(t2=None), VDD, None) is None
 
 
-@pytest.mark.parametrize("t2", [None, 0.6])
-def test_reference_stops_at_its_time_out(t2):
-    values = results(t2=t2, timeout_at=0.5, charge_timeout=-3e-12)
+@pytest.mark.parametrize("t1, t2", [(0.01, None), (0.01, 0.6), (None, None)])
+def test_reference_stops_at_its_time_out(t1, t2):
+    values = results(t1=t1, t2=t2, timeout_at=0.5, charge_timeout=-3e-12)
     found = conversion.cycle_from("reference", 256, values, VDD, 0.49)
-    print(f"timed out: {found.timed_out}, count {found.count} s, cycle {found.cycle:.6g} s")
+    print(f"OUT1 at {t1}, OUT2 at {t2}: timed out {found.timed_out}, count {found.count} s, "
+          f"cycle {found.cycle:.6g} s")
     assert found.timed_out
-    assert found.count == pytest.approx(0.49)
+    assert found.count == float("inf")
+    assert found.cycle == pytest.approx(0.5 - conversion.PRE_RISE)
     assert found.charge == pytest.approx(3e-12)
 
 
@@ -179,20 +228,37 @@ def test_reset_is_the_later_output(first, second):
 def test_reading_sums_the_kinds_times_k():
     cycles = {"dut1": cycle("dut1", 0.01, 1e-12, 0.02), "dut2": cycle("dut2", 0.1, 2e-12, 0.2),
               "reference": cycle("reference", 1.0, 4e-12, 2.0)}
-    energy, time = conversion.reading(cycles, 0.5e-12, VDD, 16)
+    energy, time, references = conversion.reading(cycles, 0.5e-12, VDD, 16, 16)
     hand_energy = 16 * VDD * (7e-12 + 3 * 0.5e-12) * 1e9
-    print(f"energy {energy:.6g} nJ against {hand_energy:.6g}, time {time:.6g} ms")
+    print(f"d0 / d2 = 10: {references} reference discharges, energy {energy:.6g} nJ against "
+          f"{hand_energy:.6g}, time {time:.6g} ms")
+    assert references == 16
     assert energy == pytest.approx(hand_energy)
     assert time == pytest.approx(16 * 2.22 * 1e3)
+
+
+@pytest.mark.parametrize("count, timed_out, expected", [
+    (1.59, False, 16), (1.6, False, 1), (1.61, False, 1), (float("inf"), True, 1)])
+def test_reading_takes_one_reference_discharge_past_the_ratio(count, timed_out, expected):
+    cycles = {"dut1": cycle("dut1", 0.01, 1e-12, 0.02), "dut2": cycle("dut2", 0.1, 2e-12, 0.2),
+              "reference": cycle("reference", count, 4e-12, 2.0)._replace(timed_out=timed_out)}
+    energy, time, references = conversion.reading(cycles, 0.5e-12, VDD, 16, 16)
+    hand_energy = VDD * (16 * (3e-12 + 2 * 0.5e-12) + expected * (4e-12 + 0.5e-12)) * 1e9
+    print(f"d0 {count} s against 16 x 0.1 s, timed out {timed_out}: {references} reference discharges, "
+          f"{energy:.6g} nJ against {hand_energy:.6g}")
+    assert references == expected
+    assert energy == pytest.approx(hand_energy)
+    assert time == pytest.approx((16 * 0.22 + expected * 2.0) * 1e3)
 
 
 @pytest.mark.parametrize("bad", ["dut1", "dut2", "reference"])
 def test_reading_without_a_count_is_out_of_range(bad):
     cycles = {kind: cycle(kind, 0.01) for kind in ("dut1", "dut2", "reference")}
     cycles[bad] = cycles[bad]._replace(count=None)
-    energy, time = conversion.reading(cycles, 0.0, VDD, 16)
+    energy, time, references = conversion.reading(cycles, 0.0, VDD, 16, 16)
     print(f"{bad} without a count: energy {energy:g} nJ, time {time:g} ms")
     assert energy == time == conversion.OUT_OF_RANGE
+    assert references is None
     assert energy > 20 and time > 100
 
 
@@ -274,8 +340,9 @@ def test_crossing_ff_1v4_0c_keeps_x2_clear(loaded, tmp_path, monkeypatch):
 
     With the models of the corner alone and no header, the reference's run to 86.4 s took
     one 21.6 ms step across X1's snap and left X2 half set for 23 s, which drew 167 nC in
-    place of 6.7 nC. The time-out is 120 times the DUT 2 count of 28.12 ms at this point.
-    The core keeps the design of that run, without C_L.
+    place of 6.7 nC. That run counted its time-out from OUT1. The case runs without a
+    time-out, so that the reference runs on to its OUT2 through the same runs. The core
+    keeps the design of that run, without C_L.
     """
     without = copy.deepcopy(loaded)
     without["conversion"]["load_capacitance"] = 0.0
@@ -288,12 +355,38 @@ def test_crossing_ff_1v4_0c_keeps_x2_clear(loaded, tmp_path, monkeypatch):
     args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL, "max_step": None})()
     print("running the reference at ff, 0 degC and 1.4 V", flush=True)
     found = conversion.run_kind(args, without, "reference", 256, devices, ports, shifts, "ff", 1.4, 0.0,
-                                None, tmp_path / "runs", timeout=120 * 0.02812)
+                                None, tmp_path / "runs")
     print(f"reference: count {found.count} s, charge {found.charge * 1e9:.4g} nC, "
           f"timed out {found.timed_out}", flush=True)
     assert any("X2 left its cleared state" in line for line in lines)
     assert found.count is not None
     assert found.charge < 20e-9
+
+
+def test_charged_reference_ends_at_the_time_out_from_pre(loaded, tmp_path):
+    """A reference whose path draws a negative current never reaches VM1 and stops at its time-out."""
+    netlist.write_netlists(loaded, tmp_path)
+    netlist_path = tmp_path / "tsense256.spice"
+    source = (ROOT / "tests" / "cases" / "reference_charging_source.spice").read_text()
+    text = netlist_path.read_text().replace(".ends tsense_refquad", source + ".ends tsense_refquad", 1)
+    assert "ICHARGE" in text
+    netlist_path.write_text(text)
+    devices, ports = core.kit_devices(text)
+    shifts = {"m": 3, "n": 230, "sigma": 0.0}
+    args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL, "max_step": None})()
+    timeout = 0.05
+    print(f"running the charged reference at ff, 100 degC and 1.8 V under a time-out of {timeout} s",
+          flush=True)
+    found = conversion.run_kind(args, loaded, "reference", 256, devices, ports, shifts, "ff", VDD, 100.0,
+                                None, tmp_path / "runs", timeout=timeout)
+    deadline = conversion.PRE_RISE + loaded["conversion"]["precharge_time"] + timeout
+    print(f"reference: OUT1 at {found.t1}, timed out {found.timed_out}, cycle {found.cycle:.6g} s, "
+          f"last stop {found.stop:.6g} s, charge {found.charge * 1e15:.4g} fC", flush=True)
+    assert found.t1 is None
+    assert found.timed_out
+    assert found.cycle == pytest.approx(deadline - conversion.PRE_RISE, rel=1e-6)
+    assert deadline < found.stop <= deadline * conversion.COVER * (1 + 1e-9)
+    assert found.charge > 0
 
 
 def test_discharge_time_against_c_v_over_i(dut1_at_tt):
@@ -444,7 +537,7 @@ def test_reference_is_skipped_when_a_dut_gives_no_count(monkeypatch, tmp_path, m
     calls = []
     monkeypatch.setattr(conversion, "run_kind", stand_in(counts, calls))
     monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
-    cycles, select, energy, time, vdd, setup = conversion.run(stand_in_arguments(tmp_path))
+    cycles, select, energy, time, vdd, setup, references = conversion.run(stand_in_arguments(tmp_path))
     print(f"{missing} without a count: runs {calls}, energy {energy:g} nJ, time {time:g} ms")
     assert sorted(kind for kind, _ in calls) == ["dut1", "dut2"]
     assert cycles["reference"].count is None
@@ -456,7 +549,30 @@ def test_reference_runs_under_its_time_out_when_both_duts_count(monkeypatch, tmp
     calls = []
     monkeypatch.setattr(conversion, "run_kind", stand_in(counts, calls))
     monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
-    cycles, select, energy, time, vdd, setup = conversion.run(stand_in_arguments(tmp_path))
+    cycles, select, energy, time, vdd, setup, references = conversion.run(stand_in_arguments(tmp_path))
     print(f"runs {calls}, energy {energy:g} nJ, time {time:g} ms")
-    assert calls[-1] == ("reference", pytest.approx(loaded["conversion"]["timeout_multiple"] * 0.05))
+    whole = 0.05 - conversion.PRE_RISE - loaded["conversion"]["precharge_time"]
+    assert calls[-1] == ("reference", pytest.approx(loaded["conversion"]["timeout_multiple"] * whole))
     assert energy < conversion.OUT_OF_RANGE
+
+
+@pytest.mark.parametrize("d0, d2, expected", [(1.59, 0.1, 16), (1.6, 0.1, 1), (1.61, 0.1, 1),
+                                              (0.1, 1.59, 16), (16.0, 1.0, 1)])
+def test_reference_rule_just_short_of_and_past_the_ratio(d0, d2, expected):
+    found = core.reference_discharges(d0, d2, 16, 16)
+    print(f"d0 {d0} s, d2 {d2} s, ratio 16: {found} reference discharges")
+    assert found == expected
+
+
+def test_reference_rule_on_a_time_out_takes_one():
+    assert core.reference_discharges(None, 0.1, 16, 16, timed_out=True) == 1
+
+
+@pytest.mark.parametrize("d0, d2, k, ratio", [
+    (None, 0.1, 16, 16), (1.0, None, 16, 16), (0.0, 0.1, 16, 16), (1.0, -0.1, 16, 16),
+    ("1.0", 0.1, 16, 16), (float("nan"), 0.1, 16, 16), (1.0, 0.1, 0, 16), (1.0, 0.1, 16, 12),
+    (1.0, 0.1, 16, 1), (1.0, 0.1, 16.0, 16)])
+def test_reference_rule_refuses_missing_or_garbled_counts(d0, d2, k, ratio):
+    print(f"d0 {d0!r}, d2 {d2!r}, K {k!r}, ratio {ratio!r}")
+    with pytest.raises(core.CoreError):
+        core.reference_discharges(d0, d2, k, ratio)

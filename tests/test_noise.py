@@ -118,6 +118,24 @@ def test_interleaved_order_cancels_a_linear_drift(k):
     assert len(set(centres.values())) == 1
 
 
+@pytest.mark.parametrize("k", [2, 16, 24])
+def test_single_reference_order_keeps_the_duts_centred(k):
+    order = noise.sequence(k, 1)
+    centres = {kind: np.mean([index for index, name in enumerate(order) if name == kind])
+               for kind in ("dut1", "dut2")}
+    print(f"K = {k}, one reference: {order[:8]} ..., DUT mean positions {centres}")
+    assert len(order) == 2 * k + 1
+    assert order.count("reference") == 1 and order.index("reference") == 2
+    assert order.count("dut1") == order.count("dut2") == k
+    assert centres["dut1"] == centres["dut2"]
+
+
+@pytest.mark.parametrize("references", [0, 2, 15, 17])
+def test_order_takes_one_or_k_reference_discharges(references):
+    with pytest.raises(noise.NoiseError, match="reference discharges"):
+        noise.sequence(16, references)
+
+
 @pytest.mark.parametrize("k", [0, 1, 3])
 def test_order_needs_even_k(k):
     with pytest.raises(noise.NoiseError, match="interleaved"):
@@ -163,9 +181,13 @@ def test_firing_temperature(multiples, expected):
 
 CURRENT = {"k": 2, "timeout_multiple": 120, "load_capacitance": 0.0}
 
+# A reference ratio that no point reaches, so that every reading takes K reference discharges
+NEVER = 2 ** 40
+
 
 def choose(points, residual=0.3, limit=3.0, energy_limit=1.0, current=CURRENT, longest=math.inf,
            **candidates):
+    candidates.setdefault("ratios", (NEVER,))
     return noise.choose(points, residual, limit, 1e7, energy_limit, current, longest=longest, **candidates)
 
 
@@ -186,7 +208,8 @@ def test_chooser_just_inside_and_past_the_time_limit(nudge, expected):
 def test_time_limit_defaults_to_the_current_design():
     points = made_points()
     chosen = noise.choose(points, 0.3, 3.0, 1e7, 1.0, {"k": 12, "timeout_multiple": 120,
-                                                       "load_capacitance": 0.0}, ks=(8, 12, 16), loads=(0.0,))
+                                                       "load_capacitance": 0.0}, ks=(8, 12, 16), loads=(0.0,),
+                          ratios=(NEVER,))
     print(f"current K = 12: chosen K = {chosen['k']}, within {chosen['longest']:.6g} s")
     assert chosen["k"] == 12
 
@@ -255,17 +278,16 @@ def test_chooser_takes_the_least_noise_within_the_energy_in_both_orders(ks, gene
     assert chosen["k"] == expected
 
 
-def test_corner_that_misses_the_energy_today_does_not_bind():
+def test_every_corner_binds_the_energy():
     points = made_points()
     for point in points:
         if point["corner"] == "ff":
             for entry in point["kinds"].values():
                 entry["supply"] = [1e-6] * len(entry["supply"])
     limit = energy_at([p for p in points if p["corner"] != "ff"], 16) * 1.01
-    chosen = choose(points, energy_limit=limit, loads=(0.0,))
-    print(f"energy corners {chosen['energy_corners']}, K = {chosen['k']}")
-    assert chosen["energy_corners"] == ["ss", "tt"]
-    assert chosen["k"] >= 16
+    print(f"ff draws 1 uA, energy limit {limit * 1e9:.4g} nJ")
+    with pytest.raises(noise.NoiseError, match="no candidate keeps the energy"):
+        choose(points, energy_limit=limit, loads=(0.0,))
 
 
 def test_no_candidate_within_the_energy_fails():
@@ -314,15 +336,17 @@ def test_missing_limit_fails(tmp_path):
 
 def test_choice_is_written_into_the_design_file(tmp_path):
     path = tmp_path / "design.toml"
-    path.write_text("[conversion]\nk = 16\ntimeout_multiple = 120\nprecharge_time = 1e-6\n"
-                    "load_capacitance = 0.0\nclock_hz = 1e7\n")
-    noise.write_choice(path, {"k": 24, "timeout_multiple": 480, "load_capacitance": 1e-14})
+    path.write_text("[conversion]\nk = 16\ntimeout_multiple = 120\nreference_ratio = 16\n"
+                    "precharge_time = 1e-6\nload_capacitance = 0.0\nclock_hz = 1e7\n")
+    choice = {"k": 24, "timeout_multiple": 480, "reference_ratio": 32, "load_capacitance": 1e-14}
+    noise.write_choice(path, choice)
     text = path.read_text()
     print(text)
     assert "k = 24\n" in text and "timeout_multiple = 480\n" in text and "load_capacitance = 1e-14\n" in text
+    assert "reference_ratio = 32\n" in text
     path.write_text("[conversion]\nk = 16\n")
     with pytest.raises(noise.NoiseError, match="timeout_multiple"):
-        noise.write_choice(path, {"k": 24, "timeout_multiple": 480, "load_capacitance": 0.0})
+        noise.write_choice(path, choice)
 
 
 # Propagation against Poisson arrivals
@@ -340,12 +364,13 @@ def test_trimmed_deviation_against_poisson_arrivals(record, corner, temp):
     chosen = record["chosen"]
     clock = record["clock_hz"]
     rows, _ = noise.corner_study(points, chosen["k"], chosen["timeout_multiple"], clock,
-                                 chosen["load_capacitance"])
+                                 chosen["load_capacitance"], chosen["reference_ratio"])
     propagated = next(row["trimmed"] for row in rows if row["temp"] == temp)
     print(f"simulating {noise.READINGS} trimmed readings at {corner} and {temp:g} degC, K = {chosen['k']}",
           flush=True)
     simulated, mean = noise.simulate_trimmed(points, temp, chosen["k"], chosen["timeout_multiple"], clock,
-                                             added=chosen["load_capacitance"])
+                                             added=chosen["load_capacitance"],
+                                             reference_ratio=chosen["reference_ratio"])
     print(f"trimmed reading {mean:.4g} degC: propagated {propagated:.4g} degC rms, Poisson arrivals "
           f"{simulated:.4g} degC rms")
     assert simulated == pytest.approx(propagated, rel=0.10)
@@ -354,3 +379,120 @@ def test_trimmed_deviation_against_poisson_arrivals(record, corner, temp):
 def test_record_names_its_command(record):
     assert record["command"].startswith("python -m bowtreesizer.noise")
     assert {point["corner"] for point in record["points"]} == set(noise.CORNERS)
+
+
+# Reference rule
+
+def ratio_of_counts(point):
+    found = noise.evaluate(point, 16, 3840, 1e7)
+    return found["counts"]["reference"] / found["counts"]["dut2"]
+
+
+def test_one_reference_discharge_adds_its_variance_once():
+    point = made_point("tt", 0.0)
+    d0_over_d2 = ratio_of_counts(point)
+    full = noise.evaluate(point, 16, 3840, 1e7)
+    single = noise.evaluate(point, 16, 3840, 1e7, reference_ratio=16)
+    gradient = noise.ratio_gradient(*(full["counts"][kind] for kind in noise.KINDS))
+    hand = full["variance"] + gradient[2] ** 2 * full["variances"]["reference"] * (1 - 1 / 16)
+    print(f"d0 / d2 {d0_over_d2:.4g}: {single['references']} reference discharge, variance "
+          f"{single['variance']:.6g} against {hand:.6g} by hand, energy {single['energy'] * 1e9:.4g} nJ "
+          f"against {full['energy'] * 1e9:.4g} nJ")
+    assert d0_over_d2 > 16
+    assert single["references"] == 1
+    assert single["variance"] == pytest.approx(hand, rel=1e-12)
+    repeats = {"dut1": 16, "dut2": 16, "reference": 1}
+    assert single["energy"] == pytest.approx(noise.VDD * sum(repeats[kind] * full["charges"][kind]
+                                                             for kind in noise.KINDS), rel=1e-12)
+    assert single["time"] == pytest.approx(sum(repeats[kind] * full["cycles"][kind] for kind in noise.KINDS),
+                                           rel=1e-12)
+
+
+@pytest.mark.parametrize("margin, expected", [(1.0, 1), (4.0, 16)])
+def test_energy_margin_divides_d0_over_d2(margin, expected):
+    point = made_point("tt", 0.0)
+    d0_over_d2 = ratio_of_counts(point)
+    assert 16 < d0_over_d2 < 64
+    found = noise.evaluate(point, 16, 3840, 1e7, reference_ratio=16, margin=margin)
+    print(f"d0 / d2 {d0_over_d2:.4g} divided by {margin}: {found['references']} reference discharges")
+    assert found["references"] == expected
+
+
+def growth_at(points, k, ratio):
+    groups = noise.by_corner(points)
+    worst = 0.0
+    for corner_points in groups.values():
+        rows, _ = noise.corner_study(corner_points, k, 3840, 1e7, 0.0, ratio)
+        full, _ = noise.corner_study(corner_points, k, 3840, 1e7, 0.0)
+        worst = max([worst] + [row["trimmed"] / whole["trimmed"] for row, whole in zip(rows, full)])
+    return worst
+
+
+@pytest.mark.parametrize("nudge, expected", [(1e-9, 16), (-1e-9, 32)])
+def test_least_ratio_just_inside_and_past_the_growth(monkeypatch, nudge, expected):
+    points = made_points(tt={"junction": 1e-15})
+    growth = growth_at(points, 16, 16)
+    assert growth > 1.0
+    assert growth_at(points, 16, 32) < growth
+    monkeypatch.setattr(noise, "GROWTH", growth * (1 + nudge))
+    groups = noise.by_corner(points)
+    found = noise.least_ratio(groups, 16, 3840, 1e7, 0.0, 1.0, 0.0, (32, 16))
+    print(f"growth {growth:.9g} at ratio 16, limit {noise.GROWTH:.9g}: ratio {found}")
+    assert found == expected
+
+
+@pytest.mark.parametrize("nudge, expected", [(1e-9, 16), (-1e-9, None)])
+def test_least_ratio_just_inside_and_past_the_energy_with_margin(nudge, expected):
+    points = made_points(tt={"junction": 1e-15})
+    groups = noise.by_corner(points)
+    energy = max(value[0] for value in noise.energies(groups, 16, 3840, 1e7, 0.0, 0.0, 16,
+                                                      noise.MARGIN).values())
+    found = noise.least_ratio(groups, 16, 3840, 1e7, 0.0, energy * (1 + nudge), 0.0, (16,))
+    print(f"energy with the margin {energy * 1e9:.9g} nJ, limit nudged by {nudge}: ratio {found}")
+    assert found == expected
+
+
+@pytest.mark.parametrize("ratios", [(16, 64), (64, 16)])
+def test_least_ratio_does_not_depend_on_the_order_of_candidates(ratios):
+    points = made_points(tt={"junction": 1e-15})
+    found = noise.least_ratio(noise.by_corner(points), 16, 3840, 1e7, 0.0, 1.0, 0.0, ratios)
+    print(f"candidates {ratios}: ratio {found}")
+    assert found == 16
+
+
+def test_least_ratio_skips_candidates_under_the_design_minimum():
+    points = made_points(tt={"junction": 1e-15})
+    found = noise.least_ratio(noise.by_corner(points), 16, 3840, 1e7, 0.0, 1.0, 0.0, (2, 4, 8))
+    assert found is None
+
+
+def test_firing_step_by_hand():
+    rows = [{"temp": 0.0, "counts": {"dut1": 0.01, "dut2": 0.08, "reference": 40.0}},
+            {"temp": 25.0, "counts": {"dut1": 0.004, "dut2": 0.02, "reference": 4.0}}]
+    firing, slope = 10.0, 2e-3
+    share = 0.4
+    counts = {kind: rows[0]["counts"][kind] * (rows[1]["counts"][kind] / rows[0]["counts"][kind]) ** share
+              for kind in noise.KINDS}
+    d1, d2, d0 = counts["dut1"], counts["dut2"], counts["reference"]
+    hand = abs(d1 * (d0 - d2) / (d2 * (d0 - d1)) - d1 / d2) / slope
+    found = noise.firing_step(rows, firing, slope)
+    print(f"jump at {firing} degC: {found:.6g} degC against {hand:.6g} by hand")
+    assert found == pytest.approx(hand, rel=1e-12)
+    assert noise.firing_step(rows, "nowhere in the range", slope) == 0.0
+    with pytest.raises(noise.NoiseError, match="outside the points"):
+        noise.firing_step(rows, 30.0, slope)
+
+
+def test_chooser_takes_a_single_reference_where_the_energy_needs_it():
+    points = made_points(tt={"junction": 1e-15})
+    groups = noise.by_corner(points)
+    full = max(value[0] for value in noise.energies(groups, 16, 3840, 1e7, 0.0, 0.0).values())
+    ruled = max(value[0] for value in noise.energies(groups, 16, 3840, 1e7, 0.0, 0.0, 16,
+                                                     noise.MARGIN).values())
+    limit = (full + ruled) / 2
+    chosen = noise.choose(points, 0.3, 30.0, 1e7, limit, CURRENT, ks=(16,), ms=(3840,), loads=(0.0,),
+                          nearest=0.0, longest=math.inf)
+    print(f"energy {full * 1e9:.4g} nJ with K reference discharges, {ruled * 1e9:.4g} nJ under the rule, "
+          f"limit {limit * 1e9:.4g} nJ: ratio {chosen['reference_ratio']}")
+    assert ruled < full
+    assert chosen["reference_ratio"] == 16

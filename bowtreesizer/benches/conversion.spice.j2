@@ -100,15 +100,17 @@ if out1_high > half
   meas tran vcl1 find v(VCL) at=$&t1
   echo "RESULT t1 $&t1"
   echo "RESULT vcl1 $&vcl1"
-{% if timeout %}
-  let timeout_at = t1 + {{ timeout }}
-  if timeout_at < {{ stop }}
-    meas tran charge_timeout integ i(VSUPPLY) from=0 to=$&timeout_at
-    echo "RESULT timeout_at $&timeout_at"
-    echo "RESULT charge_timeout $&charge_timeout"
-  end
-{% endif %}
 end
+{% if timeout %}
+
+* time-out counted from the release of PRE, whether or not OUT1 has risen
+let timeout_at = {{ pre_fall + timeout }}
+if timeout_at < {{ stop }}
+  meas tran charge_timeout integ i(VSUPPLY) from=0 to=$&timeout_at
+  echo "RESULT timeout_at $&timeout_at"
+  echo "RESULT charge_timeout $&charge_timeout"
+end
+{% endif %}
 if out2_high > half
   meas tran t2 when v(OUT2)=$&half rise=1 td=$&ready
   meas tran vcl2 find v(VCL) at=$&t2

@@ -62,7 +62,7 @@ The row's limit is 5%, so it stays on signoff/pending. The bench adds 4 to 6 s t
 
 ## Conversion bench
 
-signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each kind, computed from the single simulated cycle of each kind times its count. The reference stops at M times the count of DUT 2 when it takes longer. K, M and the precharge pulse come from the `[conversion]` table of the design file. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. The same step can also leave X2 half set while VCL still lies far above its threshold, and OUT2 then rises in order while X2 draws tens of nanoamperes. The bench therefore reads X2's STAGE and Y over the first half of each finished count and repeats the run in the same way when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
+signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each DUT and one or K cycles of the reference, computed from the single simulated cycle of each kind times its count. It takes one reference cycle when the reference's count is at least T times DUT 2's or the reference times out, as the chip will from its own counts, and K otherwise. The reference stops at M times DUT 2's whole cycle, both counted from the release of PRE, whether or not its OUT1 has risen. K, M, T and the precharge pulse come from the `[conversion]` table of the design file. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. The same step can also leave X2 half set while VCL still lies far above its threshold, and OUT2 then rises in order while X2 draws tens of nanoamperes. The bench therefore reads X2's STAGE and Y over the first half of each finished count and repeats the run in the same way when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
 
 When DUT 1 or DUT 2 gives no count, the bench leaves the reference out and prints 1e9 at once, because the reading is out of range whatever the reference does.
 
@@ -70,7 +70,11 @@ The planted fault tests/faults/x_thresholds_swapped.patch exchanges the detector
 
 ## Noise study
 
-`.venv/bin/python -m bowtreesizer.noise` simulates the whole core at tt, ss and ff and 0, 25, 50, 75 and 100 degC at 1.8 V, propagates the shot noise of the discharges, the detectors' starved stages and the counter's quantization through r, and chooses K, the reference time-out multiple M and the load capacitance C_L. It writes data/noise/tsense256.json, and with `--write` it writes its choice into the `[conversion]` table of the design file. `--points data/noise/tsense256.json` makes the choice again from the kept points without simulating. The simulation takes about 8 minutes on 4 workers and the choice about 20 s. doc/sizing.rst gives the method, the choice (K = 16, M = 240, no C_L) and the resolution at each corner and temperature, with the points where the trimmed reading's noise alone exceeds the error row.
+`.venv/bin/python -m bowtreesizer.noise` simulates the whole core at tt, ss and ff and 0, 25, 50, 75 and 100 degC at 1.8 V, propagates the shot noise of the discharges, the detectors' starved stages and the counter's quantization through r, and chooses K, the reference time-out multiple M, the reference ratio T and the load capacitance C_L. It writes data/noise/tsense256.json, and with `--write` it writes its choice into the `[conversion]` table of the design file. `--points data/noise/tsense256.json` makes the choice again from the kept points without simulating. The simulation takes about 8 minutes on 4 workers and the choice about 6 s. doc/sizing.rst gives the method, the choice (K = 16, M = 480, T = 16, no C_L) and the resolution at each corner and temperature, with the points where the trimmed reading's noise alone exceeds the error row.
+
+## Energy budget
+
+`.venv/bin/python -m bowtreesizer.budget` splits the energy of one reading at tt, ss and ff (1.8 V, 27 degC) by source. It flattens the core into a deck in which each group of devices (keepers, X1, X2, precharge device, reference device) and the receiving inverters draw from VDD through a sense source of their own, and the 256 unselected DUTs return to VSS through another. It takes their mean currents while VCL waits with the reference selected, and the charge of the precharge. It then runs the conversion bench at each corner and splits the reading into the static current of each source over the reading's time, the precharge and selection charge of each discharge, and the rest of each cycle, which is its edges, its crowbar and the settling of the detectors after PRE. It checks the unselected DUTs against as many single DUTs with their drains at the held leaf level, within 5%. It writes data/budget/tsense256.json and takes about 10 minutes on 3 workers. doc/sizing.rst gives the table.
 
 ## Least conversion time
 
