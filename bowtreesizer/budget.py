@@ -42,6 +42,9 @@ STOP = 40e-3
 LEAVES = {"leaf_kept": "/XQUAD_0_0_0/LEAF1", "leaf_passed": "/XQUAD_1_1_1/LEAF0"}
 HAND_TOLERANCE = 0.05
 
+# Share by which the groups may miss the supply's current
+CLOSURE = 1e-3
+
 
 class BudgetError(RuntimeError):
     pass
@@ -120,13 +123,21 @@ def static_currents(design, netlist_path, corner, runs, temp=TEMP, vdd=VDD, cell
     results = bench.run(f"static_{corner}", deck, expected, runs=runs)
     currents = {group: results[group] for group in groups + ["receivers", "selects", "duts"]}
     total = -results["supply"]
-    if abs(sum(value for key, value in currents.items() if key != "duts") - total) > 1e-3 * abs(total):
-        raise BudgetError(f"{corner}: the groups draw {sum(currents.values()):.6g} A against "
-                          f"{total:.6g} A from VDD")
+    check_closure(currents, total, corner)
     count = sum(1 for device in devices if group_of(device) == "duts")
     return {"currents": currents, "total": total, "precharge": -results["precharge_charge"],
             "duts": count, "levels": {name: results[name] for name in leaves},
             "vcl": (results["vcl_start"], results["vcl_stop"])}
+
+
+def check_closure(currents, total, corner):
+    """Refuse groups whose currents from VDD do not add up to the supply's within CLOSURE.
+
+    The unselected DUTs draw through the keepers, so they are not added again.
+    """
+    drawn = sum(value for group, value in currents.items() if group != "duts")
+    if not abs(drawn - total) <= CLOSURE * abs(total):
+        raise BudgetError(f"{corner}: the groups draw {drawn:.6g} A against {total:.6g} A from VDD")
 
 
 def hand_duts(design, corner, level, count, runs, temp=TEMP):
@@ -192,7 +203,10 @@ def corner_budget(design, args, corner, runs):
 def check_hand(found):
     """Refuse a corner whose unselected DUTs differ from the hand figure by more than HAND_TOLERANCE."""
     for corner, entry in found.items():
-        share = entry["hand_duts"] / entry["static"]["currents"]["duts"] - 1
+        measured, hand = entry["static"]["currents"]["duts"], entry["hand_duts"]
+        if not (measured > 0 and hand > 0):
+            raise BudgetError(f"{corner}: the unselected DUTs draw {measured!r} A against {hand!r} A by hand")
+        share = hand / measured - 1
         log(f"{corner}: the unselected DUTs differ from the hand figure by {100 * share:+.2f}%")
         if abs(share) > HAND_TOLERANCE:
             raise BudgetError(f"{corner}: the unselected DUTs differ from the hand figure by "

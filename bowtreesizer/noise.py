@@ -58,6 +58,9 @@ READINGS = 2000
 SEED = 1212
 RUNS = bench.RUNS / "noise"
 
+# Figures of each evaluated point, by its address and added capacitance
+FIGURES = {}
+
 
 class NoiseError(RuntimeError):
     pass
@@ -293,18 +296,18 @@ def kind_figures(entry, top, added=0.0):
             "top_supply": supply[-1], "stages": delays}
 
 
-def point_figures(point, extra, kept={}):
+def point_figures(point, extra):
     """Figures of every kind at one point, kept per point and added capacitance.
 
-    The chooser evaluates each point hundreds of times. The kept entry holds
-    the point itself, so that a new point at a reused address is not mistaken
-    for it.
+    The chooser evaluates each point hundreds of times, so a point must not
+    change once it has been evaluated. Each kept entry holds its point, so
+    that a new point at a reused address is not mistaken for it.
     """
     key = (id(point), extra)
-    found = kept.get(key)
+    found = FIGURES.get(key)
     if found is None or found[0] is not point:
         found = (point, {kind: kind_figures(point["kinds"][kind], point["top"], extra) for kind in KINDS})
-        kept[key] = found
+        FIGURES[key] = found
     return found[1]
 
 

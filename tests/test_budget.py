@@ -111,6 +111,13 @@ def test_hand_figure_just_inside_and_past_its_tolerance(hand, fails):
         budget.check_hand(found)
 
 
+@pytest.mark.parametrize("hand, measured", [(1e-9, 0.0), (0.0, 1e-9), (float("nan"), 1e-9), (1e-9, -1e-9)])
+def test_hand_figure_of_no_current_fails(hand, measured):
+    found = {"ff": {"hand_duts": hand, "static": {"currents": {"duts": measured}}}}
+    with pytest.raises(budget.BudgetError, match="by hand"):
+        budget.check_hand(found)
+
+
 def test_unknown_corner_fails(capsys):
     assert budget.main(["--corners", "nokit"]) == 1
     assert "corners must be among" in capsys.readouterr().err
@@ -130,3 +137,16 @@ def test_unselected_duts_at_ff_against_single_devices(tmp_path):
     assert abs(share) <= budget.HAND_TOLERANCE
     assert max(static["levels"].values()) - min(static["levels"].values()) < 0.1
     assert static["currents"]["keepers"] >= static["currents"]["duts"]
+
+
+@pytest.mark.parametrize("total, fails", [(1.0e-9 * (1 + 0.9e-3), False), (1.0e-9 * (1 + 1.1e-3), True),
+                                          (1.0e-9 * (1 - 0.9e-3), False), (1.0e-9 * (1 - 1.1e-3), True),
+                                          (float("nan"), True)])
+def test_groups_must_add_up_to_the_supply(total, fails):
+    currents = {"keepers": 0.6e-9, "x1": 0.2e-9, "x2": 0.2e-9, "duts": 0.59e-9}
+    print(f"groups draw 1 nA, supply {total!r} A: fails {fails}")
+    if fails:
+        with pytest.raises(budget.BudgetError, match="add up|draw"):
+            budget.check_closure(currents, total, "ff")
+    else:
+        budget.check_closure(currents, total, "ff")
