@@ -172,7 +172,7 @@ U1   In a well held at VCL the reference      The time-out is M times DUT 2's wh
      current can turn negative near VM2, so   PRE. The follower's budget counts the    tests/test_conversion.py adds a 30 pA source that charges
      the reference may never reach VM1. A     reference's wait and the sign of J at    the reference leaf
      time-out that starts at the reference's  VM2.                                     (tests/cases/reference_charging_source.spice) and runs the
-     OUT1 then bounds nothing.                                                         reference at ff, 100 degC and 1.8 V under a 50 ms time-out.
+     OUT1 then bounds nothing.                                                         reference at ff, 100 degC and 1.8 V under a 5 ms time-out.
                                                                                        VCL never reaches VM1 and the cycle ends at the time-out
                                                                                        counted from PRE. Unit tests cover a timed-out reference
                                                                                        with and without OUT1, a stalled reference that runs on to
@@ -226,11 +226,12 @@ V1   The proposal's own tie-break, the least  high     T is the least candidate 
      three sigma, takes the largest ratio              under which no trimmed deviation grows   and past the growth limit and the energy limit with the
      that the energy row admits, T = 128. At           by more than 10% against K reference     margin, and in both orders of its candidates. signoff
      ff, 27 degC and 1.8 V d0 / d2 is about            discharges and the energy stays within   sim of the conversion bench reads d0 / d2 = 17.61 at tt
-     188, and at the weak end of rank n's              20 nJ at every corner with d0 / d2       and 149.3 at ff (27 degC, 1.8 V). The bench was not run
-     interval (d2 longer by 1.40) about 134,           halved. The noise study takes T = 16, so at the ends of the Delta-Vth interval. At tt, the weak
-     so 5.7% more, about 1 K, tips ff into K           that tt and ff at 27 degC take one       end's 1.40 would take the reading into K reference
-     reference discharges and 117.5 nJ.                reference discharge with a factor of     discharges, which the margin check keeps within the
-                                                       about 1.1 and 9 to spare.                limit (about 15 nJ).
+     188, and at the weak end of rank n's              20 nJ at every corner with d0 / d2       and 149.3 at ff (27 degC, 1.8 V). With DUT 2 at rank
+     interval (d2 longer by 1.40) about 134,           halved. The noise study takes T = 16, so 237, near the weak end of rank n's interval, the bench
+     so 5.7% more, about 1 K, tips ff into K           that tt and ff at 27 degC take one       reads 16.27 and 1.660 nJ at tt. Beyond that tt takes K
+     reference discharges and 117.5 nJ.                reference discharge.                     reference discharges, about 15 nJ, within the limit. The
+                                                                                                bench was not run at the ends of the whole Delta-Vth
+                                                                                                interval.
 V2   A single reference discharge at the      medium   The design file refuses a ratio under    tests/test_design.py refuses 8 and 24.
      start of the reading does not cancel a            16. Where the single branch is taken (d0 tests/test_noise.py checks the order with one reference
      linear drift. With T = 8, the ss trim             / d2 of 16 or more), the reviewer's      discharge. The reading under the ramp belongs to the

@@ -25,6 +25,11 @@ OUT1, OUT2                     output    rise when VCL falls below the X1 and X2
 
 DUT k is selected by SEL1_(k / 64), SEL2_((k / 16) mod 4), SEL3_((k / 4) mod 4) and SEL4_(k mod 4). The reference is index 256 of the same rule, so it is selected by SEL1_4, SEL2_0, SEL3_0 and SEL4_0. Its open siblings at level 4 are stub leaves with a switch and a keeper and no device. Level 4 is built from quads of four leaves, tsense_leafquad under each level-3 child and tsense_refquad on the reference branch, which the ``[tree]`` table of the design file selects. doc/sizing.rst gives the comparison that chose them.
 
+A reading
+---------
+
+A reading converts DUT 1 and DUT 2 of the rank pair K = 16 times each, interleaved as DUT 1, DUT 2, reference, reference, DUT 2, DUT 1. The first reference discharge follows the first of DUT 2. If its count d0 is at least T = 16 times DUT 2's count d2, or it times out, the reading keeps that one reference discharge and leaves out the later ones. Otherwise it takes K of them. The reference's time-out is M = 480 times DUT 2's whole cycle, both counted from the release of PRE, and a timed-out reference counts as 1/d0 = 0. The reading forms r = d1 (d0 - d2) / (d2 (d0 - d1)) from the mean counts. K, M and T are in the ``[conversion]`` table of the design file.
+
 Central cells
 -------------
 
@@ -59,7 +64,7 @@ The current-split bench reads one DUT's drain-terminal current at VDS = 0.3 V th
 
 The stall bench holds one selected path with the DUT at the weak end of rank n and finds the level at which VCL stops falling and the knee of the closed switches, at the three corners and four crossings. sizing.rst gives its results with the leakage inventory and the off-branch leakage bench.
 
-The detector benches of ``python -m bowtreesizer.detector`` sweep each detector alone and drive its input through the threshold at the rank-n slope with a 20 ns step. The conversion bench ``python -m bowtreesizer.conversion`` runs one precharge and discharge of DUT 1, DUT 2 and the reference through the whole core and gives the energy and time of one reading. The noise study ``python -m bowtreesizer.noise`` propagates the shot noise of every discharge through r, chooses K, M and C_L and gives the resolution of a reading. sizing.rst gives all three.
+The detector benches of ``python -m bowtreesizer.detector`` sweep each detector alone and drive its input through the threshold at the rank-n slope with a 20 ns step. The conversion bench ``python -m bowtreesizer.conversion`` runs one precharge and discharge of DUT 1, DUT 2 and the reference through the whole core and gives the energy and time of one reading. The noise study ``python -m bowtreesizer.noise`` propagates the shot noise of every discharge through r, chooses K, M, the reference ratio and C_L and gives the resolution of a reading. The energy budget ``python -m bowtreesizer.budget`` splits the energy of a reading by source. sizing.rst gives all four.
 
 Running it
 ----------

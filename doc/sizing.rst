@@ -258,7 +258,7 @@ tt, 100, 1.4 V  9.84e-5    2.32e-4     3.86e-4     no            0.3571       0.
 
 A half-set X2 is the other way in which a long step goes wrong. Run with the models of the corner alone and no header, as ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner ff --temp 0 --vdd 1.4``, the bench on commit 6fec736 printed 3,740 nJ. The reference's run to 86.4 s crossed X1's snap in one step of 21.6 ms, and X2 came out of it with STAGE at 0.27 V and Y at 0.34 V while VCL stood at 0.63 V. X2 then drew 76 nA at first and 2.0 nA in the median until OUT2 rose 23 s later, so the cycle took 167 nC against 6.7 nC. OUT2 still rose after OUT1 and with VCL lower, so the order check passed. The bench now reads X2's STAGE and Y over the first half of every finished count, from 2 us after OUT1's rise, and repeats the run as it repeats misordered edges when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. In the waveforms of the same runs, written with ``wrdata`` from copies of the bench's decks, STAGE reached 1.6 mV for DUT 1 and 1.3 mV for DUT 2 over that half, and Y stayed at 1.40 V. tests/test_conversion.py keeps the reference at this point as a test case. It now logs the half-set latch, repeats the run with ten times the points and gets 6.71 nC, in 145 s.
 
-The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle and under every setting of the bench's repeat list, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. signoff cannot count it as caught yet, because the energy row already fails without the fault, for want of the core layout and at ff. The fault stays on signoff/pending until the row passes. Under the fault, the last run of DUT 1 and of DUT 2 is repeated under every setting before the bench gives up on its order. The bench then leaves the reference out, because the reading is out of range whatever the reference does, and its long runs would only repeat the same misordered edges. In ``signoff run signoff/tsense256.toml`` on the working tree before this change was committed, the fault took 273 s against 326 s in a clean clone's CI run of the commit before it, both on 8 cores. The fault's log says "reference: not run, because dut1 and dut2 gave no count" at tt, ss and ff.
+The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detector.x1]`` and ``[detector.x2]`` tables. In ``signoff run signoff/tsense256.toml`` OUT2 then rises before OUT1 in every cycle and under every setting of the bench's repeat list, and the bench prints 1e9 nJ and 1e9 ms at tt, ss and ff. Now that the energy row holds on the schematic at every corner, signoff counts the fault as caught. In the clean-clone CI run of commit fe4bab6 the faults group passed the fault's own item and failed only because nothing failed under the fault's pending row any more, so the row is removed. Under the fault, the last run of DUT 1 and of DUT 2 is repeated under every setting before the bench gives up on its order. The bench then leaves the reference out, because the reading is out of range whatever the reference does, and its long runs would only repeat the same misordered edges. In ``signoff run signoff/tsense256.toml`` on the working tree before this change was committed, the fault took 273 s against 326 s in a clean clone's CI run of the commit before it, both on 8 cores. The fault's log says "reference: not run, because dut1 and dut2 gave no count" at tt, ss and ff.
 
 Noise and resolution
 --------------------
@@ -332,7 +332,7 @@ ss, 0 degC, 1.4 V    861.0 s            1.976 nJ, 861.0 s  5.734      16
 ff, 0 degC, 1.4 V    149.9 nJ, 480.6 s  8.267 nJ, 27.10 s  timed out  1
 ==================== ================== ================== ========== =====================
 
-The energy row holds at every corner on the schematic, and each corner is under the goal of 10 nJ. The conversion-time row is unchanged at 861.0 s, because ss keeps its 16 reference discharges, and stays out of reach. The resolution of one reading at tt and 25 degC, the study's nearest point to 27 degC, is 0.365 degC rms against 0.363 before the rule, and the trimmed reading's is 0.501 against 0.499.
+The energy row holds at every corner on the schematic, and each corner is under the goal of 10 nJ. At tt the margin over the ratio is small. With the rank record's n set to 237, whose expected threshold (+30.74 mV) lies near the weak end of rank n's interval (+30.88 mV), ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner tt --temp 27 --vdd 1.8 --ranks R`` read d0 / d2 = 16.27 and 1.660 nJ, still with one reference discharge. A DUT 2 a little weaker still, or a die a little warmer, takes tt into 16 reference discharges and about 15 nJ, which the chooser's check with d0 / d2 halved keeps within the limit. The conversion-time row is unchanged at 861.0 s, because ss keeps its 16 reference discharges, and stays out of reach. The resolution of one reading at tt and 25 degC, the study's nearest point to 27 degC, is 0.365 degC rms against 0.363 before the rule, and the trimmed reading's is 0.501 against 0.499.
 
 The core netlist is the same, byte for byte, before and after this change, because the rule and the time-out live in the benches and the control logic. The stall and knee bench, the leakage bench and the noise study's measured points therefore stand as they are, and the noise propagation was run again on the kept points with the rule.
 

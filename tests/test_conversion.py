@@ -374,7 +374,7 @@ def test_charged_reference_ends_at_the_time_out_from_pre(loaded, tmp_path):
     devices, ports = core.kit_devices(text)
     shifts = {"m": 3, "n": 230, "sigma": 0.0}
     args = type("Arguments", (), {"netlist_path": netlist_path, "cell": conversion.CELL, "max_step": None})()
-    timeout = 0.05
+    timeout = 0.005
     print(f"running the charged reference at ff, 100 degC and 1.8 V under a time-out of {timeout} s",
           flush=True)
     found = conversion.run_kind(args, loaded, "reference", 256, devices, ports, shifts, "ff", VDD, 100.0,
