@@ -320,7 +320,7 @@ The reference's wait was nearly all of the energy of a reading at tt and ff. The
 
 Before it was built, the rule was reviewed by one reviewer who had only the plan, the specification and a short proposal. doc/design_review.rst keeps the five findings. They made T at least 16, added the energy check with d0 / d2 halved, which keeps the row within its limit if a weaker DUT 2 or a warmer die takes a corner into K reference discharges, and moved M to 480, because the jump at the firing temperature was 0.68 degC for M = 240.
 
-The table gives signoff's runs of the conversion bench at the points of the energy and conversion-time rows and at the crossing where the reference times out, with ``signoff sim signoff/tsense256.toml conversion --schematic -j 1 --corner C --at vdd=V --at temp=T`` on snapshots of the working tree of this change. Each run took 3 to 5 minutes. The figures before the change come from the same command with M = 240 and K reference discharges, except the crossing, which was run with M = 120 and the time-out counted from OUT1, as the crossing table above gives. At ss the reading is unchanged.
+The table gives signoff's runs of the conversion bench at the points of the energy and conversion-time rows and at the crossing where the reference times out, with ``signoff sim signoff/tsense256.toml conversion --schematic -j 1 --corner C --at vdd=V --at temp=T`` on snapshots of the working tree of this change. Each run took 3 to 6 minutes. The figures before the change come from the same command with M = 240 and K reference discharges, except the crossing, which was run with M = 120 and the time-out counted from OUT1, as the crossing table above gives. At ss the reading is unchanged.
 
 ==================== ================== ================== ========== =====================
 Point                Before             After              d0 / d2    Reference discharges
@@ -334,7 +334,7 @@ ff, 0 degC, 1.4 V    149.9 nJ, 480.6 s  8.267 nJ, 27.10 s  timed out  1
 
 The energy row holds at every corner on the schematic, and each corner is under the goal of 10 nJ. At tt the margin over the ratio is small. With the rank record's n set to 237, whose expected threshold (+30.74 mV) lies near the weak end of rank n's interval (+30.88 mV), ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner tt --temp 27 --vdd 1.8 --ranks R`` read d0 / d2 = 16.27 and 1.660 nJ, still with one reference discharge. A DUT 2 a little weaker still, or a die a little warmer, takes tt into 16 reference discharges and about 15 nJ, which the chooser's check with d0 / d2 halved keeps within the limit. The conversion-time row is unchanged at 861.0 s, because ss keeps its 16 reference discharges, and stays out of reach. The resolution of one reading at tt and 25 degC, the study's nearest point to 27 degC, is 0.365 degC rms against 0.363 before the rule, and the trimmed reading's is 0.501 against 0.499.
 
-The core netlist is the same, byte for byte, before and after this change, because the rule and the time-out live in the benches and the control logic. The stall and knee bench, the leakage bench and the noise study's measured points therefore stand as they are, and the noise propagation was run again on the kept points with the rule.
+The core netlist is the same, byte for byte, before and after this change, because the rule and the time-out live in the benches and the control logic. The stall and knee bench, the leakage bench and the noise study's measured points therefore stand as they are. The clean-clone CI runs of commit fe4bab6 ran the stall and knee test again, which met every margin, and the leakage bench, which read 16.3763% as before. The noise propagation was run again on the kept points with the rule.
 
 Energy budget
 ~~~~~~~~~~~~~
