@@ -616,16 +616,12 @@ def simulate_trimmed(points, temp, k, m, clock_hz, readings=READINGS, seed=SEED,
     for at in (low, temp, high):
         point = by_temp[at]
         extra = added - point.get("load_capacitance", 0.0)
-        figures = {kind: kind_figures(point["kinds"][kind], point["top"], extra) for kind in KINDS}
-        timed_out = figures["reference"]["whole"] > m * figures["dut2"]["whole"]
-        repeats = {"dut1": k, "dut2": k, "reference": k}
-        if reference_ratio is not None:
-            repeats["reference"] = core.reference_discharges(
-                figures["reference"]["count"], figures["dut2"]["count"], k, reference_ratio, timed_out)
+        found = evaluate(point, k, m, clock_hz, added, reference_ratio)
+        repeats = {"dut1": k, "dut2": k, "reference": found["references"]}
         counts = {kind: simulate_counts(point["kinds"][kind], repeats[kind], clock_hz, readings, generator,
                                         extra)
                   for kind in KINDS}
-        d0 = None if timed_out else counts["reference"]
+        d0 = None if found["timed_out"] else counts["reference"]
         ratios[at] = ratio(counts["dut1"], counts["dut2"], d0)
     readings_c = low + (high - low) * (ratios[temp] - ratios[low]) / (ratios[high] - ratios[low])
     return float(np.std(readings_c, ddof=1)), float(np.mean(readings_c))

@@ -263,7 +263,7 @@ The planted fault tests/faults/x_thresholds_swapped.patch exchanges the ``[detec
 Noise and resolution
 --------------------
 
-``python -m bowtreesizer.noise`` propagates the noise of one reading through r = d1 (d0 - d2) / (d2 (d0 - d1)) at tt, ss and ff and at 0, 25, 50, 75 and 100 degC, all at 1.8 V, and chooses K, M and C_L. It simulates the whole core on the schematic at each point with each of DUT 1, DUT 2 and the reference selected. A short run of the conversion deck gives the precharged level. A ramp of VCL from 0.1 V to that level gives C_eff. A DC sweep of VCL from there down to 0.2 V in 5 mV steps gives the discharge current I(V), the supply current, VM1 and VM2 where OUT1 and OUT2 rise, and the current of each detector's zero-VGS load just above its threshold. An operating point gives the capacitance of each detector's starved stage from the cgg, capbd and capbs of the devices on it. The measurement took 451 s on 4 workers in the run of ``python -m bowtreesizer.noise --design designs/tsense256.toml --netlist build/netlist/tsense256.spice --ranks data/ranks/tsense256.json --limits signoff/tsense256.limits.toml --out data/noise/tsense256.json --workers 4``, and ``python -m bowtreesizer.noise --points data/noise/tsense256.json --write`` then made the choice from the kept points in 22 s. data/noise/tsense256.json holds both commands, the points and the figures below.
+``python -m bowtreesizer.noise`` propagates the noise of one reading through r = d1 (d0 - d2) / (d2 (d0 - d1)) at tt, ss and ff and at 0, 25, 50, 75 and 100 degC, all at 1.8 V, and chooses K, M, the reference ratio T and C_L. It simulates the whole core on the schematic at each point with each of DUT 1, DUT 2 and the reference selected. A short run of the conversion deck gives the precharged level. A ramp of VCL from 0.1 V to that level gives C_eff. A DC sweep of VCL from there down to 0.2 V in 5 mV steps gives the discharge current I(V), the supply current, VM1 and VM2 where OUT1 and OUT2 rise, and the current of each detector's zero-VGS load just above its threshold. An operating point gives the capacitance of each detector's starved stage from the cgg, capbd and capbs of the devices on it. The measurement took 451 s on 4 workers in the run of ``python -m bowtreesizer.noise --design designs/tsense256.toml --netlist build/netlist/tsense256.spice --ranks data/ranks/tsense256.json --limits signoff/tsense256.limits.toml --out data/noise/tsense256.json --workers 4``, and ``python -m bowtreesizer.noise --points data/noise/tsense256.json --write`` then made the choice from the kept points in 22 s. The same command made it again with the reference rule in about 6 s, on the working tree that became commit fe4bab6, and wrote the figures below. data/noise/tsense256.json holds both commands, the points and the figures below.
 
 The study counts these terms in each discharge.
 
