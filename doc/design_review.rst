@@ -39,13 +39,18 @@ R4   default gmin and missing areas medium   gmin 1e-18 S, ad, as, pd, ps   sign
                                                                             on every device of the core netlist.
                                                                             tests/test_r4_current.py checks the current split and shows
                                                                             the 10 fA floor.
-R5   energy at tt only, starving    medium   zero-VGS loads in the          The detectors are latches with zero-VGS pfet loads. The
-     not realisable                          detectors, energy at all three conversion bench of the sign-off reads 15.1 nJ at tt, 2.1 nJ
-                                             corners                        at ss and 118.2 nJ at ff on the schematic, so the row misses
-                                                                            at ff and stays pending. tests/test_conversion.py checks one
-                                                                            cycle at tt against C V^2 and the integrated supply current.
-                                                                            Bringing ff under the limit belongs to the energy issue, and
-                                                                            the run on the extracted core to the core layout issue.
+R5   energy at tt only, starving    medium   zero-VGS loads in the          The detectors are latches with zero-VGS pfet loads. With the
+     not realisable                          detectors, energy at all three reference rule (K = 16, M = 480, T = 16), signoff sim of the
+                                             corners                        conversion bench reads 1.610 nJ at tt, 2.120 nJ at ss and
+                                                                            8.083 nJ at ff at 27 degC and 1.8 V on the schematic, in the
+                                                                            runs that "Energy of a reading" of *Sizing of the tsense256
+                                                                            path* gives, so the row holds at every corner on the
+                                                                            schematic. It stays pending only for want of the extracted
+                                                                            core. tests/test_conversion.py checks one cycle at tt
+                                                                            against C V^2 and the integrated supply current, and the
+                                                                            reading's energy and time with one and with K reference
+                                                                            discharges. The run on the extracted core belongs to the
+                                                                            core layout issue.
 R6   one clock and 24-bit counter   medium   sized counter with flags       Not built yet. The counter, its width, its flags and their
      do not cover the range                                                 tests belong to the control-logic issue.
 R7   dut_length fault could not     medium   trim bench reads the DUT       Not built yet. The trim bench and the dut_length fault
@@ -69,17 +74,18 @@ No.  Case                                     Rule                              
 S1   subtracting the path leakage amplifies   the tool propagates shot noise and             The noise propagation of ``python -m bowtreesizer.noise``
      the shot noise of d0 and d2 to tens of   quantization of d0, d1 and d2 through r and    and its Poisson cross-check are in "Noise and resolution" of
      degC at ss and 100 degC                  chooses C_L, path leakage and averaging        *Sizing of the tsense256 path*, and the tests are in the
-                                              together                                       section below. The study kept K = 16 and no C_L and raised M
-                                                                                             to 240. Three sigma of the trimmed reading exceeds the noise
-                                                                                             budget at ss from 25 to 100 degC and at tt at 75 and 100
-                                                                                             degC, so trim_error stays pending with those points as
-                                                                                             risks. The trim bench with noise belongs to the issue on the
-                                                                                             trim and supply benches. The path part is in "Path
-                                                                                             structures" and "Choice of structure", from
-                                                                                             scripts/compare_path_structures.py, tests/test_wellbound.py
-                                                                                             and tests/test_follower.py. The leafquad tree lowers J / I
-                                                                                             at ss, 100 degC and VM2 from 17.2 to 13.1. A well held at
-                                                                                             VCL is left to the issue on the well held at VCL.
+                                              together                                       section below. The study keeps K = 16 and no C_L, and with
+                                                                                             the reference rule it sets M = 480 and T = 16. Three sigma
+                                                                                             of the trimmed reading exceeds the noise budget at ss from
+                                                                                             25 to 100 degC and at tt at 75 and 100 degC, so trim_error
+                                                                                             stays pending with those points as risks. The trim bench
+                                                                                             with noise belongs to the issue on the trim and supply
+                                                                                             benches. The path part is in "Path structures" and "Choice
+                                                                                             of structure", from scripts/compare_path_structures.py,
+                                                                                             tests/test_wellbound.py and tests/test_follower.py. The
+                                                                                             leafquad tree lowers J / I at ss, 100 degC and VM2 from 17.2
+                                                                                             to 13.1. A well held at VCL is left to the issue on the well
+                                                                                             held at VCL.
 S2   OUT1 and OUT2 drive an unspecified load  OUT1 carries 10 fF and OUT2 12 fF with a       The conversion bench, the leakage bench and the detector
      with picoampere-starved stages           minimum inverter of the project's own, in      benches load both outputs so, and the conversion bench
                                               every bench, and the receiving gates count in  counts the receiving gates, which it feeds from VDD. The
@@ -137,11 +143,14 @@ Tests of the noise study
 ==== ============================================================================================================
 No.  Test
 ==== ============================================================================================================
-S1   A trimmed reading at ss and 50 degC with the chosen K, M, ratio and C_L, propagated from the record of
-     the study, agrees with 2,000 seeded readings drawn from Poisson arrivals of electrons at the DUT channel,
-     the path junctions and both detectors' stages within 10% (3.204 against 3.235 degC rms). The chooser is
-     tested just inside and just past the energy limit, the time limit and the noise budget, in both orders of
-     its candidates, and with garbled or missing points, which fail.
+S1   A trimmed reading at ss and 50 degC with the chosen K, M, ratio and C_L, propagated from the record of the
+     study, agrees with 2,000 seeded readings drawn from Poisson arrivals of electrons at the DUT channel, the
+     path junctions and both detectors' stages within 10% (3.204 against 3.235 degC rms). Because the 100 degC
+     trim reading dominates there, a second test holds the trimmed deviation at tt and 25 degC, where all three
+     readings weigh, to the hand sum of 0.365 degC for the reading and 0.309 and 1.01 degC for the trim readings
+     weighted by 0.75 and 0.25, which gives 0.501 degC rms. The chooser is tested just inside and just past the
+     energy limit, the time limit and the noise budget, in both orders of its candidates, and with garbled or
+     missing points, which fail.
 S5   The ratio drops 1/d0 only where the reference's whole cycle exceeds M times DUT 2's, checked just past and
      just short of the time-out.
 T2   The temperature at which the time-out fires is interpolated at each corner and reported, and the test holds

@@ -1,6 +1,8 @@
 # Energy budget of a reading
 
+import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -150,3 +152,45 @@ def test_groups_must_add_up_to_the_supply(total, fails):
             budget.check_closure(currents, total, "ff")
     else:
         budget.check_closure(currents, total, "ff")
+
+
+# Corner run and record with stand-in benches
+
+def stand_in_bench(monkeypatch, offset):
+    """Replace the simulations of one corner, with the bench's energy off the parts by the given share."""
+    static = dict(STATIC, duts=255, levels={"X1": 1.2, "X2": 1.2}, vcl=(1.2, 1.2))
+    made = {kind: SimpleNamespace(cycle=entry["cycle"], charge=entry["charge"], count=100, timed_out=False)
+            for kind, entry in cycles().items()}
+    total = budget.contributions(static, cycles(), 100e-15, 1, 16)["total"]
+    monkeypatch.setattr(budget, "static_currents", lambda *args, **kwargs: static)
+    monkeypatch.setattr(budget, "hand_duts", lambda *args, **kwargs: 0.9e-9)
+    monkeypatch.setattr(budget.conversion, "run", lambda args: (
+        made, 100e-15, total * 1e9 * (1 + offset), 1.0, None, {"k": 16}, 1))
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0, False), (0.5e-6, False), (-0.5e-6, False),
+                                           (2e-6, True), (-2e-6, True)])
+def test_corner_run_checks_that_the_parts_add_up(monkeypatch, tmp_path, offset, fails):
+    stand_in_bench(monkeypatch, offset)
+    args = budget.parser().parse_args(["--netlist", str(NETLIST)])
+    loaded = design.load(ROOT / "designs" / "tsense256.toml")
+    print(f"bench energy off the parts by {offset:+.1e}: refused {fails}")
+    if fails:
+        with pytest.raises(budget.BudgetError, match="the parts add up"):
+            budget.corner_budget(loaded, args, "tt", tmp_path)
+    else:
+        found = budget.corner_budget(loaded, args, "tt", tmp_path)
+        assert found["references"] == 1 and found["discharges"] == 33
+
+
+def test_main_writes_its_record(monkeypatch, tmp_path, capsys):
+    committed = json.loads((ROOT / "data" / "budget" / "tsense256.json").read_text())["corners"]
+    monkeypatch.setattr(budget, "corner_budget", lambda design, args, corner, runs: committed[corner])
+    out = tmp_path / "budget.json"
+    argv = ["--design", str(ROOT / "designs" / "tsense256.toml"), "--corners", "tt,ff", "--out", str(out)]
+    assert budget.main(argv) == 0
+    record = json.loads(out.read_text())
+    print(f"record of {sorted(record['corners'])} from {record['command']}")
+    assert record["command"] == "python -m bowtreesizer.budget " + " ".join(argv)
+    assert sorted(record["corners"]) == ["ff", "tt"]
+    assert record["corners"]["ff"]["energy_nj"] == committed["ff"]["energy_nj"]

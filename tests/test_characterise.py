@@ -467,3 +467,30 @@ def test_nokit_fails_and_writes_nothing(tmp_path, capsys):
     assert "design.kit" in error and "'nokit' is not installed" in error
     assert not out.exists()
     assert not (tmp_path / "build").exists()
+
+
+# Tables
+
+@pytest.mark.parametrize("size", [2, 3])
+def test_slope_needs_three_thresholds(size):
+    vth = np.array([0.40, 0.42, 0.44])[:size]
+    channel = 1e-12 * 10 ** (-(vth - 0.40) / 0.080)
+    found = characterise._slope(vth, channel)
+    print(f"{size} thresholds: {found} mV per decade")
+    if size < 3:
+        assert math.isnan(found)
+    else:
+        assert found == pytest.approx(80.0, rel=1e-9)
+
+
+def test_each_geometry_is_predicted_with_its_b_term():
+    counts = [400] * len(GRID)
+    floored = [math.sqrt((5e-3 / math.sqrt(w * l)) ** 2 + 2e-3 ** 2) for w, l in GRID]
+    fit = characterise.pelgrom_fit(GRID, floored, counts)
+    assert fit["b_term"]
+    for entry in fit["geometries"]:
+        hand = math.sqrt(fit["a_vt"] ** 2 / (entry["w"] * entry["l"]) + fit["b"] ** 2)
+        print(f"{entry['w']:g}/{entry['l']:g} um: {1e3 * entry['predicted']:.5f} mV against "
+              f"{1e3 * hand:.5f} mV by hand")
+        assert entry["predicted"] == pytest.approx(hand, rel=1e-12)
+        assert entry["residual"] == pytest.approx(0.0, abs=1e-3)

@@ -576,3 +576,25 @@ def test_reference_rule_refuses_missing_or_garbled_counts(d0, d2, k, ratio):
     print(f"d0 {d0!r}, d2 {d2!r}, K {k!r}, ratio {ratio!r}")
     with pytest.raises(core.CoreError):
         core.reference_discharges(d0, d2, k, ratio)
+
+
+def test_bound_adds_the_junctions_to_each_dut_channel(loaded, tmp_path, monkeypatch):
+    from bowtreesizer import size
+
+    # stand in for the simulations with flat currents on three levels
+    levels = [0.3, 0.5, 0.7]
+    charges = [2e-15, 3e-15]
+    junction, channels = 0.5e-15, [1e-15, 0.25e-15]
+    monkeypatch.setattr(size, "terminals", lambda design, k: [{"model": "m", "w": 1, "l": 1, "area": 1,
+                                                               "perimeter": 1}])
+    monkeypatch.setattr(size, "swing_charges", lambda *args, **kwargs: charges)
+    monkeypatch.setattr(size, "simulate", lambda design, rows, levels, temps, corners, runs, workers: {
+        (corners[0], level, temps[0], ("m", 1, 1, 1, 1)): junction for level in levels})
+    monkeypatch.setattr(conversion, "swing_currents", lambda design, corner, temp, shifts, levels, runs: [
+        [channel] * len(levels) for channel in channels])
+    bound = conversion.time_bound(loaded, ROOT / "data" / "ranks" / "tsense256.json", "ss", 0.0, 0.3, 0.7,
+                                  runs=tmp_path, points=3)
+    hand = {"dut1": 5e-15 / 1.5e-15, "dut2": 5e-15 / 0.75e-15, "reference": 5e-15 / 0.5e-15}
+    print(f"times {bound['times']} against {hand} by hand")
+    assert bound["times"] == pytest.approx(hand, rel=1e-12)
+    assert bound["time"] == pytest.approx(sum(hand.values()), rel=1e-12)

@@ -496,3 +496,41 @@ def test_chooser_takes_a_single_reference_where_the_energy_needs_it():
           f"limit {limit * 1e9:.4g} nJ: ratio {chosen['reference_ratio']}")
     assert ruled < full
     assert chosen["reference_ratio"] == 16
+
+
+# Hand figures of the propagation
+
+def test_threshold_interpolates_between_its_neighbours():
+    levels = [1.0, 0.9, 0.8, 0.7, 0.6]
+    output = [0.0, 0.1, 0.5, 1.5, 1.8]
+    found = noise.threshold(levels, output, 1.8)
+    print(f"output crosses 0.9 V between 0.8 V and 0.7 V: {found:.6g} V against 0.76 V by hand")
+    assert found == pytest.approx(0.76, rel=1e-12)
+
+
+@pytest.mark.parametrize("nearest, expected", [(27.0, 25.0), (80.0, 75.0), (12.5, 0.0), (-5.0, 0.0)])
+def test_energy_is_taken_at_the_nearest_temperature(nearest, expected):
+    groups = noise.by_corner(made_points())
+    rows, _ = noise.corner_study(groups["tt"], 2, 120, 1e7)
+    found = noise.energies(groups, 2, 120, 1e7, 0.0, nearest)["tt"]
+    chosen = next(row for row in rows if row["temp"] == expected)
+    others = [row["energy"] for row in rows if row["temp"] != expected]
+    print(f"nearest to {nearest:g} degC: {found[0] * 1e9:.6g} nJ against {chosen['energy'] * 1e9:.6g} nJ "
+          f"at {expected:g} degC")
+    assert found == (chosen["energy"], chosen["time"])
+    assert all(abs(other / chosen["energy"] - 1) > 1e-3 for other in others)
+
+
+def test_trimmed_deviation_at_tt_and_25c_by_hand(record):
+    points = [point for point in record["points"] if point["corner"] == "tt"]
+    chosen = record["chosen"]
+    rows, _ = noise.corner_study(points, chosen["k"], chosen["timeout_multiple"], record["clock_hz"],
+                                 chosen["load_capacitance"], chosen["reference_ratio"])
+    by_temp = {row["temp"]: row for row in rows}
+    single, low, high = (by_temp[temp]["sigma"] for temp in (25.0, 0.0, 100.0))
+    hand = math.sqrt(single ** 2 + 0.75 ** 2 * low ** 2 + 0.25 ** 2 * high ** 2)
+    print(f"tt, 25 degC: one reading {single:.4g}, trim readings {low:.4g} and {high:.4g} degC rms, "
+          f"trimmed {by_temp[25.0]['trimmed']:.4g} against {hand:.4g} degC rms by hand")
+    assert by_temp[25.0]["trimmed"] == pytest.approx(hand, rel=1e-9)
+    assert (single, low, high) == pytest.approx((0.365, 0.309, 1.01), abs=0.005)
+    assert by_temp[25.0]["trimmed"] == pytest.approx(0.501, abs=0.002)
