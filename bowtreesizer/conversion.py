@@ -231,17 +231,27 @@ def misordered(results):
     return results["vcl2"] >= results["vcl1"]
 
 
+EXPECTED = ("top", "peak", "out1_high", "out2_high", "reset1", "reset2", "out1_fall", "out2_fall",
+            "charge_run", "vcl_end")
+
+
 def run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, runs,
-             stop, timeout):
-    """One run of a kind's deck, repeated under the next setting while its edges are out of order."""
+             stop, timeout, execute=None):
+    """One run of a kind's deck, repeated under the next setting while its edges are out of order.
+
+    execute(stop, timeout, newton, divisor) runs it elsewhere, in a session
+    that has the core loaded, and returns its results and probes.
+    """
     for number, (newton, divisor) in enumerate(SETTINGS):
-        deck, probes = render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
-                              header, stop, timeout, newton, divisor)
-        expected = ["top", "peak", "out1_high", "out2_high", "reset1", "reset2", "out1_fall",
-                    "out2_fall", "charge_run", "vcl_end"]
-        expected += [f"{probe['name']}.delvto.{key}" for probe in probes for key in ("unshifted", "shifted")]
         try:
-            results = bench.run(f"conversion_{kind}", deck, expected, runs=runs)
+            if execute is None:
+                deck, probes = render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
+                                      header, stop, timeout, newton, divisor)
+                expected = list(EXPECTED) + [f"{probe['name']}.delvto.{key}" for probe in probes
+                                             for key in ("unshifted", "shifted")]
+                results = bench.run(f"conversion_{kind}", deck, expected, runs=runs)
+            else:
+                results, probes = execute(stop, timeout, newton, divisor)
         except bench.BenchError as error:
             if not number:
                 raise
@@ -271,7 +281,7 @@ def run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
 
 
 def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, temp, header, runs,
-             timeout=None):
+             timeout=None, execute=None, first_stop=FIRST_STOP):
     """Run one kind's deck with growing stop times until OUT2 rises or the time-out is covered.
 
     Under a time-out no run stops more than COVER past it, and LATE_ATTEMPTS
@@ -280,11 +290,11 @@ def run_kind(args, design, kind, index, devices, ports, shifts, corner, vdd, tem
     """
     deadline = PRE_RISE + design["conversion"]["precharge_time"] + timeout if timeout else None
     attempts = ATTEMPTS if deadline is None else ATTEMPTS + LATE_ATTEMPTS
-    stop = FIRST_STOP if deadline is None else min(FIRST_STOP, deadline * COVER)
+    stop = first_stop if deadline is None else min(first_stop, deadline * COVER)
     for attempt in range(1, attempts + 1):
         log(f"{kind} (index {index}): run {attempt} of {attempts}, {stop:g} s")
         results = run_deck(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
-                           header, runs, stop, timeout)
+                           header, runs, stop, timeout, execute=execute)
         found = cycle_from(kind, index, results, vdd, timeout)
         if found is not None:
             return found._replace(stop=stop)

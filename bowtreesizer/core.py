@@ -173,6 +173,13 @@ def setting(value, variable, name):
     return value
 
 
+def ratio(d1, d2, d0=None):
+    """r = d1 (d0 - d2) / (d2 (d0 - d1)) = I2 / I1, or d1 / d2 when the reference timed out."""
+    if d0 is None:
+        return d1 / d2
+    return d1 * (d0 - d2) / (d2 * (d0 - d1))
+
+
 def reference_discharges(d0, d2, k, ratio, timed_out=False):
     """Reference discharges of one reading under the rule that the chip applies to its own counts.
 

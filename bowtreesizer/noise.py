@@ -129,13 +129,6 @@ def stage_terms(capacitance, current, swing):
     return charge / current, CHARGE * charge / current ** 2
 
 
-def ratio(d1, d2, d0=None):
-    """r = d1 (d0 - d2) / (d2 (d0 - d1)), or d1 / d2 when the reference timed out."""
-    if d0 is None:
-        return d1 / d2
-    return d1 * (d0 - d2) / (d2 * (d0 - d1))
-
-
 def ratio_gradient(d1, d2, d0=None):
     """Derivatives of r by d1, d2 and d0."""
     if d0 is None:
@@ -365,7 +358,7 @@ def evaluate(point, k, m, clock_hz, added=0.0, reference_ratio=None, margin=1.0)
         cycles[kind] = cycle
         charges[kind] = drawn + figure["precharge"] + loads
     return {"corner": point["corner"], "temp": point["temp"], "k": k, "m": m, "added": added,
-            "ratio": ratio(d1, d2, kept), "true_ratio": ratio(d1, d2, d0), "variance": variance,
+            "ratio": core.ratio(d1, d2, kept), "true_ratio": core.ratio(d1, d2, d0), "variance": variance,
             "timed_out": timed_out, "reference_multiple": whole0 / whole2,
             "references": references, "counts": {"dut1": d1, "dut2": d2, "reference": d0},
             "variances": variances, "shot": {kind: figures[kind]["shot"] for kind in KINDS},
@@ -409,7 +402,8 @@ def firing_step(rows, firing, slope):
     counts = {kind: rows[index - 1]["counts"][kind] * (rows[index]["counts"][kind]
                                                        / rows[index - 1]["counts"][kind]) ** share
               for kind in KINDS}
-    jump = ratio(counts["dut1"], counts["dut2"], counts["reference"]) - ratio(counts["dut1"], counts["dut2"])
+    jump = (core.ratio(counts["dut1"], counts["dut2"], counts["reference"])
+            - core.ratio(counts["dut1"], counts["dut2"]))
     return abs(jump / slope)
 
 
@@ -622,7 +616,7 @@ def simulate_trimmed(points, temp, k, m, clock_hz, readings=READINGS, seed=SEED,
                                         extra)
                   for kind in KINDS}
         d0 = None if found["timed_out"] else counts["reference"]
-        ratios[at] = ratio(counts["dut1"], counts["dut2"], d0)
+        ratios[at] = core.ratio(counts["dut1"], counts["dut2"], d0)
     readings_c = low + (high - low) * (ratios[temp] - ratios[low]) / (ratios[high] - ratios[low])
     return float(np.std(readings_c, ddof=1)), float(np.mean(readings_c))
 

@@ -153,7 +153,7 @@ def run_kind_with(monkeypatch, runs, timeout):
     """run_kind over canned deck results, and the stop time of each run."""
     queue, stops = list(runs), []
 
-    def run_deck(*args):
+    def run_deck(*args, **kwargs):
         stops.append(args[12])
         return queue.pop(0)
     monkeypatch.setattr(conversion, "run_deck", run_deck)

@@ -109,3 +109,24 @@ def test_refquad_copies_the_path_diffusions_of_a_leafquad(loaded):
     # Check that the other leaves end in stubs
     for index in (1, 2, 3):
         assert len(regions["tsense_refquad"][f"LEAF{index}"]) == 1
+
+
+@pytest.mark.parametrize("length", [
+    0.18,
+    pytest.param(0.25, marks=pytest.mark.xfail(
+        strict=True, reason="the DUT strip of the leaf quad grows with the DUT length while the switch row "
+                            "does not, so its leaf contacts leave the metal1 joins above the switch row and "
+                            "Magic reports li and metal1 spacing errors")),
+])
+def test_leafquad_with_a_longer_dut_is_drawn_clean(tmp_path, loaded, length):
+    devices = copy.deepcopy(loaded["device"])
+    devices["dut"]["l"] = length
+    print(f"drawing tsense_leafquad with the DUT {length} um long")
+    changed = copy.deepcopy(loaded)
+    changed["device"] = devices
+    try:
+        layout.write_layouts(devices, tmp_path / "layout", ["tsense_leafquad"], netlists=netlist.cells(changed))
+    except RuntimeError as error:
+        pytest.fail(str(error)[:300])
+    log = (tmp_path / "layout_runs" / "tsense_leafquad" / "magic.log").read_text()
+    assert "drc errors: 0" in log.splitlines()

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bowtreesizer import bench, design, kit, netlist, noise
+from bowtreesizer import bench, core, design, kit, netlist, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "data" / "noise" / "tsense256.json"
@@ -59,15 +59,15 @@ def test_ratio_gradient_against_differences(d0):
         upper, lower = dict(values), dict(values)
         upper[name] += step
         lower[name] -= step
-        numeric = (noise.ratio(upper["d1"], upper["d2"], upper["d0"])
-                   - noise.ratio(lower["d1"], lower["d2"], lower["d0"])) / (2 * step)
+        numeric = (core.ratio(upper["d1"], upper["d2"], upper["d0"])
+                   - core.ratio(lower["d1"], lower["d2"], lower["d0"])) / (2 * step)
         print(f"dr/d{name}: {analytic[index]:.6g} against {numeric:.6g}")
         assert analytic[index] == pytest.approx(numeric, rel=1e-6)
 
 
 def test_compensated_ratio_by_hand():
     # I1 = 10, I2 = 2 and J = 1 in any unit: d = 1 / (I + J), d0 = 1 / J
-    value = noise.ratio(1 / 11, 1 / 3, 1.0)
+    value = core.ratio(1 / 11, 1 / 3, 1.0)
     print(f"r {value:.6g} against I2 / I1 = 0.2")
     assert value == pytest.approx(0.2, rel=1e-12)
 
@@ -155,7 +155,7 @@ def test_reference_is_dropped_only_past_its_time_out(scale, timed_out):
     print(f"d0 / d2 {found['reference_multiple']:.5g} against M = {m}: timed out {found['timed_out']}")
     assert found["timed_out"] is timed_out
     expected = counts["dut1"] / counts["dut2"] if timed_out else \
-        noise.ratio(counts["dut1"], counts["dut2"], counts["reference"])
+        core.ratio(counts["dut1"], counts["dut2"], counts["reference"])
     assert found["ratio"] == pytest.approx(expected, rel=1e-12)
 
 
