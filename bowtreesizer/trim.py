@@ -34,10 +34,15 @@ RAMP_RATE = 1.0 / 60
 ESTIMATE_MARGIN = 1.5
 
 # The step of a run is its stop over conversion.POINTS, and an edge lands
-# within about one step, so a discharge whose first stop lay more than
-# REFINE times past OUT2 is run again with its stop that far past it.
-# Counts then move by under 0.2% against a run with sixteen times the points.
+# within about one step. A discharge whose stop lay more than ACCEPT times
+# past OUT2 is run again with its stop REFINE times past it. Counts then
+# move by under 0.2% against a run with sixteen times the points.
+ACCEPT = 1.2
 REFINE = 1.05
+
+# Once a kind has finished, its next first stop is AIM times the estimate
+# scaled by how long that kind took against its own last estimate.
+AIM = 1.1
 
 # Ramp of VCL that gives C_eff, in s
 RAMP_START = 10e-9
@@ -111,6 +116,7 @@ class CoreSession:
             self.session.close()
             raise
         self.count = 0
+        self.factors = {}
 
     def close(self):
         self.session.close()
@@ -121,7 +127,11 @@ class CoreSession:
 
     def setup(self, kind, temp, vdd, shifts, hold=conversion.HOLD_LEVEL, pre_on=1, ramp_grip=0,
               ramp_high=conversion.HOLD_LEVEL, newton=""):
-        """Commands that set the temperature, supply, selects and both DUTs' shifts."""
+        """Commands that set the temperature, supply and selects, and shift the selected DUT alone.
+
+        The other DUT returns to the corner's own delvto, so that it draws
+        from its keeper as an unselected DUT does.
+        """
         asserted = self.asserted(kind)
         lines = []
         for port in self.ports:
@@ -134,7 +144,8 @@ class CoreSession:
                 continue
             lines.append({"port": port, "level": level})
         probes = [{"name": name, "device": core.probe(device), "base": self.base[name],
-                   "shift": shifts.get(name, 0.0)} for name, device in self.sensing.items()]
+                   "shift": shifts.get(name, 0.0) if name == kind else 0.0}
+                  for name, device in self.sensing.items()]
         text = bench.render("session_setup.spice.j2", temp=temp, vdd=vdd, hold=hold, pre_on=pre_on,
                             ramp_grip=ramp_grip, ramp_high=ramp_high, lines=lines, probes=probes,
                             reltol=self.options["reltol"], vntol=self.options["vntol"], newton=newton)
@@ -182,13 +193,18 @@ class CoreSession:
             raise TrimError(f"the ramp to {top:.4f} V took {found['charge']!r} C")
         return found["charge"] / (top - conversion.HOLD_LEVEL)
 
-    def discharge(self, kind, temp, vdd, shifts, first_stop=conversion.FIRST_STOP, timeout=None):
-        """One discharge, run again with its stop just past OUT2 when the first stop was far beyond it."""
+    def discharge(self, kind, temp, vdd, shifts, guide=None, timeout=None):
+        """One discharge, with its stop taken from the guide and refined to land just past OUT2."""
+        stop, estimate = first_stop(self, kind, temp, vdd, shifts, guide)
         execute = self.execute(kind, temp, vdd, shifts)
         found = conversion.run_kind(None, self.design, kind, self.indices[kind], self.devices, self.ports,
                                     shifts, self.corner, vdd, temp, None, self.runs, timeout,
-                                    execute=execute, first_stop=first_stop)
-        if found.count is None or found.timed_out or found.stop <= REFINE * (found.t2 + conversion.GUARD):
+                                    execute=execute, first_stop=stop)
+        if found.count is None or found.timed_out:
+            return found
+        if estimate:
+            self.factors[kind] = (found.t2 + conversion.GUARD) / estimate
+        if found.stop <= ACCEPT * (found.t2 + conversion.GUARD):
             return found
         stop = REFINE * (found.t2 + conversion.GUARD)
         conversion.log(f"{kind} (index {self.indices[kind]}): run again to {stop:g} s for a finer step")
@@ -211,17 +227,22 @@ def whole(cycle, pre_fall):
 
 
 def first_stop(bench_session, kind, temp, vdd, shifts, guide):
-    """Stop of a kind's first run from the current at the middle of the swing, or the default."""
+    """First stop of a run and the estimate that it came from, or the default and None.
+
+    The estimate moves C_eff from the precharged level to the hold level at
+    the current drawn halfway down the swing.
+    """
     if guide is None:
-        return conversion.FIRST_STOP
+        return conversion.FIRST_STOP, None
     level = (guide["top"] + guide["vm2"]) / 2
     current, _ = bench_session.current(kind, temp, vdd, shifts, level)
     if not current > 0:
         log(f"{kind} at {temp:g} degC: VCL draws {current:.4g} A at {level:.4f} V, so the first run "
             f"is {conversion.FIRST_STOP:g} s")
-        return conversion.FIRST_STOP
-    return max(conversion.FIRST_STOP, ESTIMATE_MARGIN * guide["capacitance"]
-               * (guide["top"] - conversion.HOLD_LEVEL) / current)
+        return conversion.FIRST_STOP, None
+    estimate = guide["capacitance"] * (guide["top"] - conversion.HOLD_LEVEL) / current
+    scale = AIM * bench_session.factors[kind] if kind in bench_session.factors else ESTIMATE_MARGIN
+    return max(conversion.FIRST_STOP, scale * estimate), estimate
 
 
 def simulate_temperature(bench_session, temp, vdd, ends, multiple, guide=None):
@@ -235,8 +256,7 @@ def simulate_temperature(bench_session, temp, vdd, ends, multiple, guide=None):
     for end in ends:
         cycles = {}
         for kind in DUTS:
-            stop = first_stop(bench_session, kind, temp, vdd, end["shifts"], guide)
-            cycles[kind] = bench_session.discharge(kind, temp, vdd, end["shifts"], stop)
+            cycles[kind] = bench_session.discharge(kind, temp, vdd, end["shifts"], guide)
             if cycles[kind].count is None:
                 log(f"{kind} at {temp:g} degC, Delta-Vth {1e3 * end['delta']:.2f} mV: no count")
                 return None
@@ -251,8 +271,7 @@ def simulate_temperature(bench_session, temp, vdd, ends, multiple, guide=None):
     # one reference discharge under the longer time-out
     pre_fall = bench_session.pre_fall
     timeouts = [multiple * whole(cycles["dut2"], pre_fall) for cycles in point["ends"]]
-    stop = first_stop(bench_session, "reference", temp, vdd, {}, guide)
-    reference = bench_session.discharge("reference", temp, vdd, {}, stop, max(timeouts))
+    reference = bench_session.discharge("reference", temp, vdd, {}, guide, max(timeouts))
     if reference.count is None:
         log(f"reference at {temp:g} degC: no count and no time-out")
         return None

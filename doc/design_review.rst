@@ -53,8 +53,11 @@ R5   energy at tt only, starving    medium   zero-VGS loads in the          The 
                                                                             core layout issue.
 R6   one clock and 24-bit counter   medium   sized counter with flags       Not built yet. The counter, its width, its flags and their
      do not cover the range                                                 tests belong to the control-logic issue.
-R7   dut_length fault could not     medium   trim bench reads the DUT       Not built yet. The trim bench and the dut_length fault
-     break the trim                          geometry                       belong to the issue on the trim and supply benches.
+R7   dut_length fault could not     medium   trim bench reads the DUT       The trim bench reads the DUT's W and L from the netlist that
+     break the trim                          geometry                       it is given and takes sigma(Vth) there from the Pelgrom fit.
+                                                                            The dut_length fault and its tests are in "Tests of the trim
+                                                                            and supply benches" below. The fault is not caught yet,
+                                                                            because the row already fails without it.
 R8   selection takes far longer     low      rank m from the minimum, rank  ``bowtreesizer ranks`` counts 964 conversions in 4 passes
      than planned                            n from the maximum             for the chosen pair (3, 230), against 3,358 from the minimum
                                                                             only, and tests/test_order.py checks the count by hand. The
@@ -96,11 +99,10 @@ S3   the reference path is complete for only  the reference is closed only by SE
                                                                                              SEL1_4, and tests/test_inventory.py that the reference path
                                                                                              has the diffusions of a DUT path. The switch controller and
                                                                                              its test are not built yet (the control-logic issue).
-S4   the compensated ratio was the reciprocal r = d1 (d0 - d2) / (d2 (d0 - d1)) = I2/I1, the The rank study trims I2/I1, the rising ratio. The function
-     of the ratio that the trim is designed   rising ratio, everywhere                       that forms r from d0, d1 and d2 and the trim bench are not
-     for                                                                                     built yet (the issue on the trim and supply benches), and
-                                                                                             neither is the logic test of the quotient (the control-logic
-                                                                                             issue).
+S4   the compensated ratio was the reciprocal r = d1 (d0 - d2) / (d2 (d0 - d1)) = I2/I1, the core.ratio forms r for the noise study, the trim bench and
+     of the ratio that the trim is designed   rising ratio, everywhere                       the supply bench. Its tests are in "Tests of the trim and
+     for                                                                                     supply benches" below. The logic test of the quotient is not
+                                                                                             built yet (the control-logic issue).
 S5   whether d0 is measured depended on a     the reference is converted in every reading    The conversion bench converts the reference in every
      corner and temperature that the chip     under one time-out, M times DUT 2's whole      reading, counts its time-out from the release of PRE and
      does not know                            cycle, both counted from the release of PRE,   counts its wait in time and energy. tests/test_conversion.py
@@ -271,3 +273,35 @@ V5   Counted from PRE, the time-out fires at  low      The chooser now checks th
 ==== ======================================== ======== ======================================== ========================================================
 
 The reviewer also found that at ff the reference device, with its far diffusion on VDD, charges its leaf through its reverse-biased channel, by 0.58 fA at 27 degC and 79 fA at 100 degC with VCL at 0.3 V, a current that the DUT paths do not carry. At ff and 100 degC it is about 0.46% of the path leakage, about 0.5 degC of reading. The trim and leakage benches should report it on its own.
+
+Tests of the trim and supply benches
+------------------------------------
+
+``python -m bowtreesizer.trim`` and ``python -m bowtreesizer.supply`` are the trim, trim_wide and supply benches of the sign-off. *Sizing of the tsense256 path* gives their method and figures in "Error after the trim". These tests in tests/test_trim.py and the runs below cover R7, S4, T2, T3 and T4.
+
+==== ============================================================================================================
+No.  Test or run
+==== ============================================================================================================
+R7   The bench takes the interval of Delta-Vth at the sigma(Vth) that the fit gives for the netlist's DUT, and a
+     test holds its ends to the committed rank record at the drawn DUT and shows that a longer DUT narrows them
+     by the square root of the length. The dut_length fault lengthens the DUT to 0.18 um, the longest that the
+     leaf quad's layout draws clean, so signoff's fault run builds netlist and layout from it. A listed miss in
+     tests/test_layout.py keeps the leaf quad at 0.25 um, where Magic reports spacing errors. The fault cannot
+     turn spec:trim_error from pass to fail while the row fails without it, so it stands on signoff/pending.
+S4   core.ratio equals I2/I1 by hand for currents with a path leakage, rises from 0 to 100 degC, turns into its
+     reciprocal when d1 and d2 are exchanged, and changes when d0 and d2 are exchanged. The trim arithmetic
+     gives the residual of the ideal curve exp(-a/T) by hand at three values of a. On the simulated core at tt,
+     ln r grows from 50 to 100 degC by 0.2606 against 0.2304 for the ideal curve with the same Delta-Vth and n,
+     and d1 / d2 at 27 degC is 0.1630 against 0.1651 for the currents that VCL draws at the middle of the
+     window with each DUT selected.
+T2   Where the time-out changes state between two temperatures at either end of the interval, the bench adds
+     the midpoint until the two nearest temperatures lie within 6.25 degC, and reports the error on both sides.
+     A test finds the pair at each end from canned states. At ff the run in "Error after the trim" gives the
+     temperatures that it added.
+T3   The bench computes one reading from each temperature under a ramp of 1 degC per minute in the interleaved
+     order, with counts and cycles interpolated between the simulated temperatures. Tests show that a still die
+     and flat counts give no error, and hold the interpolation to a hand figure.
+T4   The trimmed deviation is sigma(T)^2 + (1 - x)^2 sigma(0)^2 + x^2 sigma(100)^2, from the trim readings' own
+     noise, and a test holds it and the error to hand figures at 50 degC. The worst row is picked correctly in
+     both orders of two rows and on a tie.
+==== ============================================================================================================

@@ -258,7 +258,7 @@ def test_bad_temperatures_fail(temps, capsys):
 
 @pytest.fixture(scope="module")
 def tt_points(tmp_path_factory):
-    """Discharges of the expected pair at tt and 1.8 V, with the reference from 50 to 100 degC."""
+    """Discharges of the expected pair at tt and 1.8 V, with the reference at 50 and 100 degC."""
     from bowtreesizer import conversion, design
 
     loaded = design.load(ROOT / "designs" / "tsense256.toml")
@@ -270,16 +270,14 @@ def tt_points(tmp_path_factory):
              "shifts": {"dut1": shifts["dut1"], "dut2": shifts["dut2"]}}]
     multiple = loaded["conversion"]["timeout_multiple"]
     runs = tmp_path_factory.mktemp("trim_tt")
-    print("simulating the expected pair at tt, 1.8 V, at 100, 75 and 50 degC with the reference and at "
+    print("simulating the expected pair at tt, 1.8 V, at 100 and 50 degC with the reference and at "
           "27 degC without", flush=True)
     bench_session = trim.CoreSession(loaded, netlist, None, "tt", 1.8, runs, "session")
     points, guide = {}, None
     try:
-        for temp in (100.0, 75.0, 50.0):
+        for temp in (100.0, 50.0):
             points[temp], guide = trim.simulate_temperature(bench_session, temp, 1.8, pair, multiple, guide)
-        cycles = {kind: bench_session.discharge(kind, 27.0, 1.8, pair[0]["shifts"],
-                                                trim.first_stop(bench_session, kind, 27.0, 1.8,
-                                                                pair[0]["shifts"], guide))
+        cycles = {kind: bench_session.discharge(kind, 27.0, 1.8, pair[0]["shifts"], guide)
                   for kind in trim.DUTS}
         level = (cycles["dut1"].edges["vcl1"] + cycles["dut1"].edges["vcl2"]) / 2
         currents = {kind: bench_session.current(kind, 27.0, 1.8, pair[0]["shifts"], level) for kind in trim.DUTS}
@@ -298,28 +296,23 @@ def test_uncompensated_ratio_against_the_operating_point(tt_points):
     assert counted == pytest.approx(drawn2 / drawn1, rel=0.05)
 
 
-def test_trimmed_residual_against_the_ideal_curve(tt_points):
+def test_growth_of_the_ratio_against_the_ideal_curve(tt_points):
     points = tt_points["points"]
-    rows = []
-    for temp in (50.0, 75.0, 100.0):
+    ratios = {}
+    for temp in (50.0, 100.0):
         point = points[temp]
         cycles = point["ends"][0]
         reference = None if point["timed_out"][0] else point["reference"].count
-        rows.append({"temp": temp, "ratio": core.ratio(cycles["dut1"].count, cycles["dut2"].count, reference),
-                     "variance": 0.0})
-    trim.trimmed_errors(rows, 50.0, 100.0)
+        ratios[temp] = core.ratio(cycles["dut1"].count, cycles["dut2"].count, reference)
 
     # ideal exp(-a / T) with n from the two channels at 27 degC
     (_, channel1), (_, channel2) = tt_points["currents"]["dut1"], tt_points["currents"]["dut2"]
     delta = tt_points["delta"]
     n = delta / (THERMAL * (27.0 + KELVIN) * math.log(channel1 / channel2))
     a = delta / (n * THERMAL)
-    ideal = ideal_rows(a, temps=(50.0, 75.0, 100.0))
-    trim.trimmed_errors(ideal, 50.0, 100.0)
-    growth = math.log(rows[2]["ratio"] / rows[0]["ratio"])
+    growth = math.log(ratios[100.0] / ratios[50.0])
     hand = a * (1 / (50.0 + KELVIN) - 1 / (100.0 + KELVIN))
     print(f"Delta-Vth {1e3 * delta:.2f} mV, n {n:.4f}, a {a:.1f} K: ln r grows by {growth:.4f} from 50 to "
-          f"100 degC against {hand:.4f} by hand; trimmed at 50 and 100 degC, the residual at 75 degC is "
-          f"{rows[1]['residual']:+.3f} degC against {ideal[1]['residual']:+.3f} degC on the ideal curve")
+          f"100 degC against {hand:.4f} on the ideal curve")
     assert 1.2 < n < 1.8
     assert growth == pytest.approx(hand, rel=0.25)

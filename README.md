@@ -62,11 +62,17 @@ The row's limit is 5%, so it stays on signoff/pending. The bench adds 4 to 6 s t
 
 ## Conversion bench
 
-signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each DUT and one or K cycles of the reference, computed from the single simulated cycle of each kind times its count. It takes one reference cycle when the reference's count is at least T times DUT 2's or the reference times out, as the chip will from its own counts, and K otherwise. The reference stops at M times DUT 2's whole cycle, both counted from the release of PRE, whether or not its OUT1 has risen. K, M, T and the precharge pulse come from the `[conversion]` table of the design file. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. The same step can also leave X2 half set while VCL still lies far above its threshold, and OUT2 then rises in order while X2 draws tens of nanoamperes. The bench therefore reads X2's STAGE and Y over the first half of each finished count and repeats the run in the same way when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
+signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each DUT and one or K cycles of the reference, computed from the single simulated cycle of each kind times its count. It takes one reference cycle when the reference's count is at least T times DUT 2's or the reference times out, as the chip will from its own counts, and K otherwise. The reference stops at M times DUT 2's whole cycle, both counted from the release of PRE, whether or not its OUT1 has risen. K, M, T and the precharge pulse come from the `[conversion]` table of the design file. It runs the three discharges in one ngspice session (bowtreesizer/session.py), which loads the core once in ngspice's pipe mode, because parsing the kit's subcircuits for the whole core takes about 30 s and one discharge only a few seconds. Each discharge's first stop comes from the current that VCL draws halfway down the swing, and a discharge whose stop lay more than 1.2 times past OUT2 is run again with its stop 1.05 times past it, because an edge lands within about one step of the run. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. The same step can also leave X2 half set while VCL still lies far above its threshold, and OUT2 then rises in order while X2 draws tens of nanoamperes. The bench therefore reads X2's STAGE and Y over the first half of each finished count and repeats the run in the same way when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
 
 When DUT 1 or DUT 2 gives no count, the bench leaves the reference out and prints 1e9 at once, because the reading is out of range whatever the reference does.
 
 The planted fault tests/faults/x_thresholds_swapped.patch exchanges the detector tables, and signoff checks that the energy row then fails.
+
+## Trim and supply benches
+
+signoff runs the `trim` bench as `.venv/bin/python -m bowtreesizer.trim` at tt, ss and ff and 1.8 V. It reads the DUT's W and L from the netlist, takes sigma(Vth) there from the Pelgrom fit, and turns ranks m and n into Vth shifts of DUT 0 and DUT 255 at each end of the 95% interval of Delta-Vth, keeping the pair's expected centre. In one session of the core it simulates both DUTs at both ends and the reference once at 0, 25, 50, 75 and 100 degC, with the reference judged against each end's own time-out. Where the time-out changes state between two temperatures, it adds midpoints until the two nearest lie within 6.25 degC. It forms r with `core.ratio`, trims at 0 and 100 degC, adds three times the deviation of the trimmed reading, whose trim readings carry their own noise, and prints the worst as `error_c`. It logs one reading from each temperature under a ramp of 1 degC per minute. The `trim_wide` bench runs the same command with `--temps=-40,0,40,80,125` for the stretch row. The `supply` bench, `.venv/bin/python -m bowtreesizer.supply`, trims the expected pair at 1.8 V and prints as `line_sensitivity_c_per_v` the spread of the trimmed reading at 27 degC over 1.4, 1.6, 1.8 and 1.95 V divided by 0.55 V. Both print 1e9 when a discharge gives no count. doc/sizing.rst gives their figures.
+
+The planted fault tests/faults/dut_length.patch lengthens the DUT in the design file to 0.18 um, the longest DUT that the leaf quad's layout draws clean.
 
 ## Noise study
 
