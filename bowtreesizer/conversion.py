@@ -4,12 +4,13 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, core, netlist, order
+from . import bench, core, netlist, order, session
 from . import design as designlib
 from . import kit as kitlib
 from . import ranks as rankslib
@@ -79,6 +80,28 @@ CLEAR_Y = 0.9
 
 # Levels across the swing at which the bound takes its currents
 BOUND_POINTS = 17
+
+# Each run's first stop is ESTIMATE_MARGIN times the time to move C_eff from
+# the precharged level to the hold level at the current drawn halfway down.
+ESTIMATE_MARGIN = 1.5
+
+# The step of a run is its stop over POINTS, and an edge lands
+# within about one step. A discharge whose stop lay more than ACCEPT times
+# past OUT2 is run again with its stop REFINE times past it. Counts then
+# move by under 0.2% against a run with sixteen times the points.
+ACCEPT = 1.2
+REFINE = 1.05
+
+# Once a kind has finished, its next first stop is AIM times the estimate
+# scaled by how long that kind took against its own last estimate.
+AIM = 1.1
+
+# Ramp of VCL that gives C_eff, in s
+RAMP_START = 10e-9
+RAMP_TIME = 1e-6
+
+OPTION = re.compile(r"^\s*(reltol|vntol)\s+\([a-z]+\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+DUTS = ("dut1", "dut2")
 
 Cycle = namedtuple("Cycle", "kind index t1 t2 top count cycle charge edges stop timed_out")
 
@@ -562,21 +585,178 @@ def run(args):
         f"M = {setup['timeout_multiple']}")
 
     # take the select charge beside a session that runs DUT 1, DUT 2 and the reference
-    from . import trim
-
     with ThreadPoolExecutor(max_workers=1) as pool:
         selecting = pool.submit(select_charge, design, ports, corner, vdd, temp, header, runs / "select", args)
-        cycles = run_session(design, args.netlist_path, header, corner, vdd, temp, shifts, runs, trim)
+        cycles = run_session(design, args.netlist_path, header, corner, vdd, temp, shifts, runs)
         select = selecting.result()
     energy, time, references = reading(cycles, select, vdd, setup["k"], setup["reference_ratio"])
     return cycles, select, energy, time, vdd, setup, references
 
 
-def run_session(design, netlist_path, header, corner, vdd, temp, shifts, runs, trim):
+# Core in a session
+
+class CoreSession:
+    """The core loaded once in ngspice, with each select on a source and both DUTs' delvto at hand."""
+
+    def __init__(self, design, netlist_path, header, corner, vdd, runs, name):
+        shape = design["design"]
+        self.design = design
+        self.corner = corner
+        self.runs = Path(runs)
+        self.devices, self.ports = core.kit_devices(Path(netlist_path).read_text(), CELL)
+        self.indices = kinds(design)
+        self.sensing = {kind: sensing_device(self.devices, self.asserted(kind)) for kind in DUTS}
+        self.latch = detector_nodes(self.devices)
+        self.pre_fall = PRE_RISE + design["conversion"]["precharge_time"]
+        selects = [port for port in self.ports if core.SELECT.match(port) or core.COMPLEMENT.match(port)]
+        probes = [{"name": kind, "device": core.probe(device)} for kind, device in self.sensing.items()]
+        deck = bench.render(
+            "session_core.spice.j2", kit=shape["kit"], cell=CELL, corner=corner,
+            header=str(Path(header).resolve()) if header else None, temp=27.0,
+            netlist=str(Path(netlist_path).resolve()), vdd=vdd, pre_rise=PRE_RISE,
+            pre_fall=self.pre_fall, edge=EDGE, hold=HOLD_LEVEL,
+            release_hold=HOLD_RELEASE, ramp_start=RAMP_START, ramp_end=RAMP_START + RAMP_TIME,
+            selects=selects, core=select_core_line(self.ports, CELL),
+            loads=core.output_loads(self.ports), probes=probes)
+        self.session = session.Session(name, deck, runs, expected=[f"{kind}.base" for kind in DUTS])
+        try:
+            self.base = {kind: self.session.loaded[f"{kind}.base"] for kind in DUTS}
+            self.session.command(["option"], [], "options", check=False)
+            found = dict(OPTION.findall(self.session.printed))
+            if set(found) != {"reltol", "vntol"}:
+                raise ConversionError(f"ngspice listed no reltol and vntol among its options, only {sorted(found)}")
+            self.options = found
+        except Exception:
+            self.session.close()
+            raise
+        self.count = 0
+        self.factors = {}
+
+    def close(self):
+        self.session.close()
+
+    def asserted(self, kind):
+        shape = self.design["design"]
+        return core.asserted_selects(self.indices[kind], shape["arity"], shape["levels"])
+
+    def setup(self, kind, temp, vdd, shifts, hold=HOLD_LEVEL, pre_on=1, ramp_grip=0,
+              ramp_high=HOLD_LEVEL, newton=""):
+        """Commands that set the temperature, supply and selects, and shift the selected DUT alone.
+
+        The other DUT returns to the corner's own delvto, so that it draws
+        from its keeper as an unselected DUT does.
+        """
+        asserted = self.asserted(kind)
+        lines = []
+        for port in self.ports:
+            select, complement = core.SELECT.match(port), core.COMPLEMENT.match(port)
+            if select:
+                level = vdd if port in asserted else 0.0
+            elif complement:
+                level = 0.0 if "SEL{}_{}".format(*complement.groups()) in asserted else vdd
+            else:
+                continue
+            lines.append({"port": port, "level": level})
+        probes = [{"name": name, "device": core.probe(device), "base": self.base[name],
+                   "shift": shifts.get(name, 0.0) if name == kind else 0.0}
+                  for name, device in self.sensing.items()]
+        text = bench.render("session_setup.spice.j2", temp=temp, vdd=vdd, hold=hold, pre_on=pre_on,
+                            ramp_grip=ramp_grip, ramp_high=ramp_high, lines=lines, probes=probes,
+                            reltol=self.options["reltol"], vntol=self.options["vntol"], newton=newton)
+        return text, probes
+
+    def label(self, text):
+        self.count += 1
+        return f"run {self.count}, {text}"
+
+    def execute(self, kind, temp, vdd, shifts):
+        """A function that runs one discharge of a kind in the session, for conversion.run_kind."""
+        def run(stop, timeout, newton, divisor):
+            text, probes = self.setup(kind, temp, vdd, shifts, newton=newton)
+            step = stop / (POINTS * divisor)
+            text += bench.render("conversion_measure.spice.j2", step=step, stop=stop, max_step=step,
+                                 vdd=vdd, pre_rise=PRE_RISE, pre_fall=self.pre_fall,
+                                 guard=GUARD, timeout=timeout, latch=self.latch)
+            expected = list(EXPECTED) + [f"{probe['name']}.delvto.{key}" for probe in probes
+                                                    for key in ("unshifted", "shifted")]
+            label = self.label(f"{kind} at {temp:g} degC and {vdd:g} V, {stop:.4g} s")
+            return self.session.command(text.splitlines(), expected, label), probes
+        return run
+
+    def current(self, kind, temp, vdd, shifts, level):
+        """Current drawn from VCL held at a level, and the selected DUT's own drain current, in A."""
+        text, _ = self.setup(kind, temp, vdd, shifts, hold=level)
+        lines = text.splitlines() + ["op", "let current = -i(VHOLD)", 'echo "RESULT current $&current"']
+        if kind in self.sensing:
+            lines += [f"let channel = @{core.probe(self.sensing[kind])}[id]",
+                      'echo "RESULT channel $&channel"']
+        expected = ["current"] + (["channel"] if kind in self.sensing else [])
+        found = self.session.command(lines, expected, self.label(f"{kind} held at {level:.4f} V"))
+        return found["current"], found.get("channel")
+
+    def capacitance(self, temp, vdd, top, kind="dut1"):
+        """C_eff of VCL from a ramp between the hold level and the precharged level, with PRE low."""
+        text, _ = self.setup(kind, temp, vdd, {}, pre_on=0, ramp_grip=1, ramp_high=top)
+        end = RAMP_START + RAMP_TIME
+        lines = text.splitlines() + [
+            f"tran {RAMP_TIME / 200:g} {end:g}",
+            f"meas tran charge integ i(VRAMPSENSE) from={RAMP_START:g} to={end:g}",
+            'echo "RESULT charge $&charge"']
+        found = self.session.command(lines, ["charge"], self.label(f"ramp to {top:.4f} V at {temp:g} degC"))
+        if not found["charge"] > 0 or not top > HOLD_LEVEL:
+            raise ConversionError(f"the ramp to {top:.4f} V took {found['charge']!r} C")
+        return found["charge"] / (top - HOLD_LEVEL)
+
+    def discharge(self, kind, temp, vdd, shifts, guide=None, timeout=None):
+        """One discharge, with its stop taken from the guide and refined to land just past OUT2."""
+        stop, estimate = first_stop(self, kind, temp, vdd, shifts, guide)
+        execute = self.execute(kind, temp, vdd, shifts)
+        found = run_kind(None, self.design, kind, self.indices[kind], self.devices, self.ports,
+                                    shifts, self.corner, vdd, temp, None, self.runs, timeout,
+                                    execute=execute, first_stop=stop)
+        if found.count is None or found.timed_out:
+            return found
+        if estimate:
+            self.factors[kind] = (found.t2 + GUARD) / estimate
+        if found.stop <= ACCEPT * (found.t2 + GUARD):
+            return found
+        stop = REFINE * (found.t2 + GUARD)
+        log(f"{kind} (index {self.indices[kind]}): run again to {stop:g} s for a finer step")
+        results = run_deck(None, self.design, kind, self.indices[kind], self.devices, self.ports,
+                                      shifts, self.corner, vdd, temp, None, self.runs, stop, timeout,
+                                      execute=execute)
+        refined = cycle_from(kind, self.indices[kind], results, vdd, timeout)
+        if refined is None or refined.count is None or refined.timed_out:
+            log(f"{kind}: the run to {stop:g} s gave no count under any setting, so the count "
+                           f"of {found.count:.6g} s from the run to {found.stop:g} s stands")
+            return found
+        return refined._replace(stop=stop)
+
+
+def first_stop(bench_session, kind, temp, vdd, shifts, guide):
+    """First stop of a run and the estimate that it came from, or the default and None.
+
+    The estimate moves C_eff from the precharged level to the hold level at
+    the current drawn halfway down the swing.
+    """
+    if guide is None:
+        return FIRST_STOP, None
+    level = (guide["top"] + guide["vm2"]) / 2
+    current, _ = bench_session.current(kind, temp, vdd, shifts, level)
+    if not current > 0:
+        log(f"{kind} at {temp:g} degC: VCL draws {current:.4g} A at {level:.4f} V, so the first run "
+            f"is {FIRST_STOP:g} s")
+        return FIRST_STOP, None
+    estimate = guide["capacitance"] * (guide["top"] - HOLD_LEVEL) / current
+    scale = AIM * bench_session.factors[kind] if kind in bench_session.factors else ESTIMATE_MARGIN
+    return max(FIRST_STOP, scale * estimate), estimate
+
+
+def run_session(design, netlist_path, header, corner, vdd, temp, shifts, runs):
     """Cycles of DUT 1, DUT 2 and the reference from one session of the core."""
     setup = design["conversion"]
     pair = {"dut1": shifts["dut1"], "dut2": shifts["dut2"]}
-    bench_session = trim.CoreSession(design, netlist_path, header, corner, vdd, runs, "session")
+    bench_session = CoreSession(design, netlist_path, header, corner, vdd, runs, "session")
     try:
         cycles, guide = {}, None
         for kind in ("dut1", "dut2"):

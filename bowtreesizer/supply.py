@@ -83,7 +83,7 @@ def run(args):
 
     # simulate the trim points and the supplies, hottest and highest first
     points = [(TRIM_TEMPS[1], TRIM_VDD)] + [(temp, vdd) for vdd in reversed(supplies)] + [(TRIM_TEMPS[0], TRIM_VDD)]
-    bench_session = trim.CoreSession(design, netlist_path, header, corner, TRIM_VDD, runs, "session")
+    bench_session = conversion.CoreSession(design, netlist_path, header, corner, TRIM_VDD, runs, "session")
     found, guide = {}, None
     try:
         for at_temp, at_vdd in points:

@@ -388,3 +388,20 @@ reading                          1.609      2.118      8.104
 As a hand check, 256 single DUTs with their drains at the mean of two held leaves (one held by its own keeper, one through a closed leaf switch) draw 166.5, 16.23 and 1088 pA at tt, ss and ff, within 0.9% of the flattened core's 167.9, 16.37 and 1096 pA. The command refuses a difference over 5%, and tests/test_budget.py repeats the comparison at ff.
 
 With one reference discharge the static current sets the energy at tt and ff. At ff the unselected DUTs give 5.1 nJ of the 8.1 nJ and the detectors' loads 2.6 nJ. Two levers of the plan were not taken, because the row and its goal hold at every corner without them. A keeper fed from the level-1 select of its subtree instead of VDD would leave only the unselected DUTs of the selected level-1 subtree and one chain in each other subtree held, 66 of the 256 by count. Scaled from the table, that would take about 3.8 nJ off the reading at ff, and it would change the cells, their layout and the off-branch row's environment. Detector loads that draw only while a detector can switch would take off up to 2.6 nJ at ff. Neither was simulated.
+
+Error after the trim
+--------------------
+
+The trim, trim_wide and supply benches of signoff/tsense256.toml give the error and line-sensitivity rows, with the noise of the reading. ``.venv/bin/python -m bowtreesizer.trim`` reads the W and L of the DUT on DUT 0's path from the netlist that it is given and takes sigma(Vth) there from the Pelgrom fit of data/characterisation (21.505 mV for the drawn 0.42 x 0.15 um). It turns ranks m and n into the 5% and 95% points of Delta-Vth at that sigma, 68.71 and 86.38 mV, and places DUT 0 and DUT 255, in different level-1 subtrees, so that the pair keeps its expected centre (-11.44 mV) at both ends. At each of 0, 25, 50, 75 and 100 degC it simulates DUT 1 and DUT 2 at both ends and the reference once, selected by SEL1_4 with SEL2_0, SEL3_0 and SEL4_0, with the loads on OUT1 and OUT2 of every bench. The reference runs under the longer of the two ends' time-outs, M = 480 times DUT 2's whole cycle from the release of PRE, and each end then judges it against its own.
+
+Parsing the kit's subcircuits for the whole core takes about 30 s, and one discharge takes 5 to 7 s, so the bench loads the core once per corner in ngspice's pipe mode and runs every discharge in that session. A discharge's edge lands within about one step of its run, and a step is the run's stop over 500. Each first stop therefore comes from C_eff and the current that VCL draws halfway down the swing, scaled by how long that kind took against its last estimate, and a discharge whose stop lay more than 1.2 times past OUT2 runs again with its stop 1.05 times past it. Short runs in one session at ss, 100 degC and 1.8 V, at the high end of the interval, show the effect. DUT 1's count was 220.88 us with a 2 ms stop, 220.04 and 220.50 us with four and sixteen times the points, and 220.41 us with the stop 1.05 times past OUT2. With sixteen times the points as the measure, the stop just past OUT2 left DUT 2 0.20% and the reference 0.05% off, where the 3 ms stop had left the reference 0.16% off and put both of DUT 2's edges on one time point.
+
+The bench forms r = d1 (d0 - d2) / (d2 (d0 - d1)) with core.ratio, or d1 / d2 where the reference timed out, and maps it linearly through its values at the lowest and highest temperature. The variance of one count is its square over the electrons that C_eff moves between the two edges, plus the 10 MHz clock's 1 / (6 f^2). C_eff comes from a ramp of VCL from 0.1 V to the precharged level with PRE low. The detectors' stages, under 2% of the shot noise in the noise study, are left out. A reading averages K = 16 discharges of each DUT and one or 16 of the reference by the rule, and the trimmed reading's variance at x of the span is sigma(T)^2 + (1 - x)^2 sigma(0)^2 + x^2 sigma(100)^2, where the trim readings use the same K. The error at each temperature is the absolute residual plus three times that deviation, and the bench prints the worst over temperatures and ends as ``error_c``. Where the time-out changes state between two temperatures at either end, the bench adds midpoints until the nearest two lie within 6.25 degC, so that both sides of the jump are read. It also logs one reading from each temperature under a ramp of 1 degC per minute in the interleaved order, with counts and cycles interpolated between temperatures. It prints 1e9 when a discharge gives no count.
+
+``trim_wide`` runs the same bench at -40, 0, 40, 80 and 125 degC for the stretch row. ``.venv/bin/python -m bowtreesizer.supply`` trims the expected pair (DUT 1 at -49.99 mV, DUT 2 at +27.10 mV) at 1.8 V and 0 and 100 degC, reads it at 27 degC and 1.4, 1.6, 1.8 and 1.95 V, and prints the spread of the trimmed reading over the supplies divided by their 0.55 V range, the specification's figure, as ``line_sensitivity_c_per_v``. It logs the largest step between neighbouring supplies beside it.
+
+Two kinds of discharge give no count, and the benches then print 1e9. At ss, 0 degC and 1.8 V the reference takes about 65 s to reach VM1, and at ff and 12.5 degC about 11 s. In both, X2 sets within tens of milliseconds after X1 snaps, under every setting of the repeat list, while VCL stands near 0.43 V at ss, far above X2's DC threshold of 0.242 V there. VCL itself rises by about 30 mV when X1 snaps, because X1's latched stage couples into it through the enable pfets whose gates are on VCL, and the reference's femtoampere current takes seconds to bring it back. X2's latch, held only by zero-VGS devices that pass femtoamperes at this corner, then sets. A deck of the old form, one ngspice run per stop, shows the same at ss, 0 degC and 1.8 V with stops of 70 and 100 s, so the session is not the cause. The conversion bench's points at 1.4 V were not affected. Whether the kick sets X2 on silicon or only across ngspice's steps is not settled, and the detector benches did not run a discharge this slow. At ff and 125 degC, in trim_wide, OUT2 rose before OUT1 under every setting. At tt and -40 degC the operating point of the whole core does not converge at gmin 1e-18 S, gmin and source stepping both fail, and trim_wide stops with an error there, so the stretch row is not measured.
+
+The cross-checks run in tests/test_trim.py on the schematic at tt and 1.8 V with the expected pair. At 27 degC d1 / d2 from the bench's discharges is 0.1630, and the currents that VCL draws when held at the middle of DUT 1's window (0.431 V) with each DUT selected give 0.1651, 1.2% apart. The two channels alone give 0.1571, and the difference is the path leakage that both discharges carry. Their ratio gives n = 1.610 for the 77.09 mV of the expected pair, so a = 555.6 K. From 50 to 100 degC the compensated ln r grows by 0.2606 against 0.2304 on the ideal curve exp(-a/T). The ideal curve with n = 1.610 leaves residuals of +1.25, +1.76 and +1.38 degC at 25, 50 and 75 degC for the low end of the interval and +0.01, +0.22 and +0.30 degC for the high end, against the bench's figures in the table above.
+
+The dut_length fault lengthens the DUT to 0.18 um in a copy of the design file, so that netlist and layout both carry it. The trim bench then reads sigma(Vth) 19.63 mV from the fit and places the interval at 62.73 to 78.85 mV. At tt it read 6.80 degC, against 5.73 degC for the drawn DUT, on the code of commit 6178357 (``signoff sim signoff/tsense256.toml trim --schematic`` for the drawn DUT, and the bench's command on a patched copy built with ``make`` for the fault). The row fails without the fault too, so signoff's fault check cannot catch it yet, and the fault stands on signoff/pending. The layout generator draws the leaf quad clean for DUT lengths up to 0.18 um only. At 0.25 um its DUT strip outgrows the switch row, the metal1 joins of the leaves miss their contacts, and Magic reports li and metal1 spacing errors. tests/test_layout.py keeps that length as a listed miss.

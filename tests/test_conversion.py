@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from bowtreesizer import bench, conversion, core, design, netlist, trim
+from bowtreesizer import bench, conversion, core, design, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -544,7 +544,7 @@ def test_reference_is_skipped_when_a_dut_gives_no_count(monkeypatch, tmp_path, m
     counts = {"dut1": 0.01, "dut2": 0.05, "reference": 1.0}
     counts[missing] = None
     calls = []
-    monkeypatch.setattr(trim, "CoreSession", stand_in(counts, calls))
+    monkeypatch.setattr(conversion, "CoreSession", stand_in(counts, calls))
     monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
     cycles, select, energy, time, vdd, setup, references = conversion.run(stand_in_arguments(tmp_path))
     print(f"{missing} without a count: runs {calls}, energy {energy:g} nJ, time {time:g} ms")
@@ -556,7 +556,7 @@ def test_reference_is_skipped_when_a_dut_gives_no_count(monkeypatch, tmp_path, m
 def test_reference_runs_under_its_time_out_when_both_duts_count(monkeypatch, tmp_path, loaded):
     counts = {"dut1": 0.01, "dut2": 0.05, "reference": 1.0}
     calls = []
-    monkeypatch.setattr(trim, "CoreSession", stand_in(counts, calls))
+    monkeypatch.setattr(conversion, "CoreSession", stand_in(counts, calls))
     monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
     cycles, select, energy, time, vdd, setup, references = conversion.run(stand_in_arguments(tmp_path))
     print(f"runs {calls}, energy {energy:g} nJ, time {time:g} ms")

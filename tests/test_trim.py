@@ -272,15 +272,15 @@ def tt_points(tmp_path_factory):
     runs = tmp_path_factory.mktemp("trim_tt")
     print("simulating the expected pair at tt, 1.8 V, at 100 and 50 degC with the reference and at "
           "27 degC without", flush=True)
-    bench_session = trim.CoreSession(loaded, netlist, None, "tt", 1.8, runs, "session")
+    bench_session = conversion.CoreSession(loaded, netlist, None, "tt", 1.8, runs, "session")
     points, guide = {}, None
     try:
         for temp in (100.0, 50.0):
             points[temp], guide = trim.simulate_temperature(bench_session, temp, 1.8, pair, multiple, guide)
         cycles = {kind: bench_session.discharge(kind, 27.0, 1.8, pair[0]["shifts"], guide)
-                  for kind in trim.DUTS}
+                  for kind in conversion.DUTS}
         level = (cycles["dut1"].edges["vcl1"] + cycles["dut1"].edges["vcl2"]) / 2
-        currents = {kind: bench_session.current(kind, 27.0, 1.8, pair[0]["shifts"], level) for kind in trim.DUTS}
+        currents = {kind: bench_session.current(kind, 27.0, 1.8, pair[0]["shifts"], level) for kind in conversion.DUTS}
     finally:
         bench_session.close()
     return {"points": points, "cycles": cycles, "currents": currents, "level": level, "delta": pair[0]["delta"]}
