@@ -291,13 +291,14 @@ R7   The bench takes the interval of Delta-Vth at the sigma(Vth) that the fit gi
 S4   core.ratio equals I2/I1 by hand for currents with a path leakage, rises from 0 to 100 degC, turns into its
      reciprocal when d1 and d2 are exchanged, and changes when d0 and d2 are exchanged. The trim arithmetic
      gives the residual of the ideal curve exp(-a/T) by hand at three values of a. On the simulated core at tt,
-     ln r grows from 50 to 100 degC by 0.2606 against 0.2304 for the ideal curve with the same Delta-Vth and n,
-     and d1 / d2 at 27 degC is 0.1630 against 0.1651 for the currents that VCL draws at the middle of the
+     ln r grows from 50 to 100 degC by 0.2607 against 0.2304 for the ideal curve with the same Delta-Vth and n,
+     and d1 / d2 at 27 degC is 0.1632 against 0.1650 for the currents that VCL draws at the middle of the
      window with each DUT selected.
-T2   Where the time-out changes state between two temperatures at either end of the interval, the bench adds
-     the midpoint until the two nearest temperatures lie within 6.25 degC, and reports the error on both sides.
-     A test finds the pair at each end from canned states. At ff the run in "Error after the trim" gives the
-     temperatures that it added.
+T2   Where the time-out changes state between two temperatures at either end of the interval, the bench adds the
+     midpoint until the two nearest temperatures lie within 6.25 degC, and reports the error on both sides. A
+     test finds the pair at each end from canned states. At ff the run of commit 6178357 found the reference
+     timed out at 0 degC and finished at 25 degC at both ends, added 12.5 degC and got no count from the
+     reference there, and the CI run of commit 98ff621 got none at 25 degC, so no run has read both sides yet.
 T3   The bench computes one reading from each temperature under a ramp of 1 degC per minute in the interleaved
      order, with counts and cycles interpolated between the simulated temperatures. Tests show that a still die
      and flat counts give no error, and hold the interpolation to a hand figure.

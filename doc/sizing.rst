@@ -400,8 +400,25 @@ The bench forms r = d1 (d0 - d2) / (d2 (d0 - d1)) with core.ratio, or d1 / d2 wh
 
 ``trim_wide`` runs the same bench at -40, 0, 40, 80 and 125 degC for the stretch row. ``.venv/bin/python -m bowtreesizer.supply`` trims the expected pair (DUT 1 at -49.99 mV, DUT 2 at +27.10 mV) at 1.8 V and 0 and 100 degC, reads it at 27 degC and 1.4, 1.6, 1.8 and 1.95 V, and prints the spread of the trimmed reading over the supplies divided by their 0.55 V range, the specification's figure, as ``line_sensitivity_c_per_v``. It logs the largest step between neighbouring supplies beside it.
 
-Two kinds of discharge give no count, and the benches then print 1e9. At ss, 0 degC and 1.8 V the reference takes about 65 s to reach VM1, and at ff and 12.5 degC about 11 s. In both, X2 sets within tens of milliseconds after X1 snaps, under every setting of the repeat list, while VCL stands near 0.43 V at ss, far above X2's DC threshold of 0.242 V there. VCL itself rises by about 30 mV when X1 snaps, because X1's latched stage couples into it through the enable pfets whose gates are on VCL, and the reference's femtoampere current takes seconds to bring it back. X2's latch, held only by zero-VGS devices that pass femtoamperes at this corner, then sets. A deck of the old form, one ngspice run per stop, shows the same at ss, 0 degC and 1.8 V with stops of 70 and 100 s, so the session is not the cause. The conversion bench's points at 1.4 V were not affected. Whether the kick sets X2 on silicon or only across ngspice's steps is not settled, and the detector benches did not run a discharge this slow. At ff and 125 degC, in trim_wide, OUT2 rose before OUT1 under every setting. At tt and -40 degC the operating point of the whole core does not converge at gmin 1e-18 S, gmin and source stepping both fail, and trim_wide stops with an error there, so the stretch row is not measured.
+The table gives the sign-off run of the clean-clone CI of commit 98ff621 (``signoff run signoff/tsense256.toml`` on the schematic, with the passives of each corner), on six cores beside another run.
 
-The cross-checks run in tests/test_trim.py on the schematic at tt and 1.8 V with the expected pair. At 27 degC d1 / d2 from the bench's discharges is 0.1630, and the currents that VCL draws when held at the middle of DUT 1's window (0.431 V) with each DUT selected give 0.1651, 1.2% apart. The two channels alone give 0.1571, and the difference is the path leakage that both discharges carry. Their ratio gives n = 1.610 for the 77.09 mV of the expected pair, so a = 555.6 K. From 50 to 100 degC the compensated ln r grows by 0.2606 against 0.2304 on the ideal curve exp(-a/T). The ideal curve with n = 1.610 leaves residuals of +1.25, +1.76 and +1.38 degC at 25, 50 and 75 degC for the low end of the interval and +0.01, +0.22 and +0.30 degC for the high end, against the bench's figures in the table above.
+============== ============================= ======================================================================
+Bench, corner  Figure                        Worst point or cause
+============== ============================= ======================================================================
+trim, tt       5.653 degC                    75 degC, low end of the interval: residual +2.60 degC and three sigma
+                                             of the trimmed reading 3.06 degC
+trim, ss       28.92 degC                    100 degC, high end: three sigma 28.9 degC, residual 0 at a trim point
+trim, ff       out of range                  the reference at 25 degC gave no count
+supply, tt     out of range                  the reference at 27 degC and 1.6 V gave no count
+supply, ss     out of range                  DUT 2 at 0 degC and 1.8 V gave no count
+supply, ff     1.027 degC per V              trimmed readings 26.73, 26.81, 27.30 and 26.79 degC at 1.4, 1.6, 1.8
+                                             and 1.95 V
+============== ============================= ======================================================================
+
+At tt the residuals of the low end are +0.50, +0.84 and +2.60 degC at 25, 50 and 75 degC and those of the high end -1.55, -0.01 and +0.63 degC. One reading's deviation at 25 degC is 0.415 and 0.310 degC rms at the two ends, on either side of the noise study's 0.365 degC for the expected pair. Under a ramp of 1 degC per minute the reading that starts at 0 degC moves by +0.82 degC at tt and by +1.29 to +1.56 degC at ss, where it lasts about 675 s, and by under 0.1 degC from 25 degC up. The time-out fired nowhere at tt and ss. An earlier run of the same bench, with every discharge run again to 1.05 times past OUT2 (commit 6178357, ``signoff sim signoff/tsense256.toml trim --schematic``), read 5.734 degC at tt, and its residuals of the high end at tt were -0.90, -2.38 and -2.56 degC. The residuals therefore carry about 2 degC of numerical error between runs whose steps differ, larger than the 0.2% per count that the short runs above suggest, because the compensation and the ratio of two counts add the errors of three.
+
+A discharge of a second or more can give no count, and the benches then print 1e9. In the failed runs both outputs rise on one time point, or X2 sets within tens of milliseconds after X1 snaps while VCL stands far above X2's threshold, under every setting of the repeat list. Which discharges fail changes with the stops. The runs of commit 6178357 failed at trim ss, where the reference at 0 degC gave no count, at trim ff, where the reference at 12.5 degC gave none, and at supply ss, and read supply at tt in range at 3.02 degC per V. The failure is at least partly numerical. The reference at tt, 27 degC and 1.6 V, which gave coincident edges in the CI run, keeps X2 clear (STAGE under 0.2 mV, Y at 1.600 V) with a stop of 1.4 s, in one session of the core with 500 points and in a deck of the old form with 500 and with 25,000 points. At ss, 0 degC and 1.8 V, however, a deck of the old form also sets X2 with stops of 70 and 100 s. There the reference takes about 65 s to reach VM1, X2 set near 0.43 V against its DC threshold of 0.242 V, and VCL rose by about 30 mV when X1 snapped, which fits X1's latched stage coupling into VCL through the enable pfets whose gates are on VCL, while X2's latch is held only by zero-VGS devices that pass femtoamperes at that corner. Whether that kick sets X2 on silicon is not settled, and the detector benches did not run a discharge this slow. The benches do not yet try a second stop when every setting fails at the first. At -40 degC the operating point of the whole core does not converge at gmin 1e-18 S, since gmin and source stepping both fail. In the CI run trim_wide stopped with that error at ss and printed out of range at tt, where the reference at 0 degC gave no count, and at ff, where the reference at 125 degC gave none, so the stretch row was not measured. The run of commit 6178357 stopped with the same error at tt.
+
+The cross-checks run in tests/test_trim.py on the schematic at tt and 1.8 V with the expected pair, and the figures here are from the pytest stage of the CI run above. At 27 degC d1 / d2 from the bench's discharges is 0.1632, and the currents that VCL draws when held at the middle of DUT 1's window (0.436 V) with each DUT selected give 0.1650, 1.1% apart. The two channels alone give 0.1571, and the difference is the path leakage that both discharges carry. Their ratio gives n = 1.610 for the 77.09 mV of the expected pair, so a = 555.6 K. From 50 to 100 degC the compensated ln r grows by 0.2607 against 0.2304 on the ideal curve exp(-a/T). The ideal curve with n = 1.610 leaves residuals of +1.25, +1.76 and +1.38 degC at 25, 50 and 75 degC for the low end of the interval and +0.01, +0.22 and +0.30 degC for the high end, against the bench's figures above.
 
 The dut_length fault lengthens the DUT to 0.18 um in a copy of the design file, so that netlist and layout both carry it. The trim bench then reads sigma(Vth) 19.63 mV from the fit and places the interval at 62.73 to 78.85 mV. At tt it read 6.80 degC, against 5.73 degC for the drawn DUT, on the code of commit 6178357 (``signoff sim signoff/tsense256.toml trim --schematic`` for the drawn DUT, and the bench's command on a patched copy built with ``make`` for the fault). The row fails without the fault too, so signoff's fault check cannot catch it yet, and the fault stands on signoff/pending. The layout generator draws the leaf quad clean for DUT lengths up to 0.18 um only. At 0.25 um its DUT strip outgrows the switch row, the metal1 joins of the leaves miss their contacts, and Magic reports li and metal1 spacing errors. tests/test_layout.py keeps that length as a listed miss.
