@@ -584,11 +584,28 @@ def run(args):
         f"{1e3 * shifts['dut1']:+.2f} mV, DUT 2 {1e3 * shifts['dut2']:+.2f} mV; K = {setup['k']}, "
         f"M = {setup['timeout_multiple']}")
 
-    # take the select charge beside a session that runs DUT 1, DUT 2 and the reference
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        selecting = pool.submit(select_charge, design, ports, corner, vdd, temp, header, runs / "select", args)
-        cycles = run_session(design, args.netlist_path, header, corner, vdd, temp, shifts, runs)
-        select = selecting.result()
+    # run DUT 1 and DUT 2 side by side, then the reference under its time-out
+    common = (devices, ports, shifts, corner, vdd, temp, header)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {kind: pool.submit(run_kind, args, design, kind, indices[kind], *common,
+                                  runs / kind) for kind in ("dut1", "dut2")}
+        cycles = {kind: job.result() for kind, job in jobs.items()}
+    # Skip the reference once a DUT gives no count, because the reading is
+    # then out of range whatever the reference does, and its long runs would
+    # only repeat the misordered edges.
+    missing = [kind for kind in ("dut1", "dut2") if cycles[kind].count is None]
+    if missing:
+        log(f"reference: not run, because {' and '.join(missing)} gave no count")
+        cycles["reference"] = Cycle("reference", indices["reference"], None, None, None, None, None,
+                                    None, {}, None, False)
+    else:
+        whole = cycles["dut2"].t2 - PRE_RISE - setup["precharge_time"]
+        timeout = setup["timeout_multiple"] * whole
+        log(f"reference: time-out {timeout:.5g} s from the release of PRE, {setup['timeout_multiple']} "
+            f"times DUT 2's whole cycle of {whole:.5g} s")
+        cycles["reference"] = run_kind(args, design, "reference", indices["reference"], *common,
+                                       runs / "reference", timeout)
+    select = select_charge(design, ports, corner, vdd, temp, header, runs / "select", args)
     energy, time, references = reading(cycles, select, vdd, setup["k"], setup["reference_ratio"])
     return cycles, select, energy, time, vdd, setup, references
 
@@ -728,7 +745,7 @@ class CoreSession:
         refined = cycle_from(kind, self.indices[kind], results, vdd, timeout)
         if refined is None or refined.count is None or refined.timed_out:
             log(f"{kind}: the run to {stop:g} s gave no count under any setting, so the count "
-                           f"of {found.count:.6g} s from the run to {found.stop:g} s stands")
+                f"of {found.count:.6g} s from the run to {found.stop:g} s stands")
             return found
         return refined._replace(stop=stop)
 
@@ -750,39 +767,6 @@ def first_stop(bench_session, kind, temp, vdd, shifts, guide):
     estimate = guide["capacitance"] * (guide["top"] - HOLD_LEVEL) / current
     scale = AIM * bench_session.factors[kind] if kind in bench_session.factors else ESTIMATE_MARGIN
     return max(FIRST_STOP, scale * estimate), estimate
-
-
-def run_session(design, netlist_path, header, corner, vdd, temp, shifts, runs):
-    """Cycles of DUT 1, DUT 2 and the reference from one session of the core."""
-    setup = design["conversion"]
-    pair = {"dut1": shifts["dut1"], "dut2": shifts["dut2"]}
-    bench_session = CoreSession(design, netlist_path, header, corner, vdd, runs, "session")
-    try:
-        cycles, guide = {}, None
-        for kind in ("dut1", "dut2"):
-            cycles[kind] = bench_session.discharge(kind, temp, vdd, pair, guide)
-            if guide is None and cycles[kind].count is not None:
-                top = cycles[kind].top
-                guide = {"top": top, "vm2": cycles[kind].edges["vcl2"],
-                         "capacitance": bench_session.capacitance(temp, vdd, top)}
-
-        # Skip the reference once a DUT gives no count, because the reading is
-        # then out of range whatever the reference does, and its long runs would
-        # only repeat the misordered edges.
-        missing = [kind for kind in ("dut1", "dut2") if cycles[kind].count is None]
-        if missing:
-            log(f"reference: not run, because {' and '.join(missing)} gave no count")
-            cycles["reference"] = Cycle("reference", kinds(design)["reference"], None, None, None, None, None,
-                                        None, {}, None, False)
-            return cycles
-        whole = cycles["dut2"].t2 - PRE_RISE - setup["precharge_time"]
-        timeout = setup["timeout_multiple"] * whole
-        log(f"reference: time-out {timeout:.5g} s from the release of PRE, {setup['timeout_multiple']} "
-            f"times DUT 2's whole cycle of {whole:.5g} s")
-        cycles["reference"] = bench_session.discharge("reference", temp, vdd, {}, guide, timeout)
-    finally:
-        bench_session.close()
-    return cycles
 
 
 def report(cycles, select, energy, time, vdd, setup, references=None):

@@ -188,7 +188,7 @@ Two checks miss and stand as risks. The starved nodes still lag VCL when it fall
 Energy and conversion time
 --------------------------
 
-The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each DUT and one or K cycles of the reference, with one change of selection per cycle, computed from one simulated cycle of each kind times its count. The rule that sets the reference's cycles and its time-out are in the section on the energy of a reading below. K, M and the rule's ratio T come from the ``[conversion]`` table, which the noise study below sets to K = 16, M = 480 and T = 16. The figures of this section were taken with M = 120, a time-out counted from the reference's OUT1 and K reference cycles in every reading. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector benches above. The figures of this section and of the section on the energy of a reading were taken with one deck per run. The bench now runs the three discharges in one ngspice session of the core, with each first stop estimated from the current drawn halfway down the swing and a second run when that stop lay more than 1.2 times past OUT2, as the section on the error after the trim describes. At tt, 27 degC and 1.8 V without a header it read 1.60787 nJ and 4097.5 ms in this form, against 1.60908 nJ and 4102.58 ms with one deck per run.
+The ``conversion`` bench of signoff/tsense256.toml runs ``.venv/bin/python -m bowtreesizer.conversion`` on the core netlist. It holds VCL at 0.1 V, below both detectors, raises PRE for 1 us and then lets the selected device discharge VCL until OUT2 rises, for DUT 1 (DUT 0 at rank m's expected threshold, -49.99 mV), DUT 2 (DUT 255 at rank n's, +27.10 mV) and the reference. A second short deck moves the selects from DUT 1's code to DUT 2's and takes the charge of the rising lines from VDD. A reading is K = 16 cycles of each DUT and one or K cycles of the reference, with one change of selection per cycle, computed from one simulated cycle of each kind times its count. The rule that sets the reference's cycles and its time-out are in the section on the energy of a reading below. K, M and the rule's ratio T come from the ``[conversion]`` table, which the noise study below sets to K = 16, M = 480 and T = 16. The figures of this section were taken with M = 120, a time-out counted from the reference's OUT1 and K reference cycles in every reading. The deck cannot resolve the rising edges, because its step grows to milliseconds on a long discharge, so it takes their times only. The edges come from the detector benches above. The bench keeps one deck per run. Run instead in one ngspice session of the core, as the trim and supply benches are, with each first stop estimated from the current drawn halfway down the swing and a second run when that stop lay more than 1.2 times past OUT2, it read 1.60787 nJ and 4097.5 ms at tt, 27 degC and 1.8 V without a header, against 1.60908 nJ and 4102.58 ms. In the CI run of commit 98ff621 that form read within 0.1% of the energy table below at 27 degC, but at ss, 0 degC and 1.4 V its reference gave no count under every setting, X2 setting 20 ms after X1's snap, where one deck per run gives 861.0 s. The bench therefore stays in the form that gives the conversion-time row its figure.
 
 The figures below come from ``.venv/bin/python -m bowtreesizer.conversion --netlist build/netlist/tsense256.spice --corner C --temp T --vdd V`` on the schematic, which took 9 to 15 minutes per point with seven runs sharing 8 cores.
 

@@ -513,23 +513,14 @@ def test_bound_at_ss_against_the_hand_figure(loaded, tmp_path):
 
 
 def stand_in(counts, calls):
-    """A session of the core that returns the given count for each kind and records what it was asked."""
-    class Session:
-        def __init__(self, design, *args):
-            self.indices = conversion.kinds(design)
-
-        def discharge(self, kind, temp, vdd, shifts, guide=None, timeout=None):
-            calls.append((kind, timeout))
-            count = counts[kind]
-            return conversion.Cycle(kind, self.indices[kind], 0.0, count, 0.8, count, count and 2 * count,
-                                    1e-13, {"vcl2": 0.3}, 1e-3, False)
-
-        def capacitance(self, temp, vdd, top):
-            return 17e-15
-
-        def close(self):
-            pass
-    return Session
+    """A run_kind that returns the given count for each kind and records what it was asked."""
+    def run_kind(args, design, kind, index, *rest):
+        timeout = rest[-1] if kind == "reference" else None
+        calls.append((kind, timeout))
+        count = counts[kind]
+        return conversion.Cycle(kind, index, 0.0, count, 0.8, count, count and 2 * count, 1e-13,
+                                {}, 1e-3, False)
+    return run_kind
 
 
 def stand_in_arguments(folder):
@@ -544,7 +535,7 @@ def test_reference_is_skipped_when_a_dut_gives_no_count(monkeypatch, tmp_path, m
     counts = {"dut1": 0.01, "dut2": 0.05, "reference": 1.0}
     counts[missing] = None
     calls = []
-    monkeypatch.setattr(conversion, "CoreSession", stand_in(counts, calls))
+    monkeypatch.setattr(conversion, "run_kind", stand_in(counts, calls))
     monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
     cycles, select, energy, time, vdd, setup, references = conversion.run(stand_in_arguments(tmp_path))
     print(f"{missing} without a count: runs {calls}, energy {energy:g} nJ, time {time:g} ms")
@@ -556,7 +547,7 @@ def test_reference_is_skipped_when_a_dut_gives_no_count(monkeypatch, tmp_path, m
 def test_reference_runs_under_its_time_out_when_both_duts_count(monkeypatch, tmp_path, loaded):
     counts = {"dut1": 0.01, "dut2": 0.05, "reference": 1.0}
     calls = []
-    monkeypatch.setattr(conversion, "CoreSession", stand_in(counts, calls))
+    monkeypatch.setattr(conversion, "run_kind", stand_in(counts, calls))
     monkeypatch.setattr(conversion, "select_charge", lambda *args: 1e-13)
     cycles, select, energy, time, vdd, setup, references = conversion.run(stand_in_arguments(tmp_path))
     print(f"runs {calls}, energy {energy:g} nJ, time {time:g} ms")

@@ -62,7 +62,7 @@ The row's limit is 5%, so it stays on signoff/pending. The bench adds 4 to 6 s t
 
 ## Conversion bench
 
-signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each DUT and one or K cycles of the reference, computed from the single simulated cycle of each kind times its count. It takes one reference cycle when the reference's count is at least T times DUT 2's or the reference times out, as the chip will from its own counts, and K otherwise. The reference stops at M times DUT 2's whole cycle, both counted from the release of PRE, whether or not its OUT1 has risen. K, M, T and the precharge pulse come from the `[conversion]` table of the design file. It runs the three discharges in one ngspice session (bowtreesizer/session.py), which loads the core once in ngspice's pipe mode, because parsing the kit's subcircuits for the whole core takes about 30 s and one discharge only a few seconds. Each discharge's first stop comes from the current that VCL draws halfway down the swing, and a discharge whose stop lay more than 1.2 times past OUT2 is run again with its stop 1.05 times past it, because an edge lands within about one step of the run. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. The same step can also leave X2 half set while VCL still lies far above its threshold, and OUT2 then rises in order while X2 draws tens of nanoamperes. The bench therefore reads X2's STAGE and Y over the first half of each finished count and repeats the run in the same way when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
+signoff runs the `conversion` bench of signoff/tsense256.toml as `.venv/bin/python -m bowtreesizer.conversion` for the energy row at tt, ss and ff (1.8 V, 27 degC) and for the conversion-time row at ss (1.4 V, 0 degC). It simulates one precharge and discharge of DUT 1 (DUT 0, shifted to rank m's expected threshold), DUT 2 (DUT 255, rank n) and the reference (SEL1_4 with SEL2_0, SEL3_0 and SEL4_0) through the whole core, with a minimum inverter and 10 fF on OUT1 and 12 fF on OUT2, and one change of selection in a short deck of its own. A reading is K cycles of each DUT and one or K cycles of the reference, computed from the single simulated cycle of each kind times its count. It takes one reference cycle when the reference's count is at least T times DUT 2's or the reference times out, as the chip will from its own counts, and K otherwise. The reference stops at M times DUT 2's whole cycle, both counted from the release of PRE, whether or not its OUT1 has risen. K, M, T and the precharge pulse come from the `[conversion]` table of the design file. It prints `energy_nj` and `time_ms`, and prints both as 1e9 when a discharge gives no count, for example when OUT2 rises before OUT1. When both outputs rise on one time point, which ngspice's Newton step across X1's snap can produce, the bench repeats that run with ten times the points and then with tighter tolerances, and logs each repeat. The same step can also leave X2 half set while VCL still lies far above its threshold, and OUT2 then rises in order while X2 draws tens of nanoamperes. The bench therefore reads X2's STAGE and Y over the first half of each finished count and repeats the run in the same way when STAGE rises above 0.1 VDD or Y falls below 0.9 VDD. `--max-step` caps the time step for a long discharge at ss, 0 degC and 1.4 V. You can run it outside signoff with `--netlist`, `--corner`, `--temp` and `--vdd`. doc/sizing.rst gives its figures.
 
 When DUT 1 or DUT 2 gives no count, the bench leaves the reference out and prints 1e9 at once, because the reading is out of range whatever the reference does.
 
@@ -70,7 +70,7 @@ The planted fault tests/faults/x_thresholds_swapped.patch exchanges the detector
 
 ## Trim and supply benches
 
-signoff runs the `trim` bench as `.venv/bin/python -m bowtreesizer.trim` at tt, ss and ff and 1.8 V. It reads the DUT's W and L from the netlist, takes sigma(Vth) there from the Pelgrom fit, and turns ranks m and n into Vth shifts of DUT 0 and DUT 255 at each end of the 95% interval of Delta-Vth, keeping the pair's expected centre. In one session of the core it simulates both DUTs at both ends and the reference once at 0, 25, 50, 75 and 100 degC, with the reference judged against each end's own time-out. Where the time-out changes state between two temperatures, it adds midpoints until the two nearest lie within 6.25 degC. It forms r with `core.ratio`, trims at 0 and 100 degC, adds three times the deviation of the trimmed reading, whose trim readings carry their own noise, and prints the worst as `error_c`. It logs one reading from each temperature under a ramp of 1 degC per minute. The `trim_wide` bench runs the same command with `--temps=-40,0,40,80,125` for the stretch row. The `supply` bench, `.venv/bin/python -m bowtreesizer.supply`, trims the expected pair at 1.8 V and prints as `line_sensitivity_c_per_v` the spread of the trimmed reading at 27 degC over 1.4, 1.6, 1.8 and 1.95 V divided by 0.55 V. Both print 1e9 when a discharge gives no count. doc/sizing.rst gives their figures.
+signoff runs the `trim` bench as `.venv/bin/python -m bowtreesizer.trim` at tt, ss and ff and 1.8 V. It reads the DUT's W and L from the netlist, takes sigma(Vth) there from the Pelgrom fit, and turns ranks m and n into Vth shifts of DUT 0 and DUT 255 at each end of the 95% interval of Delta-Vth, keeping the pair's expected centre. In one ngspice session (bowtreesizer/session.py), which loads the core once in ngspice's pipe mode because parsing the kit's subcircuits for the whole core takes about 30 s and one discharge a few seconds, it simulates both DUTs at both ends and the reference once at 0, 25, 50, 75 and 100 degC, with the reference judged against each end's own time-out. Where the time-out changes state between two temperatures, it adds midpoints until the two nearest lie within 6.25 degC. It forms r with `core.ratio`, trims at 0 and 100 degC, adds three times the deviation of the trimmed reading, whose trim readings carry their own noise, and prints the worst as `error_c`. It logs one reading from each temperature under a ramp of 1 degC per minute. The `trim_wide` bench runs the same command with `--temps=-40,0,40,80,125` for the stretch row. The `supply` bench, `.venv/bin/python -m bowtreesizer.supply`, trims the expected pair at 1.8 V and prints as `line_sensitivity_c_per_v` the spread of the trimmed reading at 27 degC over 1.4, 1.6, 1.8 and 1.95 V divided by 0.55 V. Both print 1e9 when a discharge gives no count. doc/sizing.rst gives their figures.
 
 The planted fault tests/faults/dut_length.patch lengthens the DUT in the design file to 0.18 um, the longest DUT that the leaf quad's layout draws clean.
 
@@ -88,7 +88,7 @@ The planted fault tests/faults/dut_length.patch lengthens the DUT in the design 
 
 ## CI time
 
-The table gives the time of each stage of `.ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it. The first two columns are runs on 8 cores, of commit 4499be5 and of commit 0c1ca3f, where the conversion bench leaves the reference out of a reading that a DUT already put out of range. The third is the run of commit d834da0 pinned to two cores with `taskset -c 0,1`, while other runs used the remaining six. The fourth is the run of commit a24c46e on 8 cores, which adds the noise study's tests (28.5 s alone) and the crossing case of the conversion bench (145 s alone). The fifth and sixth are runs of commit fe4bab6, which adds the reference rule, the time-out from PRE and the energy budget, started together and pinned with `taskset` to two cores (0 and 1) and to the other six. Its new tests add about 75 s for the charged reference of tests/test_conversion.py and 52 s for the static currents of tests/test_budget.py, each timed alone on the working tree afterwards. Both runs failed only because the planted fault x_thresholds_swapped was now caught and its pending row had nothing under it, and the next commit removed the row. signoff runs its groups side by side, so only its whole time is shown for the last four. The CI limit is 60 minutes. The last two columns are runs of commit 98ff621, which adds the trim, trim_wide and supply benches, the dut_length fault and the session of the core, started together and pinned with `taskset` to two cores (0 and 1) and to the other six. The six-core run passed in 47 min 30 s, with signoff's groups taking 1186 s for the spec benches, 727 s for the faults and 514 s for DRC, side by side. The two-core run passed pytest in 924 s and was still in signoff's spec benches at 60 minutes, so the benches of this change break the 60-minute limit on two cores. The trim bench and its fault each take three sessions of 4 to 14 minutes on one core, and sharing the simulated discharges between the trim, trim_wide and supply benches and the fault is the first lever to bring it back.
+The table gives the time of each stage of `.ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it. The first two columns are runs on 8 cores, of commit 4499be5 and of commit 0c1ca3f, where the conversion bench leaves the reference out of a reading that a DUT already put out of range. The third is the run of commit d834da0 pinned to two cores with `taskset -c 0,1`, while other runs used the remaining six. The fourth is the run of commit a24c46e on 8 cores, which adds the noise study's tests (28.5 s alone) and the crossing case of the conversion bench (145 s alone). The fifth and sixth are runs of commit fe4bab6, which adds the reference rule, the time-out from PRE and the energy budget, started together and pinned with `taskset` to two cores (0 and 1) and to the other six. Its new tests add about 75 s for the charged reference of tests/test_conversion.py and 52 s for the static currents of tests/test_budget.py, each timed alone on the working tree afterwards. Both runs failed only because the planted fault x_thresholds_swapped was now caught and its pending row had nothing under it, and the next commit removed the row. signoff runs its groups side by side, so only its whole time is shown for the last four. The CI limit is 60 minutes. The last two columns are runs of commit 98ff621, which adds the trim, trim_wide and supply benches, the dut_length fault and the session of the core, started together and pinned with `taskset` to two cores (0 and 1) and to the other six. The six-core run passed in 47 min 30 s, with signoff's groups taking 1186 s for the spec benches, 727 s for the faults and 514 s for DRC, side by side. The two-core run passed pytest in 924 s and was still in signoff's spec benches at 60 minutes, so the benches of this change break the 60-minute limit on two cores. The next commit returned the conversion bench to one deck per run, so that its reference at ss, 0 degC and 1.4 V gives a count again, which adds a few minutes on each core count. The trim bench and its fault each take three sessions of 4 to 14 minutes on one core, and sharing the simulated discharges between the trim, trim_wide and supply benches and the fault is the first lever to bring it back.
 
 | Stage | 4499be5, 8 cores (s) | 0c1ca3f, 8 cores (s) | d834da0, 2 cores (s) | a24c46e, 8 cores (s) | fe4bab6, 2 cores (s) | fe4bab6, 6 cores (s) | 98ff621, 2 cores (s) | 98ff621, 6 cores (s) |
 |---|---|---|---|---|---|---|---|---|
