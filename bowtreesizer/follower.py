@@ -1,42 +1,16 @@
 # Transistor-level well follower
 
+import re
 import statistics
+from pathlib import Path
 
 from . import bench, netlist, well
+from . import kit as kitlib
 
-NFET = "sky130_fd_pr__nfet_01v8"
-NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
-PFET = "sky130_fd_pr__pfet_01v8"
-
-# Devices as (name, drain, gate, source, bulk, model, w, l), sizes in um
-DEVICES = (
-    # zero-VGS reference and its pfet diode
-    ("REF", "PB", "0", "0", "0", NFET_LVT, 4.2, 0.15),
-    ("PB", "PB", "PB", "VDD", "VDD", PFET, 0.84, 1.0),
-
-    # tail and pfet input pair, VCL on the output side
-    ("TAIL", "TAIL", "PB", "VDD", "VDD", PFET, 3.36, 1.0),
-    ("INW", "MIRROR", "WELL", "TAIL", "VDD", PFET, 2.0, 1.0),
-    ("INV", "GATE", "VCL", "TAIL", "VDD", PFET, 2.0, 1.0),
-
-    # nfet mirror load
-    ("MD", "MIRROR", "MIRROR", "0", "0", NFET, 1.0, 1.0),
-    ("MO", "GATE", "MIRROR", "0", "0", NFET, 1.0, 1.0),
-
-    # well sink
-    ("SINK", "WELL", "GATE", "0", "0", NFET, 2.0, 0.5),
-
-    # clamp bias, four nfet diodes fed from the reference
-    ("PC", "CLAMP", "PB", "VDD", "VDD", PFET, 0.84, 1.0),
-    ("D1", "CLAMP", "CLAMP", "STACK1", "0", NFET, 0.42, 1.0),
-    ("D2", "STACK1", "STACK1", "STACK2", "0", NFET, 0.42, 1.0),
-    ("D3", "STACK2", "STACK2", "STACK3", "0", NFET, 0.42, 1.0),
-    ("D4", "STACK3", "STACK3", "0", "0", NFET, 0.42, 1.0),
-
-    # pull-up into the well, its current limited by the reference and its level by the clamp
-    ("PU", "LIMIT", "PB", "VDD", "VDD", PFET, 0.84, 1.0),
-    ("UP", "LIMIT", "CLAMP", "WELL", "WELL", NFET, 0.42, 1.0),
-)
+NFET = netlist.NFET
+MIM = netlist.MIM
+DEVICES = netlist.FOLLOWER_DEVICES
+COMPENSATION = netlist.FOLLOWER_COMPENSATION
 
 # Rest of the tree on the well. Count 353 non-path child nodes, each with a
 # keeper drain and a child diffusion at VDD, and assume 2120 um2 of well, 256
@@ -45,12 +19,26 @@ TREE_DIFFUSIONS = 706
 KEEPER = {"model": NFET, "w": 0.42, "l": 0.15}
 WELL_AREA = 2120.0
 WELL_PERIMETER = 184.0
+PARASITICS = Path("libs.tech/ngspice/parasitics")
+WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
+SUBSTRATE_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+DIODE_MULTIPLIERS = tuple(f"sky130_fd_pr__model__parasitic__diode_{kind}__{side}junction_mult"
+                          for kind in ("pw2dn", "ps2dn") for side in "ap")
 
 SAMPLES = 30
 SEED = 4242
 LOAD = "8f"
-SETTLE_BAND = 1e-3
-STEPS = {27: {"edge": 1e-5, "stop": 2e-2}, 100: {"edge": 1e-7, "stop": 2e-4}}
+NODESET_SOURCE = 0.5
+NODESET_GATE = 0.35
+STEP_RESULTS = ("vm1_at", "offset_vm1", "offset_vm2", "input", "peak")
+
+# Discharge of the step bench. DUT 1 of the expected pair carries about six
+# times the rank-n current at 27 degC, and C_eff is the conversion bench's.
+PRECHARGE_EDGE = 1e-6
+PRECHARGE_DROP = 0.6
+BELOW_VM2 = 0.05
+DUT1_FACTOR = 6.0
+EFFECTIVE_LOAD = 17.2e-15
 DISCHARGE_SWING = 0.3
 RUNS = bench.RUNS / "follower"
 
@@ -60,12 +48,40 @@ class FollowerError(RuntimeError):
 
 
 def follower_lines():
+    """The follower cell's lines with VSS on the deck's ground."""
+    lines = netlist.follower_devices(DEVICES, COMPENSATION)
+    return [" ".join("0" if word == "VSS" else word for word in line.split()) for line in lines]
+
+
+def diode_multipliers(kit, corner):
+    """Junction multipliers of the well diode at a corner, read from the kit's corner file."""
+    path = kitlib.kit_root(kit) / "libs.tech" / "ngspice" / "corners" / corner / "nonfet.spice"
+    if not path.is_file():
+        raise FollowerError(f"no corner file {path}")
+    text = path.read_text()
+    found = {}
+    for name in DIODE_MULTIPLIERS:
+        match = re.search(rf"{re.escape(name)}\s*=\s*([0-9.eE+-]+)", text)
+        if not match:
+            raise FollowerError(f"{path} does not set {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def model_lines(kit, corner):
+    """Resistor-free well diodes of the kit, with their corner's multipliers.
+
+    Read it from the kit's ngspice parasitics, because the combined library's
+    pw2dn gives a singular matrix at 100 um2 and more.
+    """
+    values = diode_multipliers(kit, corner.removesuffix("_mm"))
     lines = []
-    for name, drain, gate, source, bulk, model, w, l in DEVICES:
-        spec = {"model": model, "w": w, "l": l}
-        diffusion = netlist.region(w, netlist.CONTACTED)
-        lines.append(netlist.device(name, [drain, gate, source, bulk], spec, diffusion, diffusion))
-    return lines
+    for model in (WELL_DIODE, SUBSTRATE_DIODE):
+        path = kitlib.kit_root(kit) / PARASITICS / f"{model}.model.spice"
+        if not path.is_file():
+            raise FollowerError(f"no diode model {path}")
+        lines.append(f".include {path}")
+    return lines + [".param " + " ".join(f"{name}={value}" for name, value in values.items())]
 
 
 def load_lines():
@@ -82,7 +98,8 @@ def load_lines():
         "VTREE WELL WELL_TREE 0",
         "VDNW WELL WELL_DNW 0",
         netlist.device("TREE", ["VDD", "0", "VDD", "WELL_TREE"], KEEPER, lumped, lumped),
-        f"XDNW WELL_DNW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area={WELL_AREA} perim={WELL_PERIMETER}",
+        f"DDNW WELL_DNW DNW {WELL_DIODE} area={WELL_AREA} pj={WELL_PERIMETER}",
+        f"DSUB 0 DNW {SUBSTRATE_DIODE} area={WELL_AREA} pj={WELL_PERIMETER}",
     ]
 
 
@@ -95,6 +112,16 @@ def hand_offset():
     few thousand gives 0.1 to 0.2 mV, which sets the tolerance.
     """
     return 0.0, 0.2e-3
+
+
+def nodeset(instance, vcl):
+    """Starting guesses for one follower instance held near VCL.
+
+    The loop with the resistor-free well diode finds no operating point by
+    gmin or source stepping from zero, so start it near its working point.
+    """
+    return (f"v(WELL_{instance})={vcl:g} v(xfollow_{instance}.tail)={vcl + NODESET_SOURCE:g} "
+            f"v(xfollow_{instance}.gate)={NODESET_GATE:g} v(xfollow_{instance}.mirror)={NODESET_GATE:g}")
 
 
 def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
@@ -110,12 +137,13 @@ def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
     deck = bench.render(
         "well_follower.spice.j2", kit=design["design"]["kit"], corner=corner, vdd=vdd,
         cells=well.well_cells(design), path=lines, follower=follower_lines(),
+        models=model_lines(design["design"]["kit"], corner),
         load_lines=load_lines(), levels=levels, temps=temps, load=LOAD, shift=shift,
         probes=probes, held_dut=well.probe(design, "xleaf0.xdut"),
         free_dut=well.probe(design, "xleaf0.xdut", "xfree"),
         high_dut=well.probe(design, "xleaf0.xdut", "xhigh"),
         samples=samples, seed=seed, path_instances=path_instances,
-        steps=steps or {}, settle_band=SETTLE_BAND)
+        steps=steps or {}, nodeset=nodeset)
     keys = ["delvto.unshifted", "delvto.shifted"] if path_instances else []
     for temp in temps:
         for level in levels:
@@ -126,7 +154,7 @@ def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
                 keys += [f"{stem}.{p['key']}.{p['quantity']}" for p in probes]
             keys += [f"{stem}.sample{sample}.offset" for sample in range(samples)]
         if steps:
-            keys += [f"t{temp}.step.{name}" for name in ("settle", "final", "peak")]
+            keys += [f"t{temp}.step.{name}" for name in STEP_RESULTS]
     return deck, keys, terminals, levels
 
 
@@ -158,14 +186,34 @@ def run_corner(design, corner, shift, runs=RUNS, temps=well.TEMPS):
     return rows
 
 
-def run_steps(design, corner, runs=RUNS, temps=well.TEMPS):
-    """Settling after a step of VCL from VDD to VM1, by temperature."""
-    deck, keys, _, _ = render_deck(design, corner, 0.0, temps, path_instances=False, steps=STEPS)
-    print(f"follower: stepping VCL from VDD to VM1 at {corner}", flush=True)
+def step_plan(design, rows, corner, temps=well.TEMPS):
+    """Precharge edge, levels and stop of each temperature's discharge at DUT 1's slope."""
+    vdd = well.CORNERS[corner]
+    bottom = design["window"]["vm2"] - BELOW_VM2
+    plan = {}
+    for temp in temps:
+        slope = DUT1_FACTOR * rows[(corner, temp, "vm2")]["dut"] / EFFECTIVE_LOAD
+        top = vdd - PRECHARGE_DROP
+        plan[temp] = {"edge": PRECHARGE_EDGE, "top": top, "bottom": bottom, "slope": slope,
+                      "stop": 2 * PRECHARGE_EDGE + (top - bottom) / slope}
+    return plan
+
+
+def run_steps(design, corner, rows, runs=RUNS, temps=well.TEMPS):
+    """Offset at VM1 and VM2, input capacitance and peak of the well over one discharge."""
+    plan = step_plan(design, rows, corner, temps)
+    deck, keys, _, _ = render_deck(design, corner, 0.0, temps, path_instances=False, steps=plan)
+    print(f"follower: one precharge and discharge at {corner}, "
+          + ", ".join(f"{temp} degC at {plan[temp]['slope']:.4g} V/s" for temp in temps), flush=True)
     results = bench.run(f"well_follower_step_{corner}", deck, keys, runs=runs)
-    return {temp: {"settle": results[f"t{temp}.step.settle"] - 2 * STEPS[temp]["edge"],
-                   "final": results[f"t{temp}.step.final"], "peak": results[f"t{temp}.step.peak"]}
-            for temp in temps}
+    found = {}
+    for temp in temps:
+        step = {name: results[f"t{temp}.step.{name}"] for name in STEP_RESULTS}
+        step["slope"] = plan[temp]["slope"]
+        step["capacitance"] = step["input"] / plan[temp]["slope"]
+        step["settle"] = step["vm1_at"] - 2 * PRECHARGE_EDGE
+        found[temp] = step
+    return found
 
 
 def discharge_time(row, load=8e-15, swing=DISCHARGE_SWING):

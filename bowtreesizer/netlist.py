@@ -149,6 +149,57 @@ def detector_devices(parts):
     return lines
 
 
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+# Well follower as (name, drain, gate, source, bulk, model, w, l), sizes in um
+FOLLOWER_DEVICES = (
+    # zero-VGS reference and its pfet diode
+    ("REF", "PB", "VSS", "VSS", "VSS", NFET_LVT, 8.4, 0.15),
+    ("PB", "PB", "PB", "VDD", "VDD", PFET, 0.84, 1.0),
+
+    # tail and input pair, each input in an n-well on TAIL so that VCL sees little gate capacitance
+    ("TAIL", "TAIL", "PB", "VDD", "VDD", PFET, 6.72, 1.0),
+    ("INW", "MIRROR", "WELL", "TAIL", "TAIL", PFET, 8.0, 4.0),
+    ("INV", "GATE", "VCL", "TAIL", "TAIL", PFET, 8.0, 4.0),
+
+    # Third input on PB takes the tail current into GATE once VCL rises past
+    # the pair's range, so that the sink pulls the well below VCL there
+    ("INX", "GATE", "PB", "TAIL", "TAIL", PFET, 2.0, 4.0),
+
+    # Long nfet mirror. Its diode sits 0.15 V or more above VSS at 100 degC,
+    # so that both halves stay in saturation.
+    ("MD", "MIRROR", "MIRROR", "VSS", "VSS", NFET, 1.5, 20.0),
+    ("MO", "GATE", "MIRROR", "VSS", "VSS", NFET, 1.5, 20.0),
+
+    # well sink and its current-limited pull-up
+    ("SINK", "WELL", "GATE", "VSS", "VSS", NFET, 2.0, 0.5),
+    ("PU", "WELL", "PB", "VDD", "VDD", PFET, 58.8, 1.0),
+
+    # Deep n-well one source-gate voltage above the well, so that the follower
+    # does not move the charge of the well's largest junction
+    ("DF", "VSS", "WELL", "DNW", "DNW", PFET, 0.84, 1.0),
+    ("DB", "DNW", "PB", "VDD", "VDD", PFET, 6.72, 1.0),
+)
+
+# Miller capacitor from WELL to GATE, in F
+FOLLOWER_COMPENSATION = 3e-14
+FOLLOWER_PORTS = ["VCL", "WELL", "DNW", "VDD", "VSS"]
+
+
+def follower_devices(table=FOLLOWER_DEVICES, compensation=FOLLOWER_COMPENSATION):
+    """Well follower, each device on contacted diffusions of its own, and its Miller capacitor."""
+    lines = []
+    for name, drain, gate, source, bulk, model, w, l in table:
+        spec = {"model": model, "w": w, "l": l}
+        diffusion = region(w, CONTACTED)
+        lines.append(device(name, [drain, gate, source, bulk], spec, diffusion, diffusion))
+    side = mim_side(compensation)
+    lines.append(f"XCC WELL GATE {MIM} w={side} l={side}")
+    return lines
+
+
 DETECTOR_PORTS = ["IN", "PRE", "OUT", "VDD", "VSS"]
 LEAF_PORTS = ["PARENT", "SEL", "SEL_N", "VDD", "VSS"]
 NODE4_PORTS = (["PARENT"] + [f"CHILD{i}" for i in range(4)] + [f"SEL{i}" for i in range(4)]
@@ -172,6 +223,7 @@ def cells(design):
     for name in ("x1", "x2"):
         table[f"tsense_detector_{name}"] = (DETECTOR_PORTS,
                                             detector_devices(design["detector"][name]))
+    table["tsense_follower"] = (FOLLOWER_PORTS, follower_devices())
     return table
 
 

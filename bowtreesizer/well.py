@@ -113,3 +113,22 @@ def path_leakage(results, stem, terminals):
         raise PathError(f"{stem}: no DUT terminal on the path")
     return {"junction": junction, "channel": channel, "j": junction + channel,
             "dut": dut, "dut_junction": dut_junction}
+
+
+def open_branch_share(results, stem, terminals):
+    """Magnitudes of the open branches' channel and diffusion currents on the path, in % of the DUT's.
+
+    This is the leakage bench's figure, taken on the single path.
+    """
+    total = 0.0
+    dut = None
+    for terminal in terminals:
+        values = {q: results[f"{stem}.{terminal.device.replace('.', '_')}.{q}"] for q in QUANTITIES}
+        channel, diffusion = terminal_currents(values, terminal.side)
+        if terminal.role == "dut":
+            dut = channel
+        elif terminal.role == "open":
+            total += abs(channel) + abs(diffusion)
+    if dut is None or not dut > 0:
+        raise PathError(f"{stem}: no DUT current to divide by")
+    return 100.0 * total / dut

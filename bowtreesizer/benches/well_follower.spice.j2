@@ -5,6 +5,11 @@
 * bench does, because the free VCL settles on femtoampere currents.
 .options gmin={{ gmin }} method=gear itl1=1000 itl2=1000{% if seed is not none %} seed={{ seed }}{% endif %}
 
+* resistor-free well diodes of the kit
+{% for line in models %}
+{{ line }}
+{% endfor %}
+
 {% for cell in cells %}
 
 .subckt {{ cell.name }} {{ cell.ports | join(" ") }}
@@ -21,15 +26,15 @@
 {% endfor %}
 .ends well_path
 
-* follower, input gate on VCL, output on WELL, ground on 0
-.subckt well_follower VCL WELL VDD
+* follower, input gate on VCL, output on WELL and its deep n-well, ground on 0
+.subckt well_follower VCL WELL DNW VDD
 {% for line in follower %}
 {{ line }}
 {% endfor %}
 .ends well_follower
 
-* rest of the tree on the well, diffusions at VDD and the deep n-well junction
-.subckt well_load WELL VDD
+* rest of the tree on the well, diffusions at VDD and the deep n-well junctions
+.subckt well_load WELL DNW VDD
 {% for line in load_lines %}
 {{ line }}
 {% endfor %}
@@ -44,8 +49,9 @@ VFOLLOW VDDF 0 {{ vdd }}
 VFORCE VCL_HELD 0 {{ levels[0].volts }}
 VSENSE VCL_HELD VCL_HELD_IN 0
 XHELD VCL_HELD VDD WELL_HELD well_path
-XFOLLOW_HELD VCL_HELD_IN WELL_HELD VDDF well_follower
-XLOAD_HELD WELL_HELD VDD well_load
+XFOLLOW_HELD VCL_HELD_IN WELL_HELD DNW_HELD VDDF well_follower
+XLOAD_HELD WELL_HELD DNW_HELD VDD well_load
+.nodeset {{ nodeset("HELD", levels[0].volts) }}
 
 * Free paths, VCL left to the DUT. Start the operating point of one low and of
 * the other at VDD, because a well above the path nodes charges them and can
@@ -53,28 +59,31 @@ XLOAD_HELD WELL_HELD VDD well_load
 {% for free in ("FREE", "HIGH") %}
 CLOAD_{{ free }} VCL_{{ free }} 0 {{ load }}
 X{{ free }} VCL_{{ free }} VDD WELL_{{ free }} well_path
-XFOLLOW_{{ free }} VCL_{{ free }} WELL_{{ free }} VDD well_follower
-XLOAD_{{ free }} WELL_{{ free }} VDD well_load
+XFOLLOW_{{ free }} VCL_{{ free }} WELL_{{ free }} DNW_{{ free }} VDD well_follower
+XLOAD_{{ free }} WELL_{{ free }} DNW_{{ free }} VDD well_load
 {% endfor %}
 .nodeset v(VCL_FREE)=0 v(VCL_HIGH)={{ vdd }}
 
 {% endif %}
 {% if steps %}
 
-* steps of VCL from VDD to VM1, as after the precharge, one per temperature
+* one precharge and discharge of VCL per temperature, from VM2 up to the
+* precharged level in 1 us and down at DUT 1's slope
 {% for temp in temps %}
 {% set step = steps[temp] %}
-VSTEP_T{{ temp }} VCL_STEP_T{{ temp }} 0 pwl(0 {{ vdd }} {{ "%.6g" | format(step.edge) }} {{ vdd }} {{ "%.6g" | format(2 * step.edge) }} {{ levels[0].volts }})
-XFOLLOW_STEP_T{{ temp }} VCL_STEP_T{{ temp }} WELL_STEP_T{{ temp }} VDD well_follower
-XLOAD_STEP_T{{ temp }} WELL_STEP_T{{ temp }} VDD well_load
+VSTEP_T{{ temp }} VCL_STEP_T{{ temp }} 0 pwl(0 {{ levels[1].volts }} {{ "%.6g" | format(step.edge) }} {{ levels[1].volts }} {{ "%.6g" | format(2 * step.edge) }} {{ step.top }} {{ "%.6g" | format(step.stop) }} {{ "%.6g" | format(step.bottom) }})
+XFOLLOW_STEP_T{{ temp }} VCL_STEP_T{{ temp }} WELL_STEP_T{{ temp }} DNW_STEP_T{{ temp }} VDD well_follower
+XLOAD_STEP_T{{ temp }} WELL_STEP_T{{ temp }} DNW_STEP_T{{ temp }} VDD well_load
+.nodeset {{ nodeset("STEP_T%s" | format(temp), levels[1].volts) }}
 {% endfor %}
 {% endif %}
 {% for sample in range(samples) %}
 
 * mismatch sample {{ sample }}, VCL forced
 VSAMPLE{{ sample }} VCL_S{{ sample }} 0 {{ levels[0].volts }}
-XFOLLOW_S{{ sample }} VCL_S{{ sample }} WELL_S{{ sample }} VDD well_follower
-XLOAD_S{{ sample }} WELL_S{{ sample }} VDD well_load
+XFOLLOW_S{{ sample }} VCL_S{{ sample }} WELL_S{{ sample }} DNW_S{{ sample }} VDD well_follower
+XLOAD_S{{ sample }} WELL_S{{ sample }} DNW_S{{ sample }} VDD well_load
+.nodeset {{ nodeset("S%d" | format(sample), levels[0].volts) }}
 {% endfor %}
 
 .control
@@ -134,17 +143,21 @@ echo "RESULT {{ key }}.sample{{ sample }}.offset $&value"
 {% endfor %}
 {% if steps %}
 
-* {{ temp }} degC, VCL stepped from VDD to VM1
+* {{ temp }} degC, one precharge and discharge
 {% set step = steps[temp] %}
-tran {{ "%.6g" | format(step.edge / 20) }} {{ "%.6g" | format(step.stop) }} 0 {{ "%.6g" | format(step.edge / 2) }}
-let points = length(time)
+tran {{ "%.6g" | format(step.edge / 20) }} {{ "%.6g" | format(step.stop * 1.05) }} 0 {{ "%.6g" | format(step.stop / 2000) }}
 let offset = v(WELL_STEP_T{{ temp }}) - v(VCL_STEP_T{{ temp }})
-let value = offset[points - 1]
-let error = abs(offset - value)
-meas tran settle when error={{ settle_band }} fall=last
+let input = -i(VSTEP_T{{ temp }})
+meas tran vm1_at when v(VCL_STEP_T{{ temp }})={{ levels[0].volts }} fall=1
+meas tran vm2_at when v(VCL_STEP_T{{ temp }})={{ levels[1].volts }} fall=last
+meas tran offset_vm1 find offset at=vm1_at
+meas tran offset_vm2 find offset at=vm2_at
+meas tran input_mean avg input from=vm1_at to=vm2_at
 let peak = vecmax(v(WELL_STEP_T{{ temp }}))
-echo "RESULT t{{ temp }}.step.settle $&settle"
-echo "RESULT t{{ temp }}.step.final $&value"
+echo "RESULT t{{ temp }}.step.vm1_at $&vm1_at"
+echo "RESULT t{{ temp }}.step.offset_vm1 $&offset_vm1"
+echo "RESULT t{{ temp }}.step.offset_vm2 $&offset_vm2"
+echo "RESULT t{{ temp }}.step.input $&input_mean"
 echo "RESULT t{{ temp }}.step.peak $&peak"
 {% endif %}
 {% endfor %}
