@@ -205,7 +205,7 @@ def render(args, design, kind, index, devices, ports, shifts, corner, vdd, temp,
         netlist=str(Path(args.netlist_path).resolve()), vdd=vdd, pre_rise=PRE_RISE,
         pre_fall=pre_fall, edge=EDGE, release_hold=HOLD_RELEASE,
         hold=HOLD_LEVEL, core=core.core_line(ports, asserted, args.cell),
-        loads=core.output_loads(ports), shifts=probes, step=step, stop=stop,
+        loads=core.output_loads(ports, shape["kit"], corner), shifts=probes, step=step, stop=stop,
         max_step=step, guard=GUARD, timeout=timeout, newton=newton,
         latch=detector_nodes(devices)), probes
 
@@ -358,7 +358,7 @@ def select_charge(design, ports, corner, vdd, temp, header, runs, args):
         netlist=str(Path(args.netlist_path).resolve()), vdd=vdd,
         hold=HOLD_LEVEL,
         core=select_core_line(ports, args.cell), lines=lines, switch=SELECT_SWITCH, edge=EDGE,
-        stop=SELECT_STOP, loads=core.output_loads(ports))
+        stop=SELECT_STOP, loads=core.output_loads(ports, shape["kit"], corner))
     rising = sum(line["rising"] for line in lines)
     log(f"change of selection: {rising} of {len(lines)} select lines rise")
     results = bench.run("conversion_select", deck, ["select_charge"], runs=runs)
@@ -400,8 +400,8 @@ def hand_check(design, netlist_path, kind, found, corner, vdd, temp, shifts, run
     deck = bench.render("conversion_hand.spice.j2", kit=shape["kit"], cell=cell, kind=kind,
                         corner=corner, temp=temp, netlist=str(Path(netlist_path).resolve()), vdd=vdd,
                         low=low, high=high, ramp=HAND_RAMP, low_end=threshold, step=HAND_STEP,
-                        core=core.core_line(ports, asserted, cell), loads=core.output_loads(ports),
-                        shifts=probes)
+                        core=core.core_line(ports, asserted, cell),
+                        loads=core.output_loads(ports, shape["kit"], corner), shifts=probes)
     results = bench.run(f"hand_{kind}", deck, ["charge", "points"], runs=runs)
     levels, current, supply = read_sweep(Path(runs) / f"hand_{kind}" / "currents.txt",
                                          int(results["points"]))
@@ -634,7 +634,7 @@ class CoreSession:
             pre_fall=self.pre_fall, edge=EDGE, hold=HOLD_LEVEL,
             release_hold=HOLD_RELEASE, ramp_start=RAMP_START, ramp_end=RAMP_START + RAMP_TIME,
             selects=selects, core=select_core_line(self.ports, CELL),
-            loads=core.output_loads(self.ports), probes=probes)
+            loads=core.output_loads(self.ports, shape["kit"], corner), probes=probes)
         self.session = session.Session(name, deck, runs, expected=[f"{kind}.base" for kind in DUTS])
         try:
             self.base = {kind: self.session.loaded[f"{kind}.base"] for kind in DUTS}

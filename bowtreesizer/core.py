@@ -6,6 +6,7 @@ import re
 from collections import namedtuple
 from pathlib import Path
 
+from . import kit as kitlib
 from . import netlist
 from . import ranks as rankslib
 
@@ -14,10 +15,15 @@ QUANTITIES = ("id", "vds", "ibd", "ibs", "isub", "igidl", "igisl", "igd", "igs",
 SELECT = re.compile(r"^SEL(\d+)_(\d+)$")
 COMPLEMENT = re.compile(r"^SEL(\d+)_N_(\d+)$")
 RAILS = ("VDD", "VSS")
-PASSED = ("VDD", "VCL", "PRE", "OUT1", "OUT2")
+PASSED = ("VDD", "VCL", "PRE", "OUT1", "OUT2", "WELL", "DNW")
 RECEIVER = {"n": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15},
             "p": {"model": "sky130_fd_pr__pfet_01v8", "w": 0.42, "l": 0.15}}
 OUTPUT_LOADS = {"OUT1": "10f", "OUT2": "12f"}
+
+# Drawn well for the junctions of WELL and DNW. No core layout gives its area
+# yet, so take 256 leaf areas of 8.28 um2.
+WELL_AREA = 2120.0
+WELL_PERIMETER = 184.0
 
 Device = namedtuple("Device", "path model drain gate source bulk parameters")
 
@@ -97,9 +103,15 @@ def core_line(ports, asserted, cell=CELL):
     return f"XCORE {' '.join(nets)} {cell}"
 
 
-def output_loads(ports):
-    """A minimum inverter and the wiring capacitance on each output."""
+def output_loads(ports, kit=None, corner=None):
+    """A minimum inverter and the wiring capacitance on each output, and the well's junctions if there is a well."""
     lines = []
+    if "WELL" in ports:
+        if kit is None or corner is None:
+            raise CoreError("the core has a well, and its junctions need the kit and the corner")
+        lines += kitlib.well_diode_models(kit, corner)
+        lines += [f"DWELL WELL DNW {kitlib.WELL_DIODE} area={WELL_AREA} pj={WELL_PERIMETER}",
+                  f"DDNW 0 DNW {kitlib.SUBSTRATE_DIODE} area={WELL_AREA} pj={WELL_PERIMETER}"]
     for port, load in OUTPUT_LOADS.items():
         if port not in ports:
             continue

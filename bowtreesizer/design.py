@@ -280,7 +280,15 @@ def _tree(path, raw):
     structure = _take(path, table, "structure", str, "tree")
     if structure not in TREE_STRUCTURES:
         _fail(path, "tree.structure", f"expected one of {', '.join(TREE_STRUCTURES)}, got {structure!r}")
-    return {"structure": structure}
+    extra = set(table) - {"structure", "well"}
+    if extra:
+        _fail(path, f"tree.{sorted(extra)[0]}", "unknown key")
+    well = table.get("well", False)
+    if not isinstance(well, bool):
+        _fail(path, "tree.well", f"expected bool, got {type(well).__name__}")
+    if well and structure != "leafquad":
+        _fail(path, "tree.well", "the well holds the leafquad tree only")
+    return {"structure": structure, "well": well}
 
 
 TIMEOUT_MULTIPLE_MIN = 120

@@ -1,8 +1,6 @@
 # Transistor-level well follower
 
-import re
 import statistics
-from pathlib import Path
 
 from . import bench, netlist, well
 from . import kit as kitlib
@@ -17,20 +15,18 @@ COMPENSATION = netlist.FOLLOWER_COMPENSATION
 # leaf areas of 8.28 um2, for the deep n-well junction.
 TREE_DIFFUSIONS = 706
 KEEPER = {"model": NFET, "w": 0.42, "l": 0.15}
-WELL_AREA = 2120.0
-WELL_PERIMETER = 184.0
-PARASITICS = Path("libs.tech/ngspice/parasitics")
-WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
-SUBSTRATE_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2dn"
-DIODE_MULTIPLIERS = tuple(f"sky130_fd_pr__model__parasitic__diode_{kind}__{side}junction_mult"
-                          for kind in ("pw2dn", "ps2dn") for side in "ap")
+WELL_AREA = well.WELL_AREA
+WELL_PERIMETER = well.WELL_PERIMETER
+WELL_DIODE = kitlib.WELL_DIODE
+SUBSTRATE_DIODE = kitlib.SUBSTRATE_DIODE
 
 SAMPLES = 30
 SEED = 4242
 LOAD = "8f"
 NODESET_SOURCE = 0.5
 NODESET_GATE = 0.35
-STEP_RESULTS = ("vm1_at", "offset_vm1", "offset_vm2", "input", "peak")
+STEP_RESULTS = ("vm1_at", "offset_vm1", "offset_vm2", "input", "known", "peak")
+KNOWN_CAPACITANCE = 10e-15
 
 # Discharge of the step bench. DUT 1 of the expected pair carries about six
 # times the rank-n current at 27 degC, and C_eff is the conversion bench's.
@@ -53,35 +49,11 @@ def follower_lines():
     return [" ".join("0" if word == "VSS" else word for word in line.split()) for line in lines]
 
 
-def diode_multipliers(kit, corner):
-    """Junction multipliers of the well diode at a corner, read from the kit's corner file."""
-    path = kitlib.kit_root(kit) / "libs.tech" / "ngspice" / "corners" / corner / "nonfet.spice"
-    if not path.is_file():
-        raise FollowerError(f"no corner file {path}")
-    text = path.read_text()
-    found = {}
-    for name in DIODE_MULTIPLIERS:
-        match = re.search(rf"{re.escape(name)}\s*=\s*([0-9.eE+-]+)", text)
-        if not match:
-            raise FollowerError(f"{path} does not set {name}")
-        found[name] = float(match.group(1))
-    return found
-
-
 def model_lines(kit, corner):
-    """Resistor-free well diodes of the kit, with their corner's multipliers.
-
-    Read it from the kit's ngspice parasitics, because the combined library's
-    pw2dn gives a singular matrix at 100 um2 and more.
-    """
-    values = diode_multipliers(kit, corner.removesuffix("_mm"))
-    lines = []
-    for model in (WELL_DIODE, SUBSTRATE_DIODE):
-        path = kitlib.kit_root(kit) / PARASITICS / f"{model}.model.spice"
-        if not path.is_file():
-            raise FollowerError(f"no diode model {path}")
-        lines.append(f".include {path}")
-    return lines + [".param " + " ".join(f"{name}={value}" for name, value in values.items())]
+    try:
+        return kitlib.well_diode_models(kit, corner)
+    except kitlib.KitError as error:
+        raise FollowerError(str(error)) from error
 
 
 def load_lines():
@@ -143,7 +115,7 @@ def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
         free_dut=well.probe(design, "xleaf0.xdut", "xfree"),
         high_dut=well.probe(design, "xleaf0.xdut", "xhigh"),
         samples=samples, seed=seed, path_instances=path_instances,
-        steps=steps or {}, nodeset=nodeset)
+        steps=steps or {}, nodeset=nodeset, known=f"{KNOWN_CAPACITANCE:g}")
     keys = ["delvto.unshifted", "delvto.shifted"] if path_instances else []
     for temp in temps:
         for level in levels:
@@ -210,7 +182,9 @@ def run_steps(design, corner, rows, runs=RUNS, temps=well.TEMPS):
     for temp in temps:
         step = {name: results[f"t{temp}.step.{name}"] for name in STEP_RESULTS}
         step["slope"] = plan[temp]["slope"]
-        step["capacitance"] = step["input"] / plan[temp]["slope"]
+        # The source's current into the node over the falling slope gives the capacitance
+        step["capacitance"] = -step["input"] / plan[temp]["slope"]
+        step["known_capacitance"] = -step["known"] / plan[temp]["slope"]
         step["settle"] = step["vm1_at"] - 2 * PRECHARGE_EDGE
         found[temp] = step
     return found

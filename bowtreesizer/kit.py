@@ -20,6 +20,45 @@ def kit_root(kit):
     return root
 
 
+PARASITICS = Path("libs.tech") / "ngspice" / "parasitics"
+WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
+SUBSTRATE_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+DIODE_MULTIPLIERS = tuple(f"sky130_fd_pr__model__parasitic__diode_{kind}__{side}junction_mult"
+                          for kind in ("pw2dn", "ps2dn") for side in "ap")
+
+
+def diode_multipliers(kit, corner):
+    """Junction multipliers of the well's two diodes at a corner, read from the kit's corner file."""
+    path = kit_root(kit) / "libs.tech" / "ngspice" / "corners" / corner / "nonfet.spice"
+    if not path.is_file():
+        raise KitError(f"no corner file {path}")
+    text = path.read_text()
+    found = {}
+    for name in DIODE_MULTIPLIERS:
+        match = re.search(rf"{re.escape(name)}\s*=\s*([0-9.eE+-]+)", text)
+        if not match:
+            raise KitError(f"{path} does not set {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def well_diode_models(kit, corner):
+    """The kit's resistor-free p-well diode and its deep n-well to substrate diode, with their multipliers.
+
+    Read them from the kit's ngspice parasitics, because the combined library's
+    pw2dn gives a singular matrix at 100 um2 and more. A mismatch corner such
+    as tt_mm takes its process corner's multipliers.
+    """
+    values = diode_multipliers(kit, corner.removesuffix("_mm"))
+    lines = []
+    for model in (WELL_DIODE, SUBSTRATE_DIODE):
+        path = kit_root(kit) / PARASITICS / f"{model}.model.spice"
+        if not path.is_file():
+            raise KitError(f"no diode model {path}")
+        lines.append(f".include {path}")
+    return lines + [".param " + " ".join(f"{name}={value}" for name, value in values.items())]
+
+
 def model_library(kit):
     return kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
 

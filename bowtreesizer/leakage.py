@@ -180,7 +180,8 @@ def run(args):
                         corner=corner, header=str(Path(header).resolve()) if header else None,
                         temp=temp, netlist=str(netlist_path.resolve()), vdd=vdd,
                         levels=[{"name": name, "volts": volts} for name, volts in levels],
-                        core=core.core_line(ports, asserted, args.cell), loads=core.output_loads(ports),
+                        core=core.core_line(ports, asserted, args.cell),
+                        loads=core.output_loads(ports, shape["kit"], corner),
                         dut=core.probe(dut.device), shift=rank["shift"], probes=probes)
     folder = os.environ.get("SIGNOFF_DIR") if args.dir is None else args.dir
     runs = Path(folder) if folder else bench.RUNS

@@ -75,11 +75,12 @@ def node4_devices(devices):
     return lines
 
 
-def leafquad_devices(devices, kind="leaf"):
+def leafquad_devices(devices, kind="leaf", body="VSS"):
     """Four leaves under one level-3 child, in two switch rows and their sensing strips.
 
     The reference quad holds the reference device on LEAF0 alone, so that its
-    other three leaves are stubs.
+    other three leaves are stubs. With body WELL the switches and keepers sit
+    in the isolated well, and the DUTs stay on VSS.
     """
     switch, keeper = devices["switch"], devices["keeper"]
     lines = []
@@ -87,9 +88,9 @@ def leafquad_devices(devices, kind="leaf"):
         leaf = f"LEAF{index}"
 
         # switch pairs share PARENT, keeper shares the leaf diffusion
-        lines.append(device(f"SW{index}", ["PARENT", f"SEL{index}", leaf, "VSS"], switch,
+        lines.append(device(f"SW{index}", ["PARENT", f"SEL{index}", leaf, body], switch,
                             region(switch["w"], CONTACTED, 2), region(switch["w"], CONTACTED, 2)))
-        lines.append(device(f"KP{index}", ["VDD", f"SEL_N{index}", leaf, "VSS"], keeper,
+        lines.append(device(f"KP{index}", ["VDD", f"SEL_N{index}", leaf, body], keeper,
                             region(keeper["w"], CONTACTED), region(keeper["w"], CONTACTED, 2)))
 
         # DUT on its own contacted drain, DUT pairs share VSS
@@ -219,6 +220,8 @@ def cells(design):
         "tsense_node4": (NODE4_PORTS, node4_devices(devices)),
         "tsense_leafquad": (LEAFQUAD_PORTS, leafquad_devices(devices)),
         "tsense_refquad": (LEAFQUAD_PORTS, leafquad_devices(devices, "refleaf")),
+        "tsense_wellquad": (LEAFQUAD_PORTS + ["WELL"], leafquad_devices(devices, body="WELL")),
+        "tsense_wellrefquad": (LEAFQUAD_PORTS + ["WELL"], leafquad_devices(devices, "refleaf", "WELL")),
     }
     for name in ("x1", "x2"):
         table[f"tsense_detector_{name}"] = (DETECTOR_PORTS,
@@ -259,15 +262,19 @@ def core_instances(design):
     def sel(level, index):
         return f"SEL{level}_{index}", f"SEL{level}_N_{index}"
 
+    # The switch cells' VSS port is only their body, which sits in the well when there is one.
+    well = design["tree"]["well"]
+    body = "WELL" if well else "VSS"
+
     def node4(name, parent, children, level):
         selects = [sel(level, i)[0] for i in range(arity)]
         complements = [sel(level, i)[1] for i in range(arity)]
-        nodes = [parent] + children + selects + complements + ["VDD", "VSS"]
+        nodes = [parent] + children + selects + complements + ["VDD", body]
         lines.append(f"X{name} {' '.join(nodes)} tsense_node4")
 
     # precharge and detectors
     pre = design["device"]["precharge"]
-    lines.append(device("PRE", ["VDD", "PRE", "VCL", "VSS"], pre,
+    lines.append(device("PRE", ["VDD", "PRE", "VCL", body], pre,
                         region(pre["w"], CONTACTED), region(pre["w"], CONTACTED)))
     lines.append("XDET1 VCL PRE OUT1 VDD VSS tsense_detector_x1")
     lines.append("XDET2 VCL PRE OUT2 VDD VSS tsense_detector_x2")
@@ -280,7 +287,11 @@ def core_instances(design):
 
     # level 1 with the reference branch
     node4("L1", "VCL", [f"N1_{a}" for a in range(arity)], 1)
-    lines.append(f"XL1_REF VCL N1_{arity} {sel(1, arity)[0]} {sel(1, arity)[1]} VDD VSS tsense_switch")
+    lines.append(f"XL1_REF VCL N1_{arity} {sel(1, arity)[0]} {sel(1, arity)[1]} VDD {body} tsense_switch")
+
+    # well follower
+    if well:
+        lines.append("XFOLLOW VCL WELL DNW VDD VSS tsense_follower")
 
     # levels 2 and 3
     for a in range(arity):
@@ -297,8 +308,14 @@ def core_instances(design):
         level4 = " ".join([sel(4, d)[0] for d in range(arity)] + [sel(4, d)[1] for d in range(arity)])
         for k in range(0, arity ** levels, arity):
             a, b, c, _ = select_nets(k, arity, levels)
-            lines.append(f"XQUAD_{a}_{b}_{c} N3_{a}_{b}_{c} {level4} VDD VSS tsense_leafquad")
-        lines.append(f"XREFQUAD R3 {level4} VDD VSS tsense_refquad")
+            if well:
+                lines.append(f"XQUAD_{a}_{b}_{c} N3_{a}_{b}_{c} {level4} VDD VSS WELL tsense_wellquad")
+            else:
+                lines.append(f"XQUAD_{a}_{b}_{c} N3_{a}_{b}_{c} {level4} VDD VSS tsense_leafquad")
+        if well:
+            lines.append(f"XREFQUAD R3 {level4} VDD VSS WELL tsense_wellrefquad")
+        else:
+            lines.append(f"XREFQUAD R3 {level4} VDD VSS tsense_refquad")
         return lines
 
     # leaves, one cell per leaf
@@ -332,7 +349,8 @@ def core_ports(design):
         width = arity + 1 if level == 1 else arity
         ports += [f"SEL{level}_{i}" for i in range(width)]
         ports += [f"SEL{level}_N_{i}" for i in range(width)]
-    return ports + ["PRE", "VCL", "OUT1", "OUT2"]
+    ports += ["PRE", "VCL", "OUT1", "OUT2"]
+    return ports + ["WELL", "DNW"] if design["tree"]["well"] else ports
 
 
 def _environment():

@@ -229,7 +229,8 @@ def measure_point(design, netlist_path, corner, temp, shifts, runs=RUNS):
             "noise_point.spice.j2", kit=design["design"]["kit"], cell=conversion.CELL, kind=kind,
             corner=corner, temp=temp, netlist=str(Path(netlist_path).resolve()), vdd=VDD,
             low=conversion.HOLD_LEVEL, high=top, ramp=RAMP, low_end=SWEEP_END, step=SWEEP_STEP,
-            core=core.core_line(ports, asserted, conversion.CELL), loads=core.output_loads(ports),
+            core=core.core_line(ports, asserted, conversion.CELL),
+            loads=core.output_loads(ports, design["design"]["kit"], corner),
             shifts=probes, stages=stages)
         name = f"noise_{corner}_{temp:g}c_{kind}"
         keys = ["charge", "points"] + [f"{stage['name']}.capacitance" for stage in stages]

@@ -4,7 +4,7 @@ import re
 from collections import namedtuple
 
 from . import netlist
-from .core import QUANTITIES, terminal_currents
+from .core import QUANTITIES, WELL_AREA, WELL_PERIMETER, terminal_currents
 
 CORNERS = {"tt": 1.8, "ss": 1.4, "ff": 1.95}
 TEMPS = (27, 100)

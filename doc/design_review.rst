@@ -187,17 +187,30 @@ U1   In a well held at VCL the reference      The time-out is M times DUT 2's wh
                                                                                        VCL never reaches VM1 and the cycle ends at the time-out
                                                                                        counted from PRE. Unit tests cover a timed-out reference
                                                                                        with and without OUT1, a stalled reference that runs on to
-                                                                                       its time-out and the extra runs under a long time-out. The
+                                                                                       its time-out and the extra runs under a long time-out. On
+                                                                                       the core with the well, in the first record of the well in
+                                                                                       designs/attempts/, the reference's time-out at ff and 27
+                                                                                       degC came to 22.7 s, 480 times DUT 2's cycle, which the
+                                                                                       energy row cannot carry, so the well needs its own M. The
                                                                                        tsense_ctrl test of the time-out belongs to the control-
-                                                                                       logic issue, and the follower to the issue on the well held
-                                                                                       at VCL.
-U2   The follower's budget for the off-branch Three sigma of the offset within about   Not built yet. The chosen leafquad tree has no well, and
-     row was wrong in its offset, its sink    6.5 mV, the whole well current in the    tests/test_follower.py keeps the first follower, whose
-     current and its settling model. The open sink, the open switches' channels in the offset under mismatch and settling stand as expected
-     switches' channels grow in the well, the well counted, settling with the kit's    failures. The follower bench under mismatch at ff and 100
-     well draws far more than its deep n-well resistor-free well diode, and the input  degC and its settling transient belong to the issue on the
-     junction, and the combined library's     capacitance counted in C_eff and energy. well held at VCL.
-     pw2dn does not simulate a large well.
+                                                                                       logic issue.
+U2   The follower's budget for the off-branch Three sigma of the offset within about   tests/test_follower.py runs the second follower,
+     row was wrong in its offset, its sink    6.5 mV, the whole well current in the    tsense_follower, with the kit's resistor-free pw2dn diode
+     current and its settling model. The open sink, the open switches' channels in the and its ps2dn diode on 2,120 um2 of well. Thirty tt_mm
+     switches' channels grow in the well, the well counted, settling with the kit's    samples give an offset sigma of 2.06 to 2.10 mV, and three
+     well draws far more than its deep n-well resistor-free well diode, and the input  sigma plus the offset at ff and 100 degC, 6.34 mV, stays
+     junction, and the combined library's     capacitance counted in C_eff and energy. within 6.5 mV. With the well that far off VCL the leafquad
+     pw2dn does not simulate a large well.                                             path at ff, 100 degC and VM2 reads 4.03% and 3.54%, and the
+                                                                                       same path with the well at VSS reads 16.41% against 16.38%
+                                                                                       from the leakage bench. A precharge and discharge at DUT 1's
+                                                                                       slope gives the lag and about 1 fF on VCL, and a known 10 fF
+                                                                                       on the same ramp reads 10.00 fF. Expected failures: three
+                                                                                       sigma within 2 mV, and a lag of 1.1 to 4.0 mV after the
+                                                                                       precharge. tests/test_well_core.py reads 1.136% from the
+                                                                                       leakage bench on the core with the well, but no conversion
+                                                                                       finishes on that core, as the three records of the well in
+                                                                                       designs/attempts/ show, so the chosen design keeps the
+                                                                                       passive tree.
 U3   A count of reference cycles keyed on d0  The number of reference cycles is keyed  A reading takes one reference discharge when the first gives
      alone starves ss, because d0 is about    on the measured d0/d2.                   d0 at least T = 16 times d2 or times out, and K otherwise
      the same at every corner while J / I                                              (core.reference_discharges, used by the conversion bench and

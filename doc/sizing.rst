@@ -130,12 +130,58 @@ ff         100      0.18, 0.23              -0.022              9.50
 
 Without mismatch the offset stays below 2 mV and J / I at ss, 100 degC and VM2 falls from 17.2 to -0.73. A free VCL whose operating point starts at VDD finds a second solution at tt and 27 degC, at 1.54 V with the well at 1.67 V. An earlier run of the same circuit had settled low from both sides, and only the order of the devices in the deck differed, so the loop has a high operating point that the solver may or may not find. Over one rank-n discharge at 27 degC the follower costs 2.3 pJ at tt, 3.6 pJ at ss and 1.8 pJ at ff at 1.8 V. Three checks miss and are listed in the test as expected failures, the high operating point above and the two below. Thirty seeded tt_mm samples give an offset sigma of 8.4 to 8.7 mV, far beyond the 2 mV target, which would need about 160 times the area of the input pair and mirror, or an offset stored during the precharge. The settling after the precharge could not be simulated, because the transient stops near 0.3 ns with a time step too small at the deep n-well diode.
 
+A second follower
+-----------------
+
+The second follower is the cell tsense_follower, whose devices netlist.py lists in ``FOLLOWER_DEVICES``. It keeps the zero-VGS lvt bias of the first, now 8.4/0.15 um, so that its currents follow the DUT currents over corner and temperature. Its pfet input pair is 8/4 um per side, and each input sits in an n-well tied to its own source node TAIL. The gate then moves with its channel and its well, and VCL sees about 1 fF. The mirror is two nfet_01v8 of 1.5/20 um, whose diode stays 0.15 V or more above VSS at 100 degC, so that both halves stay in saturation. With a mirror of 8/4 um the diode sat at 40 mV at ss and 100 degC and the offset reached 12 mV. A third pfet input with its gate on the bias node PB takes the tail current into GATE once VCL rises past the pair's range, so the sink then pulls the well below VCL. This removes the first follower's second operating point near VDD. The sink is an nfet of 2/0.5 um, the pull-up a pfet of 58.8/1 um that carries 70 times the bias, and a MIM capacitor of 30 fF from WELL to GATE compensates the loop. A pfet of 0.84/1 um holds the deep n-well one source-gate voltage above the well, so that the p-well to deep n-well junction keeps its bias and the follower does not move its charge. Without it the loop rang after each precharge at ss and 100 degC and sat 12.4 mV off at VM1.
+
+The bench is the first follower's, bowtreesizer/benches/well_follower.spice.j2. The well's junction to the deep n-well is the kit's resistor-free pw2dn diode, and the deep n-well's junction to the substrate is the kit's ps2dn diode. Both sit on 2,120 um2 and are read from the kit's ngspice parasitics with their corner's multipliers. The loop finds its operating point only from node sets near its working point. A transient per corner and temperature holds VCL at VM2, lifts it to VDD - 0.6 V within 1 us, as a precharge does, and lets it fall at six times the rank-n current over 17.2 fF, about DUT 1's slope. A 10 fF capacitor on the same ramp reads 10.00 fF, which checks the sign and scale of the input capacitance. The figures come from ``.venv/bin/python -m pytest -s tests/test_follower.py`` on the working tree of commit {commit}.
+
+========== ======== ============= =========== ============ ============ =========
+Corner     T (degC) Offset at VM2 Supply (nA) Lag at VM1   Lag at VM2   C_in (fF)
+                    (mV)                      (mV)         (mV)
+========== ======== ============= =========== ============ ============ =========
+tt         27       +0.10         0.34        +2.25        +2.16        0.96
+tt         100      -0.03         19.2        +3.05        +2.78        1.25
+ss         27       +0.11         0.032       +2.13        +2.13        0.81
+ss         100      -0.82         2.75        +4.00        +2.27        0.76
+ff         27       +0.10         7.12        +1.09        +1.08        0.92
+ff         100      +0.05         229         +1.87        +1.79        1.21
+========== ======== ============= =========== ============ ============ =========
+
+Thirty seeded tt_mm samples give an offset sigma of 2.06 mV at 27 degC and 2.10 mV at 100 degC. Three sigma plus the worst offset at ff and 100 degC is 6.34 mV, inside the off-branch row's 6.5 mV. With an ideal well held that far above and below VCL on the leafquad path at ff, 100 degC and 1.95 V, the open branches carry 4.03% and 3.54% of the rank-n current at VM2, against 16.41% with the well at VSS. The same path reads 16.41% against 16.38% from the leakage bench on the core, a second simulation of the row. J / I at ss, 100 degC and VM2 falls from 13.1 to 0.33 without mismatch. A free VCL started at VDD settles at the same low level as one started at 0 V at every corner and temperature, 20 to 125 mV.
+
+Two checks miss and stand as expected failures in the test. The 2 mV that keeps J below I at ss under mismatch would need a sigma three times smaller, about ten times the area of the pair and mirror. After the precharge and under DUT 1's slope the well lags VCL by 1.1 to 4.0 mV at VM1 and VM2, against the same 2 mV. The lag scales with the slope, so it moves DUT 1 and DUT 2 by about the same share of their current and largely cancels in r. During the precharge the well overshoots the driven VCL by up to 0.58 V. Over one rank-n discharge at 27 degC and 1.8 V the follower takes 15.1 pJ at tt, 16.0 pJ at ss and 37.3 pJ at ff, from a supply that follows the DUT currents, 0.032 nA at ss to 7.1 nA at ff at 27 degC.
+
+The follower in the core
+------------------------
+
+``well = true`` in the ``[tree]`` table of the design file puts the tree in the well. Every switch and keeper of the four levels, the reference branch's switches and the precharge nfet then have their body on WELL, the leaf quads become tsense_wellquad and tsense_wellrefquad with the DUTs and the reference device on VSS, and the core gains the follower and the ports WELL and DNW. Each bench adds the two well diodes between WELL, DNW and VSS, on 2,120 um2 until a core layout gives the drawn area. tests/test_well_core.py builds this core and checks where the bodies sit.
+
+On that core the leakage bench reads 1.136% at ff, 100 degC and VM2 and 0.010% at VM1, without mismatch, against 16.4% for the chosen design. The conversion bench gets no valid reading on it in three attempts, each recorded in designs/attempts/ with its change, its figures and its commands, all at ff, 27 degC and 1.8 V.
+
+============================================ ============================================================
+Record                                       What the conversion bench showed
+============================================ ============================================================
+well_1_follower_in_core.patch                VCL precharged to 1.167 V, then rose to 1.995 V with DUT 1
+                                             and 2.005 V with DUT 2, above the supply, before it fell
+                                             through the window. The reference's time-out came to 22.7 s.
+well_2_join_at_precharge.patch               An nfet joins VCL to the well during PRE. VCL reached only
+                                             0.825 V, fell through both thresholds within 20 us, DUT 2's
+                                             OUT2 ahead of its OUT1, and rose again to 1.22 V.
+well_3_lvt_pair_and_precharged_well.patch    lvt inputs of 16/8 um, the join and a precharged deep
+                                             n-well. VCL reached 0.847 V, OUT1 rose 21 us after PRE,
+                                             and VCL rose again to 1.21 V before OUT2.
+============================================ ============================================================
+
+The path diffusions carry most of VCL's capacitance, and in the well they couple VCL to the well instead of to VSS. The follower bench drives VCL from a source and does not show this. In the core, every move of the well that VCL does not lead moves VCL with it. After the precharge the well can only rise through the pull-up, so it drags the free VCL up ahead of it, and with the join the loop pulls the precharge down instead, because the precharged level lies above the input pair's range at ff. A follower for the core must keep its inputs in range from the precharged level down to VM2, track VCL through the precharge and release it without a step. That is the next step. The stall and knee bench and the rank study are not run on the well core, because no conversion finishes on it. With the well, the reference discharges through its own drain junction alone, so it waits for its time-out in nearly every reading, and M = 480 gives a wait that the energy row cannot carry at ff. The well needs its own M, which the noise study would choose once the core converts.
+
 Choice of structure
 -------------------
 
 The tree uses leafquad, set by ``structure = "leafquad"`` in the ``[tree]`` table of designs/tsense256.toml. It cuts the path junctions by 19%, J / I at ss, 100 degC and VM2 from 17.2 to 13.1, the off-branch share at ff from 22.1% to 16.4% and the leaf area by 34%. It adds no bias and no device, takes less charge per precharge, and keeps the stall and knee margins at all nine points.
 
-The isolated well is not chosen. Its bound needs the well within about 2 mV of VCL, while the first follower's offset has a sigma of 8.5 mV under mismatch. At 3 sigma, a well 25.5 mV above VCL forward-biases the path diffusions of the leafquad tree until they carry 9.3 pA into the path at ss and 100 degC, and a well 25.5 mV below it leaves 5.1 pA, against 11.0 pA for the passive path. The same script prints these figures. The follower also costs 1.8 to 3.6 pJ per discharge, its settling after the precharge is not shown, and its loop has a second operating point with VCL at 1.54 V at tt and 27 degC. A deep n-well of about 2,100 um2 adds a junction that the follower must sink, and the well's spacing rules would grow the array. The well stays the way to bring J below I at ss if a follower with a stored offset is built.
+The isolated well is not chosen yet. The first follower's offset sigma of 8.5 mV under mismatch was far too large. At 3 sigma, a well 25.5 mV above VCL forward-biases the path diffusions of the leafquad tree until they carry 9.3 pA into the path at ss and 100 degC, and a well 25.5 mV below it leaves 5.1 pA, against 11.0 pA for the passive path. The same script prints these figures. The second follower meets the off-branch row in DC with 3 sigma of its offset and brings J / I at ss and 100 degC near 0.3, but in the core it cannot follow VCL through the precharge, so no conversion finishes. Its supply of up to 7.1 nA at ff and 27 degC also needs the reference rule that the well calls for, because the reference then discharges through its own drain junction alone and waits for its time-out.
 
 With J / I near 13 at ss and 100 degC, the error row at ss still rests on the reference path cancelling the path leakage. The trim bench and the datasheet carry that risk, with the error stated for a 1% and a 5% difference between the two paths.
 

@@ -74,6 +74,10 @@ XLOAD_{{ free }} WELL_{{ free }} DNW_{{ free }} VDD well_load
 VSTEP_T{{ temp }} VCL_STEP_T{{ temp }} 0 pwl(0 {{ levels[1].volts }} {{ "%.6g" | format(step.edge) }} {{ levels[1].volts }} {{ "%.6g" | format(2 * step.edge) }} {{ step.top }} {{ "%.6g" | format(step.stop) }} {{ "%.6g" | format(step.bottom) }})
 XFOLLOW_STEP_T{{ temp }} VCL_STEP_T{{ temp }} WELL_STEP_T{{ temp }} DNW_STEP_T{{ temp }} VDD well_follower
 XLOAD_STEP_T{{ temp }} WELL_STEP_T{{ temp }} DNW_STEP_T{{ temp }} VDD well_load
+
+* known capacitor on the same ramp, read as the follower's input is
+VKNOWN_T{{ temp }} VCL_KNOWN_T{{ temp }} 0 pwl(0 {{ levels[1].volts }} {{ "%.6g" | format(step.edge) }} {{ levels[1].volts }} {{ "%.6g" | format(2 * step.edge) }} {{ step.top }} {{ "%.6g" | format(step.stop) }} {{ "%.6g" | format(step.bottom) }})
+CKNOWN_T{{ temp }} VCL_KNOWN_T{{ temp }} 0 {{ known }}
 .nodeset {{ nodeset("STEP_T%s" | format(temp), levels[1].volts) }}
 {% endfor %}
 {% endif %}
@@ -148,16 +152,19 @@ echo "RESULT {{ key }}.sample{{ sample }}.offset $&value"
 tran {{ "%.6g" | format(step.edge / 20) }} {{ "%.6g" | format(step.stop * 1.05) }} 0 {{ "%.6g" | format(step.stop / 2000) }}
 let offset = v(WELL_STEP_T{{ temp }}) - v(VCL_STEP_T{{ temp }})
 let input = -i(VSTEP_T{{ temp }})
+let known = -i(VKNOWN_T{{ temp }})
 meas tran vm1_at when v(VCL_STEP_T{{ temp }})={{ levels[0].volts }} fall=1
 meas tran vm2_at when v(VCL_STEP_T{{ temp }})={{ levels[1].volts }} fall=last
 meas tran offset_vm1 find offset at=vm1_at
 meas tran offset_vm2 find offset at=vm2_at
 meas tran input_mean avg input from=vm1_at to=vm2_at
+meas tran known_mean avg known from=vm1_at to=vm2_at
 let peak = vecmax(v(WELL_STEP_T{{ temp }}))
 echo "RESULT t{{ temp }}.step.vm1_at $&vm1_at"
 echo "RESULT t{{ temp }}.step.offset_vm1 $&offset_vm1"
 echo "RESULT t{{ temp }}.step.offset_vm2 $&offset_vm2"
 echo "RESULT t{{ temp }}.step.input $&input_mean"
+echo "RESULT t{{ temp }}.step.known $&known_mean"
 echo "RESULT t{{ temp }}.step.peak $&peak"
 {% endif %}
 {% endfor %}

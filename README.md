@@ -74,6 +74,10 @@ signoff runs the `trim` bench as `.venv/bin/python -m bowtreesizer.trim` at tt, 
 
 The planted fault tests/faults/dut_length.patch lengthens the DUT in the design file to 0.18 um, the longest DUT that the leaf quad's layout draws clean.
 
+## Well follower
+
+`.venv/bin/python -m pytest -s tests/test_follower.py` runs the bench of the well follower, the cell tsense_follower, on one selected path whose switches sit in an isolated p-well. It holds VCL at VM1 and VM2 at tt, ss and ff and 27 and 100 degC and reads the well's offset, J / I and the supply, starts a free VCL from 0 V and from VDD, runs one precharge and discharge at DUT 1's slope for the lag and the input capacitance, runs 30 seeded tt_mm samples for the offset's sigma, and reads the off-branch share with the well at three sigma of the offset. The well's junctions are the kit's resistor-free pw2dn diode and its ps2dn diode, read from the kit's ngspice parasitics. It takes about 6 minutes. `well = true` in the `[tree]` table of a copy of the design file builds the core with the tree in the well and the follower, which tests/test_well_core.py checks with the leakage bench in about a minute. The chosen design keeps the passive tree, and doc/sizing.rst says why.
+
 ## Noise study
 
 `.venv/bin/python -m bowtreesizer.noise` simulates the whole core at tt, ss and ff and 0, 25, 50, 75 and 100 degC at 1.8 V, propagates the shot noise of the discharges, the detectors' starved stages and the counter's quantization through r, and chooses K, the reference time-out multiple M, the reference ratio T and the load capacitance C_L. It writes data/noise/tsense256.json, and with `--write` it writes its choice into the `[conversion]` table of the design file. `--points data/noise/tsense256.json` makes the choice again from the kept points without simulating. The simulation takes about 8 minutes on 4 workers and the choice about 6 s. doc/sizing.rst gives the method, the choice (K = 16, M = 480, T = 16, no C_L) and the resolution at each corner and temperature, with the points where the trimmed reading's noise alone exceeds the error row.
