@@ -7,15 +7,16 @@ import subprocess
 
 import jinja2
 
-from . import layout_detector
+from . import layout_detector, layout_follower, netlist
 from .drawing import (CONTACT, CONTACT_SIDE_SHIFT, DIFF_SPACING, DIFF_SURROUND, GATE_EXTENSION,
                       GATE_TO_DIFFCONT, GATE_TO_POLYCONT, HEAD_HALF_HEIGHT, HEAD_HALF_WIDTH, LI_OVERHANG,
                       LI_SURROUND, LVT_GATE_TO_DIFFCONT, METAL_PAD, POLY_SIDE_SURROUND, RAIL_GAP,
                       RAIL_WIDTH, Gate, Layout, box_entry)
 
 DETECTOR_CELLS = ["tsense_detector_x1", "tsense_detector_x2"]
+WELL_CELLS = ["tsense_follower", "tsense_well"]
 CELLS = ["tsense_leaf", "tsense_refleaf", "tsense_stub", "tsense_switch", "tsense_node4", "tsense_leafquad",
-         "tsense_refquad"] + DETECTOR_CELLS
+         "tsense_refquad"] + DETECTOR_CELLS + WELL_CELLS
 
 # cells whose layout is drawn today
 LAYOUT_CELLS = list(CELLS)
@@ -304,11 +305,19 @@ def draw_leafquad(devices, cell):
 
 
 def draw(devices, cell, netlists=None):
-    """Draw one cell. The detectors are drawn from their device lines in `netlists`, as netlist.cells gives them."""
-    if cell in DETECTOR_CELLS:
+    """Draw one cell.
+
+    The detectors and the follower are drawn from their device lines in
+    `netlists`, as netlist.cells gives them, and the isolated well from its ports.
+    """
+    if cell in DETECTOR_CELLS + WELL_CELLS:
         if netlists is None or cell not in netlists:
             raise ValueError(f"{cell} is drawn from its device lines, so pass netlists = netlist.cells(design)")
         ports, lines = netlists[cell]
+        if cell == "tsense_follower":
+            return layout_follower.draw_follower(cell, ports, lines, netlist.FOLLOWER_FINGERS)
+        if cell == "tsense_well":
+            return layout_follower.draw_well(cell, ports)
         return layout_detector.draw_detector(cell, ports, lines)
     if cell in ("tsense_leafquad", "tsense_refquad"):
         return draw_leafquad(devices, cell)
@@ -417,13 +426,16 @@ def diffusion_geometry(devices, netlists=None, cells=None):
 
     A region shared by n devices gives each of them 1/n of its area and of its
     whole perimeter, gate edges included, which is how the netlist counts it.
-    The detectors need `netlists`, as draw does.
+    The detectors and the follower need `netlists`, as draw does. A folded
+    device sums the diffusions of its fingers, and a capacitor has none.
     """
     geometry = {}
     for cell in LAYOUT_CELLS if cells is None else cells:
         layout = draw(devices, cell, netlists)
-        result = {device["name"]: {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0} for device in layout.devices}
+        result = {}
         for region in layout.regions:
+            for name in region["devices"]:
+                result.setdefault(name, {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
             share = len(region["devices"])
             area = region["width"] * region["length"] / share
             perimeter = 2 * (region["width"] + region["length"]) / share

@@ -68,8 +68,11 @@ class Device:
         return MODELS[self.model]
 
 
-def read_device(cell, line):
-    """Parse one `X<name> drain gate source bulk model w= l= ad= as= pd= ps=` line."""
+def read_device(cell, line, bulks=None):
+    """Parse one `X<name> drain gate source bulk model w= l= ad= as= pd= ps=` line.
+
+    `bulks` maps n and p to the bulk nets that the placer can tie, VSS and VDD by default.
+    """
     words = line.split()
     fields = [word for word in words if "=" not in word]
     if len(fields) != 6 or not fields[0].startswith("X") or len(fields[0]) < 2:
@@ -100,34 +103,35 @@ def read_device(cell, line):
 
     # Check the bulk against the well scheme
     polarity = MODELS[model]
-    expected = GROUND if polarity == "n" else SUPPLY
-    if bulk != expected:
+    allowed = (bulks or {"n": [GROUND], "p": [SUPPLY]})[polarity]
+    if bulk not in allowed:
         raise DeviceLineError(f"{cell}: {name} has its bulk on {bulk}; the placer ties every "
-                              f"{polarity}fet bulk to {expected}")
+                              f"{polarity}fet bulk to {' or '.join(allowed)}")
     diffusion = {key: values[key] for key in ("ad", "as", "pd", "ps")}
     return Device(name, drain, gate, source, bulk, model, values["w"], values["l"], diffusion)
 
 
-def check_diffusion(cell, device):
-    """Refuse a line whose ad, as, pd and ps are not one contacted end each."""
+def check_diffusion(cell, device, fingers=1):
+    """Refuse a line whose ad, as, pd and ps are not one contacted end for each finger."""
     area = round(device.w * END_LENGTH, 5)
-    perimeter = round(2 * (device.w + END_LENGTH), 5)
+    perimeter = round(2 * (device.w + fingers * END_LENGTH), 5)
     wanted = {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
     for key, value in wanted.items():
         if abs(device.diffusion[key] - value) > 1e-6:
             raise DeviceLineError(
                 f"{cell}: {device.name} states {key} = {device.diffusion[key]}, but a diffusion of its own "
-                f"with a contacted end of {END_LENGTH:.2f} um gives {value}")
+                f"with a contacted end of {END_LENGTH:.2f} um on each of {fingers} fingers gives {value}")
 
 
-def read_devices(cell, lines):
-    devices = [read_device(cell, line) for line in lines]
+def read_devices(cell, lines, bulks=None, fingers=None):
+    """Parse and check device lines. `fingers` maps a device name, without its X, to its finger count."""
+    devices = [read_device(cell, line, bulks) for line in lines]
     names = [device.name for device in devices]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise DeviceLineError(f"{cell}: device names repeat: {repeated}")
     for device in devices:
-        check_diffusion(cell, device)
+        check_diffusion(cell, device, (fingers or {}).get(device.name[1:], 1))
     return devices
 
 
@@ -237,39 +241,69 @@ def draw_detector(cell, ports, lines):
 
     # Place the nfets right of the VSS rail column
     if nfets:
-        ground_x = column
-        columns += place_section(layout, nfets, ground_x + COLUMN_PITCH)
-        last_source = max(entry["x"] for entry in columns if entry["terminal"] == "s")
-        diffusion_right = last_source + drawing.CONTACT / 2 + drawing.DIFF_SURROUND
+        section = place_substrate_section(layout, nfets, column)
+        columns += section["columns"]
+        diffusion_right = section["diffusion_right"]
         column = max(entry["x"] for entry in columns) + COLUMN_PITCH
-
-        # Tap the substrate under the row
-        tap_y = -max(device.w for device in nfets) - TAP_GAP - TAP_HALF_HEIGHT
-        rail = add_tap_strip(layout, ground_x - RAIL_MARGIN, diffusion_right, tap_y, "psd", "psc")
-        columns.append({"net": GROUND, "x": ground_x, "y": rail, "device": None, "terminal": "tap"})
 
     # Place the pfets in one n-well, left of the VDD rail column
     if pfets:
         well_left = column
         if nfets:
             well_left = diffusion_right + NDIFF_TO_WELL + WELL_MARGIN
-        first = max(column, well_left + WELL_TO_PDIFF + drawing.CONTACT / 2 + drawing.DIFF_SURROUND)
-        section = place_section(layout, pfets, first)
-        columns += section
-        supply_x = round(max(entry["x"] for entry in section) + COLUMN_PITCH, 3)
+        columns += place_well_section(layout, pfets, column, well_left, SUPPLY)["columns"]
 
-        # Tap the well under the row
-        tap_y = -max(device.w for device in pfets) - TAP_GAP - TAP_HALF_HEIGHT
-        tap_left = first - drawing.CONTACT / 2 - drawing.DIFF_SURROUND
-        rail = add_tap_strip(layout, tap_left, supply_x + RAIL_MARGIN, tap_y, "nsd", "nsc")
-        columns.append({"net": SUPPLY, "x": supply_x, "y": rail, "device": None, "terminal": "tap"})
-        layout.paint("nwell", well_left, tap_y - TAP_HALF_HEIGHT - WELL_TAP_SURROUND,
-                     supply_x + RAIL_MARGIN + WELL_TAP_SURROUND,
-                     GATE_TO_POLYCONT["p"] + GENERATOR_WELL)
+    layout.wiring = wire_tracks(layout, columns)
+    return layout
+
+
+def place_substrate_section(layout, nfets, ground_x):
+    """Place nfets right of a VSS column at ground_x, over a substrate tap strip.
+
+    Return the section's columns and the right edge of its diffusion.
+    """
+    columns = place_section(layout, nfets, ground_x + COLUMN_PITCH)
+    last_source = max(entry["x"] for entry in columns if entry["terminal"] == "s")
+    diffusion_right = last_source + drawing.CONTACT / 2 + drawing.DIFF_SURROUND
+
+    # Tap the substrate under the row
+    tap_y = -max(device.w for device in nfets) - TAP_GAP - TAP_HALF_HEIGHT
+    rail = add_tap_strip(layout, ground_x - RAIL_MARGIN, diffusion_right, tap_y, "psd", "psc")
+    columns.append({"net": GROUND, "x": ground_x, "y": rail, "device": None, "terminal": "tap"})
+    return {"columns": columns, "diffusion_right": diffusion_right}
+
+
+def place_well_section(layout, pfets, column, well_left, bulk):
+    """Place pfets in one n-well from well_left, tapped to `bulk` on a column at its right.
+
+    Return the section's columns, the tap column and the well's right edge.
+    """
+    first = max(column, well_left + WELL_TO_PDIFF + drawing.CONTACT / 2 + drawing.DIFF_SURROUND)
+    section = place_section(layout, pfets, first)
+    tap_x = round(max(entry["x"] for entry in section) + COLUMN_PITCH, 3)
+
+    # Tap the well under the row
+    tap_y = -max(device.w for device in pfets) - TAP_GAP - TAP_HALF_HEIGHT
+    tap_left = first - drawing.CONTACT / 2 - drawing.DIFF_SURROUND
+    rail = add_tap_strip(layout, tap_left, tap_x + RAIL_MARGIN, tap_y, "nsd", "nsc")
+    section.append({"net": bulk, "x": tap_x, "y": rail, "device": None, "terminal": "tap"})
+    well_right = tap_x + RAIL_MARGIN + WELL_TAP_SURROUND
+    layout.paint("nwell", well_left, tap_y - TAP_HALF_HEIGHT - WELL_TAP_SURROUND,
+                 well_right, GATE_TO_POLYCONT["p"] + GENERATOR_WELL)
+    return {"columns": section, "tap_x": tap_x, "well_right": well_right}
+
+
+def wire_tracks(layout, columns):
+    """Strap each column up to its net's met2 track, draw the tracks and label the ports on theirs.
+
+    A column with `strap` False gets its track but no strap, for wiring that the caller draws.
+    """
+    tracks = assign_tracks(columns)
 
     # Strap every terminal up to its net's track
-    tracks = assign_tracks(columns)
     for entry in columns:
+        if not entry.get("strap", True):
+            continue
         track = tracks[entry["net"]]
         x, y = entry["x"], track["y"]
         layout.paint("metal1", x - STRAP_HALF_WIDTH, entry["y"], x + STRAP_HALF_WIDTH, y + VIA_HALF_SIZE + VIA_END)
@@ -284,5 +318,4 @@ def draw_detector(cell, ports, lines):
         else:
             layout.paint("metal2", *box)
         track["columns"] = [entry for entry in columns if entry["net"] == net]
-    layout.wiring = tracks
-    return layout
+    return tracks

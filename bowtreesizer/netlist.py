@@ -187,13 +187,22 @@ FOLLOWER_DEVICES = (
 FOLLOWER_COMPENSATION = 3e-14
 FOLLOWER_PORTS = ["VCL", "WELL", "DNW", "VDD", "VSS"]
 
+# Devices that the layout folds, as name and finger count
+FOLLOWER_FINGERS = {"PU": 7}
 
-def follower_devices(table=FOLLOWER_DEVICES, compensation=FOLLOWER_COMPENSATION):
-    """Well follower, each device on contacted diffusions of its own, and its Miller capacitor."""
+WELL_PORTS = ["WELL", "DNW"]
+
+
+def follower_devices(table=FOLLOWER_DEVICES, compensation=FOLLOWER_COMPENSATION, fingers=FOLLOWER_FINGERS):
+    """Well follower, each finger on contacted diffusions of its own, and its Miller capacitor."""
     lines = []
     for name, drain, gate, source, bulk, model, w, l in table:
         spec = {"model": model, "w": w, "l": l}
-        diffusion = region(w, CONTACTED)
+
+        # Sum the contacted ends of every finger
+        count = fingers.get(name, 1)
+        area, _ = region(w, CONTACTED)
+        diffusion = (area, round(2 * (w + count * CONTACTED), 5))
         lines.append(device(name, [drain, gate, source, bulk], spec, diffusion, diffusion))
     side = mim_side(compensation)
     lines.append(f"XCC WELL GATE {MIM} w={side} l={side}")
@@ -224,6 +233,9 @@ def cells(design):
         table[f"tsense_detector_{name}"] = (DETECTOR_PORTS,
                                             detector_devices(design["detector"][name]))
     table["tsense_follower"] = (FOLLOWER_PORTS, follower_devices())
+
+    # Magic extracts the isolated well as two nets and no device
+    table["tsense_well"] = (WELL_PORTS, [])
     return table
 
 

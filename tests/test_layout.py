@@ -50,7 +50,7 @@ def test_drawn_diffusion_matches_netlist(loaded):
     drawn = layout.diffusion_geometry(loaded["device"], table)
     for cell in layout.LAYOUT_CELLS:
         print(f"comparing ad, as, pd and ps of {cell}")
-        _, lines = table[cell]
+        lines = [line for line in table[cell][1] if "ad=" in line]
         assert set(drawn[cell]) == {line.split()[0] for line in lines}
         for line in lines:
             words = line.split()
