@@ -176,7 +176,7 @@ FOLLOWER_DEVICES = (
 
     # well sink and its current-limited pull-up
     ("SINK", "WELL", "GATE", "VSS", "VSS", NFET, 2.0, 0.5),
-    ("PU", "WELL", "PB", "VDD", "VDD", PFET, 58.8, 1.0),
+    *((f"PU{index}", "WELL", "PB", "VDD", "VDD", PFET, 8.4, 1.0) for index in range(7)),
 
     # Deep n-well one source-gate voltage above the well, so that the follower
     # does not move the charge of the well's largest junction
@@ -189,7 +189,7 @@ FOLLOWER_COMPENSATION = 3e-14
 FOLLOWER_PORTS = ["VCL", "WELL", "DNW", "VDD", "VSS"]
 
 # Devices that the layout folds, as name and finger count
-FOLLOWER_FINGERS = {"PU": 7}
+FOLLOWER_FINGERS = {}
 
 WELL_PORTS = ["WELL", "DNW"]
 

@@ -197,20 +197,21 @@ U1   In a well held at VCL the reference      The time-out is M times DUT 2's wh
 U2   The follower's budget for the off-branch Three sigma of the offset within about   tests/test_follower.py runs the second follower,
      row was wrong in its offset, its sink    6.5 mV, the whole well current in the    tsense_follower, with the kit's resistor-free pw2dn diode
      current and its settling model. The open sink, the open switches' channels in the and its ps2dn diode on 2,120 um2 of well. Thirty tt_mm
-     switches' channels grow in the well, the well counted, settling with the kit's    samples give an offset sigma of 2.06 to 2.10 mV, and three
-     well draws far more than its deep n-well resistor-free well diode, and the input  sigma plus the offset at ff and 100 degC, 6.34 mV, stays
+     switches' channels grow in the well, the well counted, settling with the kit's    samples give an offset sigma of 2.03 to 2.06 mV, and three
+     well draws far more than its deep n-well resistor-free well diode, and the input  sigma plus the offset at ff and 100 degC, 6.25 mV, stays
      junction, and the combined library's     capacitance counted in C_eff and energy. within 6.5 mV. With the well that far off VCL the leafquad
-     pw2dn does not simulate a large well.                                             path at ff, 100 degC and VM2 reads 4.03% and 3.54%, and the
+     pw2dn does not simulate a large well.                                             path at ff, 100 degC and VM2 reads 3.99% and 3.51%, and the
                                                                                        same path with the well at VSS reads 16.41% against 16.38%
                                                                                        from the leakage bench. A precharge and discharge at DUT 1's
                                                                                        slope gives the lag and about 1 fF on VCL, and a known 10 fF
                                                                                        on the same ramp reads 10.00 fF. Expected failures: three
-                                                                                       sigma within 2 mV, and a lag of 1.1 to 4.0 mV after the
-                                                                                       precharge. tests/test_well_core.py reads 1.136% from the
+                                                                                       sigma within 2 mV, and a lag of 1.1 to 3.1 mV after the
+                                                                                       precharge. tests/test_well_core.py reads 1.147% from the
                                                                                        leakage bench on the core with the well, but no conversion
                                                                                        finishes on that core, as the three records of the well in
                                                                                        designs/attempts/ show, so the chosen design keeps the
-                                                                                       passive tree.
+                                                                                       passive tree. The review of the isolated well below adds F1
+                                                                                       to F8.
 U3   A count of reference cycles keyed on d0  The number of reference cycles is keyed  A reading takes one reference discharge when the first gives
      alone starves ss, because d0 is about    on the measured d0/d2.                   d0 at least T = 16 times d2 or times out, and K otherwise
      the same at every corner while J / I                                              (core.reference_discharges, used by the conversion bench and
@@ -286,6 +287,68 @@ V5   Counted from PRE, the time-out fires at  low      The chooser now checks th
 ==== ======================================== ======== ======================================== ========================================================
 
 The reviewer also found that at ff the reference device, with its far diffusion on VDD, charges its leaf through its reverse-biased channel, by 0.58 fA at 27 degC and 79 fA at 100 degC with VCL at 0.3 V, a current that the DUT paths do not carry. At ff and 100 degC it is about 0.46% of the path leakage, about 0.5 degC of reading. The trim and leakage benches should report it on its own.
+
+Review of the isolated well
+---------------------------
+
+Before the well was put into the core, one reviewer who had only the plan, the specification and the proposed change reviewed it. The change put every tree switch, keeper and the precharge nfet in an isolated p-well that the second follower holds at VCL, left the DUTs and the reference device in the substrate, and gave the follower bench's figures. The reviewer simulated the follower from the change's table in ngspice on the combined models (gmin 1e-18 S, drawn diffusion areas, one thread), with DC sweeps of the offset, 40-sample Monte Carlo runs at tt_mm and ff_mm and checks of the diode capacitances. The reviewer's transient of a precharge step did not converge, so the settling figures of F1 are computed from the simulated currents. The findings are F1 to F8. The well was not adopted, and the table gives where each stands.
+
+==== ======================================== ======== ======================================== ========================================================
+No.  Finding and failing case                 Severity Fix                                      Test or run
+==== ======================================== ======== ======================================== ========================================================
+F1   The well cannot follow the precharge.    high     Not fixed. The follower bench drives VCL The conversion bench on the core with the well (the
+     Computed from the follower's operating            from a source, and there the well        three records). A transient of the interleaved sequence
+     point: the pull-up gives 0.86 nA at tt            settles to 1.1 to 4.0 mV by VM1. On the  with the well, as the reviewer proposes, is not built.
+     and 27 degC and about 0.09 nA at ss,              core the three records of the well in
+     against about 0.95 pF of rising well, so          designs/attempts/ show the failure in a
+     lifting the well from VM2 to the                  worse form, because the path diffusions
+     precharged level takes about 1 s at tt            couple VCL to the well.
+     while DUT 1 reaches VM1 in about 13 ms.
+F2   The off-branch row at three sigma has no high     Not fixed. The change's figure stands on tests/test_follower.py holds three sigma at tt_mm within
+     margin. Forty ff_mm samples at 100 degC           30 tt_mm samples, and no ff_mm run was   6.5 mV and the path share within 5%. A run of at least
+     gave a sigma of 2.85 mV (seed 4242) and           made here.                               200 samples at ff_mm is not built.
+     2.39 mV (seed 777), against 2.06 to 2.10
+     mV from 30 tt_mm samples, and the mean
+     plus three sigma reaches 4.9 to 5.35% on
+     the path.
+F3   J / I2 at ss and 100 degC changes sign   high     Not fixed. The follower would need three The expected failure of tests/test_follower.py for 2 mV
+     across three sigma of the offset, -2.3            sigma within about 2 mV.                 at three sigma.
+     to +2.5, so J is negative in 5 to 15% of
+     chips, the reference times out there,
+     and DUT 2 stalls above VM2 in 0.3 to
+     1.4%.
+F4   The energy row cannot carry the          high     Not fixed. The well needs its own M and  The first record of the well in designs/attempts/ shows
+     reference's wait. In the well the                 reference rule, chosen with the          a time-out of 22.7 s at ff.
+     reference always times out, and at ff             follower's bias.
+     and 27 degC each unit of M costs about
+     0.195 nJ with the follower's 7.1 nA, so
+     M can be at most about 84, where the
+     time-out step is 1.5 to 2.2 degC.
+F5   The follower's supply does not follow    medium   Checked here. REF is one 8.4/0.15 um     tests/test_follower.py prints the supply at each corner.
+     from its table. REF as twenty fingers of          device in the schematic and the layout   A test of the mirror ratios against the design intent is
+     0.42/0.15 um draws 11.9 pA and as one             and carries 54 pA at tt and 27 degC. The not built.
+     8.4/0.15 um device 59 pA, and the                 kit bins the pfets by width, so the
+     follower drew 1.07 nA at tt and 27 degC           mirrors do not copy by their width
+     in the reviewer's run.                            ratios. In the run of the first sizes
+                                                       the tail carried 0.57 times PB and the
+                                                       58.8 um pull-up 4.0 times. The pull-up
+                                                       is now seven devices of 8.4/1 um in the
+                                                       schematic, as the layout draws them.
+F6   The split leaf quad gives each DUT a     medium   Not fixed. tsense_wellquad keeps the DUT None yet.
+     contacted drain in the substrate, which           drains of tsense_leafquad, which were
+     leaks 0.56 to 1.1 times I2 at ss and 100          already contacted, so the DUT drain
+     degC, outside the well's protection.              junction stays in J.
+F7   The deep n-well driver loses its bias.   medium   Not fixed.                               None yet.
+     At ss and 100 degC DNW sat 48 to 50 mV
+     below WELL, forward-biasing the p-well
+     to deep n-well junction.
+F8   The loop's phase margin is about 21 to   medium   Not fixed. The step transient of the     None yet. An AC loop gain is not built.
+     37 degrees, computed in weak inversion            follower bench shows the lag, and an
+     with the keepers' well capacitance                earlier size rang at ss and 100 degC.
+     counted.
+==== ======================================== ======== ======================================== ========================================================
+
+The reviewer found that no second operating point of a free VCL exists near VDD in DC, because above the input pair's range the third input pulls the well below VCL. The offset without mismatch is small at every point that the reviewer ran, the resistor-free diode gives 0.66 pF for 2,120 um2 at 1 V, the lag under each DUT's own slope cancels in r to first order, and a time-out counted from PRE still bounds the reference's wait. The reviewer also saw ngspice accept an operating point with the well at 0 V at gmin 1e-18 S, which zero-volt sources in the drains of the pull-up and the sink removed. The follower bench starts each follower from node sets near its working point and reaches the well's lumped load through 0 V sources of its own.
 
 Tests of the trim and supply benches
 ------------------------------------

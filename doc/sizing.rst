@@ -133,7 +133,7 @@ Without mismatch the offset stays below 2 mV and J / I at ss, 100 degC and VM2 f
 A second follower
 -----------------
 
-The second follower is the cell tsense_follower, whose devices netlist.py lists in ``FOLLOWER_DEVICES``. It keeps the zero-VGS lvt bias of the first, now 8.4/0.15 um, so that its currents follow the DUT currents over corner and temperature. Its pfet input pair is 8/4 um per side, and each input sits in an n-well tied to its own source node TAIL. The gate then moves with its channel and its well, and VCL sees about 1 fF. The mirror is two nfet_01v8 of 1.5/20 um, whose diode stays 0.15 V or more above VSS at 100 degC, so that both halves stay in saturation. With a mirror of 8/4 um the diode sat at 40 mV at ss and 100 degC and the offset reached 12 mV. A third pfet input with its gate on the bias node PB takes the tail current into GATE once VCL rises past the pair's range, so the sink then pulls the well below VCL. This removes the first follower's second operating point near VDD. The sink is an nfet of 2/0.5 um, the pull-up a pfet of 58.8/1 um that carries 70 times the bias, and a MIM capacitor of 30 fF from WELL to GATE compensates the loop. A pfet of 0.84/1 um holds the deep n-well one source-gate voltage above the well, so that the p-well to deep n-well junction keeps its bias and the follower does not move its charge. Without it the loop rang after each precharge at ss and 100 degC and sat 12.4 mV off at VM1.
+The second follower is the cell tsense_follower, whose devices netlist.py lists in ``FOLLOWER_DEVICES``. It keeps the zero-VGS lvt bias of the first, now 8.4/0.15 um, so that its currents follow the DUT currents over corner and temperature. Its pfet input pair is 8/4 um per side, and each input sits in an n-well tied to its own source node TAIL. The gate then moves with its channel and its well, and VCL sees about 1 fF. The mirror is two nfet_01v8 of 1.5/20 um, whose diode stays 0.15 V or more above VSS at 100 degC, so that both halves stay in saturation. With a mirror of 8/4 um the diode sat at 40 mV at ss and 100 degC and the offset reached 12 mV. A third pfet input with its gate on the bias node PB takes the tail current into GATE once VCL rises past the pair's range, so the sink then pulls the well below VCL. This removes the first follower's second operating point near VDD. The sink is an nfet of 2/0.5 um, the pull-up seven pfets of 8.4/1 um on PB, and a MIM capacitor of 30 fF from WELL to GATE compensates the loop. A pfet of 0.84/1 um holds the deep n-well one source-gate voltage above the well, so that the p-well to deep n-well junction keeps its bias and the follower does not move its charge. Without it the loop rang after each precharge at ss and 100 degC and sat 12.4 mV off at VM1.
 
 The bench is the first follower's, bowtreesizer/benches/well_follower.spice.j2. The well's junction to the deep n-well is the kit's resistor-free pw2dn diode, and the deep n-well's junction to the substrate is the kit's ps2dn diode. Both sit on 2,120 um2 and are read from the kit's ngspice parasitics with their corner's multipliers. The loop finds its operating point only from node sets near its working point. A transient per corner and temperature holds VCL at VM2, lifts it to VDD - 0.6 V within 1 us, as a precharge does, and lets it fall at six times the rank-n current over 17.2 fF, about DUT 1's slope. A 10 fF capacitor on the same ramp reads 10.00 fF, which checks the sign and scale of the input capacitance. The figures come from ``.venv/bin/python -m pytest -s tests/test_follower.py`` on the working tree of commit {commit}.
 
@@ -141,24 +141,24 @@ The bench is the first follower's, bowtreesizer/benches/well_follower.spice.j2. 
 Corner     T (degC) Offset at VM2 Supply (nA) Lag at VM1   Lag at VM2   C_in (fF)
                     (mV)                      (mV)         (mV)
 ========== ======== ============= =========== ============ ============ =========
-tt         27       +0.10         0.34        +2.25        +2.16        0.96
-tt         100      -0.03         19.2        +3.05        +2.78        1.25
-ss         27       +0.11         0.032       +2.13        +2.13        0.81
-ss         100      -0.82         2.75        +4.00        +2.27        0.76
-ff         27       +0.10         7.12        +1.09        +1.08        0.92
-ff         100      +0.05         229         +1.87        +1.79        1.21
+tt         27       +0.13         0.38        +2.27        +2.19        0.97
+tt         100      -0.01         21.0        +3.08        +2.81        1.25
+ss         27       +0.13         0.035       +2.18        +2.16        0.81
+ss         100      -0.79         3.00        +2.97        +2.30        0.85
+ff         27       +0.13         8.00        +1.12        +1.11        0.92
+ff         100      +0.07         250         +1.90        +1.82        1.21
 ========== ======== ============= =========== ============ ============ =========
 
-Thirty seeded tt_mm samples give an offset sigma of 2.06 mV at 27 degC and 2.10 mV at 100 degC. Three sigma plus the worst offset at ff and 100 degC is 6.34 mV, inside the off-branch row's 6.5 mV. With an ideal well held that far above and below VCL on the leafquad path at ff, 100 degC and 1.95 V, the open branches carry 4.03% and 3.54% of the rank-n current at VM2, against 16.41% with the well at VSS. The same path reads 16.41% against 16.38% from the leakage bench on the core, a second simulation of the row. J / I at ss, 100 degC and VM2 falls from 13.1 to 0.33 without mismatch. A free VCL started at VDD settles at the same low level as one started at 0 V at every corner and temperature, 20 to 125 mV.
+Thirty seeded tt_mm samples give an offset sigma of 2.03 mV at 27 degC and 2.06 mV at 100 degC. Three sigma plus the worst offset at ff and 100 degC is 6.25 mV, inside the off-branch row's 6.5 mV. With an ideal well held that far above and below VCL on the leafquad path at ff, 100 degC and 1.95 V, the open branches carry 3.99% and 3.51% of the rank-n current at VM2, against 16.41% with the well at VSS. The same path reads 16.41% against 16.38% from the leakage bench on the core, a second simulation of the row. J / I at ss, 100 degC and VM2 falls from 13.1 to 0.32 without mismatch. A free VCL started at VDD settles at the same low level as one started at 0 V at every corner and temperature, 20 to 125 mV.
 
-Two checks miss and stand as expected failures in the test. The 2 mV that keeps J below I at ss under mismatch would need a sigma three times smaller, about ten times the area of the pair and mirror. After the precharge and under DUT 1's slope the well lags VCL by 1.1 to 4.0 mV at VM1 and VM2, against the same 2 mV. The lag scales with the slope, so it moves DUT 1 and DUT 2 by about the same share of their current and largely cancels in r. During the precharge the well overshoots the driven VCL by up to 0.58 V. Over one rank-n discharge at 27 degC and 1.8 V the follower takes 15.1 pJ at tt, 16.0 pJ at ss and 37.3 pJ at ff, from a supply that follows the DUT currents, 0.032 nA at ss to 7.1 nA at ff at 27 degC.
+Two checks miss and stand as expected failures in the test. The 2 mV that keeps J below I at ss under mismatch would need a sigma three times smaller, about ten times the area of the pair and mirror. After the precharge and under DUT 1's slope the well lags VCL by 1.1 to 3.1 mV at VM1 and VM2, against the same 2 mV. The lag scales with the slope, so it moves DUT 1 and DUT 2 by about the same share of their current and largely cancels in r. During the precharge the well overshoots the driven VCL by up to 0.59 V. Over one rank-n discharge at 27 degC and 1.8 V the follower takes 16.9 pJ at tt, 17.7 pJ at ss and 41.9 pJ at ff, from a supply that follows the DUT currents, 0.035 nA at ss to 8.0 nA at ff at 27 degC. The kit bins the pfets by width, so the mirrors do not copy by their width ratios. At tt and 27 degC REF and PB carry 54 pA, the tail 31 pA and the seven pull-up devices about 0.26 nA together.
 
 The follower in the core
 ------------------------
 
 ``well = true`` in the ``[tree]`` table of the design file puts the tree in the well. Every switch and keeper of the four levels, the reference branch's switches and the precharge nfet then have their body on WELL, the leaf quads become tsense_wellquad and tsense_wellrefquad with the DUTs and the reference device on VSS, and the core gains the follower and the ports WELL and DNW. Each bench adds the two well diodes between WELL, DNW and VSS, on 2,120 um2 until a core layout gives the drawn area. tests/test_well_core.py builds this core and checks where the bodies sit.
 
-On that core the leakage bench reads 1.136% at ff, 100 degC and VM2 and 0.010% at VM1, without mismatch, against 16.4% for the chosen design. The conversion bench gets no valid reading on it in three attempts, each recorded in designs/attempts/ with its change, its figures and its commands, all at ff, 27 degC and 1.8 V.
+On that core the leakage bench reads 1.147% at ff, 100 degC and VM2 and 0.018% at VM1, without mismatch, against 16.4% for the chosen design. The conversion bench gets no valid reading on it in three attempts, each recorded in designs/attempts/ with its change, its figures and its commands, all at ff, 27 degC and 1.8 V.
 
 ============================================ ============================================================
 Record                                       What the conversion bench showed

@@ -125,7 +125,7 @@ def test_input_capacitance_is_small(steps):
 
 
 @pytest.mark.xfail(strict=True, reason="after a 1 us precharge and under DUT 1's slope the well lags VCL by "
-                   "2.1 to 4.0 mV at VM1 at tt and ss, against 2 mV")
+                   "up to 3.1 mV at VM1 and VM2, against 2 mV")
 def test_settles_and_tracks_within_the_target(steps):
     for corner, found in steps.items():
         for temp, step in found.items():

@@ -84,7 +84,7 @@ def test_each_pfet_bulk_has_a_well_of_its_own(follower):
     bulks = {line.split()[0]: line.split()[4] for line in lines}
     taps = [entry for track in drawn.wiring.values() for entry in track["columns"] if entry["terminal"] == "tap"]
     for device in drawn.devices:
-        name = device["name"].rstrip("0123456789") if device["name"].startswith("XPU") else device["name"]
+        name = device["name"] if device["name"] in bulks else device["name"].rstrip("0123456789")
         if "pfet" not in device["model"]:
             continue
         (well,) = [well for well in wells if well["x1"] < device["x"] < well["x2"]]
@@ -93,23 +93,25 @@ def test_each_pfet_bulk_has_a_well_of_its_own(follower):
     print("every pfet sits in its bulk's well")
 
 
-def test_pull_up_keeps_its_width_in_fingers(loaded, follower):
-    _, lines = follower
-    drawn = draw_follower(lines)
-    fingers = [device for device in drawn.devices if device["name"].startswith("XPU")]
-    sizes = [dict(zip(*[iter(device["parameters"].split()[:4])] * 2)) for device in fingers]
+def test_folded_device_keeps_its_width_in_fingers():
+    fingers = {"TAIL": 2}
+    lines = netlist.follower_devices(fingers=fingers)
+    drawn = draw_follower(lines, fingers)
+    folded = [device for device in drawn.devices if device["name"].startswith("XTAIL")]
+    sizes = [dict(zip(*[iter(device["parameters"].split()[:4])] * 2)) for device in folded]
     total = sum(float(size["w"]) for size in sizes)
-    print(f"XPU: {len(fingers)} fingers, {total:.2f} um in all")
-    assert len(fingers) == netlist.FOLLOWER_FINGERS["PU"]
-    assert total == pytest.approx(58.8, abs=1e-9)
+    print(f"XTAIL: {len(folded)} fingers, {total:.2f} um in all")
+    assert len(folded) == fingers["TAIL"]
+    assert total == pytest.approx(6.72, abs=1e-9)
     assert {float(size["l"]) for size in sizes} == {1.0}
 
-    # Check the summed diffusions against the device line
-    geometry = layout.diffusion_geometry(loaded["device"], netlist.cells(loaded), [FOLLOWER])[FOLLOWER]
-    line = next(line for line in lines if line.startswith("XPU "))
-    values = dict(word.split("=") for word in line.split() if "=" in word)
-    for key in ("ad", "as", "pd", "ps"):
-        assert geometry["XPU"][key] == pytest.approx(float(values[key]), abs=1e-6)
+
+def test_pull_up_is_drawn_as_its_seven_lines(follower):
+    _, lines = follower
+    drawn = draw_follower(lines)
+    pull_up = sorted(device["name"] for device in drawn.devices if device["name"].startswith("XPU"))
+    print(f"pull-up devices: {', '.join(pull_up)}")
+    assert pull_up == [f"XPU{index}" for index in range(7)]
 
 
 def test_isolated_well_is_ringed_and_empty(loaded):
@@ -165,30 +167,33 @@ def test_isolated_well_refuses_other_ports():
 CAPACITOR = "XCC WELL GATE sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72"
 
 
+FOLDED = {"TAIL": 2}
+
+
 @pytest.mark.parametrize("change, says", [
     (lambda lines: lines[:-1] + ["XCC WELL sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72"], "two plates"),
     (lambda lines: lines[:-1] + [CAPACITOR.replace("w=3.72", "w=3.72u")], "not a number"),
     (lambda lines: lines[:-1] + [CAPACITOR + " m=2"], "exactly w and l"),
     (lambda lines: lines + [CAPACITOR.replace("XCC", "XCD")], "one MIM capacitor"),
-    (lambda lines: [line.replace("VDD VDD sky130", "VDD MIRROR sky130") if line.startswith("XPU ") else line
+    (lambda lines: [line.replace("VDD VDD sky130", "VDD MIRROR sky130") if line.startswith("XTAIL ") else line
                     for line in lines], "bulk on MIRROR"),
-    (lambda lines: [line for line in lines if not line.startswith("XPU ")], "do not hold"),
-    (lambda lines: [line.replace("pd=121.66", "pd=118.18") if line.startswith("XPU ") else line
+    (lambda lines: [line for line in lines if not line.startswith("XTAIL ")], "do not hold"),
+    (lambda lines: [line.replace("pd=14.6", "pd=14.02") if line.startswith("XTAIL ") else line
                     for line in lines], "states pd"),
 ])
-def test_garbled_follower_line_is_refused(follower, change, says):
-    _, lines = follower
+def test_garbled_follower_line_is_refused(change, says):
+    lines = netlist.follower_devices(fingers=FOLDED)
     changed = change(list(lines))
     print(f"drawing {FOLLOWER} from {len(changed)} changed lines, expecting '{says}'")
     with pytest.raises(layout_detector.DeviceLineError, match=says):
-        draw_follower(changed)
+        draw_follower(changed, FOLDED)
     print("refused")
 
 
 def test_fingers_off_the_grid_are_refused():
-    fingers = {"PU": 9}
+    fingers = {"TAIL": 9}
     lines = netlist.follower_devices(fingers=fingers)
-    print("folding XPU nine times")
+    print("folding XTAIL nine times")
     with pytest.raises(layout_detector.DeviceLineError, match="off the 0.01 um grid"):
         draw_follower(lines, fingers)
     print("refused")
