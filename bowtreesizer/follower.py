@@ -96,6 +96,14 @@ def nodeset(instance, vcl):
             f"v(xfollow_{instance}.gate)={NODESET_GATE:g} v(xfollow_{instance}.mirror)={NODESET_GATE:g}")
 
 
+def join_line(instance, design):
+    """The core's join of the well to VCL during PRE, for one follower instance of the bench."""
+    spec = design["device"]["precharge"]
+    diffusion = netlist.region(spec["w"], netlist.CONTACTED)
+    return netlist.device(f"JOIN_{instance}", [f"VCL_{instance}", f"PRE_{instance}", f"WELL_{instance}",
+                                                f"WELL_{instance}"], spec, diffusion, diffusion)
+
+
 def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
                 path_instances=True, steps=None):
     lines, terminals = well.path_lines(design)
@@ -115,7 +123,8 @@ def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
         free_dut=well.probe(design, "xleaf0.xdut", "xfree"),
         high_dut=well.probe(design, "xleaf0.xdut", "xhigh"),
         samples=samples, seed=seed, path_instances=path_instances,
-        steps=steps or {}, nodeset=nodeset, known=f"{KNOWN_CAPACITANCE:g}")
+        steps=steps or {}, nodeset=nodeset, known=f"{KNOWN_CAPACITANCE:g}",
+        join=lambda instance: join_line(instance, design))
     keys = ["delvto.unshifted", "delvto.shifted"] if path_instances else []
     for temp in temps:
         for level in levels:

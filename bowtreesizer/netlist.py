@@ -182,11 +182,17 @@ FOLLOWER_DEVICES = (
     # does not move the charge of the well's largest junction
     ("DF", "VSS", "WELL", "DNW", "DNW", PFET, 0.84, 1.0),
     ("DB", "DNW", "PB", "VDD", "VDD", PFET, 6.72, 1.0),
+
+    # Hold the sink off and lift the deep n-well while PRE is asserted. The
+    # Miller capacitor would otherwise kick the sink on as the well rises
+    # with VCL, and a lagging deep n-well would forward-bias the well.
+    ("CLEAR", "GATE", "PRE", "VSS", "VSS", NFET, 0.42, 0.15),
+    ("DPRE", "VDD", "PRE", "DNW", "VSS", NFET, 0.42, 0.15),
 )
 
 # Miller capacitor from WELL to GATE, in F
 FOLLOWER_COMPENSATION = 3e-14
-FOLLOWER_PORTS = ["VCL", "WELL", "DNW", "VDD", "VSS"]
+FOLLOWER_PORTS = ["VCL", "PRE", "WELL", "DNW", "VDD", "VSS"]
 
 # Devices that the layout folds, as name and finger count
 FOLLOWER_FINGERS = {}
@@ -301,9 +307,14 @@ def core_instances(design):
     node4("L1", "VCL", [f"N1_{a}" for a in range(arity)], 1)
     lines.append(f"XL1_REF VCL N1_{arity} {sel(1, arity)[0]} {sel(1, arity)[1]} VDD {body} tsense_switch")
 
-    # well follower
+    # Join the well to VCL while PRE is asserted, so that the well starts each
+    # discharge at the precharged level. The path diffusions couple VCL to the
+    # well, and a well that rose only after the precharge would drag VCL up.
     if well:
-        lines.append("XFOLLOW VCL WELL DNW VDD VSS tsense_follower")
+        join = design["device"]["precharge"]
+        lines.append(device("JOIN", ["VCL", "PRE", "WELL", "WELL"], join,
+                            region(join["w"], CONTACTED), region(join["w"], CONTACTED)))
+        lines.append("XFOLLOW VCL PRE WELL DNW VDD VSS tsense_follower")
 
     # levels 2 and 3
     for a in range(arity):

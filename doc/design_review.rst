@@ -197,21 +197,22 @@ U1   In a well held at VCL the reference      The time-out is M times DUT 2's wh
 U2   The follower's budget for the off-branch Three sigma of the offset within about   tests/test_follower.py runs the second follower,
      row was wrong in its offset, its sink    6.5 mV, the whole well current in the    tsense_follower, with the kit's resistor-free pw2dn diode
      current and its settling model. The open sink, the open switches' channels in the and its ps2dn diode on 2,120 um2 of well. Thirty tt_mm
-     switches' channels grow in the well, the well counted, settling with the kit's    samples give an offset sigma of 2.03 to 2.06 mV, and three
-     well draws far more than its deep n-well resistor-free well diode, and the input  sigma plus the offset at ff and 100 degC, 6.25 mV, stays
-     junction, and the combined library's     capacitance counted in C_eff and energy. within 6.5 mV. With the well that far off VCL the leafquad
-     pw2dn does not simulate a large well.                                             path at ff, 100 degC and VM2 reads 3.99% and 3.51%, and the
-                                                                                       same path with the well at VSS reads 16.41% against 16.38%
-                                                                                       from the leakage bench. A precharge and discharge at DUT 1's
-                                                                                       slope gives the lag and about 1 fF on VCL, and a known 10 fF
-                                                                                       on the same ramp reads 10.00 fF. Expected failures: three
-                                                                                       sigma within 2 mV, and a lag of 1.1 to 3.1 mV after the
-                                                                                       precharge. tests/test_well_core.py reads 1.147% from the
-                                                                                       leakage bench on the core with the well, but no conversion
-                                                                                       finishes on that core, as the three records of the well in
-                                                                                       designs/attempts/ show, so the chosen design keeps the
-                                                                                       passive tree. The review of the isolated well below adds F1
-                                                                                       to F8.
+     switches' channels grow in the well, the well counted, settling with the kit's    samples give the offset's sigma, and three sigma plus the
+     well draws far more than its deep n-well resistor-free well diode, and the input  offset at ff and 100 degC must stay within 6.5 mV. With the
+     junction, and the combined library's     capacitance counted in C_eff and energy. well that far off VCL the leafquad path at ff, 100 degC and
+     pw2dn does not simulate a large well.                                             VM2 must stay within 5%, and the same path with the well at
+                                                                                       VSS reads 16.41% against 16.38% from the leakage bench. A
+                                                                                       precharge and discharge at DUT 1's slope gives the lag and
+                                                                                       about 1 fF on VCL, and a known 10 fF on the same ramp reads
+                                                                                       10.00 fF. Expected failures: three sigma within 2 mV, and
+                                                                                       the lag after the precharge within 2 mV.
+                                                                                       tests/test_well_core.py reads 1.147% from the leakage bench
+                                                                                       on the core with the well and converts DUT 1 and DUT 2
+                                                                                       there, with d1 / d2 held to the passive core's within 5%.
+                                                                                       *Sizing of the tsense256 path* gives the figures. The energy
+                                                                                       with the reference in the well keeps the well out of the
+                                                                                       chosen design, and the review of the isolated well below
+                                                                                       adds F1 to F8.
 U3   A count of reference cycles keyed on d0  The number of reference cycles is keyed  A reading takes one reference discharge when the first gives
      alone starves ss, because d0 is about    on the measured d0/d2.                   d0 at least T = 16 times d2 or times out, and K otherwise
      the same at every corner while J / I                                              (core.reference_discharges, used by the conversion bench and
@@ -296,14 +297,16 @@ Before the well was put into the core, one reviewer who had only the plan, the s
 ==== ======================================== ======== ======================================== ========================================================
 No.  Finding and failing case                 Severity Fix                                      Test or run
 ==== ======================================== ======== ======================================== ========================================================
-F1   The well cannot follow the precharge.    high     Not fixed. The follower bench drives VCL The conversion bench on the core with the well (the
-     Computed from the follower's operating            from a source, and there the well        three records). A transient of the interleaved sequence
-     point: the pull-up gives 0.86 nA at tt            settles to 1.1 to 4.0 mV by VM1. On the  with the well, as the reviewer proposes, is not built.
-     and 27 degC and about 0.09 nA at ss,              core the three records of the well in
-     against about 0.95 pF of rising well, so          designs/attempts/ show the failure in a
-     lifting the well from VM2 to the                  worse form, because the path diffusions
-     precharged level takes about 1 s at tt            couple VCL to the well.
-     while DUT 1 reaches VM1 in about 13 ms.
+F1   The well cannot follow the precharge.    high     Fixed in part. The core joins the well   tests/test_well_core.py converts DUT 1 and DUT 2 on the
+     Computed from the follower's operating            to VCL while PRE is asserted, the        core with the well. A transient of the interleaved
+     point: the pull-up gives 0.86 nA at tt            follower holds GATE at VSS and lifts the sequence that checks the well at every VM1 and VM2
+     and 27 degC and about 0.09 nA at ss,              deep n-well meanwhile, and the core then crossing, as the reviewer proposes, is not built.
+     against about 0.95 pF of rising well, so          converts at tt, ss and ff. After PRE the
+     lifting the well from VM2 to the                  well still rises ahead of the loop and
+     precharged level takes about 1 s at tt            drags VCL up by 0.15 to 0.34 V before
+     while DUT 1 reaches VM1 in about 13 ms.           OUT1. Three earlier attempts without
+                                                       these devices are recorded in
+                                                       designs/attempts/.
 F2   The off-branch row at three sigma has no high     Not fixed. The change's figure stands on tests/test_follower.py holds three sigma at tt_mm within
      margin. Forty ff_mm samples at 100 degC           30 tt_mm samples, and no ff_mm run was   6.5 mV and the path share within 5%. A run of at least
      gave a sigma of 2.85 mV (seed 4242) and           made here.                               200 samples at ff_mm is not built.

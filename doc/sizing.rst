@@ -133,32 +133,32 @@ Without mismatch the offset stays below 2 mV and J / I at ss, 100 degC and VM2 f
 A second follower
 -----------------
 
-The second follower is the cell tsense_follower, whose devices netlist.py lists in ``FOLLOWER_DEVICES``. It keeps the zero-VGS lvt bias of the first, now 8.4/0.15 um, so that its currents follow the DUT currents over corner and temperature. Its pfet input pair is 8/4 um per side, and each input sits in an n-well tied to its own source node TAIL. The gate then moves with its channel and its well, and VCL sees about 1 fF. The mirror is two nfet_01v8 of 1.5/20 um, whose diode stays 0.15 V or more above VSS at 100 degC, so that both halves stay in saturation. With a mirror of 8/4 um the diode sat at 40 mV at ss and 100 degC and the offset reached 12 mV. A third pfet input with its gate on the bias node PB takes the tail current into GATE once VCL rises past the pair's range, so the sink then pulls the well below VCL. This removes the first follower's second operating point near VDD. The sink is an nfet of 2/0.5 um, the pull-up seven pfets of 8.4/1 um on PB, and a MIM capacitor of 30 fF from WELL to GATE compensates the loop. A pfet of 0.84/1 um holds the deep n-well one source-gate voltage above the well, so that the p-well to deep n-well junction keeps its bias and the follower does not move its charge. Without it the loop rang after each precharge at ss and 100 degC and sat 12.4 mV off at VM1.
+The second follower is the cell tsense_follower, whose devices netlist.py lists in ``FOLLOWER_DEVICES``. It keeps the zero-VGS lvt bias of the first, now 8.4/0.15 um, so that its currents follow the DUT currents over corner and temperature. Its pfet input pair is 8/4 um per side, and each input sits in an n-well tied to its own source node TAIL. The gate then moves with its channel and its well, and VCL sees about 1 fF. The mirror is two nfet_01v8 of 1.5/20 um, whose diode stays 0.15 V or more above VSS at 100 degC, so that both halves stay in saturation. With a mirror of 8/4 um the diode sat at 40 mV at ss and 100 degC and the offset reached 12 mV. A third pfet input with its gate on the bias node PB takes the tail current into GATE once VCL rises past the pair's range, so the sink then pulls the well below VCL. This removes the first follower's second operating point near VDD. The sink is an nfet of 2/0.5 um, the pull-up seven pfets of 8.4/1 um on PB, and a MIM capacitor of 30 fF from WELL to GATE compensates the loop. A pfet of 0.84/1 um holds the deep n-well one source-gate voltage above the well, so that the p-well to deep n-well junction keeps its bias and the follower does not move its charge. Without it the loop rang after each precharge at ss and 100 degC and sat 12.4 mV off at VM1. While PRE is asserted, an nfet holds GATE at VSS, so that the Miller capacitor does not kick the sink on as the well rises with VCL, and another lifts the deep n-well toward VDD, so that a lagging deep n-well does not forward-bias the well.
 
-The bench is the first follower's, bowtreesizer/benches/well_follower.spice.j2. The well's junction to the deep n-well is the kit's resistor-free pw2dn diode, and the deep n-well's junction to the substrate is the kit's ps2dn diode. Both sit on 2,120 um2 and are read from the kit's ngspice parasitics with their corner's multipliers. The loop finds its operating point only from node sets near its working point. A transient per corner and temperature holds VCL at VM2, lifts it to VDD - 0.6 V within 1 us, as a precharge does, and lets it fall at six times the rank-n current over 17.2 fF, about DUT 1's slope. A 10 fF capacitor on the same ramp reads 10.00 fF, which checks the sign and scale of the input capacitance. The figures come from ``.venv/bin/python -m pytest -s tests/test_follower.py`` on the working tree that became commit 8c6fbd2.
+The bench is the first follower's, bowtreesizer/benches/well_follower.spice.j2. The well's junction to the deep n-well is the kit's resistor-free pw2dn diode, and the deep n-well's junction to the substrate is the kit's ps2dn diode. Both sit on 2,120 um2 and are read from the kit's ngspice parasitics with their corner's multipliers. The loop finds its operating point only from node sets near its working point. A transient per corner and temperature holds VCL at VM2, lifts it to VDD - 0.6 V within 1 us with PRE asserted and the well joined to VCL, as the core does, and lets it fall at six times the rank-n current over 17.2 fF, about DUT 1's slope. A 10 fF capacitor on the same ramp reads 10.00 fF, which checks the sign and scale of the input capacitance. The figures come from ``.venv/bin/python -m pytest -s tests/test_follower.py`` on the working tree that became commit {commit}.
 
 ========== ======== ============= =========== ============ ============ =========
 Corner     T (degC) Offset at VM2 Supply (nA) Lag at VM1   Lag at VM2   C_in (fF)
                     (mV)                      (mV)         (mV)
 ========== ======== ============= =========== ============ ============ =========
-tt         27       +0.13         0.38        +2.27        +2.19        0.97
-tt         100      -0.01         21.0        +3.08        +2.81        1.25
-ss         27       +0.13         0.035       +2.18        +2.16        0.81
-ss         100      -0.79         3.00        +2.97        +2.30        0.85
-ff         27       +0.13         8.00        +1.12        +1.11        0.92
-ff         100      +0.07         250         +1.90        +1.82        1.21
+tt         27       +0.14         0.38        +2.28        +2.20        1.07
+tt         100      +0.08         21.0        +3.17        +2.89        1.39
+ss         27       +0.15         0.035       +2.21        +2.17        0.93
+ss         100      -0.41         3.00        +3.29        +2.65        1.20
+ff         27       +0.14         8.00        +1.13        +1.11        1.03
+ff         100      +0.11         250         +1.93        +1.85        1.32
 ========== ======== ============= =========== ============ ============ =========
 
-Thirty seeded tt_mm samples give an offset sigma of 2.03 mV at 27 degC and 2.06 mV at 100 degC. Three sigma plus the worst offset at ff and 100 degC is 6.25 mV, inside the off-branch row's 6.5 mV. With an ideal well held that far above and below VCL on the leafquad path at ff, 100 degC and 1.95 V, the open branches carry 3.99% and 3.51% of the rank-n current at VM2, against 16.41% with the well at VSS. The same path reads 16.41% against 16.38% from the leakage bench on the core, a second simulation of the row. J / I at ss, 100 degC and VM2 falls from 13.1 to 0.32 without mismatch. A free VCL started at VDD settles at the same low level as one started at 0 V at every corner and temperature, 20 to 125 mV.
+Thirty seeded tt_mm samples give an offset sigma of 1.91 mV at 27 degC and 1.93 mV at 100 degC. Three sigma plus the worst offset at ff and 100 degC is 5.89 mV, inside the off-branch row's 6.5 mV. With an ideal well held that far above and below VCL on the leafquad path at ff, 100 degC and 1.95 V, the open branches carry 3.82% and 3.39% of the rank-n current at VM2, against 16.41% with the well at VSS. The same path reads 16.41% against 16.38% from the leakage bench on the core, a second simulation of the row. J / I at ss, 100 degC and VM2 falls from 13.1 to 0.17 without mismatch. A free VCL started at VDD settles at the same low level as one started at 0 V at every corner and temperature, 20 to 125 mV.
 
-Two checks miss and stand as expected failures in the test. The 2 mV that keeps J below I at ss under mismatch would need a sigma three times smaller, about ten times the area of the pair and mirror. After the precharge and under DUT 1's slope the well lags VCL by 1.1 to 3.1 mV at VM1 and VM2, against the same 2 mV. The lag scales with the slope, so it moves DUT 1 and DUT 2 by about the same share of their current and largely cancels in r. During the precharge the well overshoots the driven VCL by up to 0.59 V. Over one rank-n discharge at 27 degC and 1.8 V the follower takes 16.9 pJ at tt, 17.7 pJ at ss and 41.9 pJ at ff, from a supply that follows the DUT currents, 0.035 nA at ss to 8.0 nA at ff at 27 degC. The kit bins the pfets by width, so the mirrors do not copy by their width ratios. At tt and 27 degC REF and PB carry 54 pA, the tail 31 pA and the seven pull-up devices about 0.26 nA together.
+Two checks miss and stand as expected failures in the test. The 2 mV that keeps J below I at ss under mismatch would need a sigma three times smaller, about nine times the area of the pair and mirror. After the precharge and under DUT 1's slope the well lags VCL by 1.1 to 3.3 mV at VM1 and VM2, against the same 2 mV. The lag scales with the slope, so it moves DUT 1 and DUT 2 by about the same share of their current and largely cancels in r. After PRE falls the well overshoots the driven VCL by up to 0.45 V before the loop turns the sink on. Over one rank-n discharge at 27 degC and 1.8 V the follower takes 16.9 pJ at tt, 17.7 pJ at ss and 41.9 pJ at ff, from a supply that follows the DUT currents, 0.035 nA at ss to 8.0 nA at ff at 27 degC. The kit bins the pfets by width, so the mirrors do not copy by their width ratios. At tt and 27 degC REF and PB carry 54 pA, the tail 31 pA and the seven pull-up devices about 0.26 nA together.
 
 The follower in the core
 ------------------------
 
-``well = true`` in the ``[tree]`` table of the design file puts the tree in the well. Every switch and keeper of the four levels, the reference branch's switches and the precharge nfet then have their body on WELL, the leaf quads become tsense_wellquad and tsense_wellrefquad with the DUTs and the reference device on VSS, and the core gains the follower and the ports WELL and DNW. Each bench adds the two well diodes between WELL, DNW and VSS, on 2,120 um2 until a core layout gives the drawn area. tests/test_well_core.py builds this core and checks where the bodies sit.
+``well = true`` in the ``[tree]`` table of the design file puts the tree in the well. Every switch and keeper of the four levels, the reference branch's switches and the precharge nfet then have their body on WELL, the leaf quads become tsense_wellquad and tsense_wellrefquad with the DUTs and the reference device on VSS, and the core gains the follower, the ports WELL and DNW, and an nfet of the precharge device's size that joins the well to VCL while PRE is asserted. Each bench adds the two well diodes between WELL, DNW and VSS, on 2,120 um2 until a core layout gives the drawn area. tests/test_well_core.py builds this core, checks where the bodies sit, and runs the leakage bench and DUT 1 and DUT 2 of the conversion bench on it.
 
-On that core the leakage bench reads 1.147% at ff, 100 degC and VM2 and 0.018% at VM1, without mismatch, against 16.4% for the chosen design. The conversion bench gets no valid reading on it in three attempts, each recorded in designs/attempts/ with its change, its figures and its commands, all at ff, 27 degC and 1.8 V.
+The path diffusions carry most of VCL's capacitance, and in the well they couple VCL to the well instead of to VSS. The follower bench drives VCL from a source and does not show this. In the core every move of the well that VCL does not lead moves VCL with it, so the well must start each discharge at the precharged level. Three attempts without the clear, the join or the lifted deep n-well got no valid reading, each recorded in designs/attempts/ with its change, its figures and its commands, all at ff, 27 degC and 1.8 V.
 
 ============================================ ============================================================
 Record                                       What the conversion bench showed
@@ -174,14 +174,28 @@ well_3_lvt_pair_and_precharged_well.patch    lvt inputs of 16/8 um, the join and
                                              and VCL rose again to 1.21 V before OUT2.
 ============================================ ============================================================
 
-The path diffusions carry most of VCL's capacitance, and in the well they couple VCL to the well instead of to VSS. The follower bench drives VCL from a source and does not show this. In the core, every move of the well that VCL does not lead moves VCL with it. After the precharge the well can only rise through the pull-up, so it drags the free VCL up ahead of it, and with the join the loop pulls the precharge down instead, because the precharged level lies above the input pair's range at ff. A follower for the core must keep its inputs in range from the precharged level down to VM2, track VCL through the precharge and release it without a step. That is the next step. The stall and knee bench and the rank study are not run on the well core, because no conversion finishes on it. With the well, the reference discharges through its own drain junction alone, so it waits for its time-out in nearly every reading, and M = 480 gives a wait that the energy row cannot carry at ff. The well needs its own M, which the noise study would choose once the core converts.
+In the second and third the Miller capacitor kicked GATE up with the rising well during PRE, so the sink pulled the well, and VCL through the join, down. With GATE held at VSS during PRE and the deep n-well lifted, the core converts. The figures below come from ``python -m bowtreesizer.conversion`` at 27 degC and 1.8 V on a copy of the design file with ``well = true``, run on the working tree that followed commit 614c758, where the join was a device of the follower cell with its body on WELL. The core now places the same device itself.
+
+========== ============ ============ ============= ======================== ===========
+Corner     Precharged,  d1 (ms)      d2 (ms)       Reference                Energy (nJ)
+           highest VCL                                                      at M = 480
+           (V)
+========== ============ ============ ============= ======================== ===========
+tt         1.248, 1.502 4.526        28.68         5.91 s, d0 / d2 = 206    29.50
+ss         1.172, 1.513 36.57        256.7         4.38 s, d0 / d2 = 17.1   8.018
+ff         1.310, 1.467 0.6910       4.088         timed out at 10.29 s     128.3
+========== ============ ============ ============= ======================== ===========
+
+d1 / d2 is 0.158 at tt, 0.142 at ss and 0.169 at ff. After PRE falls the pull-up lifts the well before the loop turns the sink on, and the well drags VCL up by 0.15 to 0.34 V, which lengthens every cycle before OUT1 but not the count. In a probe of the same deck at ff, DUT 2's well sat 0.96 mV above VCL at VM1 and 0.78 mV at VM2. With the reference in the well, d0 / d2 rises to about 200 at tt and the reference times out at ff, so M = 480 gives 29.5 and 128.3 nJ against the 20 nJ row, where the passive tree reads 1.61 and 8.08 nJ. At ff the reference's wait alone is about 0.26 nJ per unit of M, so M would have to fall below about 58, where the step that the time-out leaves is about 2 degC at 27 degC. At ss, 0 degC and 1.4 V the reference's time-out came to 5,487 s, and its run was stopped.
+
+The well is therefore not adopted. It needs its own M and reference rule, which the noise study would choose on the well core, a follower bias that the energy row can carry at ff, and the fixes of the review below. The stall and knee bench and the rank study were not run on the well core.
 
 Choice of structure
 -------------------
 
 The tree uses leafquad, set by ``structure = "leafquad"`` in the ``[tree]`` table of designs/tsense256.toml. It cuts the path junctions by 19%, J / I at ss, 100 degC and VM2 from 17.2 to 13.1, the off-branch share at ff from 22.1% to 16.4% and the leaf area by 34%. It adds no bias and no device, takes less charge per precharge, and keeps the stall and knee margins at all nine points.
 
-The isolated well is not chosen yet. The first follower's offset sigma of 8.5 mV under mismatch was far too large. At 3 sigma, a well 25.5 mV above VCL forward-biases the path diffusions of the leafquad tree until they carry 9.3 pA into the path at ss and 100 degC, and a well 25.5 mV below it leaves 5.1 pA, against 11.0 pA for the passive path. The same script prints these figures. The second follower meets the off-branch row in DC with 3 sigma of its offset and brings J / I at ss and 100 degC near 0.3, but in the core it cannot follow VCL through the precharge, so no conversion finishes. Its supply of up to 7.1 nA at ff and 27 degC also needs the reference rule that the well calls for, because the reference then discharges through its own drain junction alone and waits for its time-out.
+The isolated well is not chosen yet. The first follower's offset sigma of 8.5 mV under mismatch was far too large. At 3 sigma, a well 25.5 mV above VCL forward-biases the path diffusions of the leafquad tree until they carry 9.3 pA into the path at ss and 100 degC, and a well 25.5 mV below it leaves 5.1 pA, against 11.0 pA for the passive path. The same script prints these figures. The second follower meets the off-branch row in DC with 3 sigma of its offset and brings J / I at ss and 100 degC near 0.3, and the core with the well converts its pair. With the reference in the well and M = 480 the energy row fails at tt and ff, and the offset's margin at ff and the sign of J at ss stay open, so the well waits for its own reference rule and M.
 
 With J / I near 13 at ss and 100 degC, the error row at ss still rests on the reference path cancelling the path leakage. The trim bench and the datasheet carry that risk, with the error stated for a 1% and a 5% difference between the two paths.
 

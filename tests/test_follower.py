@@ -125,7 +125,7 @@ def test_input_capacitance_is_small(steps):
 
 
 @pytest.mark.xfail(strict=True, reason="after a 1 us precharge and under DUT 1's slope the well lags VCL by "
-                   "up to 3.1 mV at VM1 and VM2, against 2 mV")
+                   "up to 3.3 mV at VM1 and VM2, against 2 mV")
 def test_settles_and_tracks_within_the_target(steps):
     for corner, found in steps.items():
         for temp, step in found.items():
@@ -150,7 +150,7 @@ def test_offset_with_mismatch_fits_the_off_branch_row(rows, spread):
     assert found < ROW_OFFSET
 
 
-@pytest.mark.xfail(strict=True, reason="the input pair and mirror give about 2.1 mV of offset sigma at "
+@pytest.mark.xfail(strict=True, reason="the input pair and mirror give about 1.9 mV of offset sigma at "
                    "tt_mm, against 0.67 mV for 2 mV at three sigma")
 def test_offset_with_mismatch_meets_the_target(spread):
     worst = max(max(abs(entry["low"]), abs(entry["high"])) for entry in spread.values())

@@ -5,11 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from bowtreesizer import core, design, leakage, netlist
+from bowtreesizer import conversion, core, design, leakage, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "tsense256.toml"
 ROW_LIMIT = 5.0
+RATIO_AGREEMENT = 0.05
+PASSIVE_NETLIST = ROOT / "build" / "netlist" / "tsense256.spice"
 
 
 def well_design(tmp_path, line='well = true'):
@@ -82,3 +84,34 @@ def test_leakage_bench_on_the_well_core(well_netlist, tmp_path):
         print(f"ff 100 degC {level.name}: charging {1e12 * level.charging:.4f} pA, discharging "
               f"{1e12 * level.discharging:.4f} pA, DUT {1e12 * level.dut:.3f} pA, share {level.share:.3f} %")
     assert worst < ROW_LIMIT
+
+
+def dut_cycles(design_path, netlist_path, runs, corner="ff", temp=27.0, vdd=1.8):
+    """DUT 1 and DUT 2 of one core through the conversion bench's own runs."""
+    args = conversion.parser().parse_args(["--netlist", str(netlist_path), "--design", str(design_path)])
+    args.netlist_path = Path(netlist_path)
+    loaded = design.load(design_path)
+    devices, ports = core.kit_devices(args.netlist_path.read_text(), args.cell)
+    indices = conversion.kinds(loaded)
+    shape = loaded["design"]
+    first = conversion.sensing_device(devices, core.asserted_selects(indices["dut1"], shape["arity"],
+                                                                     shape["levels"]))
+    shifts = conversion.rank_shifts(args.ranks, first)
+    return {kind: conversion.run_kind(args, loaded, kind, indices[kind], devices, ports, shifts, corner, vdd,
+                                      temp, None, runs / kind)
+            for kind in ("dut1", "dut2")}
+
+
+def test_well_core_converts_its_pair(well_netlist, tmp_path):
+    _, path = well_netlist
+    well = dut_cycles(well_design(tmp_path), path, tmp_path / "well")
+    passive = dut_cycles(DESIGN, PASSIVE_NETLIST, tmp_path / "passive")
+    for name, cycles in (("well", well), ("passive", passive)):
+        for kind, cycle in cycles.items():
+            print(f"ff 27 degC 1.8 V, {name} core, {kind}: OUT1 {cycle.t1} s, OUT2 {cycle.t2} s, "
+                  f"count {cycle.count} s")
+            assert cycle.count is not None and cycle.count > 0
+    found = well["dut1"].count / well["dut2"].count
+    expected = passive["dut1"].count / passive["dut2"].count
+    print(f"d1 / d2: well core {found:.4f}, passive core {expected:.4f}")
+    assert found == pytest.approx(expected, rel=RATIO_AGREEMENT)

@@ -27,7 +27,7 @@
 .ends well_path
 
 * follower, input gate on VCL, output on WELL and its deep n-well, ground on 0
-.subckt well_follower VCL WELL DNW VDD
+.subckt well_follower VCL PRE WELL DNW VDD
 {% for line in follower %}
 {{ line }}
 {% endfor %}
@@ -49,7 +49,7 @@ VFOLLOW VDDF 0 {{ vdd }}
 VFORCE VCL_HELD 0 {{ levels[0].volts }}
 VSENSE VCL_HELD VCL_HELD_IN 0
 XHELD VCL_HELD VDD WELL_HELD well_path
-XFOLLOW_HELD VCL_HELD_IN WELL_HELD DNW_HELD VDDF well_follower
+XFOLLOW_HELD VCL_HELD_IN 0 WELL_HELD DNW_HELD VDDF well_follower
 XLOAD_HELD WELL_HELD DNW_HELD VDD well_load
 .nodeset {{ nodeset("HELD", levels[0].volts) }}
 
@@ -59,7 +59,7 @@ XLOAD_HELD WELL_HELD DNW_HELD VDD well_load
 {% for free in ("FREE", "HIGH") %}
 CLOAD_{{ free }} VCL_{{ free }} 0 {{ load }}
 X{{ free }} VCL_{{ free }} VDD WELL_{{ free }} well_path
-XFOLLOW_{{ free }} VCL_{{ free }} WELL_{{ free }} DNW_{{ free }} VDD well_follower
+XFOLLOW_{{ free }} VCL_{{ free }} 0 WELL_{{ free }} DNW_{{ free }} VDD well_follower
 XLOAD_{{ free }} WELL_{{ free }} DNW_{{ free }} VDD well_load
 {% endfor %}
 .nodeset v(VCL_FREE)=0 v(VCL_HIGH)={{ vdd }}
@@ -68,11 +68,14 @@ XLOAD_{{ free }} WELL_{{ free }} DNW_{{ free }} VDD well_load
 {% if steps %}
 
 * one precharge and discharge of VCL per temperature, from VM2 up to the
-* precharged level in 1 us and down at DUT 1's slope
+* precharged level in 1 us with PRE asserted and the well joined to VCL, and
+* down at DUT 1's slope
 {% for temp in temps %}
 {% set step = steps[temp] %}
 VSTEP_T{{ temp }} VCL_STEP_T{{ temp }} 0 pwl(0 {{ levels[1].volts }} {{ "%.6g" | format(step.edge) }} {{ levels[1].volts }} {{ "%.6g" | format(2 * step.edge) }} {{ step.top }} {{ "%.6g" | format(step.stop) }} {{ "%.6g" | format(step.bottom) }})
-XFOLLOW_STEP_T{{ temp }} VCL_STEP_T{{ temp }} WELL_STEP_T{{ temp }} DNW_STEP_T{{ temp }} VDD well_follower
+VPRE_T{{ temp }} PRE_STEP_T{{ temp }} 0 pwl(0 0 {{ "%.6g" | format(step.edge) }} 0 {{ "%.6g" | format(step.edge * 1.01) }} {{ vdd }} {{ "%.6g" | format(2 * step.edge) }} {{ vdd }} {{ "%.6g" | format(2.01 * step.edge) }} 0)
+XFOLLOW_STEP_T{{ temp }} VCL_STEP_T{{ temp }} PRE_STEP_T{{ temp }} WELL_STEP_T{{ temp }} DNW_STEP_T{{ temp }} VDD well_follower
+{{ join("STEP_T%s" | format(temp)) }}
 XLOAD_STEP_T{{ temp }} WELL_STEP_T{{ temp }} DNW_STEP_T{{ temp }} VDD well_load
 
 * known capacitor on the same ramp, read as the follower's input is
@@ -85,7 +88,7 @@ CKNOWN_T{{ temp }} VCL_KNOWN_T{{ temp }} 0 {{ known }}
 
 * mismatch sample {{ sample }}, VCL forced
 VSAMPLE{{ sample }} VCL_S{{ sample }} 0 {{ levels[0].volts }}
-XFOLLOW_S{{ sample }} VCL_S{{ sample }} WELL_S{{ sample }} DNW_S{{ sample }} VDD well_follower
+XFOLLOW_S{{ sample }} VCL_S{{ sample }} 0 WELL_S{{ sample }} DNW_S{{ sample }} VDD well_follower
 XLOAD_S{{ sample }} WELL_S{{ sample }} DNW_S{{ sample }} VDD well_load
 .nodeset {{ nodeset("S%d" | format(sample), levels[0].volts) }}
 {% endfor %}

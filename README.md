@@ -76,7 +76,7 @@ The planted fault tests/faults/dut_length.patch lengthens the DUT in the design 
 
 ## Well follower
 
-`.venv/bin/python -m pytest -s tests/test_follower.py` runs the bench of the well follower, the cell tsense_follower, on one selected path whose switches sit in an isolated p-well. It holds VCL at VM1 and VM2 at tt, ss and ff and 27 and 100 degC and reads the well's offset, J / I and the supply, starts a free VCL from 0 V and from VDD, runs one precharge and discharge at DUT 1's slope for the lag and the input capacitance, runs 30 seeded tt_mm samples for the offset's sigma, and reads the off-branch share with the well at three sigma of the offset. The well's junctions are the kit's resistor-free pw2dn diode and its ps2dn diode, read from the kit's ngspice parasitics. It takes about 6 minutes. `well = true` in the `[tree]` table of a copy of the design file builds the core with the tree in the well and the follower, which tests/test_well_core.py checks with the leakage bench in about a minute. The chosen design keeps the passive tree, and doc/sizing.rst says why.
+`.venv/bin/python -m pytest -s tests/test_follower.py` runs the bench of the well follower, the cell tsense_follower, on one selected path whose switches sit in an isolated p-well. It holds VCL at VM1 and VM2 at tt, ss and ff and 27 and 100 degC and reads the well's offset, J / I and the supply, starts a free VCL from 0 V and from VDD, runs one precharge and discharge at DUT 1's slope for the lag and the input capacitance, runs 30 seeded tt_mm samples for the offset's sigma, and reads the off-branch share with the well at three sigma of the offset. The well's junctions are the kit's resistor-free pw2dn diode and its ps2dn diode, read from the kit's ngspice parasitics. It takes about 6 minutes. `well = true` in the `[tree]` table of a copy of the design file builds the core with the tree in the well, the follower and the join of the well to VCL during PRE. tests/test_well_core.py runs the leakage bench and DUT 1 and DUT 2 of the conversion bench on it in about 4 minutes. The chosen design keeps the passive tree, and doc/sizing.rst says why.
 
 ## Noise study
 
