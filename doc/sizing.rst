@@ -135,7 +135,7 @@ A second follower
 
 The second follower is the cell tsense_follower, whose devices netlist.py lists in ``FOLLOWER_DEVICES``. It keeps the zero-VGS lvt bias of the first, now 8.4/0.15 um, so that its currents follow the DUT currents over corner and temperature. Its pfet input pair is 8/4 um per side, and each input sits in an n-well tied to its own source node TAIL. The gate then moves with its channel and its well, and VCL sees about 1 fF. The mirror is two nfet_01v8 of 1.5/20 um, whose diode stays 0.15 V or more above VSS at 100 degC, so that both halves stay in saturation. With a mirror of 8/4 um the diode sat at 40 mV at ss and 100 degC and the offset reached 12 mV. A third pfet input with its gate on the bias node PB takes the tail current into GATE once VCL rises past the pair's range, so the sink then pulls the well below VCL. This removes the first follower's second operating point near VDD. The sink is an nfet of 2/0.5 um, the pull-up seven pfets of 8.4/1 um on PB, and a MIM capacitor of 30 fF from WELL to GATE compensates the loop. A pfet of 0.84/1 um holds the deep n-well one source-gate voltage above the well, so that the p-well to deep n-well junction keeps its bias and the follower does not move its charge. Without it the loop rang after each precharge at ss and 100 degC and sat 12.4 mV off at VM1. While PRE is asserted, an nfet holds GATE at VSS, so that the Miller capacitor does not kick the sink on as the well rises with VCL, and another lifts the deep n-well toward VDD, so that a lagging deep n-well does not forward-bias the well.
 
-The bench is the first follower's, bowtreesizer/benches/well_follower.spice.j2. The well's junction to the deep n-well is the kit's resistor-free pw2dn diode, and the deep n-well's junction to the substrate is the kit's ps2dn diode. Both sit on 2,120 um2 and are read from the kit's ngspice parasitics with their corner's multipliers. The loop finds its operating point only from node sets near its working point. A transient per corner and temperature holds VCL at VM2, lifts it to VDD - 0.6 V within 1 us with PRE asserted and the well joined to VCL, as the core does, and lets it fall at six times the rank-n current over 17.2 fF, about DUT 1's slope. A 10 fF capacitor on the same ramp reads 10.00 fF, which checks the sign and scale of the input capacitance. The figures come from ``.venv/bin/python -m pytest -s tests/test_follower.py`` on the working tree that became commit {commit}.
+The bench is the first follower's, bowtreesizer/benches/well_follower.spice.j2. The well's junction to the deep n-well is the kit's resistor-free pw2dn diode, and the deep n-well's junction to the substrate is the kit's ps2dn diode. Both sit on 2,120 um2 and are read from the kit's ngspice parasitics with their corner's multipliers. The loop finds its operating point only from node sets near its working point. A transient per corner and temperature holds VCL at VM2, lifts it to VDD - 0.6 V within 1 us with PRE asserted and the well joined to VCL, as the core does, and lets it fall at six times the rank-n current over 17.2 fF, about DUT 1's slope. A 10 fF capacitor on the same ramp reads 10.00 fF, which checks the sign and scale of the input capacitance. The figures come from ``.venv/bin/python -m pytest -s tests/test_follower.py`` on the working tree that became commit 5006fb6.
 
 ========== ======== ============= =========== ============ ============ =========
 Corner     T (degC) Offset at VM2 Supply (nA) Lag at VM1   Lag at VM2   C_in (fF)
