@@ -21,6 +21,9 @@ SEL2 to SEL4, and complements  input     one-hot selects of levels 2 to 4, bits 
 PRE                            input     precharge, active high
 VCL                            analog    the discharged node
 OUT1, OUT2                     output    rise when VCL falls below the X1 and X2 thresholds
+WELL                           analog    isolated p-well of the tree, held at VCL by the
+                                         follower, only with well = true
+DNW                            analog    deep n-well under WELL, only with well = true
 ============================== ========= ==================================================
 
 DUT k is selected by SEL1_(k / 64), SEL2_((k / 16) mod 4), SEL3_((k / 4) mod 4) and SEL4_(k mod 4). The reference is index 256 of the same rule, so it is selected by SEL1_4, SEL2_0, SEL3_0 and SEL4_0. Its open siblings at level 4 are stub leaves with a switch and a keeper and no device. Level 4 is built from quads of four leaves, tsense_leafquad under each level-3 child and tsense_refquad on the reference branch, which the ``[tree]`` table of the design file selects. doc/sizing.rst gives the comparison that chose them.
@@ -53,6 +56,15 @@ tsense_detector_x1 latching detector X1 on two diode-connected nfets, cleared  d
                    by PRE, threshold near 0.54 V at tt and 27 degC
 tsense_detector_x2 latching detector X2, cleared by PRE, threshold near       drawn
                    0.32 V at tt and 27 degC
+tsense_follower    well follower: zero-VGS lvt bias, pfet input pair in       drawn
+                   n-wells on its tail, long nfet mirror, sink, pull-up, deep
+                   n-well driver, clear and lift during PRE, 30 fF MIM
+tsense_well        one isolated p-well with its p+ tap ring in a deep n-well  drawn
+                   with its n-well ring, no device
+tsense_wellquad    tsense_leafquad with its switches and keepers on WELL,     not yet
+                   only with well = true
+tsense_wellrefquad tsense_refquad with its switches and keepers on WELL, only not yet
+                   with well = true
 ================== ========================================================== =========
 
 Benches
