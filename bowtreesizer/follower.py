@@ -96,14 +96,6 @@ def nodeset(instance, vcl):
             f"v(xfollow_{instance}.gate)={NODESET_GATE:g} v(xfollow_{instance}.mirror)={NODESET_GATE:g}")
 
 
-def join_line(instance, design):
-    """The core's join of the well to VCL during PRE, for one follower instance of the bench."""
-    spec = design["device"]["precharge"]
-    diffusion = netlist.region(spec["w"], netlist.CONTACTED)
-    return netlist.device(f"JOIN_{instance}", [f"VCL_{instance}", f"PRE_{instance}", f"WELL_{instance}",
-                                                f"WELL_{instance}"], spec, diffusion, diffusion)
-
-
 def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
                 path_instances=True, steps=None):
     lines, terminals = well.path_lines(design)
@@ -124,7 +116,8 @@ def render_deck(design, corner, shift, temps=well.TEMPS, samples=0, seed=None,
         high_dut=well.probe(design, "xleaf0.xdut", "xhigh"),
         samples=samples, seed=seed, path_instances=path_instances,
         steps=steps or {}, nodeset=nodeset, known=f"{KNOWN_CAPACITANCE:g}",
-        join=lambda instance: join_line(instance, design))
+        join=lambda instance: netlist.join_device(design, f"JOIN_{instance}", f"VCL_{instance}",
+                                                  f"PRE_{instance}", f"WELL_{instance}"))
     keys = ["delvto.unshifted", "delvto.shifted"] if path_instances else []
     for temp in temps:
         for level in levels:

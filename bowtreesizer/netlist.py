@@ -272,6 +272,13 @@ def mim_side(capacitance):
     return round((-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a), 2)
 
 
+def join_device(design, name, vcl, pre, well):
+    """The nfet of the precharge device's size that joins the well to VCL while PRE is asserted."""
+    spec = design["device"]["precharge"]
+    diffusion = region(spec["w"], CONTACTED)
+    return device(name, [vcl, pre, well, well], spec, diffusion, diffusion)
+
+
 def core_instances(design):
     """Instance lines of the tsense256 core, above the central cells."""
     arity, levels = design["design"]["arity"], design["design"]["levels"]
@@ -311,9 +318,7 @@ def core_instances(design):
     # discharge at the precharged level. The path diffusions couple VCL to the
     # well, and a well that rose only after the precharge would drag VCL up.
     if well:
-        join = design["device"]["precharge"]
-        lines.append(device("JOIN", ["VCL", "PRE", "WELL", "WELL"], join,
-                            region(join["w"], CONTACTED), region(join["w"], CONTACTED)))
+        lines.append(join_device(design, "JOIN", "VCL", "PRE", "WELL"))
         lines.append("XFOLLOW VCL PRE WELL DNW VDD VSS tsense_follower")
 
     # levels 2 and 3

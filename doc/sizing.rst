@@ -186,7 +186,7 @@ ss         1.172, 1.513 36.57        256.7         4.38 s, d0 / d2 = 17.1   8.01
 ff         1.310, 1.467 0.6910       4.088         timed out at 10.29 s     128.3
 ========== ============ ============ ============= ======================== ===========
 
-d1 / d2 is 0.158 at tt, 0.142 at ss and 0.169 at ff. After PRE falls the pull-up lifts the well before the loop turns the sink on, and the well drags VCL up by 0.15 to 0.34 V, which lengthens every cycle before OUT1 but not the count. In a probe of the same deck at ff, DUT 2's well sat 0.96 mV above VCL at VM1 and 0.78 mV at VM2. With the reference in the well, d0 / d2 rises to about 200 at tt and the reference times out at ff, so M = 480 gives 29.5 and 128.3 nJ against the 20 nJ row, where the passive tree reads 1.61 and 8.08 nJ. At ff the reference's wait alone is about 0.26 nJ per unit of M, so M would have to fall below about 58, where the step that the time-out leaves is about 2 degC at 27 degC. At ss, 0 degC and 1.4 V the reference's time-out came to 5,487 s, and its run was stopped.
+d1 / d2 is 0.158 at tt, 0.142 at ss and 0.169 at ff. After PRE falls the pull-up lifts the well before the loop turns the sink on, and the well drags VCL up by 0.15 to 0.34 V, which lengthens every cycle before OUT1 but not the count. In a scratch transient of DUT 2's deck at ff, not kept, the well sat 0.96 mV above VCL at VM1 and 0.78 mV at VM2. With the reference in the well, d0 / d2 rises to about 200 at tt and the reference times out at ff, so M = 480 gives 29.5 and 128.3 nJ against the 20 nJ row, where the passive tree reads 1.61 and 8.08 nJ. At ff the reference's wait alone is about 0.26 nJ per unit of M, so M would have to fall below about 58, where the step that the time-out leaves is about 2 degC at 27 degC. At ss, 0 degC and 1.4 V the reference's time-out came to 5,487 s, and its run was stopped.
 
 The well is therefore not adopted. It needs its own M and reference rule, which the noise study would choose on the well core, a follower bias that the energy row can carry at ff, and the fixes of the review below. The stall and knee bench and the rank study were not run on the well core.
 
