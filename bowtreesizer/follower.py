@@ -1,5 +1,7 @@
 # Transistor-level well follower
 
+import cmath
+import math
 import statistics
 
 from . import bench, netlist, well
@@ -212,3 +214,213 @@ def run_mismatch(design, runs=RUNS, samples=SAMPLES, seed=SEED, temps=well.TEMPS
                                              "sigma": statistics.stdev(offsets),
                                              "low": min(offsets), "high": max(offsets)}
     return spread
+
+
+# Loop gain of the follower, broken at the gate of the input that reads WELL.
+# A very large inductor from WELL to that gate carries the closed loop's
+# operating point and opens the loop for AC, and a very large capacitor injects
+# the AC source there. At 1 uHz the inductor's 6e24 ohm stands far above any
+# impedance on WELL and the capacitor's 1.6e-25 ohm far below the gate's. The
+# figures do not move when both become 1e24 or 1e36.
+LOOP_INPUT = "INW"
+LOOP_NODE = "LOOP"
+LOOP_SINK = "SINK"
+BREAK_INDUCTANCE = 1e30
+BREAK_CAPACITANCE = 1e30
+BAND = (1e-6, 1e9)
+PER_DECADE = 20
+
+# A well further than this from the held VCL is a false operating point
+LOOP_OFFSET_LIMIT = 10e-3
+LOOP_OP = ("vcl", "well", "dnw", "sink")
+LOOP_AC = ("sink_ac",)
+LOOP_AGREEMENT = 1e-4
+
+
+def _grounded(lines):
+    return [" ".join("0" if word == "VSS" else word for word in line.split()) for line in lines]
+
+
+def loop_follower_lines():
+    """The follower cell's lines with the loop input's gate on LOOP instead of WELL.
+
+    Read the table and the Miller capacitor from netlist each call, so that a
+    change of the cell's sizes reaches the bench.
+    """
+    table = netlist.FOLLOWER_DEVICES
+    rows = [row for row in table if row[0] == LOOP_INPUT]
+    if len(rows) != 1:
+        raise FollowerError(f"the follower has {len(rows)} devices named {LOOP_INPUT}, not one")
+    if rows[0][2] != "WELL":
+        raise FollowerError(f"{LOOP_INPUT} has its gate on {rows[0][2]}, not WELL")
+    if any(LOOP_NODE in row[1:5] for row in table):
+        raise FollowerError(f"the follower already has a net {LOOP_NODE}")
+    broken = [(row[0], row[1], LOOP_NODE, *row[3:]) if row[0] == LOOP_INPUT else row for row in table]
+    lines = netlist.follower_devices(broken, netlist.FOLLOWER_COMPENSATION, netlist.FOLLOWER_FINGERS)
+    return _grounded(lines)
+
+
+def sink_probe(instance):
+    """The sink's drain current in the instance XFOLLOW_<instance>, as ngspice names it."""
+    rows = [row for row in netlist.FOLLOWER_DEVICES if row[0] == LOOP_SINK]
+    if len(rows) != 1:
+        raise FollowerError(f"the follower has {len(rows)} devices named {LOOP_SINK}, not one")
+    return f"@m.xfollow_{instance}.x{LOOP_SINK}.m{rows[0][5]}[id]".lower()
+
+
+def loop_op_values(instance):
+    """Operating point quantities of one loop instance, as names and ngspice expressions."""
+    return [("vcl", f"v(VCL_{instance})"), ("well", f"v(WELL_{instance})"),
+            ("dnw", f"v(DNW_{instance}) - v(WELL_{instance})"), ("sink", sink_probe(instance))]
+
+
+def loop_ac_values(instance):
+    """The sink's current once more after the AC analysis, read from the operating point it linearised at."""
+    return [("sink_ac", sink_probe(instance))]
+
+
+def loop_keys(temps, levels, op=LOOP_OP, ac=LOOP_AC):
+    return [f"t{temp}.{level['name']}.{name}" for temp in temps for level in levels
+            for name in (*op, *ac, "points")]
+
+
+def render_loop_deck(design, corner, temps=well.TEMPS):
+    """Loop gain deck of one corner, an instance per VCL level, and its expected result keys."""
+    window = design["window"]
+    levels = [{"name": "vm1", "volts": window["vm1"]}, {"name": "vm2", "volts": window["vm2"]}]
+    kit = design["design"]["kit"]
+    deck = bench.render(
+        "well_loop.spice.j2", kit=kit, corner=corner, vdd=well.CORNERS[corner.removesuffix("_mm")],
+        follower=loop_follower_lines(), models=model_lines(kit, corner), load_lines=load_lines(),
+        levels=levels, temps=temps, nodeset=nodeset, op_values=loop_op_values,
+        ac_values=loop_ac_values, band=BAND,
+        per_decade=PER_DECADE, inductance=f"{BREAK_INDUCTANCE:g}", capacitance=f"{BREAK_CAPACITANCE:g}")
+    return deck, loop_keys(temps, levels), levels
+
+
+def parse_loop(text, keys, name="well_loop"):
+    """Results of a loop deck's output, raising FollowerError on a garbled line or a missing key."""
+    try:
+        return bench.parse(text, keys, name)
+    except bench.BenchError as error:
+        raise FollowerError(str(error)) from error
+
+
+def loop_response(results, stem):
+    """Frequencies and complex loop gains of one point, in the order of the sweep."""
+    count = results.get(f"{stem}.points")
+    if count is None:
+        raise FollowerError(f"{stem}: no point count")
+    if count != int(count) or count < 2:
+        raise FollowerError(f"{stem}: {count} points")
+    points = []
+    for k in range(int(count)):
+        try:
+            frequency = results[f"{stem}.f.{k}"]
+            gain = complex(results[f"{stem}.re.{k}"], results[f"{stem}.im.{k}"])
+        except KeyError as error:
+            raise FollowerError(f"{stem}: no result for {error.args[0]}") from None
+        points.append((frequency, gain))
+    indices = {str(k) for k in range(int(count))}
+    extra = [key for key in results if key.startswith(f"{stem}.f.") and key.removeprefix(f"{stem}.f.") not in indices]
+    if extra:
+        raise FollowerError(f"{stem}: {', '.join(extra[:3])} beyond the count of {int(count)} points")
+    return points
+
+
+def _unwrapped_phases(gains):
+    """Phases in degrees, the first in (-180, 180] and each next within 180 of the one before."""
+    phases = []
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if phases:
+            phase += 360.0 * round((phases[-1] - phase) / 360.0)
+        phases.append(phase)
+    return phases
+
+
+def margins(points):
+    """Low-frequency gain, unity-gain frequency and phase margin of a loop gain T = -v(WELL)/v(LOOP).
+
+    The sweep must start above unity gain with negative feedback, a phase within
+    90 degrees of 0, and cross unity once. The crossing is interpolated in dB
+    against log frequency, its phase linearly between the same two points, and
+    the margin is 180 degrees plus that phase.
+    """
+    if len(points) < 2:
+        raise FollowerError(f"{len(points)} points are too few for a loop gain")
+    frequencies = [frequency for frequency, _ in points]
+    gains = [gain for _, gain in points]
+    for frequency, gain in points:
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise FollowerError(f"frequency {frequency!r} is not a positive number")
+        if not (math.isfinite(gain.real) and math.isfinite(gain.imag)) or gain == 0:
+            raise FollowerError(f"loop gain {gain!r} at {frequency:g} Hz is not a finite, nonzero number")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise FollowerError("the frequencies do not rise through the sweep")
+    decibels = [20 * math.log10(abs(gain)) for gain in gains]
+    phases = _unwrapped_phases(gains)
+    if abs(phases[0]) > 90:
+        raise FollowerError(f"the loop gain's phase at {frequencies[0]:g} Hz is {phases[0]:.1f} degrees, "
+                            "positive feedback")
+    if decibels[0] <= 0:
+        raise FollowerError(f"the loop gain is {decibels[0]:.2f} dB at {frequencies[0]:g} Hz, never above unity")
+    crossings = [k for k in range(1, len(points)) if (decibels[k - 1] > 0) != (decibels[k] > 0)]
+    if not crossings:
+        raise FollowerError(f"the loop gain does not cross unity between {frequencies[0]:g} and "
+                            f"{frequencies[-1]:g} Hz, {decibels[-1]:.2f} dB at the top")
+    if len(crossings) > 1:
+        where = ", ".join(f"{frequencies[k]:.4g} Hz" for k in crossings)
+        raise FollowerError(f"the loop gain crosses unity {len(crossings)} times, near {where}")
+    k = crossings[0]
+    share = decibels[k - 1] / (decibels[k - 1] - decibels[k])
+    low, high = math.log10(frequencies[k - 1]), math.log10(frequencies[k])
+    phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+    return {"low": frequencies[0], "gain": decibels[0], "low_phase": phases[0],
+            "unity": 10 ** (low + share * (high - low)), "phase": phase, "margin": 180.0 + phase}
+
+
+def loop_rows(results, corner, levels, temps=well.TEMPS):
+    """A row per temperature and level: margins and the operating point, checked."""
+    rows = []
+    for temp in temps:
+        for level in levels:
+            stem = f"t{temp}.{level['name']}"
+            if abs(results[f"{stem}.vcl"] - level["volts"]) > 1e-6:
+                raise FollowerError(f"{corner} {stem}: VCL sits at {results[f'{stem}.vcl']} V")
+            offset = results[f"{stem}.well"] - level["volts"]
+            if abs(offset) > LOOP_OFFSET_LIMIT:
+                raise FollowerError(f"{corner} {stem}: the well sits {1e3 * offset:+.1f} mV off VCL, "
+                                    "no operating point of the loop")
+            sink, again = results[f"{stem}.sink"], results[f"{stem}.sink_ac"]
+            if abs(again - sink) > LOOP_AGREEMENT * abs(sink):
+                raise FollowerError(f"{corner} {stem}: the sink carries {sink:.6g} A at the operating point "
+                                    f"and {again:.6g} A at the AC analysis's, another operating point")
+            try:
+                found = margins(loop_response(results, stem))
+            except FollowerError as error:
+                raise FollowerError(f"{corner} {stem}: {error}") from None
+            found.update({"corner": corner, "vdd": well.CORNERS[corner], "temp": temp, "level": level["name"],
+                          "vcl": level["volts"], "offset": offset, "dnw": results[f"{stem}.dnw"],
+                          "sink": results[f"{stem}.sink"]})
+            rows.append(found)
+    return rows
+
+
+def run_loop(design, corner, runs=RUNS, temps=well.TEMPS):
+    """Loop gain, unity-gain frequency, phase margin, DNW - WELL and sink current of one corner."""
+    deck, keys, levels = render_loop_deck(design, corner, temps)
+    held = ", ".join(f"{level['volts']:g} V" for level in levels)
+    print(f"follower loop: running {corner} at {well.CORNERS[corner]} V, "
+          f"{', '.join(f'{t} degC' for t in temps)}, VCL at {held}, "
+          f"{BAND[0]:g} to {BAND[1]:g} Hz", flush=True)
+    try:
+        results = bench.run(f"well_loop_{corner}", deck, keys, runs=runs)
+    except bench.BenchError as error:
+        raise FollowerError(str(error)) from error
+    rows = loop_rows(results, corner, levels, temps)
+    for row in rows:
+        print(f"follower loop: {corner} {row['temp']} degC {row['level']}: {row['gain']:.1f} dB, "
+              f"unity at {row['unity']:.4g} Hz, margin {row['margin']:.1f} deg, "
+              f"DNW - WELL {1e3 * row['dnw']:+.1f} mV, sink {row['sink']:.3g} A", flush=True)
+    return rows
