@@ -149,6 +149,26 @@ ff         27       +0.14         8.00        +1.13        +1.11        1.03
 ff         100      +0.11         250         +1.93        +1.85        1.32
 ========== ======== ============= =========== ============ ============ =========
 
+bowtreesizer/benches/well_loop.spice.j2 gives the loop gain. It breaks the loop at INW's gate, where an inductor of 1e30 H from WELL carries the closed loop's operating point and a capacitor of 1e30 F injects the AC source, and keeps the follower bench's load and models with VCL held at VM1 and VM2. The loop gain -v(WELL) / v(LOOP) is swept from 1 uHz to 1 GHz at 20 points a decade, and the unity crossing is interpolated in dB against log frequency. The figures come from ``.venv/bin/python -m pytest -s tests/test_follower_loop.py`` at commit dfd1825, 28 s on one core. The phase margin is 27 to 36 degrees at every point, below 45, and at ss and 100 degC the deep n-well sits 70 mV below WELL at the operating point. A scratch run of the follower bench's deck at ss, not kept, gave -69.8 mV there for its held instance.
+
+========== ======== ==== ========= ============ ========== ============= ==========
+Corner     T (degC) VCL  Gain (dB) Unity (Hz)   Margin     DNW - WELL    Sink (nA)
+                                                (deg)      (mV)
+========== ======== ==== ========= ============ ========== ============= ==========
+tt         27       VM1  88.2      1085         33.1       +531.0        0.258
+tt         27       VM2  85.8      1050         28.8       +531.8        0.261
+tt         100      VM1  86.8      41,570       33.0       +475.8        16.4
+tt         100      VM2  83.8      39,920       28.9       +478.1        16.6
+ss         27       VM1  87.2      104.6        32.9       +457.0        0.0238
+ss         27       VM2  85.0      104.0        30.3       +458.0        0.0241
+ss         100      VM1  85.9      6035         29.4       -70.3         2.12
+ss         100      VM2  82.4      5968         27.2       -69.6         2.15
+ff         27       VM1  87.3      19,720       36.0       +641.6        5.78
+ff         27       VM2  84.8      18,900       31.4       +642.5        5.84
+ff         100      VM1  86.9      411,500      32.2       +672.3        190
+ff         100      VM2  83.7      397,000      29.3       +673.6        192
+========== ======== ==== ========= ============ ========== ============= ==========
+
 Thirty seeded tt_mm samples give an offset sigma of 1.91 mV at 27 degC and 1.93 mV at 100 degC. Three sigma plus the worst offset at ff and 100 degC is 5.89 mV, inside the off-branch row's 6.5 mV. With an ideal well held that far above and below VCL on the leafquad path at ff, 100 degC and 1.95 V, the open branches carry 3.82% and 3.39% of the rank-n current at VM2, against 16.41% with the well at VSS. The same path reads 16.41% against 16.38% from the leakage bench on the core, a second simulation of the row. J / I at ss, 100 degC and VM2 falls from 13.1 to 0.17 without mismatch. A free VCL started at VDD settles at the same low level as one started at 0 V at every corner and temperature, 20 to 125 mV.
 
 Two checks miss and stand as expected failures in the test. The 2 mV that keeps J below I at ss under mismatch would need a sigma three times smaller, about nine times the area of the pair and mirror. After the precharge and under DUT 1's slope the well lags VCL by 1.1 to 3.3 mV at VM1 and VM2, against the same 2 mV. The lag scales with the slope, so it moves DUT 1 and DUT 2 by about the same share of their current and largely cancels in r. After PRE falls the well overshoots the driven VCL by up to 0.45 V before the loop turns the sink on. Over one rank-n discharge at 27 degC and 1.8 V the follower takes 16.9 pJ at tt, 17.7 pJ at ss and 41.9 pJ at ff, from a supply that follows the DUT currents, 0.035 nA at ss to 8.0 nA at ff at 27 degC. The kit bins the pfets by width, so the mirrors do not copy by their width ratios. At tt and 27 degC REF and PB carry 54 pA, the tail 31 pA and the seven pull-up devices about 0.26 nA together.
