@@ -200,8 +200,15 @@ FOLLOWER_FINGERS = {}
 WELL_PORTS = ["WELL", "DNW"]
 
 
-def follower_devices(table=FOLLOWER_DEVICES, compensation=FOLLOWER_COMPENSATION, fingers=FOLLOWER_FINGERS):
-    """Well follower, each finger on contacted diffusions of its own, and its Miller capacitor."""
+def follower_devices(table=None, compensation=None, fingers=None):
+    """Well follower, each finger on contacted diffusions of its own, and its Miller capacitor.
+
+    Read the module's table, capacitor and fingers at each call, so that a
+    study that resizes the cell reaches every netlist and bench.
+    """
+    table = FOLLOWER_DEVICES if table is None else table
+    compensation = FOLLOWER_COMPENSATION if compensation is None else compensation
+    fingers = FOLLOWER_FINGERS if fingers is None else fingers
     lines = []
     for name, drain, gate, source, bulk, model, w, l in table:
         spec = {"model": model, "w": w, "l": l}
