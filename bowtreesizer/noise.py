@@ -254,7 +254,14 @@ def measure_point(design, netlist_path, corner, temp, shifts, runs=RUNS):
 def measure(design, netlist_path, ranks_path, corners=CORNERS, temps=TEMPERATURES, runs=RUNS,
             workers=4):
     """Measure every point of the study, several at once."""
-    devices, _ = core.kit_devices(Path(netlist_path).read_text(), conversion.CELL)
+    devices, ports = core.kit_devices(Path(netlist_path).read_text(), conversion.CELL)
+
+    # Refuse a core with its tree in the well. Its sweep deck settles with
+    # WELL at 0 V, and a 1 us ramp leaves the follower behind, so neither the
+    # currents nor C_eff would be those of a discharge.
+    if "WELL" in ports:
+        raise NoiseError(f"{netlist_path}: the core has its tree in a well, which the noise study "
+                         "cannot measure yet")
     shape = design["design"]
     first = conversion.sensing_device(devices, core.asserted_selects(0, shape["arity"], shape["levels"]))
     shifts = conversion.rank_shifts(ranks_path, first)

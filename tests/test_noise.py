@@ -534,3 +534,16 @@ def test_trimmed_deviation_at_tt_and_25c_by_hand(record):
     assert by_temp[25.0]["trimmed"] == pytest.approx(hand, rel=1e-9)
     assert (single, low, high) == pytest.approx((0.365, 0.309, 1.01), abs=0.005)
     assert by_temp[25.0]["trimmed"] == pytest.approx(0.501, abs=0.002)
+
+
+def test_study_refuses_a_core_with_its_tree_in_the_well(tmp_path):
+    text = (ROOT / "designs" / "tsense256.toml").read_text()
+    path = tmp_path / "tsense256.toml"
+    path.write_text(text.replace('structure = "leafquad"\n', 'structure = "leafquad"\nwell = true\n', 1))
+    loaded = design.load(path)
+    netlist.write_netlists(loaded, tmp_path / "netlist")
+    with pytest.raises(noise.NoiseError) as error:
+        noise.measure(loaded, tmp_path / "netlist" / "tsense256.spice", ROOT / "data" / "ranks" / "tsense256.json",
+                      runs=tmp_path / "runs")
+    print(f"refused: {error.value}")
+    assert "well" in str(error.value)
