@@ -341,14 +341,17 @@ F6   The split leaf quad gives each DUT a     medium   Not fixed. tsense_wellqua
      contacted drain in the substrate, which           drains of tsense_leafquad, which were
      leaks 0.56 to 1.1 times I2 at ss and 100          already contacted, so the DUT drain
      degC, outside the well's protection.              junction stays in J.
-F7   The deep n-well driver loses its bias.   medium   Not fixed.                               None yet.
-     At ss and 100 degC DNW sat 48 to 50 mV
-     below WELL, forward-biasing the p-well
-     to deep n-well junction.
-F8   The loop's phase margin is about 21 to   medium   Not fixed. The step transient of the     None yet. An AC loop gain is not built.
-     37 degrees, computed in weak inversion            follower bench shows the lag, and an
-     with the keepers' well capacitance                earlier size rang at ss and 100 degC.
-     counted.
+F7   The deep n-well driver loses its bias.   medium   Not fixed. The loop bench reads DNW 70   tests/test_follower_loop.py asserts DNW above WELL at
+     At ss and 100 degC DNW sat 48 to 50 mV            mV below WELL at ss and 100 degC at VM1  every point and lists ss at 100 degC as an expected
+     below WELL, forward-biasing the p-well            and VM2, and 457 to 674 mV above it at   failure.
+     to deep n-well junction.                          the other five points.
+F8   The loop's phase margin is about 21 to   medium   Not fixed. The AC loop gain, broken at   tests/test_follower_loop.py asserts 45 degrees at every
+     37 degrees, computed in weak inversion            INW's gate, gives 27 to 36 degrees at    point and lists all six as expected failures. The
+     with the keepers' well capacitance                the six points. A Miller capacitor of    variants come from scripts/follower_variants.py.
+     counted.                                          120 fF gives 47 to 53 degrees and halves
+                                                       the unity-gain frequency, and three
+                                                       pull-up devices instead of seven give 8
+                                                       to 18 degrees.
 ==== ======================================== ======== ======================================== ========================================================
 
 The reviewer found that no second operating point of a free VCL exists near VDD in DC, because above the input pair's range the third input pulls the well below VCL. The offset without mismatch is small at every point that the reviewer ran, the resistor-free diode gives 0.66 pF for 2,120 um2 at 1 V, the lag under each DUT's own slope cancels in r to first order, and a time-out counted from PRE still bounds the reference's wait. The reviewer also saw ngspice accept an operating point with the well at 0 V at gmin 1e-18 S, which zero-volt sources in the drains of the pull-up and the sink removed. The follower bench starts each follower from node sets near its working point and reaches the well's lumped load through 0 V sources of its own.

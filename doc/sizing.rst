@@ -208,7 +208,46 @@ ff         1.310, 1.467 0.6910       4.088         timed out at 10.29 s     128.
 
 d1 / d2 is 0.158 at tt, 0.142 at ss and 0.169 at ff. After PRE falls the pull-up lifts the well before the loop turns the sink on, and the well drags VCL up by 0.15 to 0.34 V, which lengthens every cycle before OUT1 but not the count. In a scratch transient of DUT 2's deck at ff, not kept, the well sat 0.96 mV above VCL at VM1 and 0.78 mV at VM2. With the reference in the well, d0 / d2 rises to about 200 at tt and the reference times out at ff, so M = 480 gives 29.5 and 128.3 nJ against the 20 nJ row, where the passive tree reads 1.61 and 8.08 nJ. At ff the reference's wait alone is about 0.26 nJ per unit of M, so M would have to fall below about 58, where the step that the time-out leaves is about 2 degC at 27 degC. At ss, 0 degC and 1.4 V the reference's time-out came to 5,487 s, and its run was stopped.
 
-The well is therefore not adopted. It needs its own M and reference rule, which the noise study would choose on the well core, a follower bias that the energy row can carry at ff, and the fixes of the review below. The stall and knee bench and the rank study were not run on the well core.
+
+Settling and the reference's wait in the well
+---------------------------------------------
+
+In the core VCL floats on the DUT's current, and most of its capacitance couples to the well, so each move that the follower makes after the precharge moves VCL too. DUT 1's deck from the run below at ff, 27 degC and 1.8 V was run again by hand with VCL, WELL, TAIL and GATE written out, and that waveform was not kept. When PRE falls the well sits 36 mV below VCL, because the join does not finish charging it within the 1 us pulse, and GATE sits at VSS. The input pair is at the top of its range, where TAIL needs all of VDD, so the loop slews. The pull-up lifts the well, VCL follows it from 1.302 V to 1.457 V, the well rises to 1.75 V and rings, and it stays more than 5 mV from VCL until 2.36 ms after PRE. This is the rise of VCL in the table above. It lengthens every cycle before OUT1 but not the count.
+
+``scripts/follower_variants.py`` runs the follower bench, the loop gain or DUT 1 and DUT 2 of the core on a variant of the follower cell, given by the options in the first column of the table. Each row comes from ``.venv/bin/python scripts/follower_variants.py bench``, ``loop`` and ``core --corners ff`` with those options, on the working tree that followed commit 8322456. The margin is the least and the greatest over the six points of the loop bench, the lag is the step's at VM1 at ss and 100 degC, and the core columns are DUT 2's OUT1 and OUT2 at ff, 27 degC and 1.8 V.
+
+================================ =========== ============ =========== ========================= ==============
+Variant                          Supply at   Phase margin Lag at ss,  Worst offset at VM2       DUT 2 OUT1,
+                                 ff, 27 degC (deg)        100 degC    (mV)                      OUT2 in the
+                                 (nA)                     (mV)                                  core (ms)
+================================ =========== ============ =========== ========================= ==============
+``--passive`` (no well)                                                                         7.634, 12.40
+The cell as drawn                8.00        27.2 to 36.0 +3.29       -0.41 at ss, 100 degC     17.35, 21.47
+``--pull-ups 5``                 6.33        20.0 to 30.0 +4.76       -0.50 at ss, 100 degC     not run
+``--pull-ups 3``                 4.66        7.7 to 18.1  +5.61       -0.63 at ss, 100 degC     15.68, 19.70
+``--compensation 1.2e-13``       8.00        46.9 to 52.8 +16.5       -0.41 at ss, 100 degC     16.33, 20.44
+lvt inputs INW, INV and INX      7.94        none         +3.92       +52.9 at ff, 100 degC     10.88, 15.19
+================================ =========== ============ =========== ========================= ==============
+
+Fewer pull-up devices cut the supply and the phase margin with it, because the sink's current sets the second pole on the well's 0.69 pF. A larger Miller capacitor restores the margin but leaves the settling in the core almost as long, and it triples the lag. The lvt inputs extend the pair's range above the precharged level, so DUT 2 reaches OUT1 at 10.88 ms instead of 17.35 ms, but at 100 degC and VM2 the pair leaves its range at the bottom. The well then sits 24 to 53 mV above VCL at tt and ff, the stall level rises to 0.30 to 0.32 V, and the loop bench finds no operating point. No variant in the table settles after the precharge, keeps its margin and holds the well at VM2 together.
+
+At 27 degC the reference on the well core times out at tt and ff, so its wait is M times DUT 2's whole cycle, and the drag above lengthens that cycle. The design file refuses M below 120, the floor that the plan sets, so ``scripts/follower_variants.py reading --timeout-multiple 60`` lifts the floor for this study alone and runs the whole conversion bench on the well core. The table gives one reading at 27 degC and 1.8 V with K = 16, from that command with ``--corners`` set to each corner on the same working tree.
+
+========================== ============== =========================== =========== =========== ===========
+Corner                     DUT 2's whole  Reference                   Reference   Reading     Reading
+                           cycle (ms)                                 (nJ)        (nJ)        (ms)
+========================== ============== =========================== =========== =========== ===========
+tt                         146.2          timed out at 8.773 s        9.263       12.18       11,497
+ss                         1461           4.232 s, d0 / d2 = 17.06    3.985       8.053       53,465
+ff                         21.47          timed out at 1.288 s        14.70       19.57       1693
+ff, ``--pull-ups 3``       19.70          timed out at 1.182 s        9.044       12.12       1552
+========================== ============== =========================== =========== =========== ===========
+
+At ff the reading is 16 times DUT 1's 46.79 pJ and DUT 2's 257.6 pJ, the reference's 14.70 nJ and 33 changes of selection of 0.22 pJ each, which gives the 19.57 nJ that the bench reports. Each unit of M costs 0.245 nJ at ff and 0.154 nJ at tt, so M = 61 is the most that ff allows within 20 nJ, and 112 with three pull-up devices. Where the time-out fires, dropping J moves the reading by about 130 / M degC at 27 degC, which is 2.2 degC at M = 60. The noise study keeps that step within 0.5 degC, which needs M of about 260.
+
+The noise study cannot yet choose M for the well. On the well core its sweep deck settles with WELL at 0 V. At tt and 0 degC X1 then trips at 0.956 V instead of near 0.49 V, and below 0.87 V VCL's source feeds 12 uA into the core. Its 1 us ramp leaves the follower behind and reads C_eff at 63 to 92 fF, where DUT 2's count on the well core, 4.117 ms against 4.766 ms on the passive core at ff, gives about 15.0 fF against the passive core's 17.4 fF. ``noise.measure`` now refuses a core with a well, and tests/test_noise.py holds that.
+
+The well is therefore not adopted. With M = 60 its reading holds the energy row at every corner, but that M lies below the plan's floor of 120, and its step of about 2.2 degC adds to a trim row that already fails. The well needs a follower that settles after the precharge inside the pair's range and draws less at ff, so that M can rise toward 120 within the energy row, and its own reference rule, which the noise study would choose once it can measure the well core. The stall and knee bench and the rank study were not run on the well core.
 
 Choice of structure
 -------------------
