@@ -1,8 +1,19 @@
 # Transistor-level well follower
 
+import argparse
+import json
+import math
+import re
+import shlex
 import statistics
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from . import bench, netlist, well
+from . import design as designlib
 from . import kit as kitlib
 
 NFET = netlist.NFET
@@ -37,6 +48,24 @@ DUT1_FACTOR = 6.0
 EFFECTIVE_LOAD = 17.2e-15
 DISCHARGE_SWING = 0.3
 RUNS = bench.RUNS / "follower"
+
+# mismatch runs
+MISMATCH_CORNERS = ("tt_mm", "ss_mm", "ff_mm")
+LEVELS = ("vm1", "vm2")
+SPREAD = 3.0
+RECORD_TOLERANCE = 1e-9
+
+# Hold at most ten samples in a deck of a long run. Past about ten samples a
+# deck's time grows with the square of its count, 12.5 s for 10, 49 s for 20
+# and 120 s for 30 at ff_mm and 100 degC.
+DECK_SAMPLES = 10
+
+# Give deck k of a run the run's seed plus 1000 k. ngspice draws each instance's
+# mismatch in netlist order, so deck 0 holds the first samples of a single deck
+# with the run's seed, and two runs whose seeds differ by less than 1000 share
+# no deck.
+SEED_STEP = 1000
+SEED_RULE = f"deck k, from 0, takes the run's seed plus {SEED_STEP} k"
 
 
 class FollowerError(RuntimeError):
@@ -197,18 +226,243 @@ def discharge_time(row, load=8e-15, swing=DISCHARGE_SWING):
     return load * swing / row["dut"]
 
 
-def run_mismatch(design, runs=RUNS, samples=SAMPLES, seed=SEED, temps=well.TEMPS):
-    """Offsets of seeded mismatch samples at tt_mm, by temperature and level."""
-    deck, keys, _, levels = render_deck(design, "tt_mm", 0.0, temps, samples=samples, seed=seed,
+def deck_plan(samples, seed, deck_samples=DECK_SAMPLES):
+    """Seed and sample count of each deck of a mismatch run."""
+    if samples < 2:
+        raise FollowerError(f"{samples} samples give no sigma")
+    if deck_samples < 1:
+        raise FollowerError(f"a deck must hold at least one sample, not {deck_samples}")
+    return [(seed + SEED_STEP * index, min(deck_samples, samples - first))
+            for index, first in enumerate(range(0, samples, deck_samples))]
+
+
+def summarise(offsets, name="mismatch"):
+    """Count, mean, sigma, lowest and highest of a list of offsets."""
+    if len(offsets) < 2:
+        raise FollowerError(f"{name}: {len(offsets)} samples give no sigma")
+    if not all(math.isfinite(offset) for offset in offsets):
+        raise FollowerError(f"{name}: an offset is not finite")
+    return {"samples": len(offsets), "mean": statistics.fmean(offsets),
+            "sigma": statistics.stdev(offsets), "low": min(offsets), "high": max(offsets)}
+
+
+def spread_offsets(entry):
+    """Well offsets at the mean minus and plus three sigma, in V."""
+    return entry["mean"] - SPREAD * entry["sigma"], entry["mean"] + SPREAD * entry["sigma"]
+
+
+def run_deck(design, corner, temps, seed, samples, runs):
+    """Offsets of one seeded deck, by temperature and level."""
+    deck, keys, _, levels = render_deck(design, corner, 0.0, temps, samples=samples, seed=seed,
                                         path_instances=False)
-    print(f"follower: running tt_mm, {samples} samples, seed {seed}", flush=True)
-    results = bench.run(f"well_follower_tt_mm_s{seed}", deck, keys, runs=runs)
+    name = f"well_follower_{corner}_t{'_'.join(str(temp) for temp in temps)}_n{samples}_s{seed}"
+    results = bench.run(name, deck, keys, runs=runs)
+    return {(temp, level["name"]): [results[f"t{temp}.{level['name']}.sample{sample}.offset"]
+                                    for sample in range(samples)]
+            for temp in temps for level in levels}
+
+
+def run_mismatch(design, runs=RUNS, samples=SAMPLES, seed=SEED, temps=well.TEMPS, corner="tt_mm",
+                 deck_samples=SAMPLES, workers=1):
+    """Offsets of seeded mismatch samples at a mismatch corner, by temperature and level.
+
+    The default bound keeps the 30 default samples in the single deck that the
+    tests have run with seed 4242.
+    """
+    if corner not in MISMATCH_CORNERS:
+        raise FollowerError(f"{corner} is not a mismatch corner, choose one of "
+                            f"{', '.join(MISMATCH_CORNERS)}")
+    plan = deck_plan(samples, seed, deck_samples)
+    vdd = well.CORNERS[corner.removesuffix("_mm")]
+    print(f"follower: running {corner} at {vdd} V, {', '.join(f'{t} degC' for t in temps)}, "
+          f"{samples} samples in decks of at most {deck_samples}, seed {seed}, {workers} workers",
+          flush=True)
+
+    # run the decks and join their offsets in deck order
+    started = time.monotonic()
+    offsets = {}
+    done = 0
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_deck, design, corner, temps, deck_seed, count, runs)
+                   for deck_seed, count in plan]
+        for index, (future, (deck_seed, count)) in enumerate(zip(futures, plan)):
+            for key, found in future.result().items():
+                offsets.setdefault(key, []).extend(found)
+            done += count
+            print(f"follower: deck {index + 1} of {len(plan)}, seed {deck_seed}, {count} samples, "
+                  f"{done} of {samples} after {time.monotonic() - started:.0f} s", flush=True)
+
     spread = {}
-    for temp in temps:
-        for level in levels:
-            offsets = [results[f"t{temp}.{level['name']}.sample{sample}.offset"]
-                       for sample in range(samples)]
-            spread[(temp, level["name"])] = {"offsets": offsets, "mean": statistics.fmean(offsets),
-                                             "sigma": statistics.stdev(offsets),
-                                             "low": min(offsets), "high": max(offsets)}
+    for key, found in offsets.items():
+        spread[key] = summarise(found, f"{corner} {key[0]} degC {key[1]}")
+        spread[key]["offsets"] = found
     return spread
+
+
+# Mismatch record
+
+def source_commit():
+    """Commit of the checkout and whether its tracked files differ from it, or None outside git."""
+    root = Path(__file__).resolve().parent.parent
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        return None, None
+    if head.returncode or status.returncode:
+        return None, None
+    return head.stdout.strip(), bool(status.stdout.strip())
+
+
+def share_of_spread(design, shift, spread, temp, runs, tag):
+    """Open-branch share at each level with the well at that level's mean minus and plus three sigma."""
+    shares = {}
+    for level in LEVELS:
+        low, high = spread_offsets(spread[(temp, level)])
+        print(f"follower: off-branch share at {level} with the well at {1e3 * low:+.3f} and "
+              f"{1e3 * high:+.3f} mV", flush=True)
+        found = well.ideal_shares(design, shift, (low, high), runs, f"well_share_{tag}_{level}")
+        shares[level] = {"low_offset": low, "high_offset": high,
+                         "at_low": found[(level, low)], "at_high": found[(level, high)]}
+    return shares
+
+
+def mismatch_record(command, corner, temp, seed, deck_samples, spread, shares, rank, wall):
+    """Record of one mismatch run with its summary and the row's shares."""
+    commit, modified = source_commit()
+    levels = {}
+    for level in LEVELS:
+        entry = spread[(temp, level)]
+        levels[level] = {key: entry[key] for key in ("mean", "sigma", "low", "high")}
+        levels[level]["offsets"] = entry["offsets"]
+    samples = spread[(temp, LEVELS[0])]["samples"]
+    return {"command": command, "commit": commit, "modified": modified, "corner": corner,
+            "vdd": well.CORNERS[corner.removesuffix("_mm")], "temperature": temp, "seed": seed,
+            "seed_rule": SEED_RULE, "deck_samples": deck_samples,
+            "decks": len(deck_plan(samples, seed, deck_samples)), "samples": samples,
+            "wall_seconds": round(wall, 1), "levels": levels,
+            "share": {"corner": well.SHARE_CORNER, "temperature": well.SHARE_TEMP,
+                      "vdd": well.CORNERS[well.SHARE_CORNER], "structure": well.SHARE_STRUCTURE,
+                      "rank": rank["n"], "shift": rank["weak"], **shares}}
+
+
+def record_text(record):
+    """JSON text of a record with each list of offsets on one line."""
+    text = json.dumps(record, indent=1)
+    return re.sub(r"\[[-+0-9.eE,\s]*\]", lambda match: json.dumps(json.loads(match.group(0))), text) + "\n"
+
+
+def read_record(path):
+    """Read a mismatch record and check its offsets against its count and its summary."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise FollowerError(f"{path}: no record") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise FollowerError(f"{path}: garbled record ({error})") from None
+    try:
+        count = record["samples"]
+        if not isinstance(count, int) or isinstance(count, bool):
+            raise FollowerError(f"{path}: sample count {count!r} is not a whole number")
+        for level in LEVELS:
+            entry = record["levels"][level]
+            offsets = [float(offset) for offset in entry["offsets"]]
+            if len(offsets) != count:
+                raise FollowerError(f"{path}: {level} holds {len(offsets)} offsets, not {count}")
+            found = summarise(offsets, f"{path} {level}")
+            for key in ("mean", "sigma", "low", "high"):
+                if not abs(found[key] - float(entry[key])) <= RECORD_TOLERANCE:
+                    raise FollowerError(f"{path}: {level} {key} reads {entry[key]}, its offsets give "
+                                        f"{found[key]}")
+            share = record["share"][level]
+            for key in ("low_offset", "high_offset", "at_low", "at_high"):
+                if not math.isfinite(float(share[key])):
+                    raise FollowerError(f"{path}: {level} share {key} is {share[key]}")
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise FollowerError(f"{path}: garbled record ({error!r})") from None
+    return record
+
+
+def worst_share(record):
+    """Greatest open-branch share of a record over its levels and both ends of its spread, in %."""
+    return max(max(record["share"][level]["at_low"], record["share"][level]["at_high"]) for level in LEVELS)
+
+
+def check_row(record, limit):
+    """Worst share of a record, which must stay below the row's limit."""
+    worst = worst_share(record)
+    if not worst < limit:
+        raise FollowerError(f"{record['corner']}: off-branch share {worst:.3f} % at the spread's end, "
+                            f"limit {limit:g} %")
+    return worst
+
+
+def report(record):
+    print(f"follower: {record['corner']}, {record['temperature']} degC, {record['samples']} samples, "
+          f"seed {record['seed']}", flush=True)
+    for level in LEVELS:
+        entry, share = record["levels"][level], record["share"][level]
+        print(f"follower: {level} mean {1e3 * entry['mean']:+.3f} mV, sigma {1e3 * entry['sigma']:.3f} mV, "
+              f"lowest {1e3 * entry['low']:+.3f} mV, highest {1e3 * entry['high']:+.3f} mV", flush=True)
+        print(f"follower: {level} off-branch share {share['at_low']:.3f} % with the well at "
+              f"{1e3 * share['low_offset']:+.3f} mV and {share['at_high']:.3f} % at "
+              f"{1e3 * share['high_offset']:+.3f} mV", flush=True)
+
+
+# Command
+
+def parser():
+    words = argparse.ArgumentParser(prog="python -m bowtreesizer.follower",
+                                    description="Benches of the transistor-level well follower.")
+    commands = words.add_subparsers(dest="command", required=True)
+    mismatch = commands.add_parser(
+        "mismatch", help="seeded mismatch samples of the follower's offset and the off-branch share "
+                         "at the mean minus and plus three sigma")
+    mismatch.add_argument("--corner", choices=MISMATCH_CORNERS, default="tt_mm")
+    mismatch.add_argument("--temp", type=int, default=100, help="temperature in degC")
+    mismatch.add_argument("--samples", type=int, default=200)
+    mismatch.add_argument("--seed", type=int, default=SEED)
+    mismatch.add_argument("--deck-samples", type=int, default=DECK_SAMPLES,
+                          help="most samples in one deck")
+    mismatch.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
+    mismatch.add_argument("--design", default="designs/tsense256.toml")
+    mismatch.add_argument("--ranks", default="data/ranks/tsense256.json")
+    mismatch.add_argument("--runs", default=str(RUNS), help="folder of the run folders")
+    mismatch.add_argument("--out", required=True, help="JSON record to write")
+    return words
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    args = parser().parse_args(argv)
+    command = shlex.join(["python", "-m", "bowtreesizer.follower", *argv])
+    started = time.monotonic()
+    try:
+        if args.workers < 1:
+            raise FollowerError(f"workers must be 1 or more, not {args.workers}")
+        design = designlib.load(args.design)
+        try:
+            rank = well.rank_shift(json.loads(Path(args.ranks).read_text()))
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise FollowerError(f"{args.ranks}: no usable rank record ({error!r})") from None
+        spread = run_mismatch(design, args.runs, args.samples, args.seed, (args.temp,), args.corner,
+                              args.deck_samples, args.workers)
+        tag = f"{args.corner}_t{args.temp}_n{args.samples}_s{args.seed}"
+        shares = share_of_spread(design, rank["weak"], spread, args.temp, args.runs, tag)
+        record = mismatch_record(command, args.corner, args.temp, args.seed, args.deck_samples, spread,
+                                 shares, rank, time.monotonic() - started)
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(record_text(record))
+        report(read_record(out))
+        print(f"follower: wrote {out} after {record['wall_seconds']:.0f} s", flush=True)
+    except (FollowerError, bench.BenchError, well.PathError, kitlib.KitError, designlib.DesignError,
+            OSError) as error:
+        print(f"follower: error: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,11 +3,23 @@
 import re
 from collections import namedtuple
 
-from . import netlist
+from . import bench, netlist, order
 from .core import QUANTITIES, WELL_AREA, WELL_PERIMETER, terminal_currents
 
 CORNERS = {"tt": 1.8, "ss": 1.4, "ff": 1.95}
 TEMPS = (27, 100)
+
+# ideal well bench
+PROBABILITY = 0.95
+OFFSETS = (0.0, 1e-3, 3e-3)
+LOAD = "8f"
+LAG = 0.01
+SWEEP_STEP = 0.005
+
+# path of the off-branch row
+SHARE_CORNER = "ff"
+SHARE_TEMP = 100
+SHARE_STRUCTURE = "leafquad"
 
 Terminal = namedtuple("Terminal", "device side node role")
 
@@ -132,3 +144,82 @@ def open_branch_share(results, stem, terminals):
     if dut is None or not dut > 0:
         raise PathError(f"{stem}: no DUT current to divide by")
     return 100.0 * total / dut
+
+
+def well_name(offset):
+    return f"v{round(1e3 * offset):d}mv"
+
+
+def wells(offsets=OFFSETS):
+    """Well settings: at VSS, then at V(VCL) plus each offset."""
+    settings = [{"name": "vss", "gain": 0, "offset": 0.0}]
+    settings += [{"name": well_name(offset), "gain": 1, "offset": offset} for offset in offsets]
+    return settings
+
+
+def rank_shift(record, n=None):
+    """Weak end of rank n's 95% interval and the expected shift, in V."""
+    n = record["n"] if n is None else n
+    sigma, leaves = record["sigma_vth"], record["leaves"]
+    return {"n": n, "sigma": sigma, "leaves": leaves,
+            "weak": order.rank_quantile(n, leaves, sigma, PROBABILITY),
+            "expected": order.expected_shift(n, leaves, sigma)}
+
+
+def ideal_deck(design, corner, shift, offsets=OFFSETS, temps=TEMPS, structure="leaf"):
+    """Deck of one corner with an ideal well, and the result keys that it must print."""
+    lines, terminals = path_lines(design, structure)
+    leaf, dut = SELECTED[structure]
+    window = design["window"]
+    levels = [{"name": "vm1", "volts": window["vm1"]}, {"name": "vm2", "volts": window["vm2"]}]
+    devices = sorted({terminal.device for terminal in terminals})
+    probes = [{"device": probe(design, device), "key": device.replace(".", "_"), "quantity": quantity}
+              for device in devices for quantity in QUANTITIES]
+    settings = wells(offsets)
+    knee_wells = [settings[0], settings[1]]
+    deck = bench.render(
+        "well_bound.spice.j2", kit=design["design"]["kit"], corner=corner, vdd=CORNERS[corner],
+        cells=well_cells(design), path=lines, levels=levels, wells=settings,
+        knee_wells=knee_wells, temps=temps, load=LOAD, shift=shift, probes=probes,
+        held_dut=probe(design, dut), free_dut=probe(design, dut, "xfree"),
+        high_dut=probe(design, dut, "xhigh"), leaf=leaf,
+        lag=LAG, sweep_step=SWEEP_STEP)
+    keys = ["delvto.unshifted", "delvto.shifted"]
+    for temp in temps:
+        for level in levels:
+            for setting in settings:
+                stem = f"t{temp}.{level['name']}.{setting['name']}"
+                keys += [f"{stem}.{name}" for name in ("vcl", "well", "well_supply", "stall",
+                                                       "stall_high", "dnw_per_um2")]
+                keys += [f"{stem}.{p['key']}.{p['quantity']}" for p in probes]
+        keys += [f"t{temp}.knee.{setting['name']}" for setting in knee_wells]
+    return deck, keys, terminals, levels, settings
+
+
+def ideal_shares(design, shift, offsets, runs, name):
+    """Open-branch share on the row's path with an ideal well at VCL plus each offset, in %.
+
+    The path is the leafquad path at ff, 100 degC and 1.95 V with the DUT
+    shifted by the given delvto. Return the shares by level name and offset.
+    """
+    names = [well_name(offset) for offset in offsets]
+    if len(set(names)) != len(names):
+        raise PathError(f"{name}: offsets {', '.join(f'{1e3 * offset:+.3f}' for offset in offsets)} mV "
+                        f"share the well names {', '.join(names)}")
+    deck, keys, terminals, levels, settings = ideal_deck(design, SHARE_CORNER, shift, offsets,
+                                                         (SHARE_TEMP,), SHARE_STRUCTURE)
+    results = bench.run(name, deck, keys, runs=runs)
+
+    # check the shift, the held VCL and the well
+    bench.check_shift(results, shift, name)
+    shares = {}
+    for level in levels:
+        for setting in settings[1:]:
+            stem = f"t{SHARE_TEMP}.{level['name']}.{setting['name']}"
+            vcl, held = results[f"{stem}.vcl"], results[f"{stem}.well"]
+            target = level["volts"] + setting["offset"]
+            if abs(vcl - level["volts"]) > 1e-6 or abs(held - target) > 1e-6:
+                raise PathError(f"{stem}: VCL at {vcl} V and the well at {held} V, not "
+                                f"{level['volts']} and {target} V")
+            shares[(level["name"], setting["offset"])] = open_branch_share(results, stem, terminals)
+    return shares

@@ -3,15 +3,10 @@
 import json
 from pathlib import Path
 
-from . import bench, order
+from . import bench
 from . import ranks as rankslib
-from .well import CORNERS, QUANTITIES, SELECTED, TEMPS, path_lines, path_leakage, probe, well_cells
+from .well import CORNERS, OFFSETS, PROBABILITY, TEMPS, ideal_deck, path_leakage, rank_shift, wells
 
-PROBABILITY = 0.95
-OFFSETS = (0.0, 1e-3, 3e-3)
-LOAD = "8f"
-LAG = 0.01
-SWEEP_STEP = 0.005
 RESIDUAL_LIMIT = 1.0
 CHANNEL_SHIFTS = [0.0025 * step for step in range(-2, 19)]
 RUNS = bench.RUNS / "wellbound"
@@ -21,60 +16,10 @@ class WellBoundError(RuntimeError):
     pass
 
 
-def well_name(offset):
-    return f"v{round(1e3 * offset):d}mv"
-
-
-def wells(offsets=OFFSETS):
-    """Well settings: at VSS, then at V(VCL) plus each offset."""
-    settings = [{"name": "vss", "gain": 0, "offset": 0.0}]
-    settings += [{"name": well_name(offset), "gain": 1, "offset": offset} for offset in offsets]
-    return settings
-
-
-def rank_shift(record, n=None):
-    """Weak end of rank n's 95% interval and the expected shift, in V."""
-    n = record["n"] if n is None else n
-    sigma, leaves = record["sigma_vth"], record["leaves"]
-    return {"n": n, "sigma": sigma, "leaves": leaves,
-            "weak": order.rank_quantile(n, leaves, sigma, PROBABILITY),
-            "expected": order.expected_shift(n, leaves, sigma)}
-
-
-def render_deck(design, corner, shift, offsets=OFFSETS, temps=TEMPS, structure="leaf"):
-    """Deck of one corner and the result keys that it must print."""
-    lines, terminals = path_lines(design, structure)
-    leaf, dut = SELECTED[structure]
-    window = design["window"]
-    levels = [{"name": "vm1", "volts": window["vm1"]}, {"name": "vm2", "volts": window["vm2"]}]
-    devices = sorted({terminal.device for terminal in terminals})
-    probes = [{"device": probe(design, device), "key": device.replace(".", "_"), "quantity": quantity}
-              for device in devices for quantity in QUANTITIES]
-    settings = wells(offsets)
-    knee_wells = [settings[0], settings[1]]
-    deck = bench.render(
-        "well_bound.spice.j2", kit=design["design"]["kit"], corner=corner, vdd=CORNERS[corner],
-        cells=well_cells(design), path=lines, levels=levels, wells=settings,
-        knee_wells=knee_wells, temps=temps, load=LOAD, shift=shift, probes=probes,
-        held_dut=probe(design, dut), free_dut=probe(design, dut, "xfree"),
-        high_dut=probe(design, dut, "xhigh"), leaf=leaf,
-        lag=LAG, sweep_step=SWEEP_STEP)
-    keys = ["delvto.unshifted", "delvto.shifted"]
-    for temp in temps:
-        for level in levels:
-            for well in settings:
-                stem = f"t{temp}.{level['name']}.{well['name']}"
-                keys += [f"{stem}.{name}" for name in ("vcl", "well", "well_supply", "stall",
-                                                       "stall_high", "dnw_per_um2")]
-                keys += [f"{stem}.{p['key']}.{p['quantity']}" for p in probes]
-        keys += [f"t{temp}.knee.{well['name']}" for well in knee_wells]
-    return deck, keys, terminals, levels, settings
-
-
 def run_corner(design, corner, shift, runs=RUNS, offsets=OFFSETS, temps=TEMPS, structure="leaf"):
     """Run one corner's deck and return a row per temperature, level and well."""
-    deck, keys, terminals, levels, settings = render_deck(design, corner, shift, offsets, temps,
-                                                          structure)
+    deck, keys, terminals, levels, settings = ideal_deck(design, corner, shift, offsets, temps,
+                                                         structure)
     print(f"wellbound: running {corner} at {CORNERS[corner]} V, "
           f"{', '.join(f'{t} degC' for t in temps)}, wells {', '.join(w['name'] for w in settings)}",
           flush=True)

@@ -162,21 +162,14 @@ def test_offset_with_mismatch_meets_the_target(spread):
 
 def test_off_branch_share_at_three_sigma(loaded, rank, rows, spread):
     offset = three_sigma_offset(rows, spread)
-    deck, keys, terminals, levels, settings = wellbound.render_deck(
-        loaded, "ff", rank["weak"], (-offset, offset), (100,), "leafquad")
-    results = bench.run("well_share_ff", deck, keys, runs=RUNS)
-    worst = 0.0
-    for level in levels:
-        for setting in settings[1:]:
-            share = well.open_branch_share(results, f"t100.{level['name']}.{setting['name']}", terminals)
-            print(f"ff 100 degC {level['name']}: well at VCL {1e3 * setting['offset']:+.2f} mV, "
-                  f"off-branch share {share:.3f} %")
-            worst = max(worst, share)
-    assert worst < ROW_LIMIT
+    shares = well.ideal_shares(loaded, rank["weak"], (-offset, offset), RUNS, "well_share_ff")
+    for (level, well_offset), share in shares.items():
+        print(f"ff 100 degC {level}: well at VCL {1e3 * well_offset:+.2f} mV, off-branch share {share:.3f} %")
+    assert max(shares.values()) < ROW_LIMIT
 
 
 def test_path_share_matches_the_leakage_bench(loaded, rank, tmp_path):
-    deck, keys, terminals, levels, settings = wellbound.render_deck(
+    deck, keys, terminals, levels, settings = well.ideal_deck(
         loaded, "ff", rank["weak"], (0.0,), (100,), "leafquad")
     results = bench.run("well_share_vss", deck, keys, runs=RUNS)
     path = well.open_branch_share(results, "t100.vm2.vss", terminals)
