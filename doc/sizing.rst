@@ -151,6 +151,8 @@ ff         100      +0.11         250         +1.93        +1.85        1.32
 
 Thirty seeded tt_mm samples give an offset sigma of 1.91 mV at 27 degC and 1.93 mV at 100 degC. Three sigma plus the worst offset at ff and 100 degC is 5.89 mV, inside the off-branch row's 6.5 mV. With an ideal well held that far above and below VCL on the leafquad path at ff, 100 degC and 1.95 V, the open branches carry 3.82% and 3.39% of the rank-n current at VM2, against 16.41% with the well at VSS. The same path reads 16.41% against 16.38% from the leakage bench on the core, a second simulation of the row. J / I at ss, 100 degC and VM2 falls from 13.1 to 0.17 without mismatch. A free VCL started at VDD settles at the same low level as one started at 0 V at every corner and temperature, 20 to 125 mV.
 
+Two longer runs at 100 degC with seed 4242 compare ff_mm with tt_mm on 200 samples each. ``python -m bowtreesizer.follower mismatch --corner ff_mm --temp 100 --samples 200 --seed 4242 --out data/follower/ff_mm_100c_200_s4242.json`` and the same command with ``--corner tt_mm`` ran on commit 39d515f and wrote the two records in data/follower/. They give an offset sigma of 1.74 mV at ff_mm and 1.67 mV at tt_mm at both levels, with means of +0.11 to +0.13 mV and +0.09 to +0.11 mV. The mean plus three sigma is 5.36 mV at ff_mm and 5.11 mV at tt_mm. With the ideal well at the mean plus and minus three sigma, the open branches of the leafquad path at ff, 100 degC and 1.95 V carry at most 3.58% of the rank-n current at ff_mm and 3.47% at tt_mm, both at VM2, so the off-branch row holds at ff_mm on 200 samples. Each run splits into 20 decks of 10 samples, where deck k takes the seed plus 1000 k, and took 162 s at ff_mm and 141 s at tt_mm on three ngspice processes.
+
 Two checks miss and stand as expected failures in the test. The 2 mV that keeps J below I at ss under mismatch would need a sigma three times smaller, about nine times the area of the pair and mirror. After the precharge and under DUT 1's slope the well lags VCL by 1.1 to 3.3 mV at VM1 and VM2, against the same 2 mV. The lag scales with the slope, so it moves DUT 1 and DUT 2 by about the same share of their current and largely cancels in r. After PRE falls the well overshoots the driven VCL by up to 0.45 V before the loop turns the sink on. Over one rank-n discharge at 27 degC and 1.8 V the follower takes 16.9 pJ at tt, 17.7 pJ at ss and 41.9 pJ at ff, from a supply that follows the DUT currents, 0.035 nA at ss to 8.0 nA at ff at 27 degC. The kit bins the pfets by width, so the mirrors do not copy by their width ratios. At tt and 27 degC REF and PB carry 54 pA, the tail 31 pA and the seven pull-up devices about 0.26 nA together.
 
 The follower in the core

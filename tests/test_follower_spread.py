@@ -1,7 +1,7 @@
 # Mismatch spread of the well follower
 
-import json
 import math
+import shlex
 from pathlib import Path
 
 import pytest
@@ -10,6 +10,7 @@ from bowtreesizer import design, follower, well
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "data" / "follower"
+COMMITTED = ["ff_mm_100c_200_s4242.json", "tt_mm_100c_200_s4242.json"]
 ROW_LIMIT = 5.0
 LEAST_SAMPLES = 200
 
@@ -174,3 +175,27 @@ def test_command_without_a_rank_record_fails(tmp_path):
     print(f"command without a rank record exits with {found}")
     assert found == 1
     assert not out.exists()
+
+
+@pytest.mark.parametrize("name", COMMITTED)
+def test_committed_record_holds_its_command(name):
+    record = follower.read_record(RECORDS / name)
+    words = shlex.split(record["command"])
+    args = follower.parser().parse_args(words[3:])
+    print(f"{name}: {record['command']}, commit {record['commit']}")
+    assert words[:3] == ["python", "-m", "bowtreesizer.follower"]
+    assert (args.corner, args.temp, args.samples, args.seed) == \
+        (record["corner"], record["temperature"], record["samples"], record["seed"])
+    assert record["samples"] >= LEAST_SAMPLES
+    assert record["commit"] and record["modified"] is False
+
+
+@pytest.mark.parametrize("name", COMMITTED)
+def test_committed_spread_fits_the_off_branch_row(name):
+    record = follower.read_record(RECORDS / name)
+    for level in follower.LEVELS:
+        entry, share = record["levels"][level], record["share"][level]
+        print(f"{record['corner']} {record['temperature']} degC {level}: sigma {1e3 * entry['sigma']:.3f} "
+              f"mV, mean {1e3 * entry['mean']:+.3f} mV, share {share['at_low']:.3f} % and "
+              f"{share['at_high']:.3f} % at the ends of three sigma")
+    assert follower.check_row(record, ROW_LIMIT) < ROW_LIMIT
