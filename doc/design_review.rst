@@ -307,13 +307,15 @@ F1   The well cannot follow the precharge.    high     Fixed in part. The core j
      while DUT 1 reaches VM1 in about 13 ms.           OUT1. Three earlier attempts without
                                                        these devices are recorded in
                                                        designs/attempts/.
-F2   The off-branch row at three sigma has no high     Not fixed. The change's figure stands on tests/test_follower.py holds three sigma at tt_mm within
-     margin. Forty ff_mm samples at 100 degC           30 tt_mm samples, and no ff_mm run was   6.5 mV and the path share within 5%. A run of at least
-     gave a sigma of 2.85 mV (seed 4242) and           made here.                               200 samples at ff_mm is not built.
-     2.39 mV (seed 777), against 2.06 to 2.10
-     mV from 30 tt_mm samples, and the mean
-     plus three sigma reaches 4.9 to 5.35% on
-     the path.
+F2   The off-branch row at three sigma has no high     Checked and found to hold on this bench. data/follower/ff_mm_100c_200_s4242.json and
+     margin. Forty ff_mm samples at 100 degC           200 ff_mm samples at 100 degC give a     tt_mm_100c_200_s4242.json from python -m
+     gave a sigma of 2.85 mV (seed 4242) and           sigma of 1.74 mV and at most 3.58% on    bowtreesizer.follower mismatch, and
+     2.39 mV (seed 777), against 2.06 to 2.10          the path at the mean plus or minus three tests/test_follower_spread.py, which reads them and
+     mV from 30 tt_mm samples, and the mean            sigma, and 200 tt_mm samples 1.67 mV and holds the row.
+     plus three sigma reaches 4.9 to 5.35% on          3.47%. Two scratch decks of 40 ff_mm
+     the path.                                         samples gave 1.96 mV (seed 4242) and
+                                                       1.90 mV (seed 777), so the review's
+                                                       figures were not reproduced.
 F3   J / I2 at ss and 100 degC changes sign   high     Not fixed. The follower would need three The expected failure of tests/test_follower.py for 2 mV
      across three sigma of the offset, -2.3            sigma within about 2 mV.                 at three sigma.
      to +2.5, so J is negative in 5 to 15% of

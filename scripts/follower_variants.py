@@ -62,8 +62,6 @@ def apply(args):
     netlist.FOLLOWER_DEVICES = resized(netlist.FOLLOWER_DEVICES, sizes, models, args.pull_ups)
     if args.compensation is not None:
         netlist.FOLLOWER_COMPENSATION = args.compensation
-    follower.DEVICES = netlist.FOLLOWER_DEVICES
-    follower.COMPENSATION = netlist.FOLLOWER_COMPENSATION
 
 
 def bench_rows(design, corners, runs):

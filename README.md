@@ -76,7 +76,7 @@ The planted fault tests/faults/dut_length.patch lengthens the DUT in the design 
 
 ## Well follower
 
-`.venv/bin/python -m pytest -s tests/test_follower.py` runs the bench of the well follower, the cell tsense_follower, on one selected path whose switches sit in an isolated p-well. It holds VCL at VM1 and VM2 at tt, ss and ff and 27 and 100 degC and reads the well's offset, J / I and the supply, starts a free VCL from 0 V and from VDD, runs one precharge and discharge at DUT 1's slope for the lag and the input capacitance, runs 30 seeded tt_mm samples for the offset's sigma, and reads the off-branch share with the well at three sigma of the offset. The well's junctions are the kit's resistor-free pw2dn diode and its ps2dn diode, read from the kit's ngspice parasitics. It takes about 6 minutes. `well = true` in the `[tree]` table of a copy of the design file builds the core with the tree in the well, the follower and the join of the well to VCL during PRE. tests/test_well_core.py runs the leakage bench and DUT 1 and DUT 2 of the conversion bench on it in about 4 minutes. The chosen design keeps the passive tree, and doc/sizing.rst says why.
+`.venv/bin/python -m pytest -s tests/test_follower.py` runs the bench of the well follower, the cell tsense_follower, on one selected path whose switches sit in an isolated p-well. It holds VCL at VM1 and VM2 at tt, ss and ff and 27 and 100 degC and reads the well's offset, J / I and the supply, starts a free VCL from 0 V and from VDD, runs one precharge and discharge at DUT 1's slope for the lag and the input capacitance, runs 30 seeded tt_mm samples in three decks of ten for the offset's sigma, and reads the off-branch share with the well at three sigma of the offset. The well's junctions are the kit's resistor-free pw2dn diode and its ps2dn diode, read from the kit's ngspice parasitics. It takes about 4 minutes. `well = true` in the `[tree]` table of a copy of the design file builds the core with the tree in the well, the follower and the join of the well to VCL during PRE. tests/test_well_core.py runs the leakage bench and DUT 1 and DUT 2 of the conversion bench on it in about 4 minutes. `.venv/bin/python -m pytest -s tests/test_follower_loop.py` runs the follower's AC loop gain at the same six points in about 30 s. `.venv/bin/python -m bowtreesizer.follower mismatch --corner ff_mm --temp 100 --samples 200 --seed 4242 --out FILE` writes a record of the offset's spread and the off-branch share at three sigma, in about 3 minutes on three ngspice processes, and data/follower/ keeps the runs at ff_mm and tt_mm. `.venv/bin/python scripts/follower_variants.py bench|loop|core|reading` runs the follower bench, the loop gain, DUT 1 and DUT 2 of the well core or a whole reading on the well core on a resized follower (`--size`, `--model`, `--pull-ups`, `--compensation`), and `reading --timeout-multiple` sets M below the design file's floor for that study alone. The chosen design keeps the passive tree, and doc/sizing.rst says why.
 
 ## Noise study
 
