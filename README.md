@@ -5,7 +5,7 @@ bowtreesizer sizes leakage-based, reference-free temperature sensors on the SKY1
 ## Commands
 
 | What | Command |
-|---|---|---|---|
+|---|---|---|---|---|---|
 | Main job on the default design (netlists and layouts of designs/tsense256.toml into build/) | `make` |
 | Tests (pytest, then the whole sign-off run) | `make test` |
 
@@ -14,7 +14,7 @@ Both commands set themselves up. On a fresh clone they create a virtual environm
 ## Tools it needs
 
 | Tool | Use |
-|---|---|---|---|
+|---|---|---|---|---|---|
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | ngspice | every simulation, with gmin at 1e-18 S and drawn diffusion areas |
 | Magic | the layouts, drawn with the kit's device generators |
@@ -28,7 +28,7 @@ The package pins Jinja2 3.1.6, NumPy 2.4.6, SciPy 1.17.1, spicelib 1.6.4, Matplo
 ## Layout of the repository
 
 | Folder | Contents |
-|---|---|---|---|
+|---|---|---|---|---|---|
 | bowtreesizer/ | the package, its Jinja2 templates and its ngspice bench decks |
 | designs/ | tsense256.toml, the design file |
 | signoff/ | tsense256.toml, the locked limits and the pending list |
@@ -54,7 +54,7 @@ signoff runs the `leakage` bench of signoff/tsense256.toml as `.venv/bin/python 
 The table comes from `signoff run signoff/tsense256.toml`.
 
 | VCL | Charging | Discharging | DUT at rank n | Share |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | VM1, 0.6 V | 1.4e-5 pA | 5.51 pA | 43.8 pA | 12.6% |
 | VM2, 0.3 V | 0.064 pA | 5.51 pA | 34.0 pA | 16.4% |
 
@@ -94,13 +94,15 @@ The planted fault tests/faults/dut_length.patch lengthens the DUT in the design 
 
 The table gives the time of each stage of `.ci/run` on a clean clone with an empty HOME and a copy of the shared folder beside it. The first two columns are runs on 8 cores, of commit 4499be5 and of commit 0c1ca3f, where the conversion bench leaves the reference out of a reading that a DUT already put out of range. The third is the run of commit d834da0 pinned to two cores with `taskset -c 0,1`, while other runs used the remaining six. The fourth is the run of commit a24c46e on 8 cores, which adds the noise study's tests (28.5 s alone) and the crossing case of the conversion bench (145 s alone). The fifth and sixth are runs of commit fe4bab6, which adds the reference rule, the time-out from PRE and the energy budget, started together and pinned with `taskset` to two cores (0 and 1) and to the other six. Its new tests add about 75 s for the charged reference of tests/test_conversion.py and 52 s for the static currents of tests/test_budget.py, each timed alone on the working tree afterwards. Both runs failed only because the planted fault x_thresholds_swapped was now caught and its pending row had nothing under it, and the next commit removed the row. signoff runs its groups side by side, so only its whole time is shown for the last four. The CI limit is 60 minutes. The last two columns are runs of commit 98ff621, which adds the trim, trim_wide and supply benches, the dut_length fault and the session of the core, started together and pinned with `taskset` to two cores (0 and 1) and to the other six. The six-core run passed in 47 min 30 s, with signoff's groups taking 1186 s for the spec benches, 727 s for the faults and 514 s for DRC, side by side. The two-core run passed pytest in 924 s and ended with rc 0 after 6057 s, so the benches of this change break the 60-minute limit on two cores. The next commit returned the conversion bench to one deck per run, so that its reference at ss, 0 degC and 1.4 V gives a count again, which adds a few minutes on each core count. The trim bench and its fault each take three sessions of 4 to 14 minutes on one core, and sharing the simulated discharges between the trim, trim_wide and supply benches and the fault is the first lever to bring it back. The last two columns are runs of the well follower's commits, 614c758 pinned to two cores (0 and 1) and 673635f, which adds only the port table of doc/index.rst, pinned to the other six and started 33 minutes later. Both passed with rc 0. The follower's tests add about 8 minutes to pytest and those of the core with the well about 4 minutes, timed alone on the working tree. The two-core run took 85 min 45 s, so the 60-minute limit on two cores is still broken.
 
-| Stage | 4499be5, 8 cores (s) | 0c1ca3f, 8 cores (s) | d834da0, 2 cores (s) | a24c46e, 8 cores (s) | fe4bab6, 2 cores (s) | fe4bab6, 6 cores (s) | 98ff621, 2 cores (s) | 98ff621, 6 cores (s) | 614c758, 2 cores (s) | 673635f, 6 cores (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| make in a fresh clone, with the install | 24 | 26 | 24 | 35 | 32 | 32 |  |  |  |  |
-| make in the checkout | 24 | 24 | 25 | 33 | 28 | 32 |  |  |  |  |
-| pytest | 321 (339 passed, 3 listed misses) | 373 (358 passed, 3 listed misses) | 643 (400 passed, 3 listed misses) | 704 (452 passed, 3 listed misses) | 808 (536 passed, 3 listed misses) | 884 (536 passed, 3 listed misses) | 924 (604 passed, 6 listed misses) | 867 (604 passed, 6 listed misses) | 1233 (641 passed, 5 listed misses) | 1486 (642 passed, 5 listed misses) |
-| signoff drc, lvs, pex and lef | 9 | 10 | | | | |  |  | 438 | 409 |
-| signoff spec benches | 161 | 146 | | | | |  |  | 2088 | 1111 |
-| signoff faults | 326 | 193 | | | | |  |  | 1759 | 646 |
-| whole signoff run | | | 1019 | 588 | 1461 | 618 |  |  |  |  |
-| whole run | 867 | 773 | 1722 | 1372 | 2340 | 1578 | 6057 | 2850 | 5145 | 3318 |
+The last two columns are runs of commit 996690f, which adds the follower's loop bench, its mismatch records and the follower variants, and runs the follower test's 30 samples in decks of ten, started together and pinned to two cores (0 and 1) and to the other six. Both passed with rc 0, pytest with 726 passed and 12 listed misses. The six-core run took 56 min 23 s and the two-core run 98 min 34 s, so the 60-minute limit on two cores is still broken.
+
+| Stage | 4499be5, 8 cores (s) | 0c1ca3f, 8 cores (s) | d834da0, 2 cores (s) | a24c46e, 8 cores (s) | fe4bab6, 2 cores (s) | fe4bab6, 6 cores (s) | 98ff621, 2 cores (s) | 98ff621, 6 cores (s) | 614c758, 2 cores (s) | 673635f, 6 cores (s) | 996690f, 2 cores (s) | 996690f, 6 cores (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| make in a fresh clone, with the install | 24 | 26 | 24 | 35 | 32 | 32 |  |  |  |  ||  |
+| make in the checkout | 24 | 24 | 25 | 33 | 28 | 32 |  |  |  |  ||  |
+| pytest | 321 (339 passed, 3 listed misses) | 373 (358 passed, 3 listed misses) | 643 (400 passed, 3 listed misses) | 704 (452 passed, 3 listed misses) | 808 (536 passed, 3 listed misses) | 884 (536 passed, 3 listed misses) | 924 (604 passed, 6 listed misses) | 867 (604 passed, 6 listed misses) | 1233 (641 passed, 5 listed misses) | 1486 (642 passed, 5 listed misses) | 1534 (726 passed, 12 listed misses) | 1497 (726 passed, 12 listed misses) |
+| signoff drc, lvs, pex and lef | 9 | 10 | | | | |  |  | 438 | 409 | 614 | 406 |
+| signoff spec benches | 161 | 146 | | | | |  |  | 2088 | 1111 | 2609 | 1160 |
+| signoff faults | 326 | 193 | | | | |  |  | 1759 | 646 | 1686 | 640 |
+| whole signoff run | | | 1019 | 588 | 1461 | 618 |  |  |  |  ||  |
+| whole run | 867 | 773 | 1722 | 1372 | 2340 | 1578 | 6057 | 2850 | 5145 | 3318 | 5914 | 3383 |
